@@ -1,0 +1,30 @@
+* bridge, common-mode tone and ADC loads shared by every bench
+
+* four 5 kohm arms across avdd, moved together so both source resistances stay equal
+* unloaded differential voltage is avdd*delta
+* the 50 Hz tone sits in series with both outputs; accm and acdm are the ac drives
+.subckt bridge avdd inp inn delta=0 tone=0.1 tphase=0 accm=0 acdm=0
+rtop_p avdd bp {5k*(1-delta)}
+rbot_p bp 0 {5k*(1+delta)}
+rtop_n avdd bn {5k*(1+delta)}
+rbot_n bn 0 {5k*(1-delta)}
+vtone_p inp bp dc 0 ac {accm+acdm/2} sin(0 {tone} 50 0 0 {tphase})
+vtone_n inn bn dc 0 ac {accm-acdm/2} sin(0 {tone} 50 0 0 {tphase})
+.ends bridge
+
+* the same bridge with delta following v(ctl), for records whose imbalance changes
+* arms are behavioural, so this form is never used for noise
+.subckt bridge_swept avdd inp inn ctl tone=0.1 tphase=0
+rtop_p avdd bp r='5k*(1-v(ctl))'
+rbot_p bp 0 r='5k*(1+v(ctl))'
+rtop_n avdd bn r='5k*(1+v(ctl))'
+rbot_n bn 0 r='5k*(1-v(ctl))'
+vtone_p inp bp dc 0 sin(0 {tone} 50 0 0 {tphase})
+vtone_n inn bn dc 0 sin(0 {tone} 50 0 0 {tphase})
+.ends bridge_swept
+
+* ADC sampling capacitors
+.subckt adc_load outp outn
+cload_p outp 0 2p
+cload_n outn 0 2p
+.ends adc_load
