@@ -3,13 +3,17 @@
 * four 5 kohm arms across avdd, moved together so both source resistances stay equal
 * unloaded differential voltage is avdd*delta
 * the 50 Hz tone sits in series with both outputs; accm and acdm are the ac drives
-.subckt bridge avdd inp inn delta=0 tone=0.1 tphase=0 accm=0 acdm=0
+.subckt bridge avdd inp inn delta=0 tone=0.1 tphase=0 accm=0 acdm=0 sig=0 fsig=100
 rtop_p avdd bp {5k*(1-delta)}
 rbot_p bp 0 {5k*(1+delta)}
 rtop_n avdd bn {5k*(1+delta)}
 rbot_n bn 0 {5k*(1-delta)}
-vtone_p inp bp dc 0 ac {accm+acdm/2} sin(0 {tone} 50 0 0 {tphase})
-vtone_n inn bn dc 0 ac {accm-acdm/2} sin(0 {tone} 50 0 0 {tphase})
+vtone_p inp sp dc 0 ac {accm+acdm/2} sin(0 {tone} 50 0 0 {tphase})
+vtone_n inn sn dc 0 ac {accm-acdm/2} sin(0 {tone} 50 0 0 {tphase})
+
+* sig is a differential sine of sig peak between the two outputs
+vsig_p sp bp dc 0 sin(0 {sig/2} {fsig})
+vsig_n sn bn dc 0 sin(0 {-sig/2} {fsig})
 .ends bridge
 
 * the same bridge with delta following v(ctl), for records whose imbalance changes
@@ -22,6 +26,12 @@ rbot_n bn 0 r='5k*(1-v(ctl))'
 vtone_p inp bp dc 0 sin(0 {tone} 50 0 0 {tphase})
 vtone_n inn bn dc 0 sin(0 {tone} 50 0 0 {tphase})
 .ends bridge_swept
+
+* enable held high by 1.8 V logic through its driver's resistance
+.subckt ena_on ena level=1.8
+vena drive 0 dc {level}
+rena drive ena 1k
+.ends ena_on
 
 * ADC sampling capacitors
 .subckt adc_load outp outn

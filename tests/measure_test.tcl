@@ -1,0 +1,199 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tests/measure_test.tcl (from the project root)
+# a case that fails and is named in tests/misses is printed as a listed miss and does not fail the run
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set measure [file join $root benches measure.tcl]
+set cases [file join $root tests cases]
+set work [file join $root build tests]
+file delete -force $work
+file mkdir $work
+
+set misses {}
+set misses_file [file join $root tests misses]
+if {[file exists $misses_file]} {
+    set channel [open $misses_file r]
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "#*" $line]} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    close $channel
+}
+
+set failed {}
+set listed {}
+
+proc report {name ok detail} {
+    global failed listed misses
+    if {$ok} {
+        puts "pass  $name"
+    } elseif {$name in $misses} {
+        puts "miss  $name (listed): $detail"
+        lappend listed $name
+    } else {
+        puts "FAIL  $name: $detail"
+        lappend failed $name
+    }
+}
+
+proc run_measure {mode folder} {
+    global measure
+    set status [catch {exec tclsh $measure $mode $folder 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {[regexp "$name = (\\S+)" $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+proc expect_figure {case mode folder name expected tolerance} {
+    lassign [run_measure $mode $folder] status output
+    set value [figure $output $name]
+    if {$status != 0 || $value eq ""} {
+        report $case 0 "no figure: $output"
+    } else {
+        report $case [expr {abs($value - $expected) <= $tolerance}] "$name = $value, expected $expected"
+    }
+}
+
+proc expect_failure {case mode folder} {
+    lassign [run_measure $mode $folder] status output
+    report $case [expr {$status != 0}] "accepted a bad input: $output"
+}
+
+proc case_folder {name} {
+    global work
+    set folder [file join $work $name]
+    file mkdir $folder
+    return $folder
+}
+
+# loop gain written as wrdata does, magnitude and phase piecewise linear in log frequency
+
+proc interpolate {knots x} {
+    for {set index 1} {$index < [llength $knots]} {incr index} {
+        lassign [lindex $knots [expr {$index - 1}]] x0 y0
+        lassign [lindex $knots $index] x1 y1
+        if {$x <= $x1} {
+            return [expr {$y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+    return [lindex $knots end 1]
+}
+
+proc write_loop {path gain_knots phase_knots} {
+    set pi [expr {acos(-1.0)}]
+    set channel [open $path w]
+    for {set step 0} {$step <= 120} {incr step} {
+        set decade [expr {$step / 20.0}]
+        set magnitude [expr {pow(10.0, [interpolate $gain_knots $decade] / 20.0)}]
+        set phase [expr {[interpolate $phase_knots $decade] * $pi / 180.0}]
+        puts $channel [format " %.8e %.8e %.8e" [expr {pow(10.0, $decade)}] \
+            [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+    }
+    close $channel
+}
+
+proc write_two_pole {path} {
+    # 1e4 / ((1 + jf/1 Hz)(1 + jf/10 kHz)) crosses one at 7.86 kHz with 51.83 degrees of margin
+    set channel [open $path w]
+    for {set step 0} {$step <= 140} {incr step} {
+        set frequency [expr {pow(10.0, $step / 20.0)}]
+        set real 1e4
+        set imaginary 0.0
+        foreach pole {1.0 1e4} {
+            set a [expr {1.0}]
+            set b [expr {$frequency / $pole}]
+            set denominator [expr {$a * $a + $b * $b}]
+            set new_real [expr {($real * $a + $imaginary * $b) / $denominator}]
+            set imaginary [expr {($imaginary * $a - $real * $b) / $denominator}]
+            set real $new_real
+        }
+        puts $channel [format " %.8e %.8e %.8e" $frequency $real $imaginary]
+    }
+    close $channel
+}
+
+# thd
+
+set folder [case_folder thd_known]
+if {[catch {exec sh -c "cd [list $folder] && ngspice -b [list [file join $cases thd_known.spice]] > ngspice.log 2>&1"} message]} {
+    report thd_known 0 "ngspice failed: $message"
+} else {
+    expect_figure thd_known thd $folder thd_db -39.03 0.3
+}
+
+expect_failure thd_missing thd [case_folder thd_missing]
+
+set folder [case_folder thd_garbled]
+file copy [file join $cases fourier_garbled.txt] [file join $folder thd_fourier.txt]
+expect_failure thd_garbled thd $folder
+
+set folder [case_folder thd_wrong_fundamental]
+file copy [file join $cases fourier_wrong_fundamental.txt] [file join $folder thd_fourier.txt]
+expect_failure thd_wrong_fundamental thd $folder
+
+# loops
+
+set gain_knots {{0 40} {3 0} {3.5 -10} {4 0} {4.5 10} {5 0} {6 -20}}
+
+set folder [case_folder loops_two_pole]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_two_pole [file join $folder $file]
+}
+expect_figure loops_two_pole loops $folder pm_dm_deg 51.83 0.5
+
+# three crossings with margins of 70, 60 and 40 degrees, least last and then least first
+set folder [case_folder loops_least_last]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_loop [file join $folder $file] $gain_knots {{0 -5} {3 -110} {4 -120} {5 -140} {6 -170}}
+}
+expect_figure loops_least_last loops $folder pm_cm1_deg 40.0 0.5
+
+set folder [case_folder loops_least_first]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_loop [file join $folder $file] $gain_knots {{0 -5} {3 -140} {4 -120} {5 -110} {6 -150}}
+}
+expect_figure loops_least_first loops $folder pm_cm2_deg 40.0 0.5
+
+# each loop is read from its own file
+set folder [case_folder loops_separate_files]
+write_two_pole [file join $folder loop_dm.txt]
+write_loop [file join $folder loop_cm1.txt] $gain_knots {{0 -5} {3 -140} {4 -120} {5 -110} {6 -150}}
+write_loop [file join $folder loop_cm2.txt] $gain_knots {{0 -5} {3 -110} {4 -100} {5 -100} {6 -150}}
+lassign [run_measure loops $folder] status output
+set values [list [figure $output pm_dm_deg] [figure $output pm_cm1_deg] [figure $output pm_cm2_deg]]
+set ok [expr {$status == 0 && [llength [lsearch -all -exact $values ""]] == 0}]
+if {$ok} {
+    lassign $values dm cm1 cm2
+    set ok [expr {abs($dm - 51.83) < 0.5 && abs($cm1 - 40) < 0.5 && abs($cm2 - 70) < 0.5}]
+}
+report loops_separate_files $ok "got $values, expected 51.83 40 70"
+
+foreach {case file} {
+    loops_garbled loop_garbled.txt
+    loops_never_crosses loop_never_crosses.txt
+    loops_positive_feedback loop_positive_feedback.txt
+} {
+    set folder [case_folder $case]
+    write_two_pole [file join $folder loop_dm.txt]
+    write_two_pole [file join $folder loop_cm2.txt]
+    file copy [file join $cases $file] [file join $folder loop_cm1.txt]
+    expect_failure $case loops $folder
+}
+
+set folder [case_folder loops_missing]
+write_two_pole [file join $folder loop_dm.txt]
+write_two_pole [file join $folder loop_cm1.txt]
+expect_failure loops_missing loops $folder
+
+puts ""
+puts "[llength $failed] failed, [llength $listed] listed misses"
+if {[llength $failed] > 0} {
+    exit 1
+}
