@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 CELLS := enable bias stage1 stage2 rfb
 CONFIG := signoff/dunlin_bridge.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

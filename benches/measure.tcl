@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/measure.tcl thd|loops ?folder?
+# usage: tclsh benches/measure.tcl thd|loops ?folder?, or margin FILE for one loop
 # reads what a bench wrote in its run folder ($SIGNOFF_DIR unless given) and prints figures
 
 proc fail {message} {
@@ -171,11 +171,22 @@ switch -- $mode {
         puts [format "thd_db = %.2f" [thd_db [file join $folder thd_fourier.txt] 100.0]]
     }
     loops {
+        # each loop is judged on its own, and any loop that cannot be read fails the run
+        set status 0
         foreach {name file} {pm_dm_deg loop_dm.txt pm_cm1_deg loop_cm1.txt pm_cm2_deg loop_cm2.txt} {
-            puts [format "%s = %.1f" $name [phase_margin [file join $folder $file]]]
+            if {[catch {exec tclsh [info script] margin [file join $folder $file]} output]} {
+                puts stderr $output
+                set status 1
+            } else {
+                puts "$name = $output"
+            }
         }
+        exit $status
+    }
+    margin {
+        puts [format "%.1f" [phase_margin $folder]]
     }
     default {
-        fail "unknown mode '$mode', expected thd or loops"
+        fail "unknown mode '$mode', expected thd, loops or margin"
     }
 }

@@ -116,7 +116,7 @@ C {lab_pin.sym} 1820 -670 0 0 {name=l67 lab=done}
 C {lab_pin.sym} 1780 -700 0 0 {name=l68 lab=start}
 C {lab_pin.sym} 1820 -730 0 0 {name=l69 lab=avdd}
 C {lab_pin.sym} 1820 -700 0 0 {name=l70 lab=avdd}
-T {weak so m15 can set the latch} 1840 -660 0 0 0.2 0.2 {}
+T {weak so m17 can arm the latch} 1840 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=M14 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l71 lab=done}
 C {lab_pin.sym} 1780 -400 0 0 {name=l72 lab=start}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l17 lab=pd_b}
 C {lab_pin.sym} 280 100 0 0 {name=l18 lab=shift}
 C {lab_pin.sym} 320 130 0 0 {name=l19 lab=avss}
 C {lab_pin.sym} 320 100 0 0 {name=l20 lab=avss}
-T {small input load on shift, so m1 charges it quickly} 340 140 0 0 0.2 0.2 {}
+T {small input load on shift, so the 1 uA load charges it quickly} 340 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -200 0 0 {name=M5 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l21 lab=pd}
 C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=pd_b}

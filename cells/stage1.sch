@@ -58,13 +58,13 @@ C {lab_pin.sym} 1220 330 0 0 {name=l26 lab=avss}
 C {lab_pin.sym} 1180 300 0 0 {name=l27 lab=ib1n}
 C {lab_pin.sym} 1220 300 0 0 {name=l28 lab=avss}
 T {replica sink, 2 uA} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=M8 W=2.0 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=M8 W=1.0 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l29 lab=cmtaila}
 C {lab_pin.sym} 1820 330 0 0 {name=l30 lab=avss}
 C {lab_pin.sym} 1780 300 0 0 {name=l31 lab=ib1n}
 C {lab_pin.sym} 1820 300 0 0 {name=l32 lab=avss}
-T {cmfb1 tail a, 0.5 uA} 1860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 300 0 0 {name=M9 W=2.0 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cmfb1 tail a, about 0.2 uA} 1860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 300 0 0 {name=M9 W=1.0 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l33 lab=cmtailb}
 C {lab_pin.sym} 2420 330 0 0 {name=l34 lab=avss}
 C {lab_pin.sym} 2380 300 0 0 {name=l35 lab=ib1n}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1220 570 0 0 {name=l45 lab=avdd}
 C {lab_pin.sym} 1220 630 0 0 {name=l46 lab=ptail}
 C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=cmfb}
 C {lab_pin.sym} 1220 600 0 0 {name=l48 lab=avdd}
-T {controlled p tail, 6 uA nominal, same current density as m11} 1260 580 0 0 0.2 0.2 {}
+T {controlled p tail, 6 uA nominal, sized for 12 uA at the density of m11} 1260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=M13 W=1 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l49 lab=avdd}
 C {lab_pin.sym} 1820 630 0 0 {name=l50 lab=vrep}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l53 lab=cmsense}
 C {lab_pin.sym} 20 930 0 0 {name=l54 lab=cmtaila}
 C {lab_pin.sym} -20 900 0 0 {name=l55 lab=cm1p}
 C {lab_pin.sym} 20 900 0 0 {name=l56 lab=avss}
-T {cmfb1 sense, 0.25 uA keeps its gm low} 60 880 0 0 0.2 0.2 {}
+T {cmfb1 sense, 0.1 uA keeps its gm low} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 900 0 0 {name=M15 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l57 lab=cmout}
 C {lab_pin.sym} 620 930 0 0 {name=l58 lab=cmtaila}
@@ -130,90 +130,103 @@ C {lab_pin.sym} 3020 930 0 0 {name=l74 lab=cmout}
 C {lab_pin.sym} 2980 900 0 0 {name=l75 lab=cmsense}
 C {lab_pin.sym} 3020 900 0 0 {name=l76 lab=avdd}
 T {cmfb1 load mirror, matches m18} 3060 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1200 0 0 {name=R1 L=300 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l77 lab=cmout}
-C {lab_pin.sym} 0 1230 0 0 {name=l78 lab=cmzero}
-C {lab_pin.sym} -20 1200 0 0 {name=l79 lab=avss}
-T {loop zero, sets the high-frequency cmfb1 gain} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l80 lab=cmzero}
-C {lab_pin.sym} 600 1230 0 0 {name=l81 lab=avdd}
-T {integrator for cmfb1, zero well under the loop crossover} 660 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M20 W=0.5 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l82 lab=avdd}
-C {lab_pin.sym} 1220 1230 0 0 {name=l83 lab=cmdrive}
-C {lab_pin.sym} 1180 1200 0 0 {name=l84 lab=cmout}
-C {lab_pin.sym} 1220 1200 0 0 {name=l85 lab=avdd}
-T {long and narrow for low gm, about 1 uA} 1260 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M21 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l86 lab=cmdrive}
-C {lab_pin.sym} 1820 1230 0 0 {name=l87 lab=avss}
-C {lab_pin.sym} 1780 1200 0 0 {name=l88 lab=cmdrive}
-C {lab_pin.sym} 1820 1200 0 0 {name=l89 lab=avss}
-T {diode for the cmfb1 drive current} 1860 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1200 0 0 {name=M22 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 0 {name=l90 lab=cmfb}
-C {lab_pin.sym} 2420 1230 0 0 {name=l91 lab=avss}
-C {lab_pin.sym} 2380 1200 0 0 {name=l92 lab=cmdrive}
-C {lab_pin.sym} 2420 1200 0 0 {name=l93 lab=avss}
-T {cmfb1 drive mirror, matches m21} 2460 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1200 0 0 {name=M23 W=30.0 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 0 {name=l94 lab=avdd}
-C {lab_pin.sym} 3020 1230 0 0 {name=l95 lab=cmfb}
-C {lab_pin.sym} 2980 1200 0 0 {name=l96 lab=cmfb}
-C {lab_pin.sym} 3020 1200 0 0 {name=l97 lab=avdd}
-T {m12 mirrors this 6x} 3060 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=M33 W=0.5 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l77 lab=avdd}
+C {lab_pin.sym} 20 1230 0 0 {name=l78 lab=cmref}
+C {lab_pin.sym} -20 1200 0 0 {name=l79 lab=cmref}
+C {lab_pin.sym} 20 1200 0 0 {name=l80 lab=avdd}
+T {copy of m20, its 1/gm sets the loop zero and it tracks m20} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M34 W=5 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l81 lab=cmref}
+C {lab_pin.sym} 620 1230 0 0 {name=l82 lab=avss}
+C {lab_pin.sym} 580 1200 0 0 {name=l83 lab=ib1n}
+C {lab_pin.sym} 620 1200 0 0 {name=l84 lab=avss}
+T {sink for m33, close to the m20 current} 660 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l85 lab=cmout}
+C {lab_pin.sym} 1200 1230 0 0 {name=l86 lab=cmref}
+T {integrator for cmfb1, zero well under the loop crossover, both plates high in power-down} 1260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M20 W=0.5 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l87 lab=avdd}
+C {lab_pin.sym} 1820 1230 0 0 {name=l88 lab=cmdrive}
+C {lab_pin.sym} 1780 1200 0 0 {name=l89 lab=cmout}
+C {lab_pin.sym} 1820 1200 0 0 {name=l90 lab=avdd}
+T {long and narrow for low gm, 1.3 uA} 1860 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1200 0 0 {name=M21 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l91 lab=cmdrive}
+C {lab_pin.sym} 2420 1230 0 0 {name=l92 lab=avss}
+C {lab_pin.sym} 2380 1200 0 0 {name=l93 lab=cmdrive}
+C {lab_pin.sym} 2420 1200 0 0 {name=l94 lab=avss}
+T {diode for the cmfb1 drive current} 2460 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1200 0 0 {name=M22 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 0 {name=l95 lab=cmfb}
+C {lab_pin.sym} 3020 1230 0 0 {name=l96 lab=avss}
+C {lab_pin.sym} 2980 1200 0 0 {name=l97 lab=cmdrive}
+C {lab_pin.sym} 3020 1200 0 0 {name=l98 lab=avss}
+T {cmfb1 drive mirror, matches m21} 3060 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 1200 0 0 {name=M23 W=30.0 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 0 {name=l99 lab=avdd}
+C {lab_pin.sym} 3620 1230 0 0 {name=l100 lab=cmfb}
+C {lab_pin.sym} 3580 1200 0 0 {name=l101 lab=cmfb}
+C {lab_pin.sym} 3620 1200 0 0 {name=l102 lab=avdd}
+T {m12 mirrors this 6x} 3660 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=M24 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l98 lab=avdd}
-C {lab_pin.sym} 20 1530 0 0 {name=l99 lab=o1p}
-C {lab_pin.sym} -20 1500 0 0 {name=l100 lab=pd_b}
-C {lab_pin.sym} 20 1500 0 0 {name=l101 lab=avdd}
+C {lab_pin.sym} 20 1470 0 0 {name=l103 lab=avdd}
+C {lab_pin.sym} 20 1530 0 0 {name=l104 lab=o1p}
+C {lab_pin.sym} -20 1500 0 0 {name=l105 lab=pd_b}
+C {lab_pin.sym} 20 1500 0 0 {name=l106 lab=avdd}
 T {power-down pull-up} 60 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1500 0 0 {name=M25 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 0 {name=l102 lab=avdd}
-C {lab_pin.sym} 620 1530 0 0 {name=l103 lab=o1n}
-C {lab_pin.sym} 580 1500 0 0 {name=l104 lab=pd_b}
-C {lab_pin.sym} 620 1500 0 0 {name=l105 lab=avdd}
+C {lab_pin.sym} 620 1470 0 0 {name=l107 lab=avdd}
+C {lab_pin.sym} 620 1530 0 0 {name=l108 lab=o1n}
+C {lab_pin.sym} 580 1500 0 0 {name=l109 lab=pd_b}
+C {lab_pin.sym} 620 1500 0 0 {name=l110 lab=avdd}
 T {power-down pull-up} 660 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1500 0 0 {name=M26 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l106 lab=ib1n}
-C {lab_pin.sym} 1220 1530 0 0 {name=l107 lab=avss}
-C {lab_pin.sym} 1180 1500 0 0 {name=l108 lab=pd}
-C {lab_pin.sym} 1220 1500 0 0 {name=l109 lab=avss}
+C {lab_pin.sym} 1220 1470 0 0 {name=l111 lab=ib1n}
+C {lab_pin.sym} 1220 1530 0 0 {name=l112 lab=avss}
+C {lab_pin.sym} 1180 1500 0 0 {name=l113 lab=pd}
+C {lab_pin.sym} 1220 1500 0 0 {name=l114 lab=avss}
 T {power-down, n bias gate low} 1260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1500 0 0 {name=M27 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1470 0 0 {name=l110 lab=cmdrive}
-C {lab_pin.sym} 1820 1530 0 0 {name=l111 lab=avss}
-C {lab_pin.sym} 1780 1500 0 0 {name=l112 lab=pd}
-C {lab_pin.sym} 1820 1500 0 0 {name=l113 lab=avss}
+C {lab_pin.sym} 1820 1470 0 0 {name=l115 lab=cmdrive}
+C {lab_pin.sym} 1820 1530 0 0 {name=l116 lab=avss}
+C {lab_pin.sym} 1780 1500 0 0 {name=l117 lab=pd}
+C {lab_pin.sym} 1820 1500 0 0 {name=l118 lab=avss}
 T {power-down, n bias gate low} 1860 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1500 0 0 {name=M28 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 0 {name=l114 lab=avdd}
-C {lab_pin.sym} 2420 1530 0 0 {name=l115 lab=ib1p}
-C {lab_pin.sym} 2380 1500 0 0 {name=l116 lab=pd_b}
-C {lab_pin.sym} 2420 1500 0 0 {name=l117 lab=avdd}
+C {lab_pin.sym} 2420 1470 0 0 {name=l119 lab=avdd}
+C {lab_pin.sym} 2420 1530 0 0 {name=l120 lab=ib1p}
+C {lab_pin.sym} 2380 1500 0 0 {name=l121 lab=pd_b}
+C {lab_pin.sym} 2420 1500 0 0 {name=l122 lab=avdd}
 T {power-down, p bias gate high} 2460 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1500 0 0 {name=M29 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3020 1470 0 0 {name=l118 lab=avdd}
-C {lab_pin.sym} 3020 1530 0 0 {name=l119 lab=cmfb}
-C {lab_pin.sym} 2980 1500 0 0 {name=l120 lab=pd_b}
-C {lab_pin.sym} 3020 1500 0 0 {name=l121 lab=avdd}
+C {lab_pin.sym} 3020 1470 0 0 {name=l123 lab=avdd}
+C {lab_pin.sym} 3020 1530 0 0 {name=l124 lab=cmfb}
+C {lab_pin.sym} 2980 1500 0 0 {name=l125 lab=pd_b}
+C {lab_pin.sym} 3020 1500 0 0 {name=l126 lab=avdd}
 T {power-down, p bias gate high} 3060 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 1500 0 0 {name=M30 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3620 1470 0 0 {name=l122 lab=avdd}
-C {lab_pin.sym} 3620 1530 0 0 {name=l123 lab=cmsense}
-C {lab_pin.sym} 3580 1500 0 0 {name=l124 lab=pd_b}
-C {lab_pin.sym} 3620 1500 0 0 {name=l125 lab=avdd}
+C {lab_pin.sym} 3620 1470 0 0 {name=l127 lab=avdd}
+C {lab_pin.sym} 3620 1530 0 0 {name=l128 lab=cmsense}
+C {lab_pin.sym} 3580 1500 0 0 {name=l129 lab=pd_b}
+C {lab_pin.sym} 3620 1500 0 0 {name=l130 lab=avdd}
 T {power-down, p bias gate high} 3660 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 1500 0 0 {name=M31 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4220 1470 0 0 {name=l126 lab=avdd}
-C {lab_pin.sym} 4220 1530 0 0 {name=l127 lab=cmout}
-C {lab_pin.sym} 4180 1500 0 0 {name=l128 lab=pd_b}
-C {lab_pin.sym} 4220 1500 0 0 {name=l129 lab=avdd}
-T {power-down, p bias gate high, also empties c1} 4260 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4220 1470 0 0 {name=l131 lab=avdd}
+C {lab_pin.sym} 4220 1530 0 0 {name=l132 lab=cmout}
+C {lab_pin.sym} 4180 1500 0 0 {name=l133 lab=pd_b}
+C {lab_pin.sym} 4220 1500 0 0 {name=l134 lab=avdd}
+T {power-down, p bias gate high, empties c1} 4260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 1500 0 0 {name=M32 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 4820 1470 0 0 {name=l130 lab=avdd}
-C {lab_pin.sym} 4820 1530 0 0 {name=l131 lab=vrep}
-C {lab_pin.sym} 4780 1500 0 0 {name=l132 lab=pd_b}
-C {lab_pin.sym} 4820 1500 0 0 {name=l133 lab=avdd}
+C {lab_pin.sym} 4820 1470 0 0 {name=l135 lab=avdd}
+C {lab_pin.sym} 4820 1530 0 0 {name=l136 lab=vrep}
+C {lab_pin.sym} 4780 1500 0 0 {name=l137 lab=pd_b}
+C {lab_pin.sym} 4820 1500 0 0 {name=l138 lab=avdd}
 T {power-down, replica gate high} 4860 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 1500 0 0 {name=M35 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5420 1470 0 0 {name=l139 lab=avdd}
+C {lab_pin.sym} 5420 1530 0 0 {name=l140 lab=cmref}
+C {lab_pin.sym} 5380 1500 0 0 {name=l141 lab=pd_b}
+C {lab_pin.sym} 5420 1500 0 0 {name=l142 lab=avdd}
+T {power-down, p bias gate high} 5460 1480 0 0 0.2 0.2 {}

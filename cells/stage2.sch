@@ -117,7 +117,7 @@ C {lab_pin.sym} 1820 -230 0 0 {name=l77 lab=avdd}
 C {lab_pin.sym} 1780 -200 0 0 {name=l78 lab=o1n}
 C {lab_pin.sym} 1820 -170 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 1820 -200 0 0 {name=l80 lab=avdd}
-T {20 ua load, w 7 x the ncm diode, drain bias makes up the rest, vdsat near 0.3 v keeps the output swing} 2200 -480 0 0 0.2 0.2 {}
+T {20 ua load, w is 7 x the ncm diode because its higher vds adds about 12 % current, vdsat near 0.3 v} 2200 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -400 0 0 {name=MN1 W=14 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 2180 -400 0 0 {name=l82 lab=ncm}
@@ -662,7 +662,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l479 lab=tail}
 C {lab_pin.sym} 180 1200 0 0 {name=l480 lab=ib2n}
 C {lab_pin.sym} 220 1230 0 0 {name=l481 lab=avss}
 C {lab_pin.sym} 220 1200 0 0 {name=l482 lab=avss}
-T {input pair, 2.5 ua each, gm/id near 20} 400 1120 0 0 0.2 0.2 {}
+T {input pair, 2.5 ua each, gm/id near 16} 400 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MN5 W=10 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l483 lab=pa}
 C {lab_pin.sym} 380 1200 0 0 {name=l484 lab=cms}
@@ -685,6 +685,7 @@ C {lab_pin.sym} 980 1200 0 0 {name=l496 lab=pb}
 C {lab_pin.sym} 1020 1230 0 0 {name=l497 lab=pb}
 C {lab_pin.sym} 1020 1200 0 0 {name=l498 lab=avdd}
 T {mirror into the load diode, 1:1} 1200 1120 0 0 0.2 0.2 {}
+T {load diode, 2.5 ua} 1400 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MP5 W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l499 lab=avdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l500 lab=pa}

@@ -2,20 +2,21 @@
 
 * core with the three loop-break points brought out
 * fbp/fbn: feedback network's output ends (differential loop)
-* cm1p/cm1n: CMFB1 sense inputs, cm2p/cm2n: CMFB2 sense inputs
+* o1p/o1n: stage-1 outputs, cm1p/cm1n: what they drive (stage-2 gates and CMFB1 sense)
+* cm2p/cm2n: CMFB2 sense inputs
 .subckt dunlin_bridge_core avdd avss ena inp inn outp outn fbp fbn o1p o1n cm1p cm1n cm2p cm2n
 xenable avdd avss ena pd pd_b enable
 xbias avdd avss pd pd_b ib1p ib1n ib2n vocm bias
 xstage1 avdd avss sump sumn o1p o1n cm1p cm1n ib1p ib1n pd pd_b stage1
-xstage2 avdd avss o1p o1n outp outn cm2p cm2n vocm ib2n pd pd_b stage2
+xstage2 avdd avss cm1p cm1n outp outn cm2p cm2n vocm ib2n pd pd_b stage2
 xrfb avdd avss inp inn sump sumn fbp fbn rfb
 
 * wire estimates
 * summing nodes run from the resistor array to the pair gates, about 150 um of met2
 cw_sump sump avss 30f
 cw_sumn sumn avss 30f
-cw_o1p o1p avss 15f
-cw_o1n o1n avss 15f
+cw_o1p cm1p avss 15f
+cw_o1n cm1n avss 15f
 cw_outp outp avss 40f
 cw_outn outn avss 40f
 cw_fbp fbp avss 30f
