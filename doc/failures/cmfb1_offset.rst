@@ -1,7 +1,7 @@
 CMFB1 left the stage-1 outputs below the replica
 ================================================
 
-The first CMFB1 fed its differential-difference pair into a diode that the controlled PMOS tail mirrored, with the loop's gain from output common mode to tail current held below gm2/2 as the plan asks. In block runs of stage 1 (bias currents from ideal sources, an ideal stand-in for stage 2) the o1 common mode sat 73 mV below vrep at tt and 353 mV below at ss, 3.0 V, -20 C, with the input common mode at 1.6 V.
+The first CMFB1 fed its differential-difference pair into a diode that the controlled PMOS tail mirrored, with the loop's gain from output common mode to tail current held below gm2/2 as the plan asks. In schematic block runs of stage 1 made while it was designed (bias currents from ideal sources, an ideal stand-in for stage 2; those decks are not among the project's benches) the o1 common mode sat 73 mV below vrep at tt and 353 mV below at ss, 3.0 V, -20 C, with the input common mode at 1.6 V.
 
 Cause. At the slow crest the fixed PMOS tail has only about 0.2 V across it and gives about 20 uA instead of 24 uA. With a proportional loop gain under 50 uS, that shortfall of current appears directly as an error in the o1 common mode, and the stage-2 current follows it.
 

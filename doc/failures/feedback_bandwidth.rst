@@ -1,8 +1,8 @@
 Closed-loop bandwidth below the plan's window
 =============================================
 
-With Cf of 20 um by 20 um (about 0.8 pF) across each Rf, the closed-loop bandwidth at tt came out at 34.7 kHz in block runs of stage 2 with the real feedback network, below the 35 kHz to 50 kHz window that the wake-up budget assumes.
+With Cf of 20 um by 20 um (about 0.8 pF) across each Rf, the closed-loop bandwidth at tt came out at 34.7 kHz in schematic block runs of stage 2 with the real feedback network (decks made while it was designed, not among the project's benches), below the 35 kHz to 50 kHz window that the wake-up budget assumes.
 
 Cause. The 105 units of each Rf carry their own capacitance to the substrate, which adds to Cf.
 
-Fix. Cf is 19 um by 19 um (about 0.74 pF). The block runs then gave 38.1 kHz at tt, 46.1 kHz at fast and 32.1 kHz at slow, where Rf and Cf are both high. Wake-up at slow is 41.2 us in the sign-off run, inside its limit.
+Fix. Cf is 19 um by 19 um (about 0.74 pF). The block runs then gave 38.1 kHz at tt, 46.1 kHz at fast and 32.1 kHz at slow, where Rf and Cf are both high. Wake-up at slow is 41.2 us in the sign-off run on the schematic, inside its limit.
