@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/measure.tcl thd|loops ?folder?, or margin FILE for one loop
+# usage: tclsh benches/measure.tcl thd|loops ?folder?
 # reads what a bench wrote in its run folder ($SIGNOFF_DIR unless given) and prints figures
 
 proc fail {message} {
-    puts stderr "measure: $message"
-    exit 1
+    error "measure: $message"
 }
 
 proc read_lines {path} {
@@ -157,36 +156,41 @@ proc phase_margin {path} {
     return $worst
 }
 
-set mode [lindex $argv 0]
-set folder [lindex $argv 1]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no folder given and SIGNOFF_DIR is not set"
+proc main {mode folder} {
+    global env
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            fail "no folder given and SIGNOFF_DIR is not set"
+        }
+        set folder $env(SIGNOFF_DIR)
     }
-    set folder $env(SIGNOFF_DIR)
+
+    switch -- $mode {
+        thd {
+            puts [format "thd_db = %.2f" [thd_db [file join $folder thd_fourier.txt] 100.0]]
+            return 0
+        }
+        loops {
+            # each loop is judged on its own, and any loop that cannot be read fails the run
+            set status 0
+            foreach {name file} {pm_dm_deg loop_dm.txt pm_cm1_deg loop_cm1.txt pm_cm2_deg loop_cm2.txt} {
+                if {[catch {phase_margin [file join $folder $file]} margin]} {
+                    puts stderr $margin
+                    set status 1
+                } else {
+                    puts [format "%s = %.1f" $name $margin]
+                }
+            }
+            return $status
+        }
+        default {
+            fail "unknown mode '$mode', expected thd or loops"
+        }
+    }
 }
 
-switch -- $mode {
-    thd {
-        puts [format "thd_db = %.2f" [thd_db [file join $folder thd_fourier.txt] 100.0]]
-    }
-    loops {
-        # each loop is judged on its own, and any loop that cannot be read fails the run
-        set status 0
-        foreach {name file} {pm_dm_deg loop_dm.txt pm_cm1_deg loop_cm1.txt pm_cm2_deg loop_cm2.txt} {
-            if {[catch {exec tclsh [info script] margin [file join $folder $file]} output]} {
-                puts stderr $output
-                set status 1
-            } else {
-                puts "$name = $output"
-            }
-        }
-        exit $status
-    }
-    margin {
-        puts [format "%.1f" [phase_margin $folder]]
-    }
-    default {
-        fail "unknown mode '$mode', expected thd, loops or margin"
-    }
+if {[catch {main [lindex $argv 0] [lindex $argv 1]} status]} {
+    puts stderr $status
+    exit 1
 }
+exit $status
