@@ -1,16 +1,29 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CELLS := enable bias stage1 stage2 rfb
 CONFIG := signoff/dunlin_bridge.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= duty
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := stage1 rfb
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlist sim duty signoff test clean
+.PHONY: all netlist layout sim duty signoff test clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# magic exits 0 even when it drew nothing (no kit found), so the gds is checked
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "no layout written for $*, see build/layout/$*.log"; exit 1; }
 
 # xschem needs a ~/.xschem folder, and CI runs with an empty HOME
 build/xschem/%.spice: cells/%.sch
@@ -28,7 +41,7 @@ sim: netlist
 duty: netlist
 	signoff sim $(CONFIG) duty --corner tt
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 test:
