@@ -35,7 +35,7 @@ iinj_c2n 0 outn_c2 dc 0 ac 0
 * run 1 injects voltage, run 2 current; loop_*.txt hold frequency, real and imaginary parts
 .control
 op
-ac dec 20 1m 100meg
+ac dec 100 1m 100meg
 let tv_dm = -(v(outp_dm) - v(outn_dm)) / (v(fbp_dm) - v(fbn_dm))
 let tv_c1 = -(v(o1p_c1) + v(o1n_c1)) / (v(cm1p_c1) + v(cm1n_c1))
 let tv_c2 = -(v(outp_c2) + v(outn_c2)) / (v(cm2p_c2) + v(cm2n_c2))
@@ -47,7 +47,7 @@ end
 foreach name iinj_dmp iinj_dmn iinj_c1p iinj_c1n iinj_c2p iinj_c2n
   alter $name acmag = 1
 end
-ac dec 20 1m 100meg
+ac dec 100 1m 100meg
 let ti_dm = -(2 - i(vinj_dmp) + i(vinj_dmn)) / (i(vinj_dmp) - i(vinj_dmn))
 let ti_c1 = -(2 - i(vinj_c1p) - i(vinj_c1n)) / (i(vinj_c1p) + i(vinj_c1n))
 let ti_c2 = -(2 - i(vinj_c2p) - i(vinj_c2n)) / (i(vinj_c2p) + i(vinj_c2n))

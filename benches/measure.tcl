@@ -98,7 +98,28 @@ proc read_loop {path} {
     return $points
 }
 
-proc phase_margin {path} {
+# distance of a phase from -180 degrees, modulo 360
+proc clearance_of {phase} {
+    set wrapped [expr {fmod($phase, 360.0)}]
+    if {$wrapped > 180.0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    } elseif {$wrapped <= -180.0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return [expr {180.0 - abs($wrapped)}]
+}
+
+# true when an odd multiple of 180 degrees lies between two phases
+proc passes_180 {first second} {
+    set low [expr {min($first, $second)}]
+    set high [expr {max($first, $second)}]
+    set odd [expr {ceil(($low - 180.0) / 360.0) * 360.0 + 180.0}]
+    return [expr {$odd <= $high}]
+}
+
+# phase margin at the worst unity crossing, and the least clearance from -180 degrees
+# anywhere the loop gain is at or above one
+proc loop_figures {path} {
     set pi [expr {acos(-1.0)}]
     set points [read_loop $path]
     set previous_frequency -1
@@ -134,26 +155,45 @@ proc phase_margin {path} {
         fail "$path: loop gain at the lowest frequency is at [format %.1f [lindex $unwrapped 0]] degrees, not negative feedback"
     }
 
-    set worst {}
+    set margin {}
+    set clearance [clearance_of [lindex $unwrapped 0]]
     for {set index 1} {$index < [llength $points]} {incr index} {
         set before [lindex $magnitudes [expr {$index - 1}]]
         set after [lindex $magnitudes $index]
-        if {($before - 1.0) * ($after - 1.0) > 0 || $before == $after} {
-            continue
-        }
-        set fraction [expr {log($before) / (log($before) - log($after))}]
         set phase_before [lindex $unwrapped [expr {$index - 1}]]
         set phase_after [lindex $unwrapped $index]
-        set phase [expr {$phase_before + $fraction * ($phase_after - $phase_before)}]
-        set margin [expr {180.0 + $phase}]
-        if {$worst eq "" || $margin < $worst} {
-            set worst $margin
+        if {$before < 1.0 && $after < 1.0} {
+            continue
         }
+
+        # the part of this step that lies at or above one ends at a unity crossing
+        if {$before >= 1.0 && $after >= 1.0} {
+            set start $phase_before
+            set end $phase_after
+        } else {
+            set fraction [expr {log($before) / (log($before) - log($after))}]
+            set crossing [expr {$phase_before + $fraction * ($phase_after - $phase_before)}]
+            set here [expr {180.0 + $crossing}]
+            if {$margin eq "" || $here < $margin} {
+                set margin $here
+            }
+            if {$before >= 1.0} {
+                set start $phase_before
+                set end $crossing
+            } else {
+                set start $crossing
+                set end $phase_after
+            }
+        }
+        if {[passes_180 $start $end]} {
+            set clearance 0.0
+        }
+        set clearance [expr {min($clearance, [clearance_of $start], [clearance_of $end])}]
     }
-    if {$worst eq ""} {
+    if {$margin eq ""} {
         fail "$path: loop gain never crosses one"
     }
-    return $worst
+    return [list $margin $clearance]
 }
 
 proc main {mode folder} {
@@ -173,12 +213,14 @@ proc main {mode folder} {
         loops {
             # each loop is judged on its own, and any loop that cannot be read fails the run
             set status 0
-            foreach {name file} {pm_dm_deg loop_dm.txt pm_cm1_deg loop_cm1.txt pm_cm2_deg loop_cm2.txt} {
-                if {[catch {phase_margin [file join $folder $file]} margin]} {
-                    puts stderr $margin
+            foreach loop {dm cm1 cm2} {
+                if {[catch {loop_figures [file join $folder loop_$loop.txt]} figures]} {
+                    puts stderr $figures
                     set status 1
                 } else {
-                    puts [format "%s = %.1f" $name $margin]
+                    lassign $figures margin clearance
+                    puts [format "pm_%s_deg = %.1f" $loop $margin]
+                    puts [format "clearance_%s_deg = %.1f" $loop $clearance]
                 }
             }
             return $status

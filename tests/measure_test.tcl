@@ -24,11 +24,13 @@ if {[file exists $misses_file]} {
 
 set failed {}
 set listed {}
+set passed 0
 
 proc report {name ok detail} {
-    global failed listed misses
+    global failed listed misses passed
     if {$ok} {
         puts "pass  $name"
+        incr passed
     } elseif {$name in $misses} {
         puts "miss  $name (listed): $detail"
         lappend listed $name
@@ -175,6 +177,45 @@ if {$ok} {
 }
 report loops_separate_files $ok "got $values, expected 51.83 40 70"
 
+# clearance from -180 degrees while the gain is above one
+set folder [case_folder loops_clearance_two_pole]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_two_pole [file join $folder $file]
+}
+expect_figure loops_clearance_two_pole loops $folder clearance_dm_deg 51.83 0.5
+
+# dips of 10 and 25 degrees inside the band, least first and then least last
+set dip_gain {{0 100} {5 0} {6 -20}}
+set folder [case_folder loops_dip_least_first]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_loop [file join $folder $file] $dip_gain {{0 0} {2 -170} {3 -120} {4 -155} {5 -110} {6 -150}}
+}
+expect_figure loops_dip_least_first loops $folder clearance_cm1_deg 10.0 0.5
+
+set folder [case_folder loops_dip_least_last]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_loop [file join $folder $file] $dip_gain {{0 0} {2 -155} {3 -120} {4 -170} {5 -110} {6 -150}}
+}
+expect_figure loops_dip_least_last loops $folder clearance_cm1_deg 10.0 0.5
+
+# a dip below unity gain does not count, so the clearance is the 70 degree margin
+set folder [case_folder loops_dip_after_crossing]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_loop [file join $folder $file] $dip_gain {{0 0} {4 -100} {5 -110} {5.5 -178} {6 -150}}
+}
+expect_figure loops_dip_after_crossing loops $folder clearance_cm2_deg 70.0 0.5
+
+# phase through -180 with 40 dB of gain still has a margin of 70 degrees at crossover
+set folder [case_folder loops_through_180]
+foreach file {loop_dm.txt loop_cm1.txt loop_cm2.txt} {
+    write_loop [file join $folder $file] $dip_gain {{0 0} {2 -160} {3 -200} {4 -150} {5 -110} {6 -150}}
+}
+lassign [run_measure loops $folder] status output
+set margin [figure $output pm_dm_deg]
+set clearance [figure $output clearance_dm_deg]
+report loops_through_180 [expr {$status == 0 && $margin ne "" && abs($margin - 70) < 0.5 && $clearance ne "" && $clearance < 0.5}] \
+    "pm_dm_deg = $margin, clearance_dm_deg = $clearance, expected 70 and 0"
+
 foreach {case file} {
     loops_garbled loop_garbled.txt
     loops_never_crosses loop_never_crosses.txt
@@ -193,7 +234,8 @@ write_two_pole [file join $folder loop_cm1.txt]
 expect_failure loops_missing loops $folder
 
 puts ""
-puts "[llength $failed] failed, [llength $listed] listed misses"
+puts "[llength $listed] listed misses"
+puts "$passed passed, [llength $failed] failed"
 if {[llength $failed] > 0} {
     exit 1
 }
