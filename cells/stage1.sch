@@ -16,25 +16,25 @@ C {iopin.sym} -400 320 0 0 {name=p9 lab=ib1p}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=ib1n}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=pd}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=pd_b}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=200 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=200 L=5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=o1p}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ntail}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=sump}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=avss}
-T {n input, 15 uA, 1000 um2 for flicker and vth matching} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 W=200 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {n input, 15 uA, 1000 um2 for flicker and vth matching, 4 fingers interleaved abba abba with m2} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 W=200 L=5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=o1n}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=ntail}
 C {lab_pin.sym} 580 0 0 0 {name=l7 lab=sumn}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=avss}
 T {n input, matches m1} 660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M3 W=400 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M3 W=400 L=4 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=ptail}
 C {lab_pin.sym} 1220 30 0 0 {name=l10 lab=o1p}
 C {lab_pin.sym} 1180 0 0 0 {name=l11 lab=sump}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=ptail}
-T {p input, 15 uA near weak inversion, body on its own source} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M4 W=400 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {p input, 15 uA near weak inversion, body on its own source, 8 fingers interleaved with m4} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M4 W=400 L=4 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l13 lab=ptail}
 C {lab_pin.sym} 1820 30 0 0 {name=l14 lab=o1n}
 C {lab_pin.sym} 1780 0 0 0 {name=l15 lab=sumn}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l18 lab=avss}
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=ib1n}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=avss}
 T {diode for ib1n, 2 uA} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=M6 W=120 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=M6 W=120 L=4 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l21 lab=ntail}
 C {lab_pin.sym} 620 330 0 0 {name=l22 lab=avss}
 C {lab_pin.sym} 580 300 0 0 {name=l23 lab=ib1n}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 20 630 0 0 {name=l38 lab=ib1p}
 C {lab_pin.sym} -20 600 0 0 {name=l39 lab=ib1p}
 C {lab_pin.sym} 20 600 0 0 {name=l40 lab=avdd}
 T {diode for ib1p, 2 uA} 60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=M11 W=360 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=M11 W=360 L=1 nf=12 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l41 lab=avdd}
 C {lab_pin.sym} 620 630 0 0 {name=l42 lab=ptail}
 C {lab_pin.sym} 580 600 0 0 {name=l43 lab=ib1p}
 C {lab_pin.sym} 620 600 0 0 {name=l44 lab=avdd}
 T {fixed p tail, 12x the diode for 24 uA, vdsat well under 0.1 v} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=M12 W=180 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=M12 W=180 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l45 lab=avdd}
 C {lab_pin.sym} 1220 630 0 0 {name=l46 lab=ptail}
 C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=cmfb}
@@ -94,25 +94,25 @@ C {lab_pin.sym} 1820 630 0 0 {name=l50 lab=vrep}
 C {lab_pin.sym} 1780 600 0 0 {name=l51 lab=vrep}
 C {lab_pin.sym} 1820 600 0 0 {name=l52 lab=avdd}
 T {one stage-2 unit device at 2 uA} 1860 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 900 0 0 {name=M14 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 900 0 0 {name=M14 W=1 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l53 lab=cmsense}
 C {lab_pin.sym} 20 930 0 0 {name=l54 lab=cmtaila}
 C {lab_pin.sym} -20 900 0 0 {name=l55 lab=cm1p}
 C {lab_pin.sym} 20 900 0 0 {name=l56 lab=avss}
-T {cmfb1 sense, 0.1 uA keeps its gm low} 60 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 900 0 0 {name=M15 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cmfb1 sense, 0.1 uA keeps its gm low, 2 fingers in a common-centroid row with m15 to m17} 60 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 900 0 0 {name=M15 W=1 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l57 lab=cmout}
 C {lab_pin.sym} 620 930 0 0 {name=l58 lab=cmtaila}
 C {lab_pin.sym} 580 900 0 0 {name=l59 lab=vrep}
 C {lab_pin.sym} 620 900 0 0 {name=l60 lab=avss}
 T {cmfb1 reference side, matches m14} 660 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 900 0 0 {name=M16 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 900 0 0 {name=M16 W=1 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l61 lab=cmsense}
 C {lab_pin.sym} 1220 930 0 0 {name=l62 lab=cmtailb}
 C {lab_pin.sym} 1180 900 0 0 {name=l63 lab=cm1n}
 C {lab_pin.sym} 1220 900 0 0 {name=l64 lab=avss}
 T {cmfb1 sense, matches m14} 1260 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 900 0 0 {name=M17 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 900 0 0 {name=M17 W=1 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l65 lab=cmout}
 C {lab_pin.sym} 1820 930 0 0 {name=l66 lab=cmtailb}
 C {lab_pin.sym} 1780 900 0 0 {name=l67 lab=vrep}
