@@ -94,7 +94,7 @@ dummy_row b
 
 # feedback capacitors
 set x [expr {$pitch * 37}]
-note $x -80 "cf, 0.74 pf across rf, closed-loop corner near 38 khz with the strip capacitance"
+note $x -80 "cf, 0.73 pf across rf at tt"
 capacitor CFP $x 0 sump fbn
 capacitor CFN [expr {$x + 200}] 0 sumn fbp
 
