@@ -118,34 +118,34 @@ C {lab_pin.sym} 1820 930 0 0 {name=l66 lab=cmtailb}
 C {lab_pin.sym} 1780 900 0 0 {name=l67 lab=vrep}
 C {lab_pin.sym} 1820 900 0 0 {name=l68 lab=avss}
 T {cmfb1 reference side, matches m14} 1860 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 900 0 0 {name=M18 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 900 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l69 lab=avdd}
 C {lab_pin.sym} 2420 930 0 0 {name=l70 lab=cmsense}
 C {lab_pin.sym} 2380 900 0 0 {name=l71 lab=cmsense}
 C {lab_pin.sym} 2420 900 0 0 {name=l72 lab=avdd}
-T {cmfb1 load diode} 2460 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M19 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cmfb1 load diode, short so the lower cmout resistance shortens the lag of c1} 2460 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M19 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 0 {name=l73 lab=avdd}
 C {lab_pin.sym} 3020 930 0 0 {name=l74 lab=cmout}
 C {lab_pin.sym} 2980 900 0 0 {name=l75 lab=cmsense}
 C {lab_pin.sym} 3020 900 0 0 {name=l76 lab=avdd}
 T {cmfb1 load mirror, matches m18} 3060 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=M33 W=0.5 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=M33 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l77 lab=avdd}
 C {lab_pin.sym} 20 1230 0 0 {name=l78 lab=cmref}
 C {lab_pin.sym} -20 1200 0 0 {name=l79 lab=cmref}
 C {lab_pin.sym} 20 1200 0 0 {name=l80 lab=avdd}
-T {copy of m20, its 1/gm sets the loop zero and it tracks m20} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M34 W=5 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {long and weak, its 1/gm in series with c1 sets the zero of the integrator} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M34 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l81 lab=cmref}
 C {lab_pin.sym} 620 1230 0 0 {name=l82 lab=avss}
 C {lab_pin.sym} 580 1200 0 0 {name=l83 lab=ib1n}
 C {lab_pin.sym} 620 1200 0 0 {name=l84 lab=avss}
-T {sink for m33, close to the m20 current} 660 1180 0 0 0.2 0.2 {}
+T {weak sink for m33, so its 1/gm puts the zero of c1 near its pole} 660 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l85 lab=cmout}
 C {lab_pin.sym} 1200 1230 0 0 {name=l86 lab=cmref}
-T {integrator for cmfb1, zero well under the loop crossover, both plates high in power-down} 1260 1180 0 0 0.2 0.2 {}
+T {integrator for cmfb1, both plates high in power-down}  1260 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M20 W=0.5 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l87 lab=avdd}
 C {lab_pin.sym} 1820 1230 0 0 {name=l88 lab=cmdrive}

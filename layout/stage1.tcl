@@ -3,9 +3,9 @@ set c1_w 50
 set c1_l 50
 set m20_w 0.5
 set m20_l 5
-set m33_w 0.5
-set m33_l 5
-set m34_w 5
+set m33_w 0.42
+set m33_l 20
+set m34_w 1
 set m34_l 4
 
 # routing pitch and row gaps (um)
@@ -212,8 +212,8 @@ set x [place_row P [expr {$ppair_w / 2.0 + $gap_p}] 1 [list \
     {xm29 1 0.5 1 {cmfb pd_b avdd avdd}} \
     {xm13 1 2 1 {vrep vrep avdd avdd}} \
     {xm32 1 0.5 1 {vrep pd_b avdd avdd}} \
-    {xm18 2 2 1 {cmsense cmsense avdd avdd}} \
-    {xm19 2 2 1 {cmout cmsense avdd avdd}} \
+    {xm18 1 0.5 1 {cmsense cmsense avdd avdd}} \
+    {xm19 1 0.5 1 {cmout cmsense avdd avdd}} \
     {xm30 1 0.5 1 {cmsense pd_b avdd avdd}} \
     [list xm20 $m20_w $m20_l 1 {cmdrive cmout avdd avdd}] \
     {xm31 1 0.5 1 {cmout pd_b avdd avdd}} \
@@ -246,7 +246,19 @@ foreach terminal $terminals {
     } else {
         rect metal2 [expr {$x - 0.1}] [expr {$end - 0.185}] [expr {$x + 0.1}] $y
     }
-    via2 $x $t
+    # a diode's gate and drain stubs sit closer than via2 spacing allows, so they share one via
+    set near ""
+    if {[info exists vias($row,$net)]} {
+        foreach other $vias($row,$net) {
+            if {abs($other - $x) < 0.6} { set near $other }
+        }
+    }
+    if {$near eq ""} {
+        via2 $x $t
+        lappend vias($row,$net) $x
+    } else {
+        rect metal2 [expr {min($x, $near) - 0.1}] [expr {$t - 0.185}] [expr {max($x, $near) + 0.1}] [expr {$t + 0.185}]
+    }
     lappend span($row,$net) $x
     if {$group ne ""} {
         lappend extent($group) $x
