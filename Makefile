@@ -9,8 +9,11 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := stage1 rfb
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PLOTS := $(DRAWN:%=doc/%_layout.png)
+PYTHON_EXE ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout sim duty signoff test clean
+.PHONY: all netlist layout plots sim duty signoff test clean
 
 all: netlist layout
 
@@ -24,6 +27,12 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "no layout written for $*, see build/layout/$*.log"; exit 1; }
+
+plots: $(PLOTS)
+
+# the committed pictures are made from the built gds by doc/plot_layout.py
+doc/%_layout.png: build/layout/%.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $*
 
 # xschem needs a ~/.xschem folder, and CI runs with an empty HOME
 build/xschem/%.spice: cells/%.sch
@@ -42,7 +51,7 @@ duty: netlist
 	signoff sim $(CONFIG) duty --corner tt
 
 signoff: netlist layout
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test:
 	tclsh tests/measure_test.tcl
