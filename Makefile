@@ -49,3 +49,22 @@ test:
 
 clean:
 	rm -rf build
+
+CROSSINGS := crossings/dunlin_bridge_crossings.toml
+CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high fast_slow_passives slow_fast_passives
+CROSSING_BENCHES := gain loops headroom wakeup startup supply thd channel powerdown cmrr
+
+.PHONY: crossings
+
+# every bench at every crossing, run to the end; the target fails if any run missed a row or gave no value
+crossings: netlist
+	@mkdir -p build/crossings
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner -j 2 >build/crossings/$$bench.$$corner.log 2>&1 \
+	      || failed="$$failed $$bench/$$corner"; \
+	    cat build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done; \
+	test -z "$$failed" || { echo "crossings that missed a row or gave no value:$$failed"; exit 1; }

@@ -130,11 +130,11 @@ C {lab_pin.sym} 2420 -370 0 0 {name=l87 lab=avss}
 C {lab_pin.sym} 2420 -400 0 0 {name=l88 lab=avss}
 T {nulling resistor near 17 kohm, above 1/gm so the zero lands in the left half plane on the output pole} 2200 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2200 -200 0 0 {name=RZ1 L=35 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 -230 0 0 {name=l89 lab=o1p}
+C {lab_pin.sym} 2200 -230 0 0 {name=l89 lab=millerp}
 C {lab_pin.sym} 2200 -170 0 0 {name=l90 lab=zp}
 C {lab_pin.sym} 2180 -200 0 0 {name=l91 lab=avss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2400 -200 0 0 {name=RZ2 L=35 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 -230 0 0 {name=l92 lab=o1n}
+C {lab_pin.sym} 2400 -230 0 0 {name=l92 lab=millern}
 C {lab_pin.sym} 2400 -170 0 0 {name=l93 lab=zn}
 C {lab_pin.sym} 2380 -200 0 0 {name=l94 lab=avss}
 T {miller cap, 4 repeated plates per side} 2600 -280 0 0 0.2 0.2 {}
@@ -717,3 +717,25 @@ C {lab_pin.sym} 620 1370 0 0 {name=l519 lab=avdd}
 C {lab_pin.sym} 580 1400 0 0 {name=l520 lab=pd_b}
 C {lab_pin.sym} 620 1430 0 0 {name=l521 lab=pb}
 C {lab_pin.sym} 620 1400 0 0 {name=l522 lab=avdd}
+T {miller path opened in power-down, so the stage-1 pull-up cannot kick the undriven outputs through cc. pmos only, because a fully-on nfet_g5v0d10v5 reads negative thermal noise} 3600 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -400 0 0 {name=MS1 W=20 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 -430 0 0 {name=l523 lab=o1p}
+C {lab_pin.sym} 3580 -400 0 0 {name=l524 lab=pd}
+C {lab_pin.sym} 3620 -370 0 0 {name=l525 lab=millerp}
+C {lab_pin.sym} 3620 -400 0 0 {name=l526 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 -400 0 0 {name=MS2 W=20 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3820 -430 0 0 {name=l527 lab=o1n}
+C {lab_pin.sym} 3780 -400 0 0 {name=l528 lab=pd}
+C {lab_pin.sym} 3820 -370 0 0 {name=l529 lab=millern}
+C {lab_pin.sym} 3820 -400 0 0 {name=l530 lab=avdd}
+T {shorts cc in power-down, so it wakes near its working charge and no node floats} 3600 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 -200 0 0 {name=MS3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 -230 0 0 {name=l531 lab=zp}
+C {lab_pin.sym} 3580 -200 0 0 {name=l532 lab=pd}
+C {lab_pin.sym} 3620 -170 0 0 {name=l533 lab=outp}
+C {lab_pin.sym} 3620 -200 0 0 {name=l534 lab=avss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 -200 0 0 {name=MS4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3820 -230 0 0 {name=l535 lab=zn}
+C {lab_pin.sym} 3780 -200 0 0 {name=l536 lab=pd}
+C {lab_pin.sym} 3820 -170 0 0 {name=l537 lab=outn}
+C {lab_pin.sym} 3820 -200 0 0 {name=l538 lab=avss}

@@ -76,3 +76,38 @@ Second review
      - The cmrr bench linearises only at avdd/2, so a loss of CMRR at the tone's trough or crest, where the first stage has least headroom, would not be seen. The headroom bench ran only at slow with the crest.
      - The cmrr bench repeats op and ac at avdd/2 and avdd/2 plus and minus 100 mV for every mismatch sample and prints the least CMRR. The headroom bench runs the same three common modes at every corner, as a row of the project's own.
      - cmrr and headroom at tt, slow and fast in the sign-off run. In this design the case does not arise: at fast the PMOS input pair keeps 383 mV of margin at the least of the three common modes, and the least CMRR at fast is 91.5 dB.
+
+Third review
+------------
+
+These cases were found by running the whole channel on the schematic, after the leaves had landed. The figures before a fix come from the landed leaves and benches, the figures after it from the fixed ones, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - When ena falls, the stage-1 pull-ups take o1p and o1n to avdd within about 1.5 us, and the step couples through Cc onto the outputs, which nothing drives in power-down. In a power-down entered 10 us after a wake-up, outp reached 3.516 V at tt (216 mV above avdd), 3.454 V at tt and 85 C, and 3.192 V at slow (192 mV above avdd). The supply current, averaged over 5 us, stayed above 100 nA for 110 us at tt and 115 us at slow, and idd_pd at tt and 85 C still read 12.1 nA after 220 us.
+     - serious
+     - A PMOS switch on pd (MS1, MS2, W = 20 um) opens each Miller path between the stage-1 output and the nulling resistor in power-down, and an NMOS switch (MS3, MS4) shorts Cc so that it holds no charge and no node floats. The outputs stay undriven. The series switch is a PMOS because a fully-on nfet_g5v0d10v5 reads negative thermal noise.
+     - powerdown, a row of the project's own at every corner and at tt and 85 C (``signoff sim signoff/dunlin_bridge.toml powerdown --corner tt``, ``slow``, ``fast`` and ``--corner tt --at temp=85``). Least margin inside the rails 1310.5 mV at tt, 1198.7 mV at slow, 1421.4 mV at fast and 1297 mV at tt and 85 C, and the current is below 100 nA from the second 5 us window on. idd_pd at tt and 85 C is 0.28 nA. The locked rows after the fix, one bench at a time at tt, slow and fast: gain 39.97, 40.02 and 39.91 dB; pm_dm 127.2, 132.8 and 124.0 degrees; pm_cm1 116.1, 113.0 and 118.5; pm_cm2 106.1, 101.2 and 108.7; wakeup 34.6, 43.5 and 27.0 us; idd_active 98.9 uA at tt; thd -88.7, -91.7 and -79.0 dB.
+   * - V3
+     - The wakeup bench printed its figure only when the settled output was within 5% of 100 times the 5 mV input, and a sample's own offset moves that level by 100 times the offset. With 10 mismatch samples at slow, 6 samples gave no figure although they settled (``signoff sim signoff/dunlin_bridge.toml wakeup --corner slow --samples 10``), their settled outputs lying between 0.440 V and 0.536 V.
+     - moderate
+     - The input steps from +5 mV to -5 mV 250 us after the release, and the check is made on the output's change across that step (within 5% of 1 V), which the offset does not move. A macro that never wakes shows no change and gives no figure.
+     - The same command gives ten figures, 42.1 us to 45.5 us. A copy of the slow deck with ena held low reads a change of 3.6 mV and gives no figure, and the planted fault startup_kick_gate_wakeup makes the wakeup row fail at every corner.
+   * - V4
+     - The power-down switches xbias.xm19 (vocm divider) and xenable.xm6 (pd driver) are fully-on nfet_g5v0d10v5 devices, which the PDK gives negative thermal noise, so ngspice reads nan for them and leaves them out of noise_uvrms.
+     - minor
+     - The noise bench keeps each device's share and prints, for both switches, that they read nan and are not in the total. It gives no figure if the total itself is nan. Each switch is about 1.02 kohm when on (gds from the op at tt), which is 4.1 nV/rtHz or 41 nVrms from 0.5 Hz to 100 Hz. The ac transfer from a source in series with each switch to the differential output is at most 1.9e-4 (xm19) and 1.0e-7 (xm6) over five mismatch samples, and their common-mode transfers are 0.49 and 2.6e-4. Each switch therefore adds at most 0.08 pVrms referred to the input in the worst sample, and 0.2 nVrms even if its whole common-mode transfer appeared differentially, against a total of 1.18 uVrms.
+     - ``signoff sim signoff/dunlin_bridge.toml noise --corner tt`` prints both lines and 1.18 uVrms. The transfers come from copies of the five sample decks of ``signoff sim signoff/dunlin_bridge.toml noise --corner tt --samples 5``, with a 0 V ac source in series with each switch. As a check, xbias.xm18, the PMOS switch at the other end of the same divider, reads 0.07 pVrms of thermal noise in the worst of those samples.
+   * - V5
+     - The startup figure watched the macro's supply current, which the stage currents dominate, so it did not show the bias itself.
+     - minor
+     - The startup bench watches the voltage across the beta multiplier's resistor (vres), and gives a figure only when it settles above 20 mV and the supply current above 40 uA.
+     - startup reads 0 us at tt, slow and fast, with the reference at 84.5 mV, 64.6 mV and 114.9 mV (``signoff sim signoff/dunlin_bridge.toml startup --corner tt``, ``slow`` and ``fast``). With the start-up disabled by the planted fault startup_kick_gate the reference stays at 0.3 uV at tt and 4 nV at slow and the row fails (``signoff run signoff/dunlin_bridge.toml --only faults -j 2``).
