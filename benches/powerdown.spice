@@ -6,7 +6,6 @@
 .param t_first = 20u
 .param t_wake = 160u
 .param t_second = 170u
-.param t_end = 310u
 
 vsupply avdd 0 {vdd}
 vsense avdd avdd_macro 0
