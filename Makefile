@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/stage1_schematic.spice
 
 layout: $(LAYOUTS)
 
@@ -40,6 +40,10 @@ build/xschem/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the headroom bench reads device operating points, which keep their names only in the schematic
+build/xschem/stage1_schematic.spice: build/xschem/stage1.spice
+	sed 's/^\.subckt stage1 /.subckt stage1_schematic /' $< >$@
 
 cells/rfb.sch: cells/rfb_gen.tcl
 	tclsh cells/rfb_gen.tcl
@@ -66,7 +70,7 @@ CROSSING_BENCHES := gain loops headroom wakeup startup supply thd channel powerd
 .PHONY: crossings
 
 # every bench at every crossing, run to the end; the target fails if any run missed a row or gave no value
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \

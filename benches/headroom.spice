@@ -1,11 +1,22 @@
 * dunlin_bridge first-stage headroom at the tone's crest and trough
 .include ../netlist/dunlin_bridge.spice
+.include ../build/xschem/stage1_schematic.spice
 .include bridge.spice
+
+* the drawn stage1 is extracted with capacitance only and renames its devices, so the margins
+* are read on its schematic, whose operating point is the same; the other leaves are as in the macro
+.subckt headroom_channel avdd avss ena inp inn outp outn
+xenable avdd avss ena pd pd_b enable
+xbias avdd avss pd pd_b ib1p ib1n ib2n vocm bias
+xstage1 avdd avss sump sumn o1p o1n o1p o1n ib1p ib1n pd pd_b stage1_schematic
+xstage2 avdd avss o1p o1n outp outn outp outn vocm ib2n pd pd_b stage2
+xrfb avdd avss inp inn sump sumn outp outn rfb
+.ends headroom_channel
 
 vsupply avdd 0 {vdd}
 xena ena ena_on
 xbridge avdd inp inn bridge
-xdut avdd 0 ena inp inn outp outn dunlin_bridge
+xdut avdd 0 ena inp inn outp outn headroom_channel
 xload outp outn adc_load
 
 * margin is |vds| - |vdsat| of the four input devices and both tails, least over the three common modes
@@ -18,11 +29,11 @@ foreach shift 0 0.1 -0.1
   alter @v.xbridge.vtone_p[dc] = $shift
   alter @v.xbridge.vtone_n[dc] = $shift
   op
-  let common_mode = v(xdut.xcore.sump)
+  let common_mode = v(xdut.sump)
   echo "input common mode $&common_mode V"
   let index = 1
   foreach role $roles
-    set device = m.xdut.xcore.xstage1.$devices[$&index].msky130_fd_pr__$models[$&index]_g5v0d10v5
+    set device = m.xdut.xstage1.$devices[$&index].msky130_fd_pr__$models[$&index]_g5v0d10v5
     let margin = 1000 * (abs(@{$device}[vds]) - abs(@{$device}[vdsat]))
     echo "  $role margin $&margin mV"
     set margins = ( $margins $&margin )

@@ -11,16 +11,9 @@ xstage1 avdd avss sump sumn o1p o1n cm1p cm1n ib1p ib1n pd pd_b stage1
 xstage2 avdd avss cm1p cm1n outp outn cm2p cm2n vocm ib2n pd pd_b stage2
 xrfb avdd avss inp inn sump sumn fbp fbn rfb
 
-* wire estimates
-* summing nodes run from the resistor array to the pair gates, about 150 um of met2
-cw_sump sump avss 30f
-cw_sumn sumn avss 30f
-cw_o1p cm1p avss 15f
-cw_o1n cm1n avss 15f
+* wire estimates for the nets of the leaves not yet drawn; stage1 and rfb bring their own
 cw_outp outp avss 40f
 cw_outn outn avss 40f
-cw_fbp fbp avss 30f
-cw_fbn fbn avss 30f
 * pd and pd_b reach every block
 cw_pd pd avss 80f
 cw_pd_b pd_b avss 80f
