@@ -13,5 +13,12 @@ op
 ac lin 1 100 100
 let gain_db = db(v(outp) - v(outn))
 echo "gain_db = $&gain_db"
+
+* closed-loop bandwidth, for the wake-up budget
+ac dec 100 100 1meg
+let response = db(v(outp) - v(outn)) - db(v(outp)[0] - v(outn)[0])
+meas ac bandwidth when response = -3 fall=1
+let bandwidth_khz = bandwidth / 1000
+echo "bandwidth_khz = $&bandwidth_khz"
 .endc
 .end
