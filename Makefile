@@ -65,7 +65,7 @@ clean:
 
 CROSSINGS := crossings/dunlin_bridge_crossings.toml
 CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high fast_slow_passives slow_fast_passives
-CROSSING_BENCHES := gain loops headroom wakeup startup supply thd channel powerdown cmrr
+CROSSING_BENCHES := gain loops headroom wakeup startup supply thd channel powerdown overload cmrr
 
 .PHONY: crossings
 

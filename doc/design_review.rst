@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding that held is listed with the fix taken and the run that covers it. Runs are named by the command that made them, at the corner given. Figures are from the schematic, with the leaves as netlisted from cells/.
+The plan of the channel was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding that held is listed with the fix taken and the run that covers it. Runs are named by the command that made them, at the corner given. The first two tables give the figures of the sign-off run ``signoff run signoff/dunlin_bridge.toml``, in which stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from cells/.
 
 First review
 ------------
@@ -19,47 +19,47 @@ First review
      - In power-down the stage-2 PMOS gates float, so the outputs are pulled up into Rf, Rin and the bridge (0.25 uA to 0.62 uA at tt, 3.3 V, 85 C).
      - serious
      - PMOS switches pull both stage-1 outputs to avdd and the stage-2 load gates are held at avss. CMFB1 senses with NMOS pairs, so it restarts from inputs at avdd.
-     - idd at 85 C after 220 us of power-down: 12.1 nA, outputs at rest at 1.699 V (``signoff sim signoff/dunlin_bridge.toml idd --corner tt``). Wake-up 41.2 us at slow and 27.4 us at fast (``signoff sim ... wakeup --corner slow`` and ``--corner fast``).
+     - idd at 85 C after 220 us of power-down: 0.33 nA, outputs at rest at 1.660 V. Wake-up 39.8 us at slow and 23.7 us at fast.
    * - R2
      - The PMOS tail runs out of headroom at slow (3.0 V, -20 C, PMOS threshold near 1.15 V) at the tone's crest, and goes into triode with input L of 8 um or more.
      - serious
      - PMOS inputs at L = 4 um, W/L = 100, well tied to the pair's source, tails sized for large W/L.
-     - headroom at slow prints the margin of both tails and all four input devices at input common modes of 1.4 V, 1.5 V and 1.6 V. The least is 170 mV, on the fixed PMOS tail at 1.6 V; the NMOS tail has 262 mV, the PMOS inputs 927 mV and the NMOS inputs 1002 mV (``signoff sim signoff/dunlin_bridge.toml headroom --corner slow``). Channel and thd at slow in the sign-off run read 40.01 dB and -91.7 dB.
+     - headroom at slow prints the margin of both tails and all four input devices at input common modes of 1.4 V, 1.5 V and 1.6 V. The least is 170 mV, on the fixed PMOS tail; the NMOS tail has 262 mV, the PMOS inputs 946 mV and the NMOS inputs 981 mV. The bench reads these margins on the stage1 schematic, whose operating point the capacitance-only extraction does not change. Channel and thd at slow read 40.01 dB and -91.0 dB.
    * - R3
      - The differential loop has 37 degrees of margin with a few pF of Cc, because gm2 is only 0.1 mS and the high-frequency feedback factor is set by Cin and Cf.
      - serious
      - Cc of about 9.9 pF per side with a 17 kohm nulling resistor, Cf of about 0.74 pF.
-     - loops with the 2 pF loads and Cf in place: pm_dm_deg is 125.6 at tt, 128.1 at slow and 122.7 at fast (``signoff sim signoff/dunlin_bridge.toml loops --corner tt``, ``slow`` and ``fast``).
+     - loops with the 2 pF loads and Cf in place: pm_dm_deg is 127.7 at tt, 133.5 at slow and 124.8 at fast.
    * - R4
      - CMFB1's loop gain stays above one out to tens of MHz when the whole PMOS tail is controlled.
      - serious
      - The PMOS tail is split into a fixed part and a smaller controlled part.
-     - loops, broken at the stage-1 outputs so that both common-mode paths are cut: pm_cm1_deg is 112.2 at tt, 111.4 at slow and 114.4 at fast (the same three runs).
+     - loops, broken at the stage-1 outputs so that both common-mode paths are cut: pm_cm1_deg is 119.5 at tt, 118.2 at slow and 122.2 at fast. The conditional stability of the same loop is case V2 below.
    * - R5
      - The wake-up budget closes only at typical, because Rf and Cf are both higher at slow.
      - serious
      - Closed-loop bandwidth of 35 kHz to 50 kHz at typical, every wake-up term budgeted at slow.
-     - wakeup in the sign-off run: 34.1 us at tt, 41.2 us at slow, 27.4 us at fast. The crossing of fast transistors with slow passives has not been run yet and is on the pending list.
+     - wakeup: 31.0 us at tt, 39.8 us at slow, 23.7 us at fast. The crossings, among them fast transistors with slow passives, are recorded in doc/crossings.rst.
    * - R6
      - The wakeup and duty benches can pass a dead macro, and a one-arm imbalance turns the tone into a differential error.
      - serious
      - Both benches print their figure only when the settled output is within 5% of 100 times the unloaded bridge voltage and the macro draws more than 40 uA. Imbalances move all four arms.
-     - wakeup and duty print no figure when either check fails. The planted fault that disables start-up on release of power-down has not been written yet and is on the pending list.
+     - wakeup and duty print no figure when either check fails. The planted fault startup_kick_gate, which disables the start-up, makes the startup, wakeup, duty_cycle and powerdown_rails rows fail (faults check of the sign-off run). The wake check was later changed to allow for offset (case V3).
    * - R7
      - A single-unit Rin gives only about 80 dB of resistor CMRR at three sigma.
      - minor
      - Rin of each half is 8 by 8 units (about 5000 um2), Rf is 105 units.
-     - cmrr with 40 samples at each corner in the sign-off run: least 93.1 dB at tt, 89.99 dB at slow and 91.5 dB at fast, so the 90 dB stretch row is missed by one sample at slow.
+     - cmrr with 40 samples at each corner: least 90.6 dB at tt, 89.0 dB at slow and 87.1 dB at fast (sample 4), so the 90 dB stretch row is missed by one sample at slow and one at fast.
    * - R8
      - CMFB2's sense resistors put a pole at 20 kHz to 60 kHz inside its loop.
      - minor
      - Each 3 Mohm sense string is bypassed by 0.52 pF.
-     - loops: pm_cm2_deg is 103.6 at slow (107.2 at tt, 109.8 at fast), in the same three runs.
+     - loops: pm_cm2_deg is 97.0 at slow (104.1 at tt, 107.7 at fast).
    * - R9
      - The idd bench would read the bridge's 660 uA.
      - minor
      - The macro's avdd pin has its own 0 V source.
-     - idd at tt reads 98.9 uA active against the 96 uA budget (``signoff sim signoff/dunlin_bridge.toml idd --corner tt``).
+     - idd at tt reads 102.2 uA active against the 96 uA budget.
 
 Second review
 -------------
@@ -75,12 +75,12 @@ Second review
    * - S1
      - The cmrr bench linearises only at avdd/2, so a loss of CMRR at the tone's trough or crest, where the first stage has least headroom, would not be seen. The headroom bench ran only at slow with the crest.
      - The cmrr bench repeats op and ac at avdd/2 and avdd/2 plus and minus 100 mV for every mismatch sample and prints the least CMRR. The headroom bench runs the same three common modes at every corner, as a row of the project's own.
-     - cmrr and headroom at tt, slow and fast in the sign-off run. In this design the case does not arise: at fast the PMOS input pair keeps 383 mV of margin at the least of the three common modes, and the least CMRR at fast is 91.5 dB.
+     - cmrr and headroom at tt, slow and fast in the sign-off run. At fast the PMOS input pair keeps 417 mV of margin at the least of the three common modes, and the least CMRR at fast is 87.1 dB. At the crossing of fast transistors with high passives the same trough costs more (doc/crossings.rst).
 
 Third review
 ------------
 
-These cases were found by running the whole channel on the schematic, after the leaves had landed. The figures before a fix come from the landed leaves and benches, the figures after it from the fixed ones, all on the schematic.
+These cases were found by running the whole channel on the schematic, after the leaves had landed. The figures before a fix come from the landed leaves and benches on the schematic. The figures after it come from the fixed ones, on the schematic unless a row names the sign-off run, in which stage1 and rfb are extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +96,11 @@ These cases were found by running the whole channel on the schematic, after the 
      - serious
      - A PMOS switch on pd (MS1, MS2, W = 20 um) opens each Miller path between the stage-1 output and the nulling resistor in power-down, and an NMOS switch (MS3, MS4) shorts Cc so that it holds no charge and no node floats. The outputs stay undriven. The series switch is a PMOS because a fully-on nfet_g5v0d10v5 reads negative thermal noise.
      - powerdown, a row of the project's own at every corner and at tt and 85 C (``signoff sim signoff/dunlin_bridge.toml powerdown --corner tt``, ``slow``, ``fast`` and ``--corner tt --at temp=85``). Least margin inside the rails 1310.5 mV at tt, 1198.7 mV at slow, 1421.4 mV at fast and 1297 mV at tt and 85 C, and the current is below 100 nA from the second 5 us window on. idd_pd at tt and 85 C is 0.28 nA. The locked rows after the fix, one bench at a time at tt, slow and fast: gain 39.97, 40.02 and 39.91 dB; pm_dm 127.2, 132.8 and 124.0 degrees; pm_cm1 116.1, 113.0 and 118.5; pm_cm2 106.1, 101.2 and 108.7; wakeup 34.6, 43.5 and 27.0 us; idd_active 98.9 uA at tt; thd -88.7, -91.7 and -79.0 dB.
+   * - V2
+     - The first-stage common-mode loop was conditionally stable. Its phase came within 12.3 degrees of -180 at 8.9 kHz, where its gain was still 39.6 dB, at tt, within 10.5 degrees at 5.6 kHz with 42.7 dB at slow, and within 12.4 degrees in the worst of 10 mismatch samples at fast (``signoff sim signoff/dunlin_bridge.toml loops --corner tt``, ``slow`` and ``fast``, with the clearance read from the written loop gains). The phase-margin row, 112.2 degrees at tt, could not see it. With a 30 mV imbalance that rails the outputs at slow, the stage-1 common mode sat 324 mV below its settled value and came back 13.5 us after the step to 5 mV.
+     - serious
+     - The integrator's pole at cmout and its zero (the 1/gm of M33 in series with C1) lay several hundred times apart. The CMFB1 loads M18 and M19 are now short (1/0.5), which lowers the resistance of cmout, and M33 is long and weak (0.42/20 on a 1/4 sink), which raises its 1/gm, so the zero sits close enough to the pole. The loop keeps 98 dB of gain at low frequency. The short loads give CMFB1 a systematic offset that lowers the stage-1 common mode by 20 mV to 37 mV and raises the active current at tt from 98.7 uA to 102.2 uA. Removing C1 was tried and refused, because the closed-loop common-mode impedance of the stage-1 outputs then peaked by 18 dB to 34 dB near 5 MHz at fast under mismatch.
+     - measure.tcl prints the least clearance of the phase from -180 degrees wherever the gain is above one for all three loops, with tests of known answers, both orders and a loop that passes through -180. The row stability_cm1_clearance (a row of the project's own, at least 30 degrees at every corner with 10 mismatch samples) reads 36.6 degrees at slow sample 1, 42.5 at tt and 49.0 at fast, and the phase margin of the same loop is 118.2 degrees or more, in the sign-off run ``signoff run signoff/dunlin_bridge.toml``. The overload bench and its row overload_recovery (at most 100 us, 10 samples at every corner) read 53.85 us at worst, at slow, in the same run, and the stage-1 common mode returns within 4.35 us of the step at slow and 2.55 us at tt. The design-failure note "First-stage common-mode loop conditionally stable" gives the attempts.
    * - V3
      - The wakeup bench printed its figure only when the settled output was within 5% of 100 times the 5 mV input, and a sample's own offset moves that level by 100 times the offset. With 10 mismatch samples at slow, 6 samples gave no figure although they settled (``signoff sim signoff/dunlin_bridge.toml wakeup --corner slow --samples 10``), their settled outputs lying between 0.440 V and 0.536 V.
      - moderate

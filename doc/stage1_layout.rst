@@ -1,7 +1,7 @@
 Stage 1 layout
 ==============
 
-The first stage (current-reuse OTA, CMFB1 and its power-down switches) is drawn by layout/stage1.tcl, a Magic script run in batch by ``make build/layout/stage1.gds``. Every device is placed by the kit's own generator with its guard ring, and every wire is painted by the script. The cell is 270.7 um by 139.8 um (37835 um2).
+The first stage (current-reuse OTA, CMFB1 and its power-down switches) is drawn by layout/stage1.tcl, a Magic script run in batch by ``make build/layout/stage1.gds``. Every device is placed by the kit's own generator with its guard ring, and every wire is painted by the script. The cell covers 39414 um2 (the area signoff reports in ``signoff run signoff/stage1.toml``).
 
 Floorplan
 ---------
@@ -66,7 +66,7 @@ The schematic gives the split devices the same fingers through nf (M1 and M2 nf=
 Compensation parts
 ------------------
 
-C1, M20, M33 and M34 take their sizes from variables at the top of layout/stage1.tcl, so a change of size is a one-line edit there and in the schematic. The kit's MIM generator stops at 30 um on a side, so C1 (50 um by 50 um in the schematic) is drawn as four units of 25 um by 25 um stacked in one column. Their bottom plates share one metal3 sheet that the cmref track runs into, and their top plates are joined by a metal4 spine that cmout reaches on metal4. LVS merges the four units into one device of the same area. The drawn units have twice the perimeter of one 50 um plate, which adds 38 fF (0.8%) to the 5.04 pF.
+C1, M20, M33 and M34 take their sizes from variables at the top of layout/stage1.tcl, so a change of size is a one-line edit there and in the schematic. M33 (0.42/20) and M34 (1/4), with the short CMFB1 loads M18 and M19 (1/0.5), set the zero of the integrator close to its pole (design-failure note "First-stage common-mode loop conditionally stable"). The gate and drain stubs of a diode with L = 0.5 um lie closer than via2 spacing allows, so they share one via2. The kit's MIM generator stops at 30 um on a side, so C1 (50 um by 50 um in the schematic) is drawn as four units of 25 um by 25 um stacked in one column. Their bottom plates share one metal3 sheet that the cmref track runs into, and their top plates are joined by a metal4 spine that cmout reaches on metal4. LVS merges the four units into one device of the same area. The drawn units have twice the perimeter of one 50 um plate, which adds 38 fF (0.8%) to the 5.04 pF.
 
 Verification
 ------------
@@ -86,9 +86,9 @@ All figures below come from ``signoff run signoff/stage1.toml`` on the extracted
    * - LVS
      - match
    * - area
-     - 37835 um2
+     - 39414 um2
    * - wiring capacitance (stage1.wiring_fF)
-     - 2024 fF
+     - 2039 fF
    * - planted fault (tests/faults/stage1_finger_swap.patch)
      - caught by lvs: M1 150/5 and M2 250/5 in the layout against 200/5 in the schematic
 
@@ -106,21 +106,21 @@ The cell's own row is the first-stage differential gain at 100 Hz, read in bench
      - a2_db, extracted
      - o1 common mode
    * - tt
-     - 56.13 dB
-     - 56.14 dB
-     - 33.72 dB
-     - 1.897 V
+     - 56.23 dB
+     - 56.24 dB
+     - 33.40 dB
+     - 1.870 V
    * - slow
-     - 55.98 dB
-     - 55.99 dB
-     - 34.61 dB
-     - 1.578 V
+     - 56.07 dB
+     - 56.08 dB
+     - 34.36 dB
+     - 1.558 V
    * - fast
-     - 54.51 dB
-     - 54.51 dB
-     - 32.22 dB
-     - 2.177 V
+     - 54.75 dB
+     - 54.76 dB
+     - 31.79 dB
+     - 2.140 V
 
-The per-corner figures come from ``signoff sim signoff/stage1.toml stage1_gain --corner CORNER``, with ``--schematic`` for the schematic column. The row's limit is 54 dB. The Budgets section of the dunlin_bridge architecture asks 100 dB of open-loop gain at 100 Hz from the whole amplifier, and stage 1 cannot hold a cascode at the slow corner, so its share is what its input devices give at their weakest corner. The two stages together give 86.7 dB to 90.6 dB, short of that budget (see the design-failure note "Open-loop gain at 100 Hz below its budget").
+The per-corner figures come from ``signoff sim signoff/stage1.toml stage1_gain --corner CORNER``, with ``--schematic`` for the schematic column. The row's limit is 54 dB. The Budgets section of the dunlin_bridge architecture asks 100 dB of open-loop gain at 100 Hz from the whole amplifier, and stage 1 cannot hold a cascode at the slow corner, so its share is what its input devices give at their weakest corner. The two stages together give 86.5 dB to 90.4 dB, short of that budget (see the design-failure note "Open-loop gain at 100 Hz below its budget").
 
-With the fingered schematic in place, the channel at tt reads a gain of 39.974 dB, phase margins of 125.9, 117.9 and 107.7 degrees (differential, first-stage and second-stage common mode) and a least CMRR of 93.11 dB over 40 mismatch samples with an offset sigma of 0.297 mV (``signoff sim signoff/dunlin_bridge.toml gain``, ``loops`` and ``cmrr`` with ``--corner tt -j 2``, schematic).
+With stage1 and rfb extracted, the channel at tt reads a gain of 39.974 dB, phase margins of 127.7, 119.5 and 104.1 degrees (differential, first-stage and second-stage common mode) and a least CMRR of 90.63 dB over 40 mismatch samples with an offset sigma of 0.370 mV, in the sign-off run ``signoff run signoff/dunlin_bridge.toml``.

@@ -31,31 +31,53 @@ The outputs are crossed, so outp - outn = +100 (inp - inn), with the gain referr
 
 The subcircuit is `.subckt dunlin_bridge avdd avss ena inp inn outp outn`. In power-down the outputs are not driven and rest near the bridge's common mode through Rf.
 
+## Layout
+
+The first stage with CMFB1 (stage1) and the feedback network (rfb) are drawn in Magic by one Tcl script each in layout/, from the kit's own device generators. The input pairs and the CMFB1 sense quad are interdigitated in common-centroid order with dummy fingers, and the Rin and Rf units of both halves are interleaved in one row with dummies at both ends. doc/stage1_layout.rst and doc/rfb_layout.rst describe both cells, and the pictures doc/stage1_layout.png and doc/rfb_layout.png are made from the built GDS by doc/plot_layout.py (`make plots`).
+
+| cell | area | wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| stage1 | 39414 um2 | 2039 fF | clean (KLayout deck and Magic) | match |
+| rfb | 56316 um2 | 798 fF | clean (KLayout deck and Magic) | match |
+
+Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb.toml) with one row on that block, and both end SIGNOFF PASS in `signoff run signoff/stage1.toml` and `signoff run signoff/rfb.toml`. The planted layout fault tests/faults/stage1_finger_swap.patch wires one finger of M1 into the M2 half, and stage1's LVS refuses it.
+
 ## Results
 
-Every figure below comes from the schematic (the five leaves netlisted from cells/ with estimated wire loads in the top level) in the sign-off run `signoff run signoff/dunlin_bridge.toml`. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. No row is yet judged on an extracted layout or on the model.
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. No row is judged on the model yet.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 89.99 dB | slow, sample 31 | schematic |
-| CMRR stretch | at least 90 dB | 89.99 dB (missed) | slow, sample 31 | schematic |
-| offset sigma (stretch) | at most 0.5 mV | 0.297 mV | tt, 40 samples | schematic |
-| gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | schematic |
-| THD at 100 Hz, 10 mV peak | at most -60 dB | -78.96 dB | fast | schematic |
-| noise, 0.5 Hz to 100 Hz | at most 3 uVrms | 1.18 uVrms | tt | schematic |
-| wake-up to 0.1% | at most 100 us | 41.2 us | slow | schematic |
-| supply current, active | at most 120 uA | 98.9 uA | tt, 27 C | schematic |
-| supply current, powered down | at most 100 nA | 12.1 nA | tt, 85 C | schematic |
-| channel gain, +10 mV and -10 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow | schematic |
-| duty-cycle settling error | at most 0.1% | 0.00035% | tt | schematic |
-| phase margin, differential loop | at least 45 deg | 122.7 deg | fast | schematic |
-| phase margin, first-stage cm loop | at least 45 deg | 111.4 deg | slow | schematic |
-| phase margin, second-stage cm loop | at least 45 deg | 103.6 deg | slow | schematic |
-| start-up after a 1 ms ramp | at most 100 us | 0 us | every corner | schematic |
+| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 87.12 dB | fast, sample 4 | extracted |
+| CMRR stretch | at least 90 dB | 87.12 dB (missed) | fast, sample 4 | extracted |
+| offset sigma (stretch) | at most 0.5 mV | 0.370 mV | tt, 40 samples | extracted |
+| gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | extracted |
+| THD at 100 Hz, 10 mV peak | at most -60 dB | -79.66 dB | fast | extracted |
+| noise, 0.5 Hz to 100 Hz | at most 3 uVrms | 1.18 uVrms | tt | extracted |
+| wake-up to 0.1% | at most 100 us | 39.75 us | slow | extracted |
+| supply current, active | at most 120 uA | 102.2 uA | tt, 27 C | extracted |
+| supply current, powered down | at most 100 nA | 0.33 nA | tt, 85 C | extracted |
+| channel gain, +10 mV and -10 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow | extracted |
+| duty-cycle settling error | at most 0.1% | 0.0003% | tt | extracted |
+| phase margin, differential loop | at least 45 deg | 124.8 deg | fast | extracted |
+| phase margin, first-stage cm loop | at least 45 deg | 118.2 deg | slow | extracted |
+| phase margin, second-stage cm loop | at least 45 deg | 97.0 deg | slow | extracted |
+| start-up after a 1 ms ramp | at most 100 us | 0 us | every corner | extracted |
 | model against transistors | at most 0.2 dB | not built | | |
-| first-stage headroom (project's own row) | at least 50 mV | 170 mV | slow, 1.6 V input common mode, PMOS tail | schematic |
 
-The verdict is SIGNOFF OPEN. Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
+Rows of the project's own:
+
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| first-stage headroom | at least 50 mV | 170 mV | slow, PMOS fixed tail | stage1 schematic, the rest extracted |
+| first-stage cm loop, least clearance from -180 degrees while its gain is above one, 10 samples | at least 30 deg | 36.6 deg | slow, sample 1 | extracted |
+| recovery from a 30 mV overload stepped to 5 mV, 10 samples | at most 100 us | 53.85 us | slow, sample 1 | extracted |
+| outputs inside the rails through power-down | at least 0 mV | 1187 mV | slow | extracted |
+| the same at tt, 85 C | at least 0 mV | 1276 mV | tt, 85 C | extracted |
+| stage1: first-stage gain at 100 Hz, in the channel (signoff/stage1.toml) | at least 54 dB | 54.75 dB | fast | stage1 extracted, the rest schematic |
+| rfb: gain set by the network with the bridge (signoff/rfb.toml) | 39.85 dB to 40.15 dB | 39.95 dB to 40.04 dB | fast, slow | rfb extracted |
+
+The closed-loop bandwidth, printed by the gain bench, is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast in the same run, just under the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The verdict is SIGNOFF OPEN. Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -67,19 +89,21 @@ The tests of the project's own measurement script:
 
     make test
 
-`make sim BENCH=wakeup CORNER=slow` runs any bench at one corner, and `make signoff` runs the whole sign-off. CI (`bash .ci/run`) netlists the leaves, runs `make test`, prints the pending list and runs the whole sign-off.
+`make sim BENCH=wakeup CORNER=slow` runs any bench at one corner, `make layout` draws stage1 and rfb into build/layout/, and `make signoff` runs every configuration in signoff/. `make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records what they gave. CI (`bash .ci/run`) netlists the leaves, draws the layouts, runs `make test`, prints the pending list and runs every configuration in signoff/ whole.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem and ngspice, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh and make.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh and make. The layout pictures need the Python that has the klayout module ($PYTHON_EXE).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | the five xschem leaves (enable, bias, stage1, stage2, rfb); rfb.sch is generated by rfb_gen.tcl |
+| layout/ | the Magic scripts that draw stage1 and rfb |
 | netlist/ | the macro in SPICE, with the loop-break points of its core |
 | benches/ | one ngspice deck per figure, the shared bridge fixture and measure.tcl, which reads the fourier and loop-gain output |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of measure.tcl and their cases |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the sign-off configuration of the macro, the configurations of the drawn cells, the copy of the locked limits and the pending list |
+| crossings/ | the configuration that adds the crossing corners to the sign-off one |
+| tests/ | tests of measure.tcl and their cases, and the planted faults |
+| doc/ | the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
