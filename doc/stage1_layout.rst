@@ -3,6 +3,10 @@ Stage 1 layout
 
 The first stage (current-reuse OTA, CMFB1 and its power-down switches) is drawn by layout/stage1.tcl, a Magic script run in batch by ``make build/layout/stage1.gds``. Every device is placed by the kit's own generator with its guard ring, and every wire is painted by the script. The cell covers 39414 um2 (the area signoff reports in ``signoff run signoff/stage1.toml``).
 
+.. image:: stage1_layout.png
+
+The picture is made from the built GDS by ``$PYTHON_EXE doc/plot_layout.py stage1`` (``make plots``).
+
 Floorplan
 ---------
 
