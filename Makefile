@@ -66,6 +66,7 @@ clean:
 CROSSINGS := crossings/dunlin_bridge_crossings.toml
 CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high fast_slow_passives slow_fast_passives
 CROSSING_BENCHES := gain loops headroom wakeup startup supply thd channel powerdown overload cmrr
+CROSSING_JOBS ?= 2
 
 .PHONY: crossings
 
@@ -75,7 +76,7 @@ crossings: netlist layout
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner -j 2 >build/crossings/$$bench.$$corner.log 2>&1 \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner -j $(CROSSING_JOBS) >build/crossings/$$bench.$$corner.log 2>&1 \
 	      || failed="$$failed $$bench/$$corner"; \
 	    cat build/crossings/$$bench.$$corner.log; \
 	  done; \

@@ -42,7 +42,7 @@ The active supply current is read from the idd deck under the bench name supply,
 Results
 -------
 
-Every figure comes from the schematic (the leaves netlisted from cells/ with estimated wire loads in the top level) in one run of `make crossings`, which calls `signoff sim crossings/dunlin_bridge_crossings.toml BENCH --corner CORNER -j 2` for each bench and corner. Rows marked with a limit are judged by signoff, the others are recorded only. cmrr is the least of 40 mismatch samples and three input common modes, and offset is the sigma of the same 40 samples.
+Every figure comes from one run of ``make crossings CROSSING_JOBS=8``, which calls ``signoff sim crossings/dunlin_bridge_crossings.toml BENCH --corner CORNER -j 8`` for each bench and corner. stage1 and rfb are extracted from their layouts (capacitance only), as in the sign-off run, and the other leaves are simulated as netlisted from cells/. Rows marked with a limit are judged by signoff, the others are recorded only. cmrr is the least of 40 mismatch samples and three input common modes, and offset is the sigma of the same 40 samples. The run ended with no missed row and no run without a value.
 
 .. list-table::
    :header-rows: 1
@@ -60,49 +60,63 @@ Every figure comes from the schematic (the leaves netlisted from cells/ with est
      - 39.91
      - 39.91
      - 40.03
-     - 39.89
+     - 39.88
+   * - bandwidth_khz
+     - none
+     - 26.5
+     - 44.6
+     - 46.4
+     - 25.6
+     - 47.4
    * - channel gain_db
      - 39.7 to 40.3
      - 40.02
-     - 39.91
+     - 39.90
      - 39.90
      - 40.03
      - 39.88
    * - pm_dm_deg
      - at least 45
-     - 128.2
-     - 126.0
-     - 126.3
+     - 128.8
+     - 127.2
+     - 127.1
      - 130.3
-     - 135.8
+     - 140.0
    * - pm_cm1_deg
      - at least 45
-     - 114.2
-     - 118.3
-     - 118.2
-     - 115.4
-     - 109.5
+     - 118.8
+     - 123.0
+     - 121.1
+     - 118.0
+     - 122.8
    * - pm_cm2_deg
      - at least 45
-     - 102.8
-     - 110.9
-     - 108.2
-     - 118.7
-     - 88.4
+     - 99.6
+     - 112.1
+     - 107.4
+     - 119.2
+     - 76.0
+   * - clearance_cm1_deg, least of 10 samples
+     - at least 30
+     - 42.2
+     - 49.3
+     - 43.2
+     - 45.2
+     - 40.6
    * - headroom margin_min_mv
      - at least 50
      - 284.8
      - 274.4
      - 488.1
-     - 229.1
+     - 255.5
      - 139.2
    * - wakeup_us
      - at most 100
-     - 44.7
-     - 27.4
-     - 26.2
-     - 46.4
-     - 26.0
+     - 40.5
+     - 24.2
+     - 23.1
+     - 42.1
+     - 22.9
    * - startup start_us
      - at most 100
      - 0
@@ -119,52 +133,59 @@ Every figure comes from the schematic (the leaves netlisted from cells/ with est
      - 75.0
    * - idd_active_ua
      - none here
-     - 99.0
-     - 144.7
-     - 103.1
-     - 95.9
-     - 106.3
+     - 101.8
+     - 150.4
+     - 106.8
+     - 99.4
+     - 109.3
    * - idd_pd_na
      - none here
-     - 0.19
-     - 0.45
-     - 0.17
-     - 0.52
-     - 0.16
+     - 0.24
+     - 0.50
+     - 0.23
+     - 0.57
+     - 0.21
    * - thd_db
      - at most -60
-     - -83.1
-     - -81.0
-     - -90.5
-     - -73.0
-     - -89.2
+     - -82.3
+     - -79.9
+     - -90.7
+     - -74.6
+     - -88.3
    * - powerdown rail_margin_mv
      - at least 0
-     - 1175.8
-     - 1162.3
-     - 1445.7
-     - 1394.2
-     - 1212.9
-   * - cmrr_db
+     - 1180.3
+     - 1131.7
+     - 1392.7
+     - 1372.5
+     - 1189.3
+   * - overload_recovery_us, worst of 10 samples
+     - at most 100
+     - 53.85
+     - 32.15
+     - 30.65
+     - 54.65
+     - 32.05
+   * - cmrr_db, least of 40 samples
      - at least 75 (stretch 90)
-     - 92.2
-     - 92.6
-     - 91.8
-     - 80.0 (stretch missed)
-     - 91.5
-   * - offset_mv, sigma
+     - 90.71
+     - 91.62
+     - 90.76
+     - 78.00 (stretch missed)
+     - 89.67 (stretch missed)
+   * - offset_mv, sigma of 40 samples
      - stretch at most 0.5
-     - 0.301
-     - 0.299
-     - 0.291
-     - 0.301
-     - 0.291
+     - 0.376
+     - 0.372
+     - 0.364
+     - 0.376
+     - 0.364
 
-Every binding row holds at every crossing. The least margins are the second-stage common-mode loop at slow_fast_passives (88.4 degrees) and the first-stage headroom at the same corner (139 mV on the fixed PMOS tail).
+Every binding row holds at every crossing. The least margins are the CMRR at fast_slow_passives (78.0 dB against 75 dB), the second-stage common-mode loop at slow_fast_passives (76.0 degrees) and the first-stage headroom at the same corner (139 mV on the fixed PMOS tail). The closed-loop bandwidth falls to 25.6 kHz with fast transistors and high passives, and wake-up there is 42.1 us.
 
 Misses
 ------
 
-The CMRR stretch row (90 dB) is missed at fast_slow_passives by 17 of 40 samples. The least is 79.99 dB in sample 17, at the tone's trough (input common mode 100 mV below avdd/2), while the same sample reads 87.6 dB at avdd/2 and 90.8 dB at the crest. At the fast corner the same sample reads 89.39 dB at the trough. The binding 75 dB row still holds.
+The CMRR stretch row (90 dB) is missed at fast_slow_passives by 15 of 40 samples, least 78.0 dB in sample 4, and at slow_fast_passives by one sample, 89.67 dB in sample 17. The binding 75 dB row still holds, with 3 dB to spare at fast_slow_passives.
 
-The miss points to the first stage, although the mechanism below has not been isolated by a separate run. With fast transistors and high resistors the beta multiplier makes less current (1.96 uA in a bias branch against 3.08 uA at the fast corner), the stage-2 replica's gate voltage sits closer to avdd, and CMFB1 holds the stage-1 outputs higher (2.314 V against 2.172 V at the trough). These operating points were read with an op at the trough in copies of the headroom runs at both corners. The PMOS input pair then keeps only 229 mV of saturation margin at the trough (383 mV at the fast corner, headroom bench), and its lower output resistance would convert more of the common-mode tone into a differential error. A fix belongs in the first stage or in how the replica sets its level, and is not made here.
+An earlier run of the same crossings on the schematic, before stage1 and rfb were drawn, showed the worst sample at the tone's trough (79.99 dB there against 87.6 dB at avdd/2 and 90.8 dB at the crest). With fast transistors and high resistors the beta multiplier makes less current (1.96 uA in a bias branch against 3.08 uA at the fast corner), CMFB1 holds the stage-1 outputs higher, and the PMOS input pair keeps less saturation margin at the trough (255.5 mV here against 416.7 mV at the fast corner in the sign-off run). Its lower output resistance then converts more of the common-mode tone into a differential error. That path has not been isolated by a separate run, and no fix is made here. The miss is listed in signoff/pending.
