@@ -5,4 +5,6 @@ With Cf of 20 um by 20 um (about 0.8 pF) across each Rf, the closed-loop bandwid
 
 Cause. The 105 units of each Rf carry their own capacitance to the substrate, which adds to Cf.
 
-Fix. Cf is 19 um by 19 um (about 0.74 pF). The block runs then gave 38.1 kHz at tt, 46.1 kHz at fast and 32.1 kHz at slow, where Rf and Cf are both high. Wake-up at slow is 41.2 us in the sign-off run on the schematic, inside its limit.
+Fix. Cf is 19 um by 19 um (about 0.74 pF). The block runs then gave 38.1 kHz at tt, 46.1 kHz at fast and 32.1 kHz at slow, where Rf and Cf are both high. Wake-up at slow was 41.2 us in the sign-off run on the schematic at that time, inside its limit.
+
+Those block runs are not repeatable from the project. The gain bench now prints the closed-loop bandwidth of the whole channel: 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast in the sign-off run ``signoff run signoff/dunlin_bridge.toml``, with stage1 and rfb extracted. The figure at tt lies just under the window, which is listed in signoff/pending. Wake-up, which the window protects, is 39.75 us at slow in the same run.
