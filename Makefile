@@ -54,8 +54,9 @@ sim: netlist
 duty: netlist
 	signoff sim $(CONFIG) duty --corner tt
 
+# every configuration runs whole, and any that fails fails the target
 signoff: netlist layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:
 	tclsh tests/measure_test.tcl

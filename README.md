@@ -89,7 +89,7 @@ The tests of the project's own measurement script:
 
     make test
 
-`make sim BENCH=wakeup CORNER=slow` runs any bench at one corner, `make layout` draws stage1 and rfb into build/layout/, and `make signoff` runs every configuration in signoff/. `make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records what they gave. CI (`bash .ci/run`) netlists the leaves, draws the layouts, runs `make test`, prints the pending list and runs every configuration in signoff/ whole.
+`make sim BENCH=wakeup CORNER=slow` runs any bench at one corner, `make layout` draws stage1 and rfb into build/layout/, and `make signoff` runs every configuration in signoff/ whole. `make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records what they gave. CI (`bash .ci/run`) netlists the leaves, draws the layouts, runs `make test`, prints the pending list and runs every configuration in signoff/ whole.
 
 ## Tools
 
