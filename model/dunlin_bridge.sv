@@ -62,8 +62,12 @@ module dunlin_bridge #(
   real a2;
   real c_p;
   real c_n;
+  real q_p;
+  real q_n;
   real k_p;
   real k_n;
+  real drive_p;
+  real drive_n;
   real relax_p;
   real relax_n;
 
@@ -219,11 +223,15 @@ module dunlin_bridge #(
     a1 = $exp(-2.0 * PI * P1_HZ * STEP);
     a2 = $exp(-2.0 * PI * P2_HZ * STEP);
 
-    // Cf of each half sees Rf in parallel with Rin and the source
+    // Cf of each half sees Rf in parallel with Rin and the source. This pole is far faster than
+    // the closed loop that it sets, so its drive is taken as a ramp over the step (first-order
+    // hold); a drive held at its end value would move the closed-loop pole by up to 30%.
     k_p = RF_P / (RF_P + RIN_P + RSRC);
     k_n = RF_N / (RF_N + RIN_N + RSRC);
     c_p = $exp(-STEP / (CF * RF_P * (RIN_P + RSRC) / (RF_P + RIN_P + RSRC)));
     c_n = $exp(-STEP / (CF * RF_N * (RIN_N + RSRC) / (RF_N + RIN_N + RSRC)));
+    q_p = (1.0 - c_p) * (CF * RF_P * (RIN_P + RSRC) / (RF_P + RIN_P + RSRC)) / STEP;
+    q_n = (1.0 - c_n) * (CF * RF_N * (RIN_N + RSRC) / (RF_N + RIN_N + RSRC)) / STEP;
 
     // powered down, outn rests on inp through Rf and Rin, and outp on inn
     relax_p = $exp(-STEP / (CLOAD * (RF_P + RIN_P + RSRC)));
@@ -240,8 +248,10 @@ module dunlin_bridge #(
       outn = relax_p * outn + (1.0 - relax_p) * vin_p;
       outp = relax_n * outp + (1.0 - relax_n) * vin_n;
     end
-    cf_p = k_p * (outn - vin_p);
-    cf_n = k_n * (outp - vin_n);
+    drive_p = outn - vin_p;
+    drive_n = outp - vin_n;
+    cf_p = k_p * drive_p;
+    cf_n = k_n * drive_n;
     sump = outn - cf_p;
     sumn = outp - cf_n;
 
@@ -281,10 +291,10 @@ module dunlin_bridge #(
     logic converged;
 
     // summing nodes: sump = (1 - g_p) outn + base_p, sumn = (1 - g_n) outp + base_n
-    g_p = (1.0 - c_p) * k_p;
-    g_n = (1.0 - c_n) * k_n;
-    base_p = g_p * vin_p - c_p * cf_p;
-    base_n = g_n * vin_n - c_n * cf_n;
+    g_p = (1.0 - q_p) * k_p;
+    g_n = (1.0 - q_n) * k_n;
+    base_p = g_p * vin_p - c_p * cf_p - (q_p - c_p) * k_p * drive_p;
+    base_n = g_n * vin_n - c_n * cf_n - (q_n - c_n) * k_n * drive_n;
     mid = 0.5 * (avdd + avss);
 
     // stage poles: stage2' = held + loop * u, u the stage-1 input at the end of the step
@@ -335,10 +345,17 @@ module dunlin_bridge #(
     if (!converged)
       $fatal(1, "dunlin_bridge %m: loop solution did not converge at %t", $realtime);
 
-    // stage 1 from the solved input, both states clamped so that a railed loop cannot wind up
-    sp = (1.0 - g_p) * limit(VOCM - 0.5 * x) + base_p;
-    sn = (1.0 - g_n) * limit(VOCM + 0.5 * x) + base_n;
-    u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
+    // stage 1 follows from the solved x. Taking u back from the summing nodes would cancel two
+    // values near avdd/2 and lift the rounding by the whole loop gain.
+    if (loop != 0.0) begin
+      u = (x - held) / loop;
+    end else begin
+      sp = (1.0 - g_p) * limit(VOCM - 0.5 * x) + base_p;
+      sn = (1.0 - g_n) * limit(VOCM + 0.5 * x) + base_n;
+      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
+    end
+
+    // both states clamped so that a railed loop cannot wind up
     stage1 = a1 * stage1 + (1.0 - a1) * A1 * u;
     swing = avdd - avss;
     if (stage1 > swing)
@@ -355,8 +372,10 @@ module dunlin_bridge #(
     // outputs, then the feedback network
     outp = limit(VOCM + 0.5 * stage2);
     outn = limit(VOCM - 0.5 * stage2);
-    cf_p = c_p * cf_p + g_p * (outn - vin_p);
-    cf_n = c_n * cf_n + g_n * (outp - vin_n);
+    cf_p = c_p * cf_p + g_p * (outn - vin_p) + (q_p - c_p) * k_p * drive_p;
+    cf_n = c_n * cf_n + g_n * (outp - vin_n) + (q_n - c_n) * k_n * drive_n;
+    drive_p = outn - vin_p;
+    drive_n = outp - vin_n;
     sump = outn - cf_p;
     sumn = outp - cf_n;
     idd = IDD_ON;

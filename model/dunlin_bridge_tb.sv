@@ -25,13 +25,14 @@ module dunlin_bridge_tb;
 
   localparam real PI = 3.141592653589793;
   localparam real SIGNAL = 5.0e-3;
+  localparam real RSRC = 2500.0;
 
   localparam real GAIN_STEP = 1.0e-6;
   localparam real WIDE_STEP = 20.0e-9;
   localparam real WAKE_STEP = 20.0e-9;
   localparam real QUIET_STEP = 1.0e-3;
 
-  localparam integer RECORD = 16384;
+  localparam integer RECORD = 32768;
   localparam integer WAKE_SAMPLES = 15000;
 
 `define MODEL_PARAMETERS \
@@ -52,16 +53,16 @@ module dunlin_bridge_tb;
 
   // the transistor transients are noiseless, so only the noise record carries noise
 
-  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(GAIN_STEP), .SEED(1)) gain_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(GAIN_STEP), .SEED(1)) gain_dut (
     .avdd(avdd), .avss(avss), .ena(ena_on), .inp(gain_inp), .inn(gain_inn), .outp(gain_outp), .outn(gain_outn));
 
-  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(WIDE_STEP), .SEED(2)) wide_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(WIDE_STEP), .SEED(2)) wide_dut (
     .avdd(avdd), .avss(avss), .ena(ena_on), .inp(wide_inp), .inn(wide_inn), .outp(wide_outp), .outn(wide_outn));
 
-  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(WAKE_STEP), .SEED(3)) wake_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(WAKE_STEP), .SEED(3)) wake_dut (
     .avdd(avdd), .avss(avss), .ena(wake_ena), .inp(wake_inp), .inn(wake_inn), .outp(wake_outp), .outn(wake_outn));
 
-  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(EN_WHITE), .STEP(QUIET_STEP), .SEED(4)) quiet_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(EN_WHITE), .RSRC(RSRC), .STEP(QUIET_STEP), .SEED(4)) quiet_dut (
     .avdd(avdd), .avss(avss), .ena(ena_on), .inp(quiet_inp), .inn(quiet_inn), .outp(quiet_outp), .outn(quiet_outn));
 
   real gain;
@@ -205,6 +206,7 @@ module dunlin_bridge_tb;
     real step_ns;
     real release_time;
     real final_level;
+    real ideal;
     real expected;
     real last_out;
     real pd_sum;
@@ -241,7 +243,8 @@ module dunlin_bridge_tb;
     final_level = final_level / (WAKE_SAMPLES - $rtoi(270.0e-6 / WAKE_STEP));
 
     // a model that never woke would read as settled at once
-    expected = SIGNAL * 0.5 * (RF_P / (RIN_P + 2500.0) + RF_N / (RIN_N + 2500.0));
+    ideal = 0.5 * (RF_P / (RIN_P + RSRC) + RF_N / (RIN_N + RSRC));
+    expected = SIGNAL * ideal / (1.0 + (1.0 + ideal) / (A1 * A2));
     if (final_level < 0.95 * expected || final_level > 1.05 * expected)
       $fatal(1, "dunlin_bridge_tb: wake-up final level %g V is not within 5%% of %g V", final_level, expected);
 
@@ -254,7 +257,7 @@ module dunlin_bridge_tb;
     wakeup = last_out > release_time ? last_out - release_time : 0.0;
   endtask
 
-  // noise record at 1 ms steps, then its power over 0.5 Hz to 100 Hz
+  // noise record of 32.8 s at 1 ms steps, then its power over 0.5 Hz to 100 Hz
 
   task automatic fft(input integer size);
     integer i;
@@ -330,8 +333,9 @@ module dunlin_bridge_tb;
     mean = 0.0;
     for (n = 0; n < RECORD; n = n + 1)
       mean = mean + record[n] / RECORD;
+    // a Hann window, scaled to keep the power, stops the flicker below 0.5 Hz leaking into the band
     for (n = 0; n < RECORD; n = n + 1) begin
-      spectrum_re[n] = record[n] - mean;
+      spectrum_re[n] = (record[n] - mean) * $sqrt(8.0 / 3.0) * (0.5 - 0.5 * $cos(2.0 * PI * n / RECORD));
       spectrum_im[n] = 0.0;
     end
     fft(RECORD);

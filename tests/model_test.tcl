@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tests/model_test.tcl (from the project root)
+# a case that fails and is named in known_limits is printed as a listed miss and does not fail the run
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set model [file join $root model dunlin_bridge.sv]
+set testbench [file join $root model dunlin_bridge_tb.sv]
+set checks [file join $cases model_checks_tb.sv]
+set work [file join $root build model_tests]
+file delete -force $work
+file mkdir $work
+
+set known_limits {}
+
+set failed {}
+set listed {}
+set passed 0
+
+proc report {name ok detail} {
+    global failed listed known_limits passed
+    if {$ok} {
+        puts "pass  $name: $detail"
+        incr passed
+    } elseif {$name in $known_limits} {
+        puts "miss  $name (listed): $detail"
+        lappend listed $name
+    } else {
+        puts "FAIL  $name: $detail"
+        lappend failed $name
+    }
+}
+
+# compile and run one testbench on one parameter set; returns {status output}
+proc run_model {case params bench} {
+    global work cases model
+    set folder [file join $work $case]
+    file mkdir $folder
+    file copy -force [file join $cases $params] [file join $folder model_params.svh]
+    set binary [file join $folder model.vvp]
+    if {[catch {exec iverilog -g2012 -I $folder -o $binary $model $bench 2>@1} output]} {
+        return [list 1 $output]
+    }
+    set status [catch {exec vvp -n $binary 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+proc figures_of {output} {
+    return [regexp -all -line -inline {^\S+ = \S+$} $output]
+}
+
+proc db {ratio} {
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# checks one figure of a finished run against an expected value
+proc expect {case result name expected tolerance} {
+    lassign $result status output
+    set value [figure $output $name]
+    if {$status != 0 || $value eq ""} {
+        report $case 0 "no $name (exit $status): [string range $output 0 400]"
+    } else {
+        report $case [expr {abs($value - $expected) <= $tolerance}] \
+            "$name = $value, expected [format %.4f $expected] within $tolerance"
+    }
+}
+
+proc expect_refusal {case result} {
+    lassign $result status output
+    set given [figures_of $output]
+    report $case [expr {$status != 0 && [llength $given] == 0}] \
+        "exit $status, figures {$given}: [lindex [split [string trim $output] \n] 0]"
+}
+
+# expected figures, typed from the parameter sets
+
+set rin 47.0e3
+set rf 4.8e6
+set cf 0.8e-12
+set rsrc 2500.0
+set ideal [expr {$rf / ($rin + $rsrc)}]
+set pi [expr {acos(-1.0)}]
+
+# in-band power of en^2 (1 + fc/f) over the bins of the 32768-point record at 1 ms
+proc band_rms {white corner} {
+    set resolution [expr {1.0 / 32.768}]
+    set power 0.0
+    for {set k 1} {$k < 16384} {incr k} {
+        set f [expr {$k * $resolution}]
+        if {$f >= 0.5 && $f <= 100.0} {
+            set power [expr {$power + $white * $white * (1.0 + $corner / $f) * $resolution}]
+        }
+    }
+    return [expr {sqrt($power) * 1e6}]
+}
+
+# gain, bandwidth and white noise with near-ideal stages
+
+set result [run_model ideal model_ideal.svh $testbench]
+expect gain_known $result model_gain_db [db $ideal] 0.01
+expect bandwidth_known $result model_bandwidth_khz [expr {1e-3 / (2.0 * $pi * $rf * $cf)}] [expr {0.01e-3 / (2.0 * $pi * $rf * $cf)}]
+expect noise_white $result model_noise_uvrms [band_rms 20e-9 0.0] [expr {0.05 * [band_rms 20e-9 0.0]}]
+expect idd_active $result model_idd_ua 102.0 0.001
+expect idd_powered_down $result model_idd_pd_na 0.33 0.0001
+
+set result [run_model finite model_finite.svh $testbench]
+expect gain_finite $result model_gain_db [db [expr {$ideal / (1.0 + (1.0 + $ideal) / 1000.0)}]] 0.01
+
+set result [run_model flicker model_flicker.svh $testbench]
+expect noise_flicker $result model_noise_uvrms [band_rms 20e-9 100.0] [expr {0.12 * [band_rms 20e-9 100.0]}]
+
+# polarity and long steps
+
+set result [run_model checks_ideal model_ideal.svh $checks]
+set level [expr {$ideal * 5e-3 / (1.0 + (1.0 + $ideal) / 1e9)}]
+expect polarity_plus $result check_plus_v $level 1e-5
+expect polarity_minus $result check_minus_v [expr {-$level}] 1e-5
+foreach step {1us 50us 5ms} {
+    expect long_step_$step $result check_step_gain_db_$step [db $ideal] 0.001
+}
+expect long_step_settled $result check_step_spread_v 0.0 1e-9
+
+set result [run_model checks_tt model_tt.svh $checks]
+set tt_ideal [expr {5.25e6 / 52.5e3}]
+set tt_gain [db [expr {$tt_ideal / (1.0 + (1.0 + $tt_ideal) / (630.0 * 45.0))}]]
+foreach step {1us 50us 5ms} {
+    expect long_step_tt_$step $result check_step_gain_db_$step $tt_gain 0.001
+}
+expect long_step_tt_settled $result check_step_spread_v 0.0 1e-9
+
+# cmrr of a known resistor mismatch and of stage-1 conversion
+
+set k_p [expr {$rf / ($rf + $rin + $rsrc)}]
+set k_n [expr {4.8096e6 / (4.8096e6 + $rin + $rsrc)}]
+set result [run_model cmrr_mismatch model_mismatch.svh $checks]
+expect cmrr_mismatch $result check_cmrr_db [db [expr {($k_p + $k_n) / (2.0 * abs($k_p - $k_n))}]] 0.1
+
+set result [run_model cmrr_acd1 model_acd1.svh $checks]
+expect cmrr_acd1 $result check_cmrr_db [db [expr {1.0 / 3.0e-4}]] 0.1
+
+# wake-up moves with the bias start
+
+set short [figure [lindex [run_model wake_short model_wake_short.svh $testbench] 1] model_wakeup_us]
+set long [figure [lindex [run_model wake_long model_wake_long.svh $testbench] 1] model_wakeup_us]
+if {$short eq "" || $long eq ""} {
+    report wakeup_bias_start 0 "no wake-up figure: short {$short}, long {$long}"
+} else {
+    report wakeup_bias_start [expr {abs($long - $short - 20.0) <= 0.1 && $short > 5.0}] \
+        "5 us gives $short us, 25 us gives $long us, expected 20 us apart"
+}
+
+# refusals: each must end non-zero with no figure
+
+expect_refusal missing_define [run_model missing model_missing.svh $testbench]
+expect_refusal garbled_value [run_model garbled model_garbled.svh $testbench]
+expect_refusal negative_value [run_model negative model_negative.svh $testbench]
+expect_refusal default_parameter [run_model default model_tt.svh [file join $cases model_default_tb.sv]]
+
+puts ""
+puts "[llength $listed] listed misses"
+puts "$passed passed, [llength $failed] failed"
+if {[llength $failed] > 0} {
+    exit 1
+}
