@@ -84,3 +84,33 @@ crossings: netlist layout
 	  done; \
 	done; \
 	test -z "$$failed" || { echo "crossings that missed a row or gave no value:$$failed"; exit 1; }
+
+MODEL_PARAMS := build/model/tt/spec/model/tt/model_params.svh
+PARAMS ?= $(MODEL_PARAMS)
+
+.PHONY: linearity noise-record
+
+# the tt parameters come from the model bench; PARAMS=tests/cases/model_tt.svh runs without it
+$(MODEL_PARAMS): | netlist layout
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt -j 2
+	@test -s $@ || { echo "the model bench wrote no $@"; exit 1; }
+
+# PARAMS is copied on every run, under the name that the testbench includes, because a
+# copy kept from an earlier run would look up to date after PARAMS is changed
+linearity: $(PARAMS)
+	@mkdir -p build/model/linearity
+	cp $(PARAMS) build/model/linearity/model_params.svh
+	iverilog -g2012 -I build/model/linearity -o build/model/linearity/linearity.vvp \
+	  model/dunlin_bridge.sv model/dunlin_bridge_linearity_tb.sv
+	vvp -n build/model/linearity/linearity.vvp +table=build/model/linearity/linearity.txt \
+	  >build/model/linearity/linearity.log 2>&1; status=$$?; cat build/model/linearity/linearity.log; \
+	  test $$status -eq 0 && grep -q '^linearity_error_pct = ' build/model/linearity/linearity.log
+
+noise-record: $(PARAMS)
+	@mkdir -p build/model/noise
+	cp $(PARAMS) build/model/noise/model_params.svh
+	iverilog -g2012 -I build/model/noise -o build/model/noise/noise.vvp \
+	  model/dunlin_bridge.sv model/dunlin_bridge_noise_tb.sv
+	vvp -n build/model/noise/noise.vvp +table=build/model/noise/density.txt \
+	  >build/model/noise/noise.log 2>&1; status=$$?; cat build/model/noise/noise.log; \
+	  test $$status -eq 0 && grep -q '^noise_record_rms_uv = ' build/model/noise/noise.log

@@ -1,0 +1,107 @@
+`timescale 1ns/1ps
+`include "model_params.svh"
+
+module dunlin_bridge_linearity_tb;
+
+  localparam real VDD = `DB_VDD;
+  localparam real A1 = `DB_A1;
+  localparam real P1_HZ = `DB_P1_HZ;
+  localparam real A2 = `DB_A2;
+  localparam real P2_HZ = `DB_P2_HZ;
+  localparam real RIN_P = `DB_RIN_P;
+  localparam real RIN_N = `DB_RIN_N;
+  localparam real RF_P = `DB_RF_P;
+  localparam real RF_N = `DB_RF_N;
+  localparam real CF = `DB_CF;
+  localparam real ACD1 = `DB_ACD1;
+  localparam real EN_WHITE = `DB_EN_WHITE;
+  localparam real FC_HZ = `DB_FC_HZ;
+  localparam real T_BIAS = `DB_T_BIAS;
+  localparam real IDD_ON = `DB_IDD_ON;
+  localparam real IDD_PD = `DB_IDD_PD;
+  localparam real VOCM = `DB_VOCM;
+  localparam real VOUT_LO = `DB_VOUT_LO;
+  localparam real VOUT_HI = `DB_VOUT_HI;
+
+  localparam real PI = 3.141592653589793;
+  localparam real STEP = 1.0e-6;
+  localparam integer POINTS = 61;
+  localparam real SPAN = 15.0e-3;
+  localparam integer HOLD = 400;
+  localparam integer AVERAGE = 100;
+
+  real avdd = VDD;
+  real avss = 0.0;
+  logic ena = 1'b1;
+  real inp = 0.5 * VDD, inn = 0.5 * VDD, outp, outn;
+
+  // the settled transfer is wanted, so the noise is left out
+  dunlin_bridge #(
+    .VDD(VDD), .A1(A1), .P1_HZ(P1_HZ), .A2(A2), .P2_HZ(P2_HZ),
+    .RIN_P(RIN_P), .RIN_N(RIN_N), .RF_P(RF_P), .RF_N(RF_N), .CF(CF), .ACD1(ACD1),
+    .EN_WHITE(0.0), .FC_HZ(FC_HZ), .T_BIAS(T_BIAS), .IDD_ON(IDD_ON), .IDD_PD(IDD_PD),
+    .VOCM(VOCM), .VOUT_LO(VOUT_LO), .VOUT_HI(VOUT_HI), .STEP(STEP), .SEED(1)
+  ) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));
+
+  real imbalance [0:POINTS-1];
+  real settled [0:POINTS-1];
+  real sum_x, sum_y, sum_xx, sum_xy, slope, offset, deviation, worst, full_scale;
+  integer point;
+  integer n;
+  integer listing;
+  string table_path;
+
+  initial begin
+    #(0.5 * STEP * 1.0e9);
+
+    // sweep, each point held long enough to settle
+    for (point = 0; point < POINTS; point = point + 1) begin
+      imbalance[point] = -SPAN + 2.0 * SPAN * point / (POINTS - 1);
+      inp = 0.5 * VDD + 0.5 * imbalance[point];
+      inn = 0.5 * VDD - 0.5 * imbalance[point];
+      settled[point] = 0.0;
+      for (n = 1; n <= HOLD; n = n + 1) begin
+        #(STEP * 1.0e9);
+        if (n > HOLD - AVERAGE)
+          settled[point] = settled[point] + (outp - outn) / AVERAGE;
+      end
+    end
+
+    // least-squares line
+    sum_x = 0.0; sum_y = 0.0; sum_xx = 0.0; sum_xy = 0.0;
+    for (point = 0; point < POINTS; point = point + 1) begin
+      sum_x = sum_x + imbalance[point];
+      sum_y = sum_y + settled[point];
+      sum_xx = sum_xx + imbalance[point] ** 2;
+      sum_xy = sum_xy + imbalance[point] * settled[point];
+    end
+    slope = (POINTS * sum_xy - sum_x * sum_y) / (POINTS * sum_xx - sum_x ** 2);
+    offset = (sum_y - slope * sum_x) / POINTS;
+    full_scale = 2.0 * SPAN * slope;
+    if (!(slope > 0.0))
+      $fatal(1, "dunlin_bridge_linearity_tb: fitted gain %g is not positive", slope);
+
+    // deviation from the line, in percent of the fitted output span
+    if (!$value$plusargs("table=%s", table_path))
+      $fatal(1, "dunlin_bridge_linearity_tb: no +table=FILE given");
+    listing = $fopen(table_path, "w");
+    if (listing == 0)
+      $fatal(1, "dunlin_bridge_linearity_tb: cannot write %s", table_path);
+    $fdisplay(listing, "# imbalance_mv output_v deviation_pct");
+    worst = 0.0;
+    for (point = 0; point < POINTS; point = point + 1) begin
+      deviation = 100.0 * (settled[point] - offset - slope * imbalance[point]) / full_scale;
+      worst = deviation * deviation > worst * worst ? deviation : worst;
+      $fdisplay(listing, "%8.3f %12.6f %12.3e", imbalance[point] * 1.0e3, settled[point], deviation);
+    end
+    $fclose(listing);
+
+    $display("linearity_points = %0d", POINTS);
+    $display("linearity_gain = %.5f", slope);
+    $display("linearity_gain_db = %.5f", 20.0 * $log10(slope));
+    $display("linearity_offset_mv = %.5f", offset * 1.0e3);
+    $display("linearity_error_pct = %.3e", worst < 0.0 ? -worst : worst);
+    $finish;
+  end
+
+endmodule
