@@ -1,0 +1,211 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_extract.tcl]
+
+proc stop {message} {
+    puts "model bench stopped: [string map {"=" ""} $message]"
+    puts stderr $message
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        stop "$name is not set"
+    }
+    return $::env($name)
+}
+
+set run_dir [environment SIGNOFF_DIR]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set vdd [environment SIGNOFF_VDD]
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        stop "cannot read $path"
+    }
+}
+file mkdir $run_dir
+
+# one thread and the same compatibility mode as the plain benches
+set channel [open [file join $run_dir .spiceinit] w]
+puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
+close $channel
+
+# copy a deck into the run folder with the corner's header and cells in front of it
+# and its own includes made absolute
+proc prepare {deck name} {
+    set lines [extract::read_lines $deck]
+    set folder [file dirname $deck]
+    set out [list [lindex $lines 0] ".include $::header" ".include $::netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [file normalize [file join $folder [string trim $path {"'}]]]
+            if {![file readable $path]} {
+                stop "$deck includes $path, which cannot be read"
+            }
+            set line ".include $path"
+        }
+        lappend out $line
+    }
+    set copy [file join $::run_dir $name.spice]
+    set channel [open $copy w]
+    puts $channel [join $out "\n"]
+    close $channel
+    return $copy
+}
+
+proc simulate {deck name} {
+    set copy [prepare $deck $name]
+    set log [file join $::run_dir $name.log]
+    set here [pwd]
+    cd $::run_dir
+    set status [catch {exec ngspice -b $copy >& $log} message]
+    cd $here
+    if {$status} {
+        stop "ngspice failed on $name ($message), see $log"
+    }
+    set errors [extract::log_errors $log]
+    if {[llength $errors] > 0} {
+        stop "ngspice reported errors in $name, first: [lindex $errors 0] (see $log)"
+    }
+    return [extract::figures $log]
+}
+
+if {[catch {
+    set benches [file join $root benches]
+    set decks [file join $benches model]
+
+    # transistor figures from the channel's own benches
+    set gain [simulate [file join $benches gain.spice] gain]
+    set noise [simulate [file join $benches noise.spice] noise]
+    set wakeup [simulate [file join $benches wakeup.spice] wakeup]
+    set transistor [dict create \
+        gain_db [extract::figure $gain gain_db gain] \
+        bandwidth_khz [extract::figure $gain bandwidth_khz gain] \
+        noise_uvrms [extract::figure $noise noise_uvrms noise] \
+        wakeup_us [extract::figure $wakeup wakeup_us wakeup]]
+
+    # stage gains and poles
+    set stage_figures [simulate [file join $decks stages.spice] stages]
+    set stages [extract::table [file join $run_dir stages.dat]]
+    set frequency [extract::column $stages frequency]
+    foreach stage {a1 a2} {
+        set magnitude [extract::column $stages $stage]
+        set in_phase [lindex [extract::column $stages ${stage}_real] 0]
+        if {$in_phase < 0.99 * [lindex $magnitude 0]} {
+            extract::fail "$stage reads [lindex $magnitude 0] with a real part of $in_phase at [lindex $frequency 0] Hz, not an inverting stage"
+        }
+        lassign [extract::one_pole $frequency $magnitude $stage] gain_$stage pole_$stage
+    }
+    set acd1 [extract::figure $stage_figures acd1 stages]
+
+    # feedback network, each branch at 100 Hz and the rf corner with cf
+    simulate [file join $decks network.spice] network
+    set network [extract::table [file join $run_dir network.dat]]
+    set frequency [extract::column $network frequency]
+    if {abs([lindex $frequency 0] - 100.0) > 1e-6} {
+        extract::fail "the network sweep starts at [lindex $frequency 0] Hz, not 100 Hz"
+    }
+    foreach half {p n} {
+        set rin_$half [lindex [extract::column $network rin_$half] 0]
+        lassign [extract::one_pole $frequency [extract::column $network rf_$half] rf_$half] rf_$half corner_$half
+        set cf_$half [expr {1.0 / (2 * acos(-1) * [set rf_$half] * [set corner_$half])}]
+    }
+    set cf [expr {($cf_p + $cf_n) / 2}]
+
+    # noise density, fitted over the band that the noise figure integrates
+    simulate [file join $decks noise_density.spice] noise_density
+    set density [extract::table [file join $run_dir noise_density.dat]]
+    lassign [extract::flicker_fit [extract::column $density frequency] [extract::column $density density] 0.5 100 "noise density"] en_white fc
+
+    # currents, bias start and output common mode
+    set supply_figures [simulate [file join $decks supply.spice] supply]
+    set idd_on [extract::figure $supply_figures idd_on supply]
+    set idd_pd [extract::figure $supply_figures idd_pd supply]
+    set vocm [extract::figure $supply_figures vocm supply]
+    set supply [extract::table [file join $run_dir supply.dat]]
+    set t_bias [extract::settle_time [extract::column $supply time] [extract::column $supply supply] \
+        10e-6 $idd_on 0.1 "supply current after release"]
+
+    # railed outputs
+    set rails_figures [simulate [file join $decks rails.spice] rails]
+    lassign [extract::rails \
+        [list [extract::figure $rails_figures rising_high rails] [extract::figure $rails_figures falling_high rails]] \
+        [list [extract::figure $rails_figures rising_low rails] [extract::figure $rails_figures falling_low rails]]] \
+        vout_lo vout_hi
+
+    # parameters, each held to a range that any working corner stays inside
+    set parameters [list \
+        DB_VDD [extract::check_range vdd $vdd 2.9 3.7] \
+        DB_A1 [extract::check_range a1 $gain_a1 100 1e5] \
+        DB_P1_HZ [extract::check_range p1_hz $pole_a1 1 1e6] \
+        DB_A2 [extract::check_range a2 $gain_a2 10 1e4] \
+        DB_P2_HZ [extract::check_range p2_hz $pole_a2 100 1e8] \
+        DB_RIN_P [extract::check_range rin_p $rin_p 30e3 80e3] \
+        DB_RIN_N [extract::check_range rin_n $rin_n 30e3 80e3] \
+        DB_RF_P [extract::check_range rf_p $rf_p 3e6 8e6] \
+        DB_RF_N [extract::check_range rf_n $rf_n 3e6 8e6] \
+        DB_CF [extract::check_range cf $cf 0.2e-12 2e-12] \
+        DB_ACD1 [extract::check_range acd1 $acd1 -0.1 0.1] \
+        DB_EN_WHITE [extract::check_range en_white $en_white 1e-9 1e-6] \
+        DB_FC_HZ [extract::check_range fc_hz $fc 0 1e5] \
+        DB_T_BIAS [extract::check_range t_bias $t_bias 0 100e-6] \
+        DB_IDD_ON [extract::check_range idd_on $idd_on 20e-6 300e-6] \
+        DB_IDD_PD [extract::check_range idd_pd $idd_pd -1e-9 1e-6] \
+        DB_VOCM [extract::check_range vocm $vocm [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]] \
+        DB_VOUT_LO [extract::check_range vout_lo $vout_lo -0.1 [expr {0.3 * $vdd}]] \
+        DB_VOUT_HI [extract::check_range vout_hi $vout_hi [expr {0.7 * $vdd}] [expr {$vdd + 0.1}]]]
+
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
+    set channel [open [file join $run_dir model_params.svh] w]
+    puts $channel "// written by benches/model.tcl from the block runs at corner $corner"
+    foreach {name value} $parameters {
+        puts $channel "`define $name [format %.9g $value]"
+    }
+    close $channel
+
+    # real-number model
+    set compile_log [file join $run_dir iverilog.log]
+    if {[catch {exec iverilog -g2012 -I $run_dir -o [file join $run_dir model.vvp] \
+            [file join $root model dunlin_bridge.sv] [file join $root model dunlin_bridge_tb.sv] >& $compile_log} message]} {
+        stop "iverilog failed ($message), see $compile_log"
+    }
+    set model_log [file join $run_dir vvp.log]
+    if {[catch {exec vvp -n [file join $run_dir model.vvp] >& $model_log} message]} {
+        stop "the model failed ($message), see $model_log"
+    }
+    set model [extract::figures $model_log]
+    set model_figures {}
+    foreach name {model_gain_db model_bandwidth_khz model_noise_uvrms model_wakeup_us model_idd_ua model_idd_pd_na} {
+        lappend model_figures $name [extract::figure $model $name model]
+    }
+} message]} {
+    stop $message
+}
+
+# figures
+set printed [list \
+    a1_db [expr {20 * log10($gain_a1)}] \
+    p1_hz $pole_a1 \
+    a2_db [expr {20 * log10($gain_a2)}] \
+    p2_hz $pole_a2 \
+    rin_kohm [expr {($rin_p + $rin_n) / 2e3}] \
+    rin_p_kohm [expr {$rin_p / 1e3}] \
+    rin_n_kohm [expr {$rin_n / 1e3}] \
+    rf_mohm [expr {($rf_p + $rf_n) / 2e6}] \
+    rf_p_mohm [expr {$rf_p / 1e6}] \
+    rf_n_mohm [expr {$rf_n / 1e6}] \
+    cf_pf [expr {$cf * 1e12}] \
+    acd1 $acd1 \
+    en_white_nv [expr {$en_white * 1e9}] \
+    fc_hz $fc \
+    t_bias_us [expr {$t_bias * 1e6}] \
+    idd_on_ua [expr {$idd_on * 1e6}] \
+    idd_pd_na [expr {$idd_pd * 1e9}] \
+    vocm_v $vocm \
+    vout_lo_v $vout_lo \
+    vout_hi_v $vout_hi]
+lappend printed {*}$transistor {*}$model_figures
+lappend printed gain_error_db [expr {abs([dict get $model_figures model_gain_db] - [dict get $transistor gain_db])}]
+foreach {name value} $printed {
+    puts "$name = [format %.6g $value]"
+}

@@ -1,0 +1,235 @@
+namespace eval extract {}
+
+proc extract::fail {message} {
+    error $message
+}
+
+proc extract::is_finite {text} {
+    if {![string is double -strict $text]} {
+        return 0
+    }
+    # nan raises in expr, inf and overflowed text compare false
+    if {[catch {expr {abs($text) < 1e300}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+proc extract::read_lines {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split $text "\n"]
+}
+
+# simulator log
+
+# lines that void a run; ngspice reports a failed measure or a dropped analysis this way
+# and may still exit 0
+proc extract::log_errors {path} {
+    set found {}
+    foreach line [read_lines $path] {
+        if {[regexp -nocase {error|abort|fatal|timestep too small} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# every "name = value" line with a single value; a value that is not a finite number fails,
+# and so does a name given twice with different values
+proc extract::figures {path} {
+    set result [dict create]
+    foreach line [read_lines $path] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[llength [split $value]] > 1} {
+            continue
+        }
+        if {![is_finite $value]} {
+            fail "$path: unreadable figure '[string trim $line]'"
+        }
+        if {[dict exists $result $name] && [dict get $result $name] != $value} {
+            fail "$path: $name is given twice, as [dict get $result $name] and $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc extract::figure {figures name source} {
+    if {![dict exists $figures $name]} {
+        fail "$source gave no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# wrdata table
+
+# wrdata with wr_singlescale and wr_vecnames: a header of names, then one row per point
+proc extract::table {path} {
+    set names {}
+    set rows {}
+    foreach line [read_lines $path] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {$names eq ""} {
+            set names $fields
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            fail "$path: row '[string trim $line]' has [llength $fields] fields, the header [llength $names]"
+        }
+        foreach field $fields {
+            if {![is_finite $field]} {
+                fail "$path: unreadable value '$field'"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        fail "$path: fewer than two rows"
+    }
+    return [dict create path $path names $names rows $rows]
+}
+
+proc extract::column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        fail "[dict get $table path]: no column $name"
+    }
+    set values {}
+    foreach row [dict get $table rows] {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+proc extract::check_scale {values what {least_allowed 0}} {
+    set previous ""
+    foreach value $values {
+        if {$value < $least_allowed || ($previous ne "" && $value <= $previous)} {
+            fail "$what: the scale is not rising from $least_allowed at $value"
+        }
+        set previous $value
+    }
+}
+
+# fits
+
+# gain at the first point and the first frequency where the magnitude falls to 1/sqrt(2)
+# of it, interpolated on log scales
+proc extract::one_pole {frequencies magnitudes what} {
+    check_scale $frequencies $what 1e-300
+    foreach magnitude $magnitudes {
+        if {$magnitude <= 0} {
+            fail "$what: magnitude $magnitude is not positive"
+        }
+    }
+    set gain [lindex $magnitudes 0]
+    set level [expr {$gain / sqrt(2.0)}]
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        set high [lindex $magnitudes [expr {$i - 1}]]
+        set low [lindex $magnitudes $i]
+        if {$low < $level} {
+            set f1 [lindex $frequencies [expr {$i - 1}]]
+            set f2 [lindex $frequencies $i]
+            set share [expr {log($high / $level) / log($high / $low)}]
+            set pole [expr {$f1 * pow($f2 / $f1, $share)}]
+            return [list $gain $pole]
+        }
+    }
+    fail "$what: never falls 3 dB below [format %.6g $gain] up to [lindex $frequencies end] Hz"
+}
+
+# en^2 = white^2 (1 + corner / f) fitted to the density between low and high, each point
+# weighted by its own level so that the flicker decades and the white floor count alike
+proc extract::flicker_fit {frequencies densities low high what} {
+    check_scale $frequencies $what 1e-300
+    set count 0
+    foreach name {s sx sxx sy sxy} { set $name 0.0 }
+    foreach frequency $frequencies density $densities {
+        if {$frequency < $low || $frequency > $high} {
+            continue
+        }
+        if {$density <= 0} {
+            fail "$what: density $density at $frequency Hz is not positive"
+        }
+        set x [expr {1.0 / $frequency}]
+        set y [expr {$density * $density}]
+        set weight [expr {1.0 / ($y * $y)}]
+        set s [expr {$s + $weight}]
+        set sx [expr {$sx + $weight * $x}]
+        set sxx [expr {$sxx + $weight * $x * $x}]
+        set sy [expr {$sy + $weight * $y}]
+        set sxy [expr {$sxy + $weight * $x * $y}]
+        incr count
+    }
+    if {$count < 3} {
+        fail "$what: only $count points between $low Hz and $high Hz"
+    }
+    set determinant [expr {$s * $sxx - $sx * $sx}]
+    if {$determinant <= 0} {
+        fail "$what: the points between $low Hz and $high Hz do not span a fit"
+    }
+    set white_squared [expr {($sxx * $sy - $sx * $sxy) / $determinant}]
+    set flicker [expr {($s * $sxy - $sx * $sy) / $determinant}]
+    if {$white_squared <= 0 || $flicker < 0} {
+        fail "$what: fit gives white [format %.4g $white_squared] V^2/Hz and flicker [format %.4g $flicker] V^2, not a 1/f density"
+    }
+    return [list [expr {sqrt($white_squared)}] [expr {$flicker / $white_squared}]]
+}
+
+# time after start at which the record enters the band of fraction around final for good,
+# interpolated on the band edge; a record still outside at its end fails
+proc extract::settle_time {times values start final fraction what} {
+    check_scale $times $what
+    if {$final == 0} {
+        fail "$what: the final value is zero"
+    }
+    set band [expr {abs($final) * $fraction}]
+    set last_out -1
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $times $i] < $start} {
+            continue
+        }
+        if {abs([lindex $values $i] - $final) > $band} {
+            set last_out $i
+        }
+    }
+    if {$last_out == $count - 1} {
+        fail "$what: still outside the [expr {$fraction * 100}]% band at the end of the record"
+    }
+    if {$last_out < 0} {
+        return 0.0
+    }
+    set t1 [lindex $times $last_out]
+    set t2 [lindex $times [expr {$last_out + 1}]]
+    set v1 [lindex $values $last_out]
+    set v2 [lindex $values [expr {$last_out + 1}]]
+    set edge [expr {$v1 > $final ? $final + $band : $final - $band}]
+    set crossing [expr {$t1 + ($t2 - $t1) * ($v1 - $edge) / ($v1 - $v2)}]
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+# lowest and highest single output over both signs of the imbalance
+proc extract::rails {highs lows} {
+    return [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]
+}
+
+proc extract::check_range {name value low high} {
+    if {![is_finite $value]} {
+        fail "$name is $value, not a finite number"
+    }
+    if {$value < $low || $value > $high} {
+        fail "$name = [format %.6g $value] lies outside the plausible range $low to $high"
+    }
+    return $value
+}
