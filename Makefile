@@ -60,6 +60,7 @@ signoff: netlist layout
 
 test:
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_bench_test.tcl
 
 clean:
 	rm -rf build

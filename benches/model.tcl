@@ -90,10 +90,7 @@ if {[catch {
     set frequency [extract::column $stages frequency]
     foreach stage {a1 a2} {
         set magnitude [extract::column $stages $stage]
-        set in_phase [lindex [extract::column $stages ${stage}_real] 0]
-        if {$in_phase < 0.99 * [lindex $magnitude 0]} {
-            extract::fail "$stage reads [lindex $magnitude 0] with a real part of $in_phase at [lindex $frequency 0] Hz, not an inverting stage"
-        }
+        extract::inverting $magnitude [extract::column $stages ${stage}_real] $stage
         lassign [extract::one_pole $frequency $magnitude $stage] gain_$stage pole_$stage
     }
     set acd1 [extract::figure $stage_figures acd1 stages]

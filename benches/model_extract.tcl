@@ -123,6 +123,15 @@ proc extract::check_scale {values what {least_allowed 0}} {
 
 # fits
 
+# an inverting stage reads in phase once its minus sign is taken, at the first point
+proc extract::inverting {magnitudes in_phase what} {
+    set magnitude [lindex $magnitudes 0]
+    set real [lindex $in_phase 0]
+    if {$real < 0.99 * $magnitude} {
+        fail "$what: magnitude $magnitude with an in-phase part of $real at the first point, not an inverting stage"
+    }
+}
+
 # gain at the first point and the first frequency where the magnitude falls to 1/sqrt(2)
 # of it, interpolated on log scales
 proc extract::one_pole {frequencies magnitudes what} {
@@ -132,11 +141,11 @@ proc extract::one_pole {frequencies magnitudes what} {
             fail "$what: magnitude $magnitude is not positive"
         }
     }
-    set gain [lindex $magnitudes 0]
+    set gain [expr {double([lindex $magnitudes 0])}]
     set level [expr {$gain / sqrt(2.0)}]
     for {set i 1} {$i < [llength $magnitudes]} {incr i} {
-        set high [lindex $magnitudes [expr {$i - 1}]]
-        set low [lindex $magnitudes $i]
+        set high [expr {double([lindex $magnitudes [expr {$i - 1}]])}]
+        set low [expr {double([lindex $magnitudes $i])}]
         if {$low < $level} {
             set f1 [lindex $frequencies [expr {$i - 1}]]
             set f2 [lindex $frequencies $i]
@@ -162,7 +171,7 @@ proc extract::flicker_fit {frequencies densities low high what} {
             fail "$what: density $density at $frequency Hz is not positive"
         }
         set x [expr {1.0 / $frequency}]
-        set y [expr {$density * $density}]
+        set y [expr {double($density) * $density}]
         set weight [expr {1.0 / ($y * $y)}]
         set s [expr {$s + $weight}]
         set sx [expr {$sx + $weight * $x}]
@@ -210,10 +219,10 @@ proc extract::settle_time {times values start final fraction what} {
     if {$last_out < 0} {
         return 0.0
     }
-    set t1 [lindex $times $last_out]
-    set t2 [lindex $times [expr {$last_out + 1}]]
-    set v1 [lindex $values $last_out]
-    set v2 [lindex $values [expr {$last_out + 1}]]
+    set t1 [expr {double([lindex $times $last_out])}]
+    set t2 [expr {double([lindex $times [expr {$last_out + 1}]])}]
+    set v1 [expr {double([lindex $values $last_out])}]
+    set v2 [expr {double([lindex $values [expr {$last_out + 1}]])}]
     set edge [expr {$v1 > $final ? $final + $band : $final - $band}]
     set crossing [expr {$t1 + ($t2 - $t1) * ($v1 - $edge) / ($v1 - $v2)}]
     return [expr {max(0.0, $crossing - $start)}]

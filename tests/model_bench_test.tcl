@@ -1,0 +1,220 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tests/model_bench_test.tcl (from the project root)
+# a case that fails and is named in tests/misses is printed as a listed miss and does not fail the run
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_extract.tcl]
+set cases [file join $root tests cases]
+set work [file join $root build tests model_bench]
+file delete -force $work
+file mkdir $work
+
+set misses {}
+set misses_file [file join $root tests misses]
+if {[file exists $misses_file]} {
+    set channel [open $misses_file r]
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "#*" $line]} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    close $channel
+}
+
+set failed {}
+set passed 0
+
+proc report {name ok detail} {
+    global failed misses passed
+    if {$ok} {
+        puts "pass  $name: $detail"
+        incr passed
+    } elseif {$name in $misses} {
+        puts "miss  $name (listed): $detail"
+    } else {
+        puts "FAIL  $name: $detail"
+        lappend failed $name
+    }
+}
+
+# each expected value with its relative tolerance
+proc expect_values {name script expected} {
+    if {[catch {uplevel 1 $script} result]} {
+        report $name 0 "raised: $result"
+        return
+    }
+    set ok 1
+    set seen {}
+    foreach value $result pair $expected {
+        lassign $pair want tolerance
+        lappend seen [format %.6g $value]
+        if {$value eq "" || abs($value - $want) > $tolerance * abs($want)} {
+            set ok 0
+        }
+    }
+    report $name $ok "got [join $seen {, }], expected [join [lmap pair $expected {format %.6g [lindex $pair 0]}] {, }]"
+}
+
+proc expect_failure {name script} {
+    if {[catch {uplevel 1 $script} result]} {
+        report $name 1 "refused: $result"
+    } else {
+        report $name 0 "accepted, gave $result"
+    }
+}
+
+proc sweep {start stop per_decade} {
+    set points {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$start * pow(10.0, double($i) / $per_decade)}]
+    }
+    return $points
+}
+
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format %.10e $value}] {  }]"
+    }
+    close $channel
+    return $path
+}
+
+# one-pole fit
+
+foreach {label gain pole} {stage1 707.6 228.0 stage2 46.8 20200.0} {
+    set frequencies [sweep 1.0 1e8 20]
+    set magnitudes [lmap f $frequencies {expr {$gain / sqrt(1 + ($f / $pole) ** 2)}}]
+    expect_values one_pole_$label {extract::one_pole $frequencies $magnitudes $label} \
+        [list [list $gain 1e-4] [list $pole 0.01]]
+}
+
+# a response that dips through the level, comes back and falls again keeps its first
+# crossing, whichever of the two is deeper
+set frequencies {1 10 100 1000 10000 100000}
+foreach {label magnitudes} {
+    shallow_then_deep {10 10 6 10 10 3}
+    deep_then_shallow {10 10 3 10 10 6}
+} {
+    set low [lindex $magnitudes 2]
+    set expected [expr {10.0 * pow(10.0, log(10.0 / (10.0 / sqrt(2.0))) / log(10.0 / $low))}]
+    expect_values one_pole_first_crossing_$label {lindex [extract::one_pole $frequencies $magnitudes $label] 1} \
+        [list [list $expected 1e-6]]
+}
+
+expect_failure one_pole_never_crosses {extract::one_pole {1 10 100 1000} {50 49 48 47} flat}
+expect_failure one_pole_falling_scale {extract::one_pole {1 100 10 1000} {50 40 20 10} disordered}
+expect_failure one_pole_negative_magnitude {extract::one_pole {1 10 100 1000} {50 40 -20 10} negative}
+
+# stage polarity
+
+expect_values inverting_stage {extract::inverting {707.6 707.5} {707.5 707.4} a1; list 1} {{1 0}}
+expect_failure non_inverting_stage {extract::inverting {707.6 707.5} {-707.5 -707.4} a1}
+expect_failure quadrature_stage {extract::inverting {707.6 707.5} {10.0 9.0} a1}
+
+# flicker fit
+
+foreach {label white corner} {bench_like 45e-9 120.0 low_corner 100e-9 5.0} {
+    set frequencies [sweep 0.1 1e6 10]
+    set densities [lmap f $frequencies {expr {$white * sqrt(1 + $corner / $f)}}]
+    expect_values flicker_fit_$label {extract::flicker_fit $frequencies $densities 0.5 100 $label} \
+        [list [list $white 1e-3] [list $corner 1e-3]]
+}
+set frequencies [sweep 0.1 1e6 10]
+expect_failure flicker_fit_rising_density \
+    {extract::flicker_fit $frequencies [lmap f $frequencies {expr {1e-9 * sqrt($f)}}] 0.5 100 rising}
+expect_failure flicker_fit_too_few_points {extract::flicker_fit {1 10 100 1000} {4e-7 1e-7 5e-8 4e-8} 50 200 sparse}
+
+# settle time of a step
+
+set times {}
+for {set i 0} {$i <= 5000} {incr i} {
+    lappend times [expr {$i * 20e-9}]
+}
+set start 10e-6
+set tau 2e-6
+set final 1e-4
+proc wake {t start tau final overshoot} {
+    if {$t < $start} {
+        return 0.0
+    }
+    if {$overshoot} {
+        return [expr {$final * (1 + 2 * exp(-($t - $start) / $tau))}]
+    }
+    return [expr {$final * (1 - exp(-($t - $start) / $tau))}]
+}
+set rising [lmap t $times {wake $t $start $tau $final 0}]
+set falling [lmap t $times {wake $t $start $tau $final 1}]
+expect_values settle_rising {extract::settle_time $times $rising $start $final 0.1 rising} \
+    [list [list [expr {$tau * log(10)}] 0.01]]
+expect_values settle_falling {extract::settle_time $times $falling $start $final 0.1 falling} \
+    [list [list [expr {$tau * log(20)}] 0.01]]
+
+# two later excursions: the record settles after the last, whichever is larger
+foreach {label first second} {large_then_small 0.5 0.15 small_then_large 0.15 0.5} {
+    set values {}
+    foreach t $times value $rising {
+        if {$t > 30e-6 && $t < 31e-6} {
+            set value [expr {$value * (1 + $first)}]
+        } elseif {$t > 40e-6 && $t < 41e-6} {
+            set value [expr {$value * (1 - $second)}]
+        }
+        lappend values $value
+    }
+    set result [extract::settle_time $times $values $start $final 0.1 $label]
+    report settle_last_excursion_$label [expr {abs($result - 31e-6) < 0.05e-6}] \
+        "got [format %.4g $result] s after the start, expected 31 us"
+}
+expect_failure settle_never {extract::settle_time $times [lmap t $times {expr {$t * 1e-4}}] $start $final 0.1 ramp}
+expect_failure settle_zero_final {extract::settle_time $times $rising $start 0.0 0.1 dead}
+
+# railed outputs
+
+expect_values rails_high_first {extract::rails {3.12 3.20} {0.19 0.11}} {{0.11 1e-9} {3.20 1e-9}}
+expect_values rails_high_second {extract::rails {3.20 3.12} {0.11 0.19}} {{0.11 1e-9} {3.20 1e-9}}
+
+# tables
+
+set table_path [write_table [file join $work stages.dat] {frequency a1 a2} {{1 700 46} {10 690 46}}]
+expect_values table_column {extract::column [extract::table $table_path] a2} {{46 0} {46 0}}
+expect_failure table_missing_file {extract::table [file join $work absent.dat]}
+expect_failure table_missing_column {extract::column [extract::table [file join $cases model_bench_no_column.dat]] a2}
+expect_failure table_garbled {extract::table [file join $cases model_bench_garbled.dat]}
+expect_failure table_nan {extract::table [file join $cases model_bench_nan.dat]}
+expect_failure table_short_row {extract::table [file join $cases model_bench_short_row.dat]}
+expect_failure table_one_row {extract::table [file join $cases model_bench_one_row.dat]}
+
+# simulator logs
+
+set figures [extract::figures [file join $cases model_bench_run.log]]
+expect_values figures_read \
+    {list [extract::figure $figures gain_db run] [extract::figure $figures bandwidth_khz run]} \
+    {{39.9735 0} {34.6457 0}}
+expect_values log_clean {llength [extract::log_errors [file join $cases model_bench_run.log]]} {{0 0}}
+expect_values log_error {llength [extract::log_errors [file join $cases model_bench_error.log]]} {{1 0}}
+expect_failure figure_missing {extract::figure $figures wakeup_us run}
+expect_failure figures_missing_file {extract::figures [file join $cases model_bench_absent.log]}
+expect_failure figures_garbled {extract::figures [file join $cases model_bench_garbled.log]}
+expect_failure figures_nan {extract::figures [file join $cases model_bench_nan.log]}
+expect_failure figures_empty_value {extract::figures [file join $cases model_bench_empty.log]}
+expect_failure figures_conflicting {extract::figures [file join $cases model_bench_duplicate.log]}
+
+# plausible ranges
+
+expect_values range_inside {extract::check_range rin 50e3 30e3 80e3} {{50e3 0}}
+expect_failure range_below {extract::check_range rin 25e3 30e3 80e3}
+expect_failure range_above {extract::check_range rin 100e3 30e3 80e3}
+expect_failure range_nan {extract::check_range rin nan 30e3 80e3}
+expect_failure range_infinite {extract::check_range rin inf 30e3 80e3}
+
+# the command without a run folder stops and prints no agreement figure
+
+set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root benches model.tcl] 2>@1} output]
+report command_without_environment [expr {$status != 0 && ![string match "*gain_error_db*" $output]}] \
+    "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
+
+puts "$passed passed, [llength $failed] failed"
+exit [expr {[llength $failed] > 0}]
