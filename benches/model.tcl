@@ -74,15 +74,23 @@ if {[catch {
     set benches [file join $root benches]
     set decks [file join $benches model]
 
-    # transistor figures from the channel's own benches
-    set gain [simulate [file join $benches gain.spice] gain]
-    set noise [simulate [file join $benches noise.spice] noise]
-    set wakeup [simulate [file join $benches wakeup.spice] wakeup]
-    set transistor [dict create \
-        gain_db [extract::figure $gain gain_db gain] \
-        bandwidth_khz [extract::figure $gain bandwidth_khz gain] \
-        noise_uvrms [extract::figure $noise noise_uvrms noise] \
-        wakeup_us [extract::figure $wakeup wakeup_us wakeup]]
+    # transistor figures from the channel's own benches; a bench that withholds a figure
+    # (wakeup does for a channel far from its gain) leaves the others to be printed
+    set transistor [dict create]
+    set withheld {}
+    foreach {bench names} {gain {gain_db bandwidth_khz} noise noise_uvrms wakeup wakeup_us} {
+        set figures [simulate [file join $benches $bench.spice] $bench]
+        foreach name $names {
+            if {[dict exists $figures $name]} {
+                dict set transistor $name [dict get $figures $name]
+            } else {
+                lappend withheld "the $bench bench gave no $name"
+            }
+        }
+    }
+    if {![dict exists $transistor gain_db]} {
+        extract::fail "the gain bench gave no gain_db"
+    }
 
     # stage gains and poles
     set stage_figures [simulate [file join $decks stages.spice] stages]
@@ -202,7 +210,10 @@ set printed [list \
     vout_lo_v $vout_lo \
     vout_hi_v $vout_hi]
 lappend printed {*}$transistor {*}$model_figures
-lappend printed gain_error_db [expr {abs([dict get $model_figures model_gain_db] - [dict get $transistor gain_db])}]
 foreach {name value} $printed {
     puts "$name = [format %.6g $value]"
 }
+if {[llength $withheld] > 0} {
+    stop "no agreement figure, because [join $withheld { and }]"
+}
+puts "gain_error_db = [format %.6g [expr {abs([dict get $model_figures model_gain_db] - [dict get $transistor gain_db])}]]"
