@@ -109,7 +109,8 @@ module dunlin_bridge #(
     require("FC_HZ", FC_HZ, 0.0, 1.0e9);
     require("T_BIAS", T_BIAS, 0.0, 1.0);
     require("IDD_ON", IDD_ON, 1.0e-12, 1.0);
-    require("IDD_PD", IDD_PD, 0.0, 1.0);
+    // a powered-down current averaged from a transient can read a little below zero
+    require("IDD_PD", IDD_PD, -1.0e-9, 1.0);
     require("VOUT_LO", VOUT_LO, -1.0, VDD + 1.0);
     require("VOUT_HI", VOUT_HI, VOUT_LO + 4.0 * KNEE, VDD + 1.0);
     require("VOCM", VOCM, VOUT_LO, VOUT_HI);
