@@ -83,3 +83,36 @@ crossings: netlist layout
 	  done; \
 	done; \
 	test -z "$$failed" || { echo "crossings that missed a row or gave no value:$$failed"; exit 1; }
+
+DATASHEET := datasheet/dunlin_bridge_datasheet.toml
+DATASHEET_JOBS ?= 2
+
+.PHONY: curves datasheet-runs test-curves
+
+# loop gains, noise density, wake-up and mismatch histograms into doc/curve_*.png
+curves: netlist layout
+	tclsh doc/plot_curves.tcl
+
+plots: curves
+
+test-curves:
+	tclsh tests/curves_test.tcl
+
+# the datasheet's own benches and the sign-off benches that it quotes beyond their rows;
+# logs go to build/datasheet/, and the target fails if any run failed or gave no value
+datasheet-runs: netlist layout
+	@mkdir -p build/datasheet
+	@failed=""; \
+	run() { name=$$1; shift; \
+	  echo "signoff sim $$*"; \
+	  signoff sim "$$@" -j $(DATASHEET_JOBS) --out build/datasheet/$$name >build/datasheet/$$name.log 2>&1 || failed="$$failed $$name"; \
+	  cat build/datasheet/$$name.log; }; \
+	run arms $(DATASHEET) arms --corner tt,slow,fast; \
+	run acquire $(DATASHEET) acquire --corner tt,slow,fast; \
+	run psrr $(DATASHEET) psrr; \
+	run psrr_nominal $(DATASHEET) psrr --corner tt,slow,fast --samples 0; \
+	run shutdown $(DATASHEET) shutdown --corner tt,slow,fast; \
+	run shutdown_hot $(DATASHEET) shutdown --corner tt --at temp=85; \
+	run startup $(CONFIG) startup --corner tt,slow,fast; \
+	run bandwidth $(CONFIG) gain --corner tt,slow,fast; \
+	test -z "$$failed" || { echo "datasheet runs that failed or gave no value:$$failed"; exit 1; }

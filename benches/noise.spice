@@ -37,5 +37,10 @@ if noise_uvrms ne noise_uvrms
 else
   echo "noise_uvrms = $&noise_uvrms"
 end
+
+* every device's output density, for the datasheet's curves
+setplot noise1
+set filetype = ascii
+write noise_density.raw
 .endc
 .end

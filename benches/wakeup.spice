@@ -23,6 +23,7 @@ xload outp outn adc_load
 save outp outn vsense#branch
 tran 0.1u 360u 0 0.1u
 let vd = v(outp) - v(outn)
+wrdata wakeup.txt vd vsense#branch
 meas tran final avg vd from=270u to=300u
 meas tran flipped avg vd from=340u to=360u
 meas tran active_current avg vsense#branch from=270u to=300u
