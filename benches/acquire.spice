@@ -40,11 +40,18 @@ meas tran sampled avg vs from=120u to=140u
 meas tran dip min vd from=20u to=40u
 let output_out = abs(vd - final) gt (0.001 * abs(final))
 let sample_out = abs(vs - final) gt (0.001 * abs(final))
+let coarse_out = abs(vd - final) gt (0.002 * abs(final))
 let after = time gt t_connect
 let output_last = vecmax(time * output_out * after)
 let sample_last = vecmax(time * sample_out * after)
+let coarse_last = vecmax(time * coarse_out * after)
 let acquire_output_us = (output_last - t_connect) * 1e6
 let acquire_sample_us = (sample_last - t_connect) * 1e6
+let acquire_coarse_us = (coarse_last - t_connect) * 1e6
+
+* the slow tail that follows the first recovery
+let late = time gt (t_connect + 1u)
+let tail_mv = vecmax(abs(vd - final) * late) * 1e3
 let dip_v = before - dip
 echo "acquire: output $&before V before the switch, $&final V after, deepest $&dip V, capacitors $&sampled V"
 wrdata acquire.txt vd vs
@@ -54,6 +61,8 @@ if abs(final - 1) < 0.05
   if output_last < 110u
     echo "acquire_output_us = $&acquire_output_us"
     echo "acquire_sample_us = $&acquire_sample_us"
+    echo "acquire_0p2_us = $&acquire_coarse_us"
+    echo "tail_mv = $&tail_mv"
     echo "acquire_dip_v = $&dip_v"
   else
     echo "acquire: output still outside the 0.1% band near the end of the record, no figure"

@@ -31,6 +31,15 @@ proc expect_error {name script} {
     report $name [expr {$status != 0}] "accepted a bad input: $message"
 }
 
+# a call that should give an answer; an error is reported as a failure and gives ""
+proc attempt {name script} {
+    if {[catch {uplevel 1 $script} result]} {
+        report $name 0 "error: $result"
+        return ""
+    }
+    return $result
+}
+
 proc case_text {name} {
     global cases
     return [read_text [file join $cases $name]]
@@ -38,15 +47,15 @@ proc case_text {name} {
 
 # raw file and noise grouping
 
-set raw [read_raw [file join $cases curves_noise.raw]]
+set raw [attempt raw_read {read_raw [file join $cases curves_noise.raw]}]
 report raw_vectors [expr {[dict size $raw] == 13 && [dict get $raw frequency] eq {1.0 10.0}}] [dict keys $raw]
 set totals [device_totals [dict keys $raw]]
 report device_totals [expr {[llength $totals] == 7 && "onoise_r.xbridge.rtop_p_thermal" ni $totals}] $totals
 
 set netlist [case_text curves_cells.spice]
-set inputs [input_devices $netlist]
+set inputs [attempt input_devices_read {input_devices $netlist}]
 report input_devices [expr {[lsort $inputs] eq {x1 x3}}] $inputs
-set units [feedback_units $netlist]
+set units [attempt feedback_units_read {feedback_units $netlist}]
 set expected {x0 rin x5 rin x1 rf x6 rf x7 rf x2 dummy x3 rin x4 rf}
 set ok 1
 foreach {unit kind} $expected {
@@ -59,7 +68,7 @@ expect_error feedback_units_shorted {feedback_units [case_text curves_cells_shor
 
 # input-referred densities of the case: gain 100, groups in the order
 # input pairs, rin, rf, bridge, rest
-lassign [noise_table $raw $netlist] rows skipped
+lassign [attempt noise_table {noise_table $raw $netlist}] rows skipped
 set expected {{3e-8 1e-8 2e-8 2e-8 4e-8} {1.5e-8 1e-8 2e-8 1e-8 2e-8}}
 set ok [expr {[llength $rows] == 2}]
 foreach row $rows want $expected {
@@ -79,10 +88,10 @@ expect_error raw_not_raw {read_raw [file join $cases curves_run.log]}
 
 # statistics, worst picked in both orders
 
-set summary [statistics {1 2 3 4}]
+set summary [attempt statistics_read {statistics {1 2 3 4}}]
 report statistics [expr {[near [dict get $summary mean] 2.5] && [near [dict get $summary sigma] [expr {sqrt(5.0 / 3.0)}]]
     && [dict get $summary least] == 1 && [dict get $summary greatest] == 4}] $summary
-set summary [statistics {4 3 -2 1}]
+set summary [attempt statistics_reversed_read {statistics {4 3 -2 1}}]
 report statistics_reversed [expr {[dict get $summary least] == -2 && [dict get $summary greatest] == 4}] $summary
 expect_error statistics_one {statistics {5}}
 expect_error statistics_garbled {statistics {1 2 x}}
@@ -99,7 +108,7 @@ foreach sample {1 2} {
     file mkdir [file join $work samples tt_sample_$sample]
     file copy [file join $cases curves_run.log] [file join $work samples tt_sample_$sample run.log]
 }
-set figures [sample_figures [file join $work samples] tt {cmrr_db offset_mv}]
+set figures [attempt sample_figures_read {sample_figures [file join $work samples] tt {cmrr_db offset_mv}}]
 report sample_figures [expr {[dict get $figures cmrr_db] eq {99.25 99.25}}] $figures
 expect_error sample_figures_no_corner {sample_figures [file join $work samples] slow {cmrr_db}}
 file mkdir [file join $work samples tt_sample_3]
@@ -116,7 +125,7 @@ for {set step 0} {$step <= 60} {incr step} {
     puts $channel [format " %.8e %.8e %.8e" $frequency [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
 }
 close $channel
-set rows [loop_curve $path]
+set rows [attempt loop_read {loop_curve $path}]
 set first [lindex $rows 0]
 set last [lindex $rows end]
 report loop_magnitude [expr {abs([lindex $first 1] - 60.0) < 0.01}] $first

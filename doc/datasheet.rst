@@ -1,0 +1,676 @@
+dunlin_bridge datasheet
+=======================
+
+dunlin_bridge is the bridge-sensor front end of a resistive pressure-sensor chip, a SKY130 hard macro built from the PDK's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1). It amplifies the unloaded differential voltage of a 5 kohm resistive bridge by 40 dB and drives the 2 pF sampling capacitors of the chip's ADC. The bridge is excited from the macro's own supply, so the input common mode sits at avdd/2 and the output common mode follows it. The macro has no trim, and every offset and gain error below is untrimmed. The chip duty-cycles the macro through ena, which powers it down to leakage.
+
+The channel is a fully differential two-stage amplifier inside a resistive loop. Each bridge output drives an input resistor Rin (about 50 kohm) into a summing node, and Rf (about 5.25 Mohm) with Cf (about 0.74 pF) in parallel closes the loop from the opposite output. The first stage is a current-reuse OTA whose NMOS and PMOS input pairs share their gates and one bias current. Its common-mode feedback (CMFB1) acts on a small part of the PMOS tail. The second stage is a PMOS common-source Miller stage with its own common-mode feedback (CMFB2). A beta-multiplier bias with start-up feeds both stages, and a divider of avdd sets the output common mode (vocm).
+
+Block diagram
+-------------
+
+::
+
+                 +------------------- Rf || Cf (rfb) --------------------+
+                 |                                                       |
+   inp --Rin--(sump)--+                                                  |
+                      | stage1 ---o1p/o1n--- stage2 ---------------------+--> outp
+   inn --Rin--(sumn)--+ CMFB1                Miller, CMFB2 --------------+--> outn
+                 |                                                       |
+                 +------------------- Rf || Cf (rfb) --------------------+
+
+   ena --> enable (level shifter) --> pd, pd_b --> every block
+           bias (beta multiplier, start-up, vocm = avdd/2) --> stage1, stage2
+
+The outputs are crossed, so outp - outn = +G (inp - inn), with G referred to the bridge's unloaded difference.
+
+Ports
+-----
+
+The subcircuit is ``.subckt dunlin_bridge avdd avss ena inp inn outp outn``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - description
+   * - avdd
+     - supply
+     - 3.0 V to 3.6 V, also the bridge's excitation
+   * - avss
+     - ground
+     -
+   * - ena
+     - input
+     - high enables, low powers down, 1.8 V or 3.3 V logic
+   * - inp, inn
+     - input
+     - bridge outputs, common mode avdd/2
+   * - outp, outn
+     - output
+     - differential output, common mode avdd/2, 2 pF ADC load each
+
+In power-down the outputs are not driven. They rest near the bridge's common mode through Rf, which shortens the next wake-up.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - quantity
+     - range
+   * - supply avdd
+     - 3.0 V to 3.6 V
+   * - temperature
+     - -20 C to 85 C
+   * - bridge
+     - four 5 kohm arms across avdd (2.5 kohm source resistance on each input)
+   * - input common mode
+     - avdd/2, with a 100 mV peak, 50 Hz tone on both inputs
+   * - load
+     - 2 pF from each output to avss
+   * - ena drive
+     - 1.8 V or 3.3 V logic through 1 kohm
+
+Every figure is simulated at one or more of the three corners of the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - supply
+     - temperature
+     - res and cap
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 3.0 V
+     - -20 C
+     - high
+   * - fast
+     - ff
+     - 3.6 V
+     - 85 C
+     - low
+
+Runs and sources
+----------------
+
+Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. Mismatch samples use the fixed seeds that signoff draws, so the curves run and the sign-off run give the same sample for the same number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - run
+     - command
+   * - signoff
+     - ``signoff run signoff/dunlin_bridge.toml``, the last whole sign-off run
+   * - stage1
+     - ``signoff run signoff/stage1.toml``
+   * - rfb
+     - ``signoff run signoff/rfb.toml``
+   * - curves
+     - ``make curves``, which runs ``tclsh doc/plot_curves.tcl``. It calls ``signoff sim signoff/dunlin_bridge.toml`` for loops and wakeup at tt, slow and fast, noise at tt and cmrr with 40 samples at each corner.
+   * - datasheet
+     - ``make datasheet-runs``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/.
+
+Results
+-------
+
+The rows of the specification's limits, as judged in the sign-off run. The typical figure is the one at tt, and the worst is the one that came closest to the limit over all corners and samples. For a mismatch row the typical figure is the least (or, for a sigma, the value) of the 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 11 11 14 10 10 10
+
+   * - row
+     - limit
+     - tt
+     - worst
+     - where
+     - source
+     - run
+     - status
+   * - CMRR at 50 Hz, least of 40 samples and three input common modes
+     - at least 75 dB
+     - 90.63 dB
+     - 87.12 dB
+     - fast, sample 4
+     - extracted
+     - signoff
+     - met
+   * - CMRR (stretch)
+     - at least 90 dB
+     - 90.63 dB
+     - 87.12 dB
+     - fast, sample 4
+     - extracted
+     - signoff
+     - missed
+   * - offset sigma, 40 samples (stretch)
+     - at most 0.5 mV
+     - 0.370 mV
+     - 0.370 mV
+     - tt
+     - extracted
+     - signoff
+     - met
+   * - closed-loop gain at 100 Hz
+     - 39.7 dB to 40.3 dB
+     - 39.97 dB
+     - 39.91 dB
+     - fast (40.02 dB at slow)
+     - extracted
+     - signoff
+     - met
+   * - THD at 100 Hz, 10 mV peak
+     - at most -60 dB
+     - -88.39 dB
+     - -79.66 dB
+     - fast
+     - extracted
+     - signoff
+     - met
+   * - input-referred noise, 0.5 Hz to 100 Hz
+     - at most 3 uVrms
+     - 1.18 uVrms
+     - 1.18 uVrms
+     - tt only
+     - extracted
+     - signoff
+     - met
+   * - wake-up to 0.1%, 5 mV input
+     - at most 100 us
+     - 30.98 us
+     - 39.75 us
+     - slow
+     - extracted
+     - signoff
+     - met
+   * - supply current, active
+     - at most 120 uA
+     - 102.2 uA
+     - 102.2 uA
+     - tt, 27 C only
+     - extracted
+     - signoff
+     - met
+   * - supply current, powered down
+     - at most 100 nA
+     - 0.33 nA
+     - 0.33 nA
+     - tt, 85 C only
+     - extracted
+     - signoff
+     - met
+   * - channel gain, +10 mV and -10 mV with the tone
+     - 39.7 dB to 40.3 dB
+     - 39.97 dB
+     - 39.91 dB
+     - fast (40.01 dB at slow)
+     - extracted
+     - signoff
+     - met
+   * - duty-cycle settling error, three cycles
+     - at most 0.1%
+     - 0.0003%
+     - 0.0003%
+     - tt only
+     - extracted
+     - signoff
+     - met
+   * - phase margin, differential loop
+     - at least 45 deg
+     - 127.7 deg
+     - 124.8 deg
+     - fast
+     - extracted
+     - signoff
+     - met
+   * - phase margin, first-stage cm loop
+     - at least 45 deg
+     - 119.5 deg
+     - 118.2 deg
+     - slow
+     - extracted
+     - signoff
+     - met
+   * - phase margin, second-stage cm loop
+     - at least 45 deg
+     - 104.1 deg
+     - 97.0 deg
+     - slow
+     - extracted
+     - signoff
+     - met
+   * - bias start-up after a 1 ms supply ramp
+     - at most 100 us
+     - 0 us
+     - 0 us
+     - every corner
+     - extracted
+     - signoff
+     - met
+   * - real-number model against the transistors, gain at 100 Hz
+     - at most 0.2 dB
+     - not yet in this datasheet
+     - not yet in this datasheet
+     -
+     - model
+     -
+     - open
+
+The model row (model_agreement, figure model.gain_error_db) is left open here. Its figures come from the model bench, which was not part of the sign-off run above, and they are to be entered in this row with the run that makes them.
+
+The rows of the project's own, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 11 11 14 10 10 10
+
+   * - row
+     - limit
+     - tt
+     - worst
+     - where
+     - source
+     - run
+     - status
+   * - first-stage headroom, least saturation margin of both tails and the four input devices
+     - at least 50 mV
+     - 386 mV
+     - 170 mV
+     - slow, PMOS fixed tail
+     - stage1 schematic, the rest extracted
+     - signoff
+     - met
+   * - first-stage cm loop, least clearance from -180 deg while its gain is above one, 10 samples
+     - at least 30 deg
+     - 42.5 deg
+     - 36.6 deg
+     - slow, sample 1
+     - extracted
+     - signoff
+     - met
+   * - recovery from a 30 mV overload stepped to 5 mV, 10 samples
+     - at most 100 us
+     - 41.15 us
+     - 53.85 us
+     - slow, sample 1
+     - extracted
+     - signoff
+     - met
+   * - outputs inside the rails through power-down
+     - at least 0 mV
+     - 1290 mV
+     - 1187 mV
+     - slow
+     - extracted
+     - signoff
+     - met
+   * - the same at tt, 85 C
+     - at least 0 mV
+     - 1276 mV
+     - 1276 mV
+     - tt, 85 C only
+     - extracted
+     - signoff
+     - met
+   * - first-stage gain at 100 Hz in the channel
+     - at least 54 dB
+     - 56.23 dB
+     - 54.75 dB
+     - fast
+     - stage1 extracted, the rest schematic
+     - stage1
+     - met
+   * - gain set by the feedback network with the bridge
+     - 39.85 dB to 40.15 dB
+     - 40.00 dB
+     - 39.95 dB
+     - fast (40.04 dB at slow)
+     - rfb extracted
+     - rfb
+     - met
+
+The stretch CMRR row is missed by 2 of its 120 samples (87.12 dB at fast, sample 4, and 89.03 dB at slow, sample 1). The mismatch section below gives the distributions.
+
+Gain and the bridge
+-------------------
+
+The bridge's source resistance is part of the gain,
+
+::
+
+   G = Rf / (Rin + Rarm/2)
+
+where Rarm is the resistance of one arm. The 40 dB of the specification holds for 5 kohm arms. Other arms move the gain as the formula says, so a bridge with other arms needs its own gain correction in the chip. The table compares the formula, with Rin and Rf taken from a spare copy of the extracted network at the same corner, with the simulated closed-loop gain at 100 Hz (datasheet run, arms bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - arm
+     - formula, tt
+     - simulated, tt
+     - formula, slow
+     - simulated, slow
+     - formula, fast
+     - simulated, fast
+   * - 1 kohm
+     - 40.34 dB
+     - 40.31 dB
+     - 40.35 dB
+     - 40.32 dB
+     - 40.33 dB
+     - 40.29 dB
+   * - 2 kohm
+     - 40.25 dB
+     - 40.22 dB
+     - 40.27 dB
+     - 40.25 dB
+     - 40.23 dB
+     - 40.19 dB
+   * - 5 kohm
+     - 40.00 dB
+     - 39.97 dB
+     - 40.04 dB
+     - 40.02 dB
+     - 39.95 dB
+     - 39.91 dB
+   * - 10 kohm
+     - 39.60 dB
+     - 39.57 dB
+     - 39.67 dB
+     - 39.65 dB
+     - 39.50 dB
+     - 39.47 dB
+   * - 20 kohm
+     - 38.84 dB
+     - 38.82 dB
+     - 38.97 dB
+     - 38.95 dB
+     - 38.67 dB
+     - 38.64 dB
+
+Rin and Rf are 50.00 kohm and 5.250 Mohm at tt, 54.85 kohm and 5.759 Mohm at slow, and 44.76 kohm and 4.700 Mohm at fast. The simulated gain lies 0.02 dB to 0.04 dB below the formula at every arm, which is the error of the finite loop gain (about 50 dB at low frequency at tt). The window of 39.7 dB to 40.3 dB is kept at every corner for arms of 2 kohm to 10 kohm. With 1 kohm arms the tt and slow gains are 0.01 dB to 0.02 dB above it.
+
+Frequency response and stability
+--------------------------------
+
+The closed-loop bandwidth is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast (gain bench, datasheet run). Cf sets it with Rf, so it follows the res and cap corners. The loop gains of the three feedback loops at tt are shown below (curves run, loops bench, Tian's method with the bridge and the 2 pF loads in place). At tt the differential loop has about 50 dB of gain at low frequency and crosses one near 1 MHz.
+
+.. image:: curve_loops.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - phase margin, tt
+     - slow
+     - fast
+     - least clearance from -180 deg, tt
+     - slow
+     - fast
+   * - differential
+     - 127.7 deg
+     - 133.5 deg
+     - 124.8 deg
+     - 96.6 deg
+     - 95.8 deg
+     - 98.3 deg
+   * - first-stage cm
+     - 119.5 deg
+     - 118.2 deg
+     - 122.2 deg
+     - 48.6 deg
+     - 43.6 deg
+     - 54.0 deg
+   * - second-stage cm
+     - 104.1 deg
+     - 97.0 deg
+     - 107.7 deg
+     - 83.0 deg
+     - 82.0 deg
+     - 85.1 deg
+
+The first-stage cm loop is conditionally stable. Its phase has its deepest dip near 10 kHz, where its gain is still about 40 dB, so its least clearance from -180 deg while the gain is above one matters more than its phase margin. The project holds that clearance to 30 deg over 10 mismatch samples at every corner.
+
+Noise
+-----
+
+The input-referred noise density at tt, referred to the unloaded bridge difference with the bridge's own resistors included, is shown below with its main contributors (curves run, noise bench, .noise on the channel). The input pairs' flicker noise dominates up to about 100 Hz. Rin is the largest white contributor, and the bridge and Rf follow.
+
+.. image:: curve_noise.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - contributor
+     - 1 Hz
+     - 10 Hz
+     - 100 Hz
+   * - total
+     - 430 nV/rtHz
+     - 159 nV/rtHz
+     - 69.8 nV/rtHz
+   * - input pairs (the stage1 devices with their gates on sump and sumn)
+     - 428 nV/rtHz
+     - 154 nV/rtHz
+     - 55.7 nV/rtHz
+   * - Rin, both halves
+     - 40.7 nV/rtHz
+     - 40.7 nV/rtHz
+     - 40.7 nV/rtHz
+   * - bridge arms
+     - 9.1 nV/rtHz
+     - 9.1 nV/rtHz
+     - 9.1 nV/rtHz
+   * - Rf, both halves
+     - 4.2 nV/rtHz
+     - 4.2 nV/rtHz
+     - 4.2 nV/rtHz
+   * - the rest
+     - 10.9 nV/rtHz
+     - 3.9 nV/rtHz
+     - 1.4 nV/rtHz
+
+The integrated figure from 0.5 Hz to 100 Hz is 1.18 uVrms (tt, noise bench, curves run and signoff run). The script sorts the extracted devices by their connections, because extraction renumbers them. Two fully-on nfet_g5v0d10v5 switches (xbias.xm19 and xenable.xm6) read nan in ngspice and are left out of every group and of the total, as the design-failure note "Power-down switches missing from the noise total" explains.
+
+Wake-up
+-------
+
+After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 30.98 us at tt, 39.75 us at slow and 23.74 us at fast.
+
+.. image:: curve_wakeup.png
+
+Power-down and start-up
+-----------------------
+
+When ena falls, the enable cell asserts pd. Every bias gate is pulled to its rail, the start-up and the vocm divider are switched off, and the stage-1 outputs are pulled to avdd, which holds the stage-2 devices off. The outputs are then undriven and relax through Rf towards the bridge's common mode. The shutdown bench enters power-down from the settled channel with a 5 mV bridge signal and averages the supply current of the macro's own avdd pin in 2 us windows (datasheet run, shutdown bench). The times count from the fall of ena to the end of the last window above each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - active current
+     - below 1 uA
+     - below 100 nA
+     - below 10 nA
+     - leakage
+     - outputs at rest
+   * - tt
+     - 102.1 uA
+     - 2 us
+     - 2 us
+     - 12 us
+     - 0.029 nA
+     - 1.661 V, 1.663 V
+   * - tt, 85 C
+     - 122.2 uA
+     - 2 us
+     - 2 us
+     - 12 us
+     - 0.26 nA
+     - 1.661 V, 1.663 V
+   * - slow
+     - 71.4 uA
+     - 2 us
+     - 2 us
+     - 14 us
+     - 0.077 nA
+     - 1.511 V, 1.513 V
+   * - fast
+     - 154.6 uA
+     - 2 us
+     - 2 us
+     - 12 us
+     - 0.48 nA
+     - 1.811 V, 1.813 V
+
+The active current is averaged over the 10 us before ena falls, and the leakage and the rest voltages over 360 us to 400 us after it. The current is below 100 nA by the end of the first window at every corner, so the macro needs no settling time before the chip reads its power-down current. Note that a single time point of the powered-down current means nothing in these decks, because it swings by about 19 uA from one 0.1 us step to the next under the trapezoidal rule.
+
+With ena held high while avdd ramps from 0 V to its corner value in 1 ms, the beta multiplier's reference is within 10% of its settled value when the ramp ends, at every corner (start_us = 0 at tt, slow and fast, datasheet run, startup bench). The settled supply current after the ramp is 102.4 uA at tt, 71.6 uA at slow and 154.9 uA at fast, so the start-up leaves no corner in a low-current state.
+
+ADC acquisition
+---------------
+
+The ADC's sampling capacitors are modelled by the acquire bench (datasheet run). The channel is settled with a 10 mV bridge signal (1 V differential at the outputs) and the 50 Hz tone, and each output carries 0.1 pF for the ADC's input pin. At 20 us a 2 pF capacitor on each output, held at avdd/2 until then, is connected through a switch of 1 kohm, which is the order of a 3.3 V CMOS transmission gate near mid-supply. The figure is the time from the connection until the differential output, and the voltage across the capacitors, stay within 0.1% of their final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output before
+     - deepest dip
+     - output within 0.2%
+     - output within 0.1%
+     - capacitors within 0.1%
+     - largest error after 1 us
+   * - tt
+     - 0.997 V
+     - 0.542 V
+     - 0.52 us
+     - 5.08 us
+     - 5.08 us
+     - 1.37 mV
+   * - slow
+     - 1.002 V
+     - 0.531 V
+     - 0.44 us
+     - 0.52 us
+     - 0.52 us
+     - 0.63 mV
+   * - fast
+     - 0.990 V
+     - 0.555 V
+     - 0.45 us
+     - 4.85 us
+     - 4.85 us
+     - 1.77 mV
+
+The second stage returns most of the charge within about 0.5 us at every corner. A slower tail follows, whose largest error after the first microsecond is given in the last column and which then decays. At slow the tail stays inside the 0.1% band (1.0 mV), which is why the slow corner is the quickest to 0.1%. An ADC that needs 0.1% must therefore track for at least 5.1 us, while 0.2% is reached within 0.52 us at every corner.
+
+Supply rejection
+----------------
+
+One volt of ac on avdd is applied to two copies of the channel at once, one with the bridge on the same rail (as on the chip) and one with the bridge on a quiet supply (datasheet run, psrr bench). The output common mode follows vocm = avdd/2, so it moves by -6.1 dB (0.49 V/V to 0.50 V/V) at 50 Hz and 1 kHz at every corner, as intended. The differential output is set by mismatch. On the nominal sample it is -131 dB at 50 Hz and -105 dB at 1 kHz at tt with the bridge on the rail, which only reflects the symmetry of the netlist. The table gives the differential output per volt of avdd over 40 mismatch samples at each corner, from ``signoff sim datasheet/dunlin_bridge_datasheet.toml psrr``. Referred to the input, every figure is 40 dB lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median, 50 Hz
+     - largest, 50 Hz
+     - median, 1 kHz
+     - largest, 1 kHz
+     - largest, 50 Hz, quiet bridge
+   * - tt
+     - -72.3 dB
+     - -60.2 dB (sample 17)
+     - -72.3 dB
+     - -60.2 dB (sample 17)
+     - -60.9 dB
+   * - slow
+     - -71.8 dB
+     - -57.9 dB (sample 17)
+     - -71.7 dB
+     - -57.9 dB (sample 17)
+     - -64.8 dB
+   * - fast
+     - -70.7 dB
+     - -60.9 dB (sample 19)
+     - -70.7 dB
+     - -60.9 dB (sample 19)
+     - -52.5 dB
+
+The response is flat from 50 Hz to 1 kHz, so supply ripple reaches the output like a supply-dependent offset. The worst sample, -57.9 dB at slow, turns 10 mV of ripple on avdd into 13 uV at the output (0.13 uV referred to the input).
+
+Mismatch
+--------
+
+The offset and CMRR distributions come from 40 mismatch samples at each corner (curves run, cmrr bench, the same seeds as the sign-off run). The offset is the differential output at the operating point divided by 100, so it is referred to the input. The CMRR of a sample is the least of three input common modes (avdd/2 and 100 mV either side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset mean
+     - offset sigma
+     - offset least
+     - offset largest
+     - CMRR mean
+     - CMRR sigma
+     - CMRR least
+   * - tt
+     - 0.045 mV
+     - 0.370 mV
+     - -0.877 mV
+     - 0.928 mV
+     - 105.0 dB
+     - 8.2 dB
+     - 90.6 dB
+   * - slow
+     - 0.046 mV
+     - 0.369 mV
+     - -0.880 mV
+     - 0.921 mV
+     - 105.0 dB
+     - 8.6 dB
+     - 89.0 dB
+   * - fast
+     - 0.045 mV
+     - 0.372 mV
+     - -0.872 mV
+     - 0.937 mV
+     - 101.6 dB
+     - 7.4 dB
+     - 87.1 dB
+
+Sigma is the sample standard deviation. The offset changes little between corners, because each sample keeps its own mismatch draw at every corner.
+
+.. image:: curve_cmrr.png
+
+.. image:: curve_offset.png
+
+Layout
+------
+
+stage1 covers 39414 um2 and rfb 56316 um2. Both pass DRC (the KLayout deck and Magic) and LVS in their own sign-off runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and doc/stage1_layout.rst and doc/rfb_layout.rst describe the floorplans.
+
+.. image:: stage1_layout.png
+
+.. image:: rfb_layout.png
+
+Curves
+------
+
+The curves are PNG files in doc/, made by ``make curves`` (``tclsh doc/plot_curves.tcl``), which runs the simulations through ``signoff sim`` into build/curves/ and plots them with gnuplot. It installs gnuplot-nox from the Debian packages when gnuplot is missing. ``tclsh doc/plot_curves.tcl --reuse`` plots the runs already in build/curves/ again. The script's own measurements (the noise grouping, the statistics and the loop phase) are tested by ``make test-curves``.
