@@ -104,7 +104,7 @@ Every figure is simulated at one or more of the three corners of the specificati
 Runs and sources
 ----------------
 
-Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. Mismatch samples use the fixed seeds that signoff draws, so the curves run and the sign-off run give the same sample for the same number.
+Each figure names its run and corner. In the signoff, curves and datasheet runs, stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so the curves run and the sign-off run give the same sample for the same number.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ Each figure names its run and corner. In every run below, stage1 and rfb are ext
 Results
 -------
 
-The rows of the specification's limits, as judged in the sign-off run. The typical figure is the one at tt, and the worst is the one that came closest to the limit over all corners and samples. For a mismatch row the typical figure is the least (or, for a sigma, the value) of the 40 samples at tt.
+The table gives every row of the specification's limits as judged in the sign-off run. The typical figure is the one at tt, and the worst is the one that came closest to the limit over all corners and samples. For a mismatch row the typical figure is the least (or, for a sigma, the value) of the 40 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ The rows of the specification's limits, as judged in the sign-off run. The typic
 
 The model row (model_agreement, figure model.gain_error_db) is left open here. Its figures come from the model bench, which was not part of the sign-off run above, and they are to be entered in this row with the run that makes them.
 
-The rows of the project's own, from the same runs:
+The project's own rows come from the same run and from the stage1 and rfb runs.
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +447,7 @@ The first-stage cm loop is conditionally stable. Its phase has its deepest dip n
 Noise
 -----
 
-The input-referred noise density at tt, referred to the unloaded bridge difference with the bridge's own resistors included, is shown below with its main contributors (curves run, noise bench, .noise on the channel). The input pairs' flicker noise dominates up to about 100 Hz. Rin is the largest white contributor, and the bridge and Rf follow.
+The input-referred noise density at tt, referred to the unloaded bridge difference with the bridge's own resistors included, is shown below with its main contributors (curves run, noise bench, .noise on the channel). The input pairs' flicker noise dominates over the whole band. Rin is the largest white contributor, and the bridge and Rf follow.
 
 .. image:: curve_noise.png
 
@@ -550,7 +550,7 @@ The ADC's sampling capacitors are modelled by the acquire bench (datasheet run).
 
    * - corner
      - output before
-     - deepest dip
+     - largest drop
      - output within 0.2%
      - output within 0.1%
      - capacitors within 0.1%
@@ -664,7 +664,7 @@ Sigma is the sample standard deviation. The offset changes little between corner
 Layout
 ------
 
-stage1 covers 39414 um2 and rfb 56316 um2. Both pass DRC (the KLayout deck and Magic) and LVS in their own sign-off runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and doc/stage1_layout.rst and doc/rfb_layout.rst describe the floorplans.
+stage1 covers 39414 um2 and rfb 56316 um2. Both pass DRC (the KLayout deck and Magic) and LVS in their own sign-off runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
 
 .. image:: stage1_layout.png
 
