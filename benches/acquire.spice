@@ -14,9 +14,8 @@ xdut avdd 0 ena inp inn outp outn dunlin_bridge
 cpin_p outp 0 100f
 cpin_n outn 0 100f
 
-* 2 pF sampling capacitors held at avdd/2 until t_sample, then switched onto the outputs
-* 10 ns later; each switch is a plain 1 kohm resistance, the order of a 3.3 V cmos
-* transmission gate near mid-supply
+* sampling capacitors, reset to avdd/2 and switched on 10 ns after the reset opens
+* each switch is a plain 1 kohm, the order of a 3.3 V cmos transmission gate near mid-supply
 vmid mid 0 dc {vdd/2}
 vreset reset 0 pwl(0 1 {t_sample} 1 {t_sample+1n} 0)
 vtrack track 0 pwl(0 0 {t_sample+10n} 0 {t_sample+11n} 1)

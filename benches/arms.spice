@@ -2,7 +2,7 @@
 .include ../netlist/dunlin_bridge.spice
 .include bridge.spice
 
-* the shared fixture with its arms as a parameter; acdm is the unloaded bridge difference
+* the shared fixture with its arms as a parameter, driven by a unit bridge difference
 .subckt bridge_arms avdd inp inn arm=5k
 rtop_p avdd bp {arm}
 rbot_p bp 0 {arm}
@@ -35,7 +35,7 @@ xbridge_20k avdd inp_20k inn_20k bridge_arms arm=20k
 xdut_20k avdd 0 ena inp_20k inn_20k outp_20k outn_20k dunlin_bridge
 xload_20k outp_20k outn_20k adc_load
 
-* a spare network with every port on a source: 10 mV across each branch gives its resistance
+* spare network with every port on a source, 10 mV across each branch
 xnet avdd 0 net_inp net_inn net_sump net_sumn net_fbp net_fbn rfb
 vnet_inp net_inp 0 dc {vdd/2 + 10m}
 vnet_inn net_inn 0 dc {vdd/2 + 10m}

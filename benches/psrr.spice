@@ -2,8 +2,8 @@
 .include ../netlist/dunlin_bridge.spice
 .include bridge.spice
 
-* one volt of ac on avdd reaches the macro in both copies; the first bridge hangs on the
-* same rail, as on the chip, and the second on a quiet one
+* one volt of ac on avdd reaches both copies of the macro
+* the first bridge hangs on the same rail, as on the chip, and the second on a quiet one
 vsupply avdd 0 dc {vdd} ac 1
 vquiet quiet 0 dc {vdd}
 xena ena ena_on

@@ -21,8 +21,8 @@ meas tran rest_p avg v(outp) from=380u to=420u
 meas tran rest_n avg v(outn) from=380u to=420u
 wrdata shutdown.txt v(outp) v(outn) vsense#branch
 
-* supply current in 2 us windows, because a point reading rings by about 2 uA
-* each time is the end of the last window above its level
+* the powered-down current swings by about 19 uA from one time step to the next, so it is
+* read in 2 us windows, and each time is the end of the last window above its level
 let below_10u = 0
 let below_1u = 0
 let below_100n = 0

@@ -664,7 +664,7 @@ Sigma is the sample standard deviation. The offset changes little between corner
 Layout
 ------
 
-stage1 covers 39414 um2 and rfb 56316 um2. Both pass DRC (the KLayout deck and Magic) and LVS in their own sign-off runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
+stage1 covers 39414 um2 and rfb 56316 um2, as reported by the stage1 and rfb runs. Both cells pass DRC (the KLayout deck and Magic) and LVS in those runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
 
 .. image:: stage1_layout.png
 

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh doc/plot_curves.tcl ?--reuse? (from the project root)
-# runs the loops, noise, wakeup and cmrr benches through signoff sim into build/curves/
-# and draws doc/curve_*.png with gnuplot; --reuse plots the runs already in build/curves/
+# usage: tclsh doc/plot_curves.tcl ?--reuse?
 
 set config signoff/dunlin_bridge.toml
 set corners {tt slow fast}
