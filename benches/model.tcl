@@ -92,15 +92,17 @@ if {[catch {
         extract::fail "the gain bench gave no gain_db"
     }
 
-    # stage gains and poles
+    # stage gains at low frequency, and the poles of the open loop that they make together
     set stage_figures [simulate [file join $decks stages.spice] stages]
     set stages [extract::table [file join $run_dir stages.dat]]
-    set frequency [extract::column $stages frequency]
+    set stage_frequency [extract::column $stages frequency]
     foreach stage {a1 a2} {
         set magnitude [extract::column $stages $stage]
         extract::inverting $magnitude [extract::column $stages ${stage}_real] $stage
-        lassign [extract::one_pole $frequency $magnitude $stage] gain_$stage pole_$stage
+        set gain_$stage [lindex $magnitude 0]
     }
+    lassign [extract::open_loop $stage_frequency [extract::column $stages open_real] \
+        [extract::column $stages open_imag] "open loop"] open_gain pole1 pole2
     set acd1 [extract::figure $stage_figures acd1 stages]
 
     # feedback network, each branch at 100 Hz and the rf corner with cf
@@ -117,6 +119,17 @@ if {[catch {
     }
     set cf [expr {($cf_p + $cf_n) / 2}]
 
+    # summing-node capacitance at the closed loop's own -3 dB frequency, where it sets the
+    # bandwidth; it falls at higher frequencies as the Miller effect of stage 1 fades
+    set out_real [extract::column $stages out_real]
+    set out_imag [extract::column $stages out_imag]
+    set closed [lmap x $out_real y $out_imag {expr {hypot($x, $y)}}]
+    set closed_bandwidth [lindex [extract::one_pole $stage_frequency $closed "closed loop"] 1]
+    # the source is two 5 kohm bridge arms in parallel
+    set csum [extract::summing_capacitance $stage_frequency \
+        [extract::column $stages sum_real] [extract::column $stages sum_imag] $out_real $out_imag \
+        [expr {($rin_p + $rin_n) / 2}] 2500.0 [expr {($rf_p + $rf_n) / 2}] $cf $closed_bandwidth "summing node"]
+
     # noise density, fitted over the band that the noise figure integrates
     simulate [file join $decks noise_density.spice] noise_density
     set density [extract::table [file join $run_dir noise_density.dat]]
@@ -128,8 +141,11 @@ if {[catch {
     set idd_pd [extract::figure $supply_figures idd_pd supply]
     set vocm [extract::figure $supply_figures vocm supply]
     set supply [extract::table [file join $run_dir supply.dat]]
-    set t_bias [extract::settle_time [extract::column $supply time] [extract::column $supply supply] \
-        10e-6 $idd_on 0.1 "supply current after release"]
+    # The bias start is the time from which the supply current stays above half its final value.
+    # The current overshoots by up to 20% for several microseconds while the common-mode loops
+    # settle, and the channel's loop already runs through that overshoot.
+    set t_bias [extract::rise_time [extract::column $supply time] [extract::column $supply supply] \
+        10e-6 $idd_on 0.5 "supply current after release"]
 
     # railed outputs
     set rails_figures [simulate [file join $decks rails.spice] rails]
@@ -142,14 +158,15 @@ if {[catch {
     set parameters [list \
         DB_VDD [extract::check_range vdd $vdd 2.9 3.7] \
         DB_A1 [extract::check_range a1 $gain_a1 100 1e5] \
-        DB_P1_HZ [extract::check_range p1_hz $pole_a1 1 1e6] \
+        DB_POLE1_HZ [extract::check_range pole1_hz $pole1 1 1e5] \
         DB_A2 [extract::check_range a2 $gain_a2 10 1e4] \
-        DB_P2_HZ [extract::check_range p2_hz $pole_a2 100 1e8] \
+        DB_POLE2_HZ [extract::check_range pole2_hz $pole2 1e5 1e9] \
         DB_RIN_P [extract::check_range rin_p $rin_p 30e3 80e3] \
         DB_RIN_N [extract::check_range rin_n $rin_n 30e3 80e3] \
         DB_RF_P [extract::check_range rf_p $rf_p 3e6 8e6] \
         DB_RF_N [extract::check_range rf_n $rf_n 3e6 8e6] \
         DB_CF [extract::check_range cf $cf 0.2e-12 2e-12] \
+        DB_CSUM [extract::check_range csum $csum 0.5e-12 50e-12] \
         DB_ACD1 [extract::check_range acd1 $acd1 -0.1 0.1] \
         DB_EN_WHITE [extract::check_range en_white $en_white 1e-9 1e-6] \
         DB_FC_HZ [extract::check_range fc_hz $fc 0 1e5] \
@@ -190,9 +207,10 @@ if {[catch {
 # figures
 set printed [list \
     a1_db [expr {20 * log10($gain_a1)}] \
-    p1_hz $pole_a1 \
     a2_db [expr {20 * log10($gain_a2)}] \
-    p2_hz $pole_a2 \
+    open_loop_db [expr {20 * log10($open_gain)}] \
+    pole1_hz $pole1 \
+    pole2_mhz [expr {$pole2 / 1e6}] \
     rin_kohm [expr {($rin_p + $rin_n) / 2e3}] \
     rin_p_kohm [expr {$rin_p / 1e3}] \
     rin_n_kohm [expr {$rin_n / 1e3}] \
@@ -200,6 +218,7 @@ set printed [list \
     rf_p_mohm [expr {$rf_p / 1e6}] \
     rf_n_mohm [expr {$rf_n / 1e6}] \
     cf_pf [expr {$cf * 1e12}] \
+    csum_pf [expr {$csum * 1e12}] \
     acd1 $acd1 \
     en_white_nv [expr {$en_white * 1e9}] \
     fc_hz $fc \

@@ -157,6 +157,97 @@ proc extract::one_pole {frequencies magnitudes what} {
     fail "$what: never falls 3 dB below [format %.6g $gain] up to [lindex $frequencies end] Hz"
 }
 
+# every list as long as the first, so that no point is dropped or read against another
+proc extract::same_length {what args} {
+    set count [llength [lindex $args 0]]
+    foreach values $args {
+        if {[llength $values] != $count} {
+            fail "$what: lists of [llength $values] and $count points"
+        }
+    }
+}
+
+# open loop from its complex response: gain at the first point, the dominant pole at the
+# -3 dB frequency and the second pole where the phase lag beyond the dominant pole reaches
+# 45 degrees, interpolated on a log scale
+proc extract::open_loop {frequencies real imag what} {
+    same_length $what $frequencies $real $imag
+    set magnitudes [lmap x $real y $imag {expr {hypot($x, $y)}}]
+    # the two inverting stages make the loop read in phase at low frequency
+    inverting $magnitudes $real $what
+    lassign [one_pole $frequencies $magnitudes $what] gain dominant
+
+    set pi [expr {acos(-1.0)}]
+    set previous_phase 0.0
+    set unwrap 0.0
+    set previous_excess ""
+    foreach f $frequencies x $real y $imag {
+        set phase [expr {atan2($y, $x) + $unwrap}]
+        if {$phase - $previous_phase > $pi} {
+            set unwrap [expr {$unwrap - 2 * $pi}]
+            set phase [expr {$phase - 2 * $pi}]
+        } elseif {$previous_phase - $phase > $pi} {
+            set unwrap [expr {$unwrap + 2 * $pi}]
+            set phase [expr {$phase + 2 * $pi}]
+        }
+        set previous_phase $phase
+        set excess [expr {-$phase - atan(double($f) / $dominant)}]
+        if {$previous_excess ne "" && $excess >= $pi / 4} {
+            set share [expr {($pi / 4 - $previous_excess) / ($excess - $previous_excess)}]
+            set second [expr {$previous_f * pow(double($f) / $previous_f, $share)}]
+            return [list $gain $dominant $second]
+        }
+        set previous_excess $excess
+        set previous_f $f
+    }
+    fail "$what: the phase lag beyond the dominant pole never reaches 45 degrees up to [lindex $frequencies end] Hz"
+}
+
+# Summing-node capacitance of each half from the closed channel driven by a 1 V unloaded
+# difference, with the network of the model: rin and the source into the node, rf with cf
+# to the opposite output. KCL on the difference gives
+#   s csum = (1/(rin + rsrc)) (1/sum - 1) - (1/rf + s cf) (out/sum + 1)
+# which is read at the frequency at, interpolated on a log scale.
+proc extract::summing_capacitance {frequencies sum_real sum_imag out_real out_imag rin rsrc rf cf at what} {
+    same_length $what $frequencies $sum_real $sum_imag $out_real $out_imag
+    check_scale $frequencies $what 1e-300
+    if {$at < [lindex $frequencies 0] || $at > [lindex $frequencies end]} {
+        fail "$what: [format %.6g $at] Hz lies outside the sweep"
+    }
+    set pi [expr {acos(-1.0)}]
+    set input [expr {1.0 / ($rin + $rsrc)}]
+    set feedback [expr {1.0 / double($rf)}]
+    set values {}
+    foreach f $frequencies sr $sum_real si $sum_imag or $out_real oi $out_imag {
+        set omega [expr {2 * $pi * $f}]
+        set norm [expr {double($sr) * $sr + double($si) * $si}]
+        if {$norm <= 0} {
+            fail "$what: the summing node reads zero at $f Hz"
+        }
+        # imaginary parts of 1/sum and out/sum
+        set inverse_imag [expr {-$si / $norm}]
+        set ratio_real [expr {($or * $sr + $oi * $si) / $norm}]
+        set ratio_imag [expr {($oi * $sr - $or * $si) / $norm}]
+        set admittance_imag [expr {$input * $inverse_imag
+            - ($feedback * $ratio_imag + $omega * $cf * ($ratio_real + 1.0))}]
+        lappend values [expr {$admittance_imag / $omega}]
+    }
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        set f2 [lindex $frequencies $i]
+        if {$f2 >= $at} {
+            set f1 [lindex $frequencies [expr {$i - 1}]]
+            set c1 [lindex $values [expr {$i - 1}]]
+            set c2 [lindex $values $i]
+            set capacitance [expr {$c1 + ($c2 - $c1) * log($at / $f1) / log(double($f2) / $f1)}]
+            if {$capacitance < 0} {
+                fail "$what: [format %.4g $capacitance] F at [format %.6g $at] Hz, not a capacitance"
+            }
+            return $capacitance
+        }
+    }
+    fail "$what: no point at or above [format %.6g $at] Hz"
+}
+
 # en^2 = white^2 (1 + corner / f) fitted to the density between low and high, each point
 # weighted by its own level so that the flicker decades and the white floor count alike
 proc extract::flicker_fit {frequencies densities low high what} {
@@ -195,36 +286,33 @@ proc extract::flicker_fit {frequencies densities low high what} {
     return [list [expr {sqrt($white_squared)}] [expr {$flicker / $white_squared}]]
 }
 
-# time after start at which the record enters the band of fraction around final for good,
-# interpolated on the band edge; a record still outside at its end fails
-proc extract::settle_time {times values start final fraction what} {
+# time after start from which the record stays above fraction of final, interpolated on
+# that level; overshoot above final does not count, and a record that never rises for good fails
+proc extract::rise_time {times values start final fraction what} {
     check_scale $times $what
-    if {$final == 0} {
-        fail "$what: the final value is zero"
+    same_length $what $times $values
+    if {$final <= 0} {
+        fail "$what: the final value [format %.4g $final] is not positive"
     }
-    set band [expr {abs($final) * $fraction}]
-    set last_out -1
+    set level [expr {double($final) * $fraction}]
+    set last_below -1
     set count [llength $times]
     for {set i 0} {$i < $count} {incr i} {
-        if {[lindex $times $i] < $start} {
-            continue
-        }
-        if {abs([lindex $values $i] - $final) > $band} {
-            set last_out $i
+        if {[lindex $times $i] >= $start && [lindex $values $i] < $level} {
+            set last_below $i
         }
     }
-    if {$last_out == $count - 1} {
-        fail "$what: still outside the [expr {$fraction * 100}]% band at the end of the record"
+    if {$last_below == $count - 1} {
+        fail "$what: still below [expr {$fraction * 100}]% of the final value at the end of the record"
     }
-    if {$last_out < 0} {
+    if {$last_below < 0} {
         return 0.0
     }
-    set t1 [expr {double([lindex $times $last_out])}]
-    set t2 [expr {double([lindex $times [expr {$last_out + 1}]])}]
-    set v1 [expr {double([lindex $values $last_out])}]
-    set v2 [expr {double([lindex $values [expr {$last_out + 1}]])}]
-    set edge [expr {$v1 > $final ? $final + $band : $final - $band}]
-    set crossing [expr {$t1 + ($t2 - $t1) * ($v1 - $edge) / ($v1 - $v2)}]
+    set t1 [expr {double([lindex $times $last_below])}]
+    set t2 [expr {double([lindex $times [expr {$last_below + 1}]])}]
+    set v1 [expr {double([lindex $values $last_below])}]
+    set v2 [expr {double([lindex $values [expr {$last_below + 1}]])}]
+    set crossing [expr {$t1 + ($t2 - $t1) * ($level - $v1) / ($v2 - $v1)}]
     return [expr {max(0.0, $crossing - $start)}]
 }
 

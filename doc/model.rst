@@ -1,24 +1,32 @@
 Real-number model
 =================
 
-model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog 13 (`iverilog -g2012`). It has the macro's ports, with avdd, avss, inp, inn, outp and outn as real and ena as logic. Its parameters come from block simulations of the transistors at one corner, which the model bench (``tclsh benches/model.tcl``) writes into ``model_params.svh`` in its run folder. The model is compared with the transistors on the closed-loop gain at 100 Hz, and it carries the records that are too long for ngspice: the linearity sweep and the long noise spectrum.
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog 13 (`iverilog -g2012`). It has the macro's ports, with avdd, avss, inp, inn, outp and outn as real and ena as logic. Its parameters come from block simulations of the transistors at one corner, which the model bench (``tclsh benches/model.tcl``) writes into ``model_params.svh`` in its run folder. The model is compared with the transistors on the closed-loop gain at 100 Hz, its bandwidth and wake-up follow theirs within a few percent, and it carries the records that are too long for ngspice: the linearity sweep and the long noise spectrum.
 
 Signal path
 -----------
 
-inp and inn are the bridge's unloaded outputs. Each one reaches its summing node through the source resistance RSRC and Rin of its half. Rf with Cf across it closes each half from the summing node to the opposite output (RF_P from sump to outn, RF_N from sumn to outp). The two stages are differential gains with one pole each, and the output common mode is held at VOCM:
+inp and inn are the bridge's unloaded outputs. Each one reaches its summing node through the source resistance RSRC and Rin of its half. Rf with Cf across it closes each half from the summing node to the opposite output (RF_P from sump to outn, RF_N from sumn to outp), and CSUM loads each summing node to ground. The open loop is the product of two differential stages with the low-frequency gains A1 and A2, and its two poles are those of the whole Miller-compensated pair: the dominant pole POLE1_HZ sits in stage 1 and the second pole POLE2_HZ in stage 2. The output common mode is held at VOCM:
 
 .. code-block:: text
 
     u       = (sump - sumn) + ACD1 ((sump + sumn)/2 - (avdd + avss)/2)
-    x1(s)   = A1 / (1 + s/(2 pi P1_HZ)) * u           stage 1, o1p - o1n
-    x2(s)   = A2 / (1 + s/(2 pi P2_HZ)) * x1          stage 2, outp - outn before the limit
+    x1(s)   = A1 / (1 + s/(2 pi POLE1_HZ)) * u
+    x2(s)   = A2 / (1 + s/(2 pi POLE2_HZ)) * x1        outp - outn before the limit
     outp    = L(VOCM + x2/2),  outn = L(VOCM - x2/2)
 
-    Cf dv_p/dt = -v_p/RF_P - (inp - sump)/(RIN_P + RSRC),   v_p = outn - sump
-    Cf dv_n/dt = -v_n/RF_N - (inn - sumn)/(RIN_N + RSRC),   v_n = outp - sumn
+    (CF + CSUM) dsump/dt = CF doutn/dt + (inp - sump)/(RIN_P + RSRC) + (outn - sump)/RF_P
+    (CF + CSUM) dsumn/dt = CF doutp/dt + (inn - sumn)/(RIN_N + RSRC) + (outp - sumn)/RF_N
 
-A1 A2 must be positive, which makes Rf negative feedback, and either stage may carry the sign. The outputs are crossed, so outp - outn follows inp - inn with a positive sign. With large stage gains the closed-loop gain is RF/(RIN + RSRC) and its -3 dB frequency is 1/(2 pi RF CF). A finite open-loop gain A = A1 A2 lowers the gain to G/(1 + (1 + G)/A).
+x1 is the stage-1 output only at low frequency. Above the dominant pole the real stage 1 is held near 8 V/V by the Miller capacitor, while x1 keeps falling, and the product x2/u follows the transistors' open loop.
+
+A1 A2 must be positive, which makes Rf negative feedback, and either stage may carry the sign. The outputs are crossed, so outp - outn follows inp - inn with a positive sign. With large stage gains the closed-loop gain is RF/(RIN + RSRC) and its -3 dB frequency is 1/(2 pi RF CF). A finite open-loop gain A = A1 A2 lowers the gain to G/(1 + (1 + G)/A). At the bandwidth the open loop is finite too, and each half follows
+
+.. code-block:: text
+
+    H(s) = yi / (yf + (yi + yf + s CSUM) / A(s)),   yi = 1/(RIN + RSRC),  yf = 1/RF + s CF
+
+so the gain-bandwidth and CSUM both move the closed-loop pole. At tt they lower it from 54 kHz (RF CF alone) to 34 kHz.
 
 L is a smooth limit between VOUT_LO and VOUT_HI with a knee of 25 mV:
 
@@ -37,16 +45,16 @@ The model updates every STEP seconds. Each stage pole is updated exactly, with i
 
 .. code-block:: text
 
-    x1' = a1 x1 + (1 - a1) A1 u',    a1 = exp(-2 pi P1_HZ STEP)
-    x2' = a2 x2 + (1 - a2) A2 x1',   a2 = exp(-2 pi P2_HZ STEP)
+    x1' = a1 x1 + (1 - a1) A1 u',    a1 = exp(-2 pi POLE1_HZ STEP)
+    x2' = a2 x2 + (1 - a2) A2 x1',   a2 = exp(-2 pi POLE2_HZ STEP)
 
-Cf alone sees Rf in parallel with Rin and the source (tau of about 39 ns at tt), which is far faster than the closed loop (RF CF, about 3.8 us). Its drive w = out - in is therefore taken as a ramp over the step (first-order hold), which is exact for a ramped drive:
+With the opposite output taken as a source, each summing node is one pole. The node state n = sum - s_f out, with s_f = CF/(CF + CSUM), relaxes with tau = (CF + CSUM) (RF || (RIN + RSRC)), about 0.8 us at tt, towards its drive w = k in + (1 - k - s_f) out, with k = RF/(RF + RIN + RSRC). This is faster than the closed loop (about 4.6 us at tt), and without CSUM it falls to about 29 ns, so the drive is taken as a ramp over the step (first-order hold), which is exact for a ramped drive:
 
 .. code-block:: text
 
-    v' = c v + k [(1 - q) w' + (q - c) w],   c = exp(-STEP/tau),  q = (1 - c) tau/STEP
+    n' = c n + (1 - q) w' + (q - c) w,   c = exp(-STEP/tau),  q = (1 - c) tau/STEP
 
-The summing nodes and u are then affine in the new x2, so the loop is solved at the end of each step in closed form while both outputs are clear of the rails, and by Newton's method with a bisection bracket near them (200 iterations at most, then $fatal). Because the loop is solved implicitly, a long STEP stays stable and converges to the algebraic channel. The stage-1 state is limited to the supply and the stage-2 state to twice the output range, so that a railed loop cannot wind up.
+The summing nodes and u are then affine in the new outputs and so in the new x2, so the loop is solved at the end of each step in closed form while both outputs are clear of the rails, and by Newton's method with a bisection bracket near them (200 iterations at most, then $fatal). Because the loop is solved implicitly, a long STEP stays stable and converges to the algebraic channel. The stage-1 state is limited to the supply and the stage-2 state to twice the output range, so that a railed loop cannot wind up.
 
 Noise
 -----
@@ -62,7 +70,7 @@ The white part is a Gaussian sample each step with a variance of EN_WHITE^2/(2 S
 Power-down and wake-up
 ----------------------
 
-With ena low the stages are off and the outputs are not driven. Each output relaxes towards the opposite input through Rf, Rin and the source with CLOAD (outn towards inp with CLOAD (RF_P + RIN_P + RSRC)), the stage-1 output is zero and the supply current is IDD_PD. After ena rises the model stays in that state for T_BIAS, and then the loop runs from the resting outputs and the current is IDD_ON. The supply current is the real ``idd`` inside the model. The model stops with $fatal if ena is unknown or if avdd - avss differs from VDD by more than 1%.
+With ena low the stages are off and the outputs are not driven. Each output relaxes towards the opposite input through Rf, Rin and the source with CLOAD (outn towards inp with CLOAD (RF_P + RIN_P + RSRC)), the summing nodes sit on the divider of Rf and Rin, the stage-1 output is zero and the supply current is IDD_PD. After ena rises the model stays in that state for T_BIAS, and then the loop runs from the resting outputs and the current is IDD_ON. The supply current is the real ``idd`` inside the model. The model stops with $fatal if ena is unknown or if avdd - avss differs from VDD by more than 1%.
 
 Parameters
 ----------
@@ -84,10 +92,10 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
      - V/V
      - 1 to 1e9 in magnitude, A1 A2 > 0
      - stage-1 and stage-2 differential gain at low frequency
-   * - P1_HZ, P2_HZ
+   * - POLE1_HZ, POLE2_HZ
      - Hz
      - 1e-3 to 1e12
-     - their -3 dB frequencies
+     - dominant and second pole of the open loop A1 A2
    * - RIN_P, RIN_N
      - ohm
      - 1 to 1e12
@@ -100,6 +108,10 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
      - F
      - 1e-18 to 1e-6
      - Cf of both halves
+   * - CSUM
+     - F
+     - 0 to 1e-6
+     - capacitance of each summing node to ground
    * - ACD1
      - V/V
      - -0.1 to 0.1
@@ -115,7 +127,7 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
    * - T_BIAS
      - s
      - 0 to 1
-     - ena's rise to the bias currents
+     - ena's rise to the loop's start
    * - IDD_ON, IDD_PD
      - A
      - 1e-12 to 1, and -1e-9 to 1
@@ -145,7 +157,32 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
      - 0 or more
      - noise seed
 
-Each ``DB_`` define in ``model_params.svh`` gives the parameter of the same name without the prefix. The model bench measures them at the corner from its block decks in benches/model/.
+Each ``DB_`` define in ``model_params.svh`` gives the parameter of the same name without the prefix. A parameter file with the stage pole names of the first model (``DB_P1_HZ``, ``DB_P2_HZ``) does not compile.
+
+Extraction
+----------
+
+The model bench measures the parameters at the corner from its block decks in benches/model/. The stage deck runs the closed channel with a 1 V unloaded difference and writes the stage gains, the open loop out/sum and the summing-node and output responses as complex values. The parameters of the loop are fitted as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - fit
+   * - A1, A2
+     - magnitudes of (o1p - o1n)/(sump - sumn) and (outp - outn)/(o1p - o1n) at 1 Hz, each in phase once the stage's inversion is taken
+   * - POLE1_HZ
+     - -3 dB frequency of the open loop (outp - outn)/(sump - sumn), interpolated on log scales
+   * - POLE2_HZ
+     - frequency at which the open loop's phase lag beyond the dominant pole reaches 45 degrees, interpolated on a log scale
+   * - CF
+     - corner of each Rf branch's transfer admittance, averaged over the halves
+   * - CSUM
+     - imaginary part of s CSUM = yi (1/sum - 1) - yf (out/sum + 1), divided by 2 pi f, at the closed loop's own -3 dB frequency
+   * - T_BIAS
+     - time from ena's rise after which the supply current stays above half its final value
+
+The excess phase is used for the second pole because up to 1.6 MHz the open loop's lag differs from the dominant pole's by less than a degree at every corner, which no fit at the loop's crossover can resolve. CSUM holds the gate capacitance of the stage-1 input pairs and their Miller capacitance to the stage-1 outputs, together with the distributed capacitance of Rin and Rf that the lumped network leaves out. It is about 15.5 pF at 35 kHz and falls to about 8 pF at 1 MHz as the stage-1 gain falls, and it is read where it sets the bandwidth. After a charging spike in the first 0.1 us, the supply current is at 70% to 85% of its final value 0.2 us after the release and then overshoots by up to 20% for several microseconds, and the transistors' output starts to move at once, so T_BIAS is taken from the rise of the current and not from its settling.
 
 Testbench
 ---------
@@ -181,12 +218,12 @@ The noise figure is one seeded record. Over ten seeds with tests/cases/model_fli
 Coverage
 --------
 
-The model covers the small-signal channel (gain, bandwidth, the loop gain's effect on both, CMRR from the resistor ratios and from stage 1), input-referred noise, power-down, wake-up after the bias delay, and the output rails. It leaves out the offset, the nonlinearity of the stages (so THD and the linearity record read only the loop and the rails), slewing, the common-mode loops and their settling, the input capacitance of stage 1, the dependence on supply and temperature within a run, and any frequency dependence of ACD1. Wake-up is the bias delay followed by linear settling, and the CMFB settling that the transistors show is not in it.
+The model covers the small-signal channel (gain, bandwidth, the loop gain's effect on both, CMRR from the resistor ratios and from stage 1), input-referred noise, power-down, wake-up after the bias delay, and the output rails. It leaves out the offset, the nonlinearity of the stages (so THD and the linearity record read only the loop and the rails), slewing, the common-mode loops and their settling, the fall of CSUM with frequency, the dependence on supply and temperature within a run, and any frequency dependence of ACD1. Wake-up is the bias start followed by linear settling at full bias, and the CMFB settling that the transistors show is not in it.
 
 Running
 -------
 
-The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``). Each case compiles the model with a parameter set from tests/cases/ and checks one figure against its known answer. A case that fails stays listed as a miss only if it is a known model limit, and none is listed now.
+The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), beside the tests of the bench's fits (``tclsh tests/model_bench_test.tcl``), which check each fit on a synthetic response with a known answer and refuse inverted, short or unreadable input. Each case compiles the model with a parameter set from tests/cases/ and checks one figure against its known answer. A case that fails stays listed as a miss only if it is a known model limit, and none is listed now.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +246,12 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``). E
    * - gain_finite
      - model_finite
      - G/(1 + (1 + G)/1000) within 0.01 dB
+   * - bandwidth_summing, gain_summing
+     - model_summing
+     - -3 dB frequency of H(s) with A = 1e5 and poles at 10 Hz and 1 GHz and CSUM of 100 pF within 1%, and G/(1 + (1 + G)/1e5) within 0.01 dB
+   * - wakeup_known
+     - model_ideal
+     - T_BIAS + RF CF ln(1000) within 0.1 us
    * - polarity_plus, polarity_minus
      - model_ideal
      - +5 mV and -5 mV give outputs of their own sign and size within 10 uV
@@ -224,43 +267,86 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``). E
    * - wakeup_bias_start
      - model_wake_short, model_wake_long
      - T_BIAS of 5 us and 25 us give wake-up times 20 us apart within 0.1 us
-   * - missing_define, garbled_value, negative_value, default_parameter
-     - model_missing, model_garbled, model_negative, model_default_tb.sv
+   * - missing_define, garbled_value, negative_value, negative_csum, old_parameter_names, default_parameter
+     - model_missing, model_garbled, model_negative, model_negative_csum, model_old_names, model_default_tb.sv
      - non-zero exit and no figure
 
-The long records read PARAMS, by default the tt parameters of the model bench, which ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt`` writes to build/model/tt/spec/model/tt/model_params.svh (make runs it when that file is missing). ``make linearity`` steps the unloaded imbalance from -15 mV to +15 mV in 61 points, holds each for 400 us at a 1 us step and averages the last 100 us. It prints the least-squares gain and the largest deviation from the line in percent of the fitted output span, and writes the points to build/model/linearity/linearity.txt. ``make noise-record`` takes 524288 samples at 1 ms (524 s) and estimates the input-referred density from 31 Hann-windowed segments of 32768 samples with half overlap (0.0305 Hz resolution). It prints the rms over 0.5 Hz to 100 Hz beside the integral of en^2(f) over the same bins, and writes the density in bands from 0.05 Hz to 200 Hz to build/model/noise/density.txt. Both targets fail when the run fails or prints no result. The noise record takes about 50 s.
+The long records read PARAMS, by default the tt parameters of the model bench, which ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt`` writes to build/model/tt/spec/model/tt/model_params.svh (make runs it when that file is missing, and the figures below come from the same command with -j 1). ``make linearity`` steps the unloaded imbalance from -15 mV to +15 mV in 61 points, holds each for 400 us at a 1 us step and averages the last 100 us. It prints the least-squares gain and the largest deviation from the line in percent of the fitted output span, and writes the points to build/model/linearity/linearity.txt. ``make noise-record`` takes 524288 samples at 1 ms (524 s) and estimates the input-referred density from 31 Hann-windowed segments of 32768 samples with half overlap (0.0305 Hz resolution). It prints the rms over 0.5 Hz to 100 Hz beside the integral of en^2(f) over the same bins, and writes the density in bands from 0.05 Hz to 200 Hz to build/model/noise/density.txt. Both targets fail when the run fails or prints no result. The noise record takes about 50 s.
 
 Results
 -------
 
-The figures below use the tt parameters that the model bench wrote in ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt -j 2``, with stage1 and rfb extracted and enable, bias and stage2 as schematics (A1 707.6, P1 228 Hz, A2 46.8, P2 20.2 kHz, Rin 50.0 kohm, Rf 5.250 Mohm, Cf 0.556 pF, 59.3 nV/sqrt(Hz) with a 55.3 Hz corner, T_BIAS 1.72 us). The transistor figures are those that the same run printed for the channel.
+The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --corner C -j 1`` at each corner, with stage1 and rfb extracted and enable, bias and stage2 as schematics. The transistor figures are those that the same run printed for the channel from its gain, noise and wakeup benches.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - model
-     - transistors
-   * - gain at 100 Hz
-     - 39.974 dB
-     - 39.974 dB
+     - tt
+     - slow
+     - fast
+   * - gain at 100 Hz, model and transistors
+     - 39.9735 dB, 39.9735 dB
+     - 40.0150 dB, 40.0150 dB
+     - 39.9116 dB, 39.9116 dB
    * - gain error (model_agreement)
      - 0 dB
-     -
-   * - bandwidth
-     - 43.76 kHz
-     - 34.65 kHz
-   * - noise, 0.5 Hz to 100 Hz
-     - 1.211 uVrms
-     - 1.182 uVrms
-   * - wake-up
-     - 43.59 us
-     - 30.98 us
+     - 0 dB
+     - 0 dB
+   * - bandwidth, model and transistors
+     - 33.93 kHz, 34.65 kHz (-2.1%)
+     - 26.86 kHz, 27.10 kHz (-0.9%)
+     - 43.88 kHz, 45.31 kHz (-3.2%)
+   * - wake-up, model and transistors
+     - 31.69 us, 30.98 us (+2.3%)
+     - 40.17 us, 39.75 us (+1.1%)
+     - 24.43 us, 23.74 us (+2.9%)
+   * - noise, 0.5 Hz to 100 Hz, model and transistors
+     - 1.211 uVrms, 1.182 uVrms
+     - 1.142 uVrms, 1.115 uVrms
+     - 1.293 uVrms, 1.263 uVrms
    * - supply current, active and powered down
      - 102.16 uA, 0.214 nA
-     - the bench's own block figures
+     - 71.45 uA, 0.185 nA
+     - 154.66 uA, 0.748 nA
 
-The model agrees on gain, which is the figure that it is held to, and on noise within the record's statistical error. Its bandwidth is 26% high and its wake-up 41% long. Stage 1 and stage 2 are each measured with their own single pole, but the Miller capacitor couples the two stages, and two separate poles do not reproduce the pole splitting of the compensated pair. The product therefore has too much phase lag near crossover, and the model settles with more ringing than the transistors. These two figures are printed beside the transistors' figures and no row holds them.
+The bench printed these parameters in the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - A1, A2
+     - 57.00 dB, 33.40 dB
+     - 57.84 dB, 34.36 dB
+     - 54.94 dB, 31.79 dB
+   * - POLE1_HZ, POLE2_HZ
+     - 227.9 Hz, 9.68 MHz
+     - 140.6 Hz, 8.72 MHz
+     - 469.9 Hz, 11.07 MHz
+   * - RIN, RF, CF
+     - 50.00 kohm, 5.250 Mohm, 0.556 pF
+     - 54.85 kohm, 5.759 Mohm, 0.615 pF
+     - 44.76 kohm, 4.700 Mohm, 0.502 pF
+   * - CSUM
+     - 15.52 pF
+     - 16.05 pF
+     - 14.96 pF
+   * - EN_WHITE, FC_HZ
+     - 59.3 nV/sqrt(Hz), 55.3 Hz
+     - 56.4 nV/sqrt(Hz), 54.0 Hz
+     - 62.4 nV/sqrt(Hz), 57.6 Hz
+   * - T_BIAS
+     - 0.012 us
+     - 0.013 us
+     - 0.011 us
+
+The model agrees on gain, which is the figure that it is held to, on bandwidth within 3.2% and on wake-up within 2.9%. Its bandwidth reads low at every corner. The real part of the identity that gives CSUM shows a small negative conductance at each summing node near the closed-loop corner (about -1 uS at tt), from the Miller path of stage 1, and the model leaves it out. The noise agrees within the record's statistical error. No row holds the bandwidth and wake-up, which are printed beside the transistors' figures.
+
+The records below use the tt parameters of ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt -j 1``, which are those of the tt column above.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +354,7 @@ The model agrees on gain, which is the figure that it is held to, and on noise w
    * - record
      - result
    * - ``make linearity``
-     - gain 99.696 V/V (39.974 dB), largest deviation from the line 1.1e-8% of full scale
+     - gain 99.696 V/V (39.974 dB), largest deviation from the line 1.5e-12% of full scale
    * - ``make noise-record``
      - 1.1855 uVrms over 0.5 Hz to 100 Hz against 1.1737 uVrms integrated from en^2(f) (ratio 1.010)
    * - ``make noise-record``, density in bands

@@ -3,14 +3,15 @@
 module dunlin_bridge #(
   parameter real VDD = -1.0e30,
   parameter real A1 = -1.0e30,
-  parameter real P1_HZ = -1.0e30,
+  parameter real POLE1_HZ = -1.0e30,
   parameter real A2 = -1.0e30,
-  parameter real P2_HZ = -1.0e30,
+  parameter real POLE2_HZ = -1.0e30,
   parameter real RIN_P = -1.0e30,
   parameter real RIN_N = -1.0e30,
   parameter real RF_P = -1.0e30,
   parameter real RF_N = -1.0e30,
   parameter real CF = -1.0e30,
+  parameter real CSUM = -1.0e30,
   parameter real ACD1 = -1.0e30,
   parameter real EN_WHITE = -1.0e30,
   parameter real FC_HZ = -1.0e30,
@@ -53,8 +54,8 @@ module dunlin_bridge #(
 
   real stage1;
   real stage2;
-  real cf_p;
-  real cf_n;
+  real node_p;
+  real node_n;
   real sump;
   real sumn;
 
@@ -66,6 +67,9 @@ module dunlin_bridge #(
   real q_n;
   real k_p;
   real k_n;
+  real share;
+  real slope_p;
+  real slope_n;
   real drive_p;
   real drive_n;
   real relax_p;
@@ -96,14 +100,15 @@ module dunlin_bridge #(
   task automatic check_parameters;
     require("VDD", VDD, 1.0, 6.0);
     require("A1", A1 < 0.0 ? -A1 : A1, 1.0, 1.0e9);
-    require("P1_HZ", P1_HZ, 1.0e-3, 1.0e12);
+    require("POLE1_HZ", POLE1_HZ, 1.0e-3, 1.0e12);
     require("A2", A2 < 0.0 ? -A2 : A2, 1.0, 1.0e9);
-    require("P2_HZ", P2_HZ, 1.0e-3, 1.0e12);
+    require("POLE2_HZ", POLE2_HZ, 1.0e-3, 1.0e12);
     require("RIN_P", RIN_P, 1.0, 1.0e12);
     require("RIN_N", RIN_N, 1.0, 1.0e12);
     require("RF_P", RF_P, 1.0, 1.0e12);
     require("RF_N", RF_N, 1.0, 1.0e12);
     require("CF", CF, 1.0e-18, 1.0e-6);
+    require("CSUM", CSUM, 0.0, 1.0e-6);
     require("ACD1", ACD1, -0.1, 0.1);
     require("EN_WHITE", EN_WHITE, 0.0, 1.0e-3);
     require("FC_HZ", FC_HZ, 0.0, 1.0e9);
@@ -221,23 +226,39 @@ module dunlin_bridge #(
   // coefficients of the exact step
 
   task setup_steps;
-    a1 = $exp(-2.0 * PI * P1_HZ * STEP);
-    a2 = $exp(-2.0 * PI * P2_HZ * STEP);
+    real tau_p;
+    real tau_n;
 
-    // Cf of each half sees Rf in parallel with Rin and the source. This pole is far faster than
-    // the closed loop that it sets, so its drive is taken as a ramp over the step (first-order
-    // hold); a drive held at its end value would move the closed-loop pole by up to 30%.
+    a1 = $exp(-2.0 * PI * POLE1_HZ * STEP);
+    a2 = $exp(-2.0 * PI * POLE2_HZ * STEP);
+
+    // Each summing node has Cf to the opposite output and CSUM to ground, and sees Rf in
+    // parallel with Rin and the source, so node = sum - share * out relaxes with one pole. That
+    // pole is faster than the closed loop, so its drive is taken as a ramp over the step
+    // (first-order hold). A drive held at its end value moved the closed-loop pole by up to 30%.
     k_p = RF_P / (RF_P + RIN_P + RSRC);
     k_n = RF_N / (RF_N + RIN_N + RSRC);
-    c_p = $exp(-STEP / (CF * RF_P * (RIN_P + RSRC) / (RF_P + RIN_P + RSRC)));
-    c_n = $exp(-STEP / (CF * RF_N * (RIN_N + RSRC) / (RF_N + RIN_N + RSRC)));
-    q_p = (1.0 - c_p) * (CF * RF_P * (RIN_P + RSRC) / (RF_P + RIN_P + RSRC)) / STEP;
-    q_n = (1.0 - c_n) * (CF * RF_N * (RIN_N + RSRC) / (RF_N + RIN_N + RSRC)) / STEP;
+    share = CF / (CF + CSUM);
+    tau_p = (CF + CSUM) * RF_P * (RIN_P + RSRC) / (RF_P + RIN_P + RSRC);
+    tau_n = (CF + CSUM) * RF_N * (RIN_N + RSRC) / (RF_N + RIN_N + RSRC);
+    c_p = $exp(-STEP / tau_p);
+    c_n = $exp(-STEP / tau_n);
+    q_p = (1.0 - c_p) * tau_p / STEP;
+    q_n = (1.0 - c_n) * tau_n / STEP;
+
+    // summing node against the new opposite output within one step
+    slope_p = share + (1.0 - q_p) * (1.0 - k_p - share);
+    slope_n = share + (1.0 - q_n) * (1.0 - k_n - share);
 
     // powered down, outn rests on inp through Rf and Rin, and outp on inn
     relax_p = $exp(-STEP / (CLOAD * (RF_P + RIN_P + RSRC)));
     relax_n = $exp(-STEP / (CLOAD * (RF_N + RIN_N + RSRC)));
   endtask
+
+  // network drive, the level that the node settles to
+  function real drive(input real k, input real vin, input real vout);
+    drive = k * vin + (1.0 - k - share) * vout;
+  endfunction
 
   // powered down
 
@@ -249,12 +270,12 @@ module dunlin_bridge #(
       outn = relax_p * outn + (1.0 - relax_p) * vin_p;
       outp = relax_n * outp + (1.0 - relax_n) * vin_n;
     end
-    drive_p = outn - vin_p;
-    drive_n = outp - vin_n;
-    cf_p = k_p * drive_p;
-    cf_n = k_n * drive_n;
-    sump = outn - cf_p;
-    sumn = outp - cf_n;
+    sump = k_p * vin_p + (1.0 - k_p) * outn;
+    sumn = k_n * vin_n + (1.0 - k_n) * outp;
+    node_p = sump - share * outn;
+    node_n = sumn - share * outp;
+    drive_p = drive(k_p, vin_p, outn);
+    drive_n = drive(k_n, vin_n, outp);
 
     // stage 1 outputs are both pulled to avdd, and the loop restarts from the resting outputs
     stage1 = 0.0;
@@ -265,8 +286,6 @@ module dunlin_bridge #(
   // active: the loop is solved at the end of each step
 
   task run(input real vin_p, input real vin_n);
-    real g_p;
-    real g_n;
     real base_p;
     real base_n;
     real mid;
@@ -291,11 +310,9 @@ module dunlin_bridge #(
     integer iteration;
     logic converged;
 
-    // summing nodes: sump = (1 - g_p) outn + base_p, sumn = (1 - g_n) outp + base_n
-    g_p = (1.0 - q_p) * k_p;
-    g_n = (1.0 - q_n) * k_n;
-    base_p = g_p * vin_p - c_p * cf_p - (q_p - c_p) * k_p * drive_p;
-    base_n = g_n * vin_n - c_n * cf_n - (q_n - c_n) * k_n * drive_n;
+    // summing nodes: sump = slope_p outn + base_p, sumn = slope_n outp + base_n
+    base_p = c_p * node_p + (q_p - c_p) * drive_p + (1.0 - q_p) * k_p * vin_p;
+    base_n = c_n * node_n + (q_n - c_n) * drive_n + (1.0 - q_n) * k_n * vin_n;
     mid = 0.5 * (avdd + avss);
 
     // stage poles: stage2' = held + loop * u, u the stage-1 input at the end of the step
@@ -303,17 +320,17 @@ module dunlin_bridge #(
     loop = (1.0 - a1) * (1.0 - a2) * A1 * A2;
 
     // u is bounded by the limited outputs, which brackets the root
-    span_p = (1.0 - g_p) * (VOUT_HI - VOUT_LO);
-    span_n = (1.0 - g_n) * (VOUT_HI - VOUT_LO);
-    sp = (1.0 - g_p) * VOUT_LO + base_p;
-    sn = (1.0 - g_n) * VOUT_LO + base_n;
+    span_p = slope_p * (VOUT_HI - VOUT_LO);
+    span_n = slope_n * (VOUT_HI - VOUT_LO);
+    sp = slope_p * VOUT_LO + base_p;
+    sn = slope_n * VOUT_LO + base_n;
     low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid);
     high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid);
 
     // closed form while both outputs stay clear of the rails
-    u_zero = (1.0 + 0.5 * ACD1) * ((1.0 - g_p) * VOCM + base_p)
-           - (1.0 - 0.5 * ACD1) * ((1.0 - g_n) * VOCM + base_n) - ACD1 * mid;
-    u_slope = -0.5 * ((1.0 + 0.5 * ACD1) * (1.0 - g_p) + (1.0 - 0.5 * ACD1) * (1.0 - g_n));
+    u_zero = (1.0 + 0.5 * ACD1) * (slope_p * VOCM + base_p)
+           - (1.0 - 0.5 * ACD1) * (slope_n * VOCM + base_n) - ACD1 * mid;
+    u_slope = -0.5 * ((1.0 + 0.5 * ACD1) * slope_p + (1.0 - 0.5 * ACD1) * slope_n);
     x = (held + loop * u_zero) / (1.0 - loop * u_slope);
     converged = VOCM + 0.5 * x < LINEAR_HI && VOCM - 0.5 * x < LINEAR_HI
              && VOCM + 0.5 * x > LINEAR_LO && VOCM - 0.5 * x > LINEAR_LO;
@@ -327,12 +344,12 @@ module dunlin_bridge #(
     for (iteration = 0; iteration < MAX_ITERATIONS && !converged; iteration = iteration + 1) begin
       vp = VOCM + 0.5 * x;
       vn = VOCM - 0.5 * x;
-      sp = (1.0 - g_p) * limit(vn) + base_p;
-      sn = (1.0 - g_n) * limit(vp) + base_n;
+      sp = slope_p * limit(vn) + base_p;
+      sn = slope_n * limit(vp) + base_n;
       u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
       h = x - held - loop * u;
-      slope = 1.0 + 0.5 * loop * ((1.0 + 0.5 * ACD1) * (1.0 - g_p) * limit_slope(vn)
-                                  + (1.0 - 0.5 * ACD1) * (1.0 - g_n) * limit_slope(vp));
+      slope = 1.0 + 0.5 * loop * ((1.0 + 0.5 * ACD1) * slope_p * limit_slope(vn)
+                                  + (1.0 - 0.5 * ACD1) * slope_n * limit_slope(vp));
       if (h > 0.0)
         high = x;
       else
@@ -351,8 +368,8 @@ module dunlin_bridge #(
     if (loop != 0.0) begin
       u = (x - held) / loop;
     end else begin
-      sp = (1.0 - g_p) * limit(VOCM - 0.5 * x) + base_p;
-      sn = (1.0 - g_n) * limit(VOCM + 0.5 * x) + base_n;
+      sp = slope_p * limit(VOCM - 0.5 * x) + base_p;
+      sn = slope_n * limit(VOCM + 0.5 * x) + base_n;
       u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
     end
 
@@ -373,12 +390,12 @@ module dunlin_bridge #(
     // outputs, then the feedback network
     outp = limit(VOCM + 0.5 * stage2);
     outn = limit(VOCM - 0.5 * stage2);
-    cf_p = c_p * cf_p + g_p * (outn - vin_p) + (q_p - c_p) * k_p * drive_p;
-    cf_n = c_n * cf_n + g_n * (outp - vin_n) + (q_n - c_n) * k_n * drive_n;
-    drive_p = outn - vin_p;
-    drive_n = outp - vin_n;
-    sump = outn - cf_p;
-    sumn = outp - cf_n;
+    node_p = base_p + (1.0 - q_p) * (1.0 - k_p - share) * outn;
+    node_n = base_n + (1.0 - q_n) * (1.0 - k_n - share) * outp;
+    drive_p = drive(k_p, vin_p, outn);
+    drive_n = drive(k_n, vin_n, outp);
+    sump = node_p + share * outn;
+    sumn = node_n + share * outp;
     idd = IDD_ON;
   endtask
 

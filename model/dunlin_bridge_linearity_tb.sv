@@ -5,14 +5,15 @@ module dunlin_bridge_linearity_tb;
 
   localparam real VDD = `DB_VDD;
   localparam real A1 = `DB_A1;
-  localparam real P1_HZ = `DB_P1_HZ;
+  localparam real POLE1_HZ = `DB_POLE1_HZ;
   localparam real A2 = `DB_A2;
-  localparam real P2_HZ = `DB_P2_HZ;
+  localparam real POLE2_HZ = `DB_POLE2_HZ;
   localparam real RIN_P = `DB_RIN_P;
   localparam real RIN_N = `DB_RIN_N;
   localparam real RF_P = `DB_RF_P;
   localparam real RF_N = `DB_RF_N;
   localparam real CF = `DB_CF;
+  localparam real CSUM = `DB_CSUM;
   localparam real ACD1 = `DB_ACD1;
   localparam real EN_WHITE = `DB_EN_WHITE;
   localparam real FC_HZ = `DB_FC_HZ;
@@ -37,8 +38,8 @@ module dunlin_bridge_linearity_tb;
 
   // the settled transfer is wanted, so the noise is left out
   dunlin_bridge #(
-    .VDD(VDD), .A1(A1), .P1_HZ(P1_HZ), .A2(A2), .P2_HZ(P2_HZ),
-    .RIN_P(RIN_P), .RIN_N(RIN_N), .RF_P(RF_P), .RF_N(RF_N), .CF(CF), .ACD1(ACD1),
+    .VDD(VDD), .A1(A1), .POLE1_HZ(POLE1_HZ), .A2(A2), .POLE2_HZ(POLE2_HZ),
+    .RIN_P(RIN_P), .RIN_N(RIN_N), .RF_P(RF_P), .RF_N(RF_N), .CF(CF), .CSUM(CSUM), .ACD1(ACD1),
     .EN_WHITE(0.0), .FC_HZ(FC_HZ), .T_BIAS(T_BIAS), .IDD_ON(IDD_ON), .IDD_PD(IDD_PD),
     .VOCM(VOCM), .VOUT_LO(VOUT_LO), .VOUT_HI(VOUT_HI), .STEP(STEP), .SEED(1)
   ) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));

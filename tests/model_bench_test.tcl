@@ -109,6 +109,79 @@ expect_failure one_pole_never_crosses {extract::one_pole {1 10 100 1000} {50 49 
 expect_failure one_pole_falling_scale {extract::one_pole {1 100 10 1000} {50 40 20 10} disordered}
 expect_failure one_pole_negative_magnitude {extract::one_pole {1 10 100 1000} {50 40 -20 10} negative}
 
+# open loop: a0 / ((1 + s/p1) (1 + s/p2)) in real and imaginary parts
+
+proc two_pole {frequencies gain p1 p2 sign} {
+    set real {}
+    set imag {}
+    foreach f $frequencies {
+        set x1 [expr {$f / $p1}]
+        set x2 [expr {$f / $p2}]
+        set den_re [expr {1.0 - $x1 * $x2}]
+        set den_im [expr {$x1 + $x2}]
+        set norm [expr {$den_re * $den_re + $den_im * $den_im}]
+        lappend real [expr {$sign * $gain * $den_re / $norm}]
+        lappend imag [expr {-$sign * $gain * $den_im / $norm}]
+    }
+    return [list $real $imag]
+}
+
+set frequencies [sweep 1.0 1e8 20]
+foreach {label gain p1 p2} {transistor_like 33113.0 228.0 9.7e6 close_poles 1000.0 1000.0 2.0e5} {
+    lassign [two_pole $frequencies $gain $p1 $p2 1.0] real imag
+    expect_values open_loop_$label {extract::open_loop $frequencies $real $imag $label} \
+        [list [list $gain 1e-3] [list $p1 0.01] [list $p2 0.01]]
+}
+lassign [two_pole $frequencies 33113.0 228.0 9.7e6 -1.0] real imag
+expect_failure open_loop_inverted {extract::open_loop $frequencies $real $imag inverted}
+lassign [two_pole $frequencies 33113.0 228.0 1e12 1.0] real imag
+expect_failure open_loop_no_second_pole {extract::open_loop $frequencies $real $imag single}
+lassign [two_pole $frequencies 33113.0 228.0 9.7e6 1.0] real imag
+expect_failure open_loop_short_imag {extract::open_loop $frequencies $real [lrange $imag 1 end] short}
+
+# summing-node capacitance: the channel of the model with a known csum, read back at 35 kHz,
+# driven by a 1 V unloaded difference
+
+proc channel {frequencies gain p1 p2 rin rsrc rf cf csum} {
+    set pi [expr {acos(-1.0)}]
+    set yi [expr {1.0 / ($rin + $rsrc)}]
+    set columns {}
+    lassign [two_pole $frequencies $gain $p1 $p2 1.0] open_real open_imag
+    foreach f $frequencies ar $open_real ai $open_imag {
+        # sum = yi / (yi + yf (1 + A) + s csum), out = A sum
+        set w [expr {2 * $pi * $f}]
+        set den_re [expr {$yi + (1.0 + $ar) / $rf - $w * $cf * $ai}]
+        set den_im [expr {$ai / $rf + $w * $cf * (1.0 + $ar) + $w * $csum}]
+        set norm [expr {$den_re * $den_re + $den_im * $den_im}]
+        set sr [expr {$yi * $den_re / $norm}]
+        set si [expr {-$yi * $den_im / $norm}]
+        lappend columns [list $sr $si [expr {$ar * $sr - $ai * $si}] [expr {$ar * $si + $ai * $sr}]]
+    }
+    set result {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend result [lmap row $columns {lindex $row $k}]
+    }
+    return $result
+}
+
+set frequencies [sweep 1.0 1e8 20]
+foreach {label csum} {typical 15.5e-12 small 2.0e-12} {
+    lassign [channel $frequencies 33113.0 228.0 9.7e6 50e3 2500.0 5.25e6 0.556e-12 $csum] sr si or oi
+    expect_values summing_capacitance_$label \
+        {extract::summing_capacitance $frequencies $sr $si $or $oi 50e3 2500.0 5.25e6 0.556e-12 35e3 $label} \
+        [list [list $csum 1e-3]]
+}
+lassign [channel $frequencies 33113.0 228.0 9.7e6 50e3 2500.0 5.25e6 0.556e-12 15.5e-12] sr si or oi
+expect_failure summing_capacitance_outside_sweep \
+    {extract::summing_capacitance $frequencies $sr $si $or $oi 50e3 2500.0 5.25e6 0.556e-12 2e8 outside}
+expect_failure summing_capacitance_short_column \
+    {extract::summing_capacitance $frequencies [lrange $sr 1 end] $si $or $oi 50e3 2500.0 5.25e6 0.556e-12 35e3 short}
+
+# an output read with the wrong sign gives a negative capacitance, which is refused
+expect_failure summing_capacitance_inverted_output \
+    {extract::summing_capacitance $frequencies $sr $si [lmap x $or {expr {-$x}}] [lmap x $oi {expr {-$x}}] \
+        50e3 2500.0 5.25e6 0.556e-12 35e3 inverted}
+
 # stage polarity
 
 expect_values inverting_stage {extract::inverting {707.6 707.5} {707.5 707.4} a1; list 1} {{1 0}}
@@ -128,7 +201,7 @@ expect_failure flicker_fit_rising_density \
     {extract::flicker_fit $frequencies [lmap f $frequencies {expr {1e-9 * sqrt($f)}}] 0.5 100 rising}
 expect_failure flicker_fit_too_few_points {extract::flicker_fit {1 10 100 1000} {4e-7 1e-7 5e-8 4e-8} 50 200 sparse}
 
-# settle time of a step
+# bias start: the time from which a record stays above half its final value
 
 set times {}
 for {set i 0} {$i <= 5000} {incr i} {
@@ -137,39 +210,43 @@ for {set i 0} {$i <= 5000} {incr i} {
 set start 10e-6
 set tau 2e-6
 set final 1e-4
-proc wake {t start tau final overshoot} {
+proc rise {t start tau final overshoot} {
     if {$t < $start} {
         return 0.0
     }
-    if {$overshoot} {
-        return [expr {$final * (1 + 2 * exp(-($t - $start) / $tau))}]
-    }
-    return [expr {$final * (1 - exp(-($t - $start) / $tau))}]
+    set x [expr {($t - $start) / $tau}]
+    return [expr {$final * (1 - exp(-$x) + $overshoot * $x * exp(-$x))}]
 }
-set rising [lmap t $times {wake $t $start $tau $final 0}]
-set falling [lmap t $times {wake $t $start $tau $final 1}]
-expect_values settle_rising {extract::settle_time $times $rising $start $final 0.1 rising} \
-    [list [list [expr {$tau * log(10)}] 0.01]]
-expect_values settle_falling {extract::settle_time $times $falling $start $final 0.1 falling} \
-    [list [list [expr {$tau * log(20)}] 0.01]]
+set rising [lmap t $times {rise $t $start $tau $final 0.0}]
+set overshooting [lmap t $times {rise $t $start $tau $final 1.0}]
+expect_values rise_exponential {extract::rise_time $times $rising $start $final 0.5 rising} \
+    [list [list [expr {$tau * log(2)}] 0.01]]
+expect_values rise_tenth {extract::rise_time $times $rising $start $final 0.1 rising} \
+    [list [list [expr {$tau * log(1 / 0.9)}] 0.01]]
 
-# two later excursions: the record settles after the last, whichever is larger
-foreach {label first second} {large_then_small 0.5 0.15 small_then_large 0.15 0.5} {
+# 1 - exp(-x) + x exp(-x) = 0.5 at x = 0.314923, and the 13.5% overshoot at x = 2 does not count
+expect_values rise_overshoot {extract::rise_time $times $overshooting $start $final 0.5 overshoot} \
+    [list [list [expr {$tau * 0.314923}] 0.01]]
+
+# two later dips below half: the record rises for good after the last, whichever is deeper
+foreach {label first second} {deep_then_shallow 0.8 0.6 shallow_then_deep 0.6 0.8} {
     set values {}
     foreach t $times value $rising {
         if {$t > 30e-6 && $t < 31e-6} {
-            set value [expr {$value * (1 + $first)}]
+            set value [expr {$value * (1 - $first)}]
         } elseif {$t > 40e-6 && $t < 41e-6} {
             set value [expr {$value * (1 - $second)}]
         }
         lappend values $value
     }
-    set result [extract::settle_time $times $values $start $final 0.1 $label]
-    report settle_last_excursion_$label [expr {abs($result - 31e-6) < 0.05e-6}] \
+    set result [extract::rise_time $times $values $start $final 0.5 $label]
+    report rise_last_dip_$label [expr {abs($result - 31e-6) < 0.05e-6}] \
         "got [format %.4g $result] s after the start, expected 31 us"
 }
-expect_failure settle_never {extract::settle_time $times [lmap t $times {expr {$t * 1e-4}}] $start $final 0.1 ramp}
-expect_failure settle_zero_final {extract::settle_time $times $rising $start 0.0 0.1 dead}
+expect_failure rise_never {extract::rise_time $times [lmap t $times {expr {0.3e-4}}] $start $final 0.5 flat}
+expect_failure rise_zero_final {extract::rise_time $times $rising $start 0.0 0.5 dead}
+expect_failure rise_negative_final {extract::rise_time $times $rising $start -1e-4 0.5 negative}
+expect_failure rise_short_values {extract::rise_time $times [lrange $rising 0 end-1] $start $final 0.5 short}
 
 # railed outputs
 

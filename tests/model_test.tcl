@@ -101,6 +101,41 @@ proc band_rms {white corner} {
     return [expr {sqrt($power) * 1e6}]
 }
 
+# |H(f)| of the channel with a two-pole open loop and summing-node capacitance cs:
+# H = yi / (yf + (yi + yf + s cs) / A),  A = a0 / ((1 + s/p1) (1 + s/p2))
+proc closed_magnitude {f a0 p1 p2 rin rf cf cs} {
+    set pi [expr {acos(-1.0)}]
+    set w [expr {2.0 * $pi * $f}]
+    set yi [expr {1.0 / ($rin + $::rsrc)}]
+    # 1/A as re + j im
+    set x1 [expr {$f / $p1}]
+    set x2 [expr {$f / $p2}]
+    set inverse_re [expr {(1.0 - $x1 * $x2) / $a0}]
+    set inverse_im [expr {($x1 + $x2) / $a0}]
+    # (yi + yf + s cs) / A with yf = 1/rf + s cf
+    set node_re [expr {$yi + 1.0 / $rf}]
+    set node_im [expr {$w * ($cf + $cs)}]
+    set den_re [expr {1.0 / $rf + $node_re * $inverse_re - $node_im * $inverse_im}]
+    set den_im [expr {$w * $cf + $node_re * $inverse_im + $node_im * $inverse_re}]
+    return [expr {$yi / hypot($den_re, $den_im)}]
+}
+
+# -3 dB frequency of closed_magnitude, by bisection on a log scale from 100 Hz to 10 MHz
+proc closed_bandwidth {a0 p1 p2 rin rf cf cs} {
+    set level [expr {[closed_magnitude 0.0 $a0 $p1 $p2 $rin $rf $cf $cs] / sqrt(2.0)}]
+    set low 100.0
+    set high 1.0e7
+    for {set i 0} {$i < 100} {incr i} {
+        set mid [expr {sqrt($low * $high)}]
+        if {[closed_magnitude $mid $a0 $p1 $p2 $rin $rf $cf $cs] >= $level} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
 # gain, bandwidth and white noise with near-ideal stages
 
 set result [run_model ideal model_ideal.svh $testbench]
@@ -110,8 +145,18 @@ expect noise_white $result model_noise_uvrms [band_rms 20e-9 0.0] [expr {0.05 * 
 expect idd_active $result model_idd_ua 102.0 0.001
 expect idd_powered_down $result model_idd_pd_na 0.33 0.0001
 
+# a single closed-loop pole at rf cf: from the resting output after T_BIAS of 10 us, the output
+# starts from zero and enters the 0.1% band ln(1000) time constants later
+expect wakeup_known $result model_wakeup_us [expr {10.0 + 1e6 * $rf * $cf * log(1000.0)}] 0.1
+
 set result [run_model finite model_finite.svh $testbench]
 expect gain_finite $result model_gain_db [db [expr {$ideal / (1.0 + (1.0 + $ideal) / 1000.0)}]] 0.01
+
+# finite gain-bandwidth and summing-node capacitance, against the channel's own transfer function
+set result [run_model summing model_summing.svh $testbench]
+set summing_bandwidth [closed_bandwidth 1.0e5 10.0 1.0e9 $rin $rf $cf 100.0e-12]
+expect bandwidth_summing $result model_bandwidth_khz [expr {1e-3 * $summing_bandwidth}] [expr {0.01e-3 * $summing_bandwidth}]
+expect gain_summing $result model_gain_db [db [expr {$ideal / (1.0 + (1.0 + $ideal) / 1.0e5)}]] 0.01
 
 set result [run_model flicker model_flicker.svh $testbench]
 expect noise_flicker $result model_noise_uvrms [band_rms 20e-9 100.0] [expr {0.12 * [band_rms 20e-9 100.0]}]
@@ -161,6 +206,8 @@ if {$short eq "" || $long eq ""} {
 expect_refusal missing_define [run_model missing model_missing.svh $testbench]
 expect_refusal garbled_value [run_model garbled model_garbled.svh $testbench]
 expect_refusal negative_value [run_model negative model_negative.svh $testbench]
+expect_refusal negative_csum [run_model negative_csum model_negative_csum.svh $testbench]
+expect_refusal old_parameter_names [run_model old_names model_old_names.svh $testbench]
 expect_refusal default_parameter [run_model default model_tt.svh [file join $cases model_default_tb.sv]]
 
 puts ""

@@ -1,4 +1,4 @@
-* dunlin_bridge stage gains and poles in the closed channel
+* dunlin_bridge stage gains, open loop and summing nodes in the closed channel
 .include ../../netlist/dunlin_bridge.spice
 .include ../bridge.spice
 
@@ -9,6 +9,7 @@ xdut avdd 0 ena inp inn outp outn dunlin_bridge
 xload outp outn adc_load
 
 * both stages invert, so a1 and a2 carry a minus sign and read positive at low frequency
+* the unloaded bridge difference is 1 V, so vout is the closed-loop response
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,7 +24,13 @@ let a1 = mag(vo1 / vsum)
 let a1_real = real(-vo1 / vsum)
 let a2 = mag(vout / vo1)
 let a2_real = real(-vout / vo1)
-wrdata stages.dat a1 a1_real a2 a2_real
+let open_real = real(vout / vsum)
+let open_imag = imag(vout / vsum)
+let sum_real = real(vsum)
+let sum_imag = imag(vsum)
+let out_real = real(vout)
+let out_imag = imag(vout)
+wrdata stages.dat a1 a1_real a2 a2_real open_real open_imag sum_real sum_imag out_real out_imag
 
 * stage-1 conversion of common mode at the tone frequency, referred to its own input
 ac lin 1 50 50

@@ -9,8 +9,8 @@ module model_checks_tb;
   localparam real TONE = 0.1;
 
 `define CHECK_PARAMETERS \
-    .VDD(VDD), .A1(`DB_A1), .P1_HZ(`DB_P1_HZ), .A2(`DB_A2), .P2_HZ(`DB_P2_HZ), \
-    .RIN_P(`DB_RIN_P), .RIN_N(`DB_RIN_N), .RF_P(`DB_RF_P), .RF_N(`DB_RF_N), .CF(`DB_CF), \
+    .VDD(VDD), .A1(`DB_A1), .POLE1_HZ(`DB_POLE1_HZ), .A2(`DB_A2), .POLE2_HZ(`DB_POLE2_HZ), \
+    .RIN_P(`DB_RIN_P), .RIN_N(`DB_RIN_N), .RF_P(`DB_RF_P), .RF_N(`DB_RF_N), .CF(`DB_CF), .CSUM(`DB_CSUM), \
     .ACD1(`DB_ACD1), .EN_WHITE(0.0), .FC_HZ(`DB_FC_HZ), .T_BIAS(`DB_T_BIAS), \
     .IDD_ON(`DB_IDD_ON), .IDD_PD(`DB_IDD_PD), .VOCM(`DB_VOCM), .VOUT_LO(`DB_VOUT_LO), .VOUT_HI(`DB_VOUT_HI)
 

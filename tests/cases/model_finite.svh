@@ -1,14 +1,15 @@
 // open-loop gain of exactly 1000 with poles far out, so the loop gain lowers the closed-loop gain
 `define DB_VDD 3.3
 `define DB_A1 100.0
-`define DB_P1_HZ 1.0e9
+`define DB_POLE1_HZ 1.0e9
 `define DB_A2 10.0
-`define DB_P2_HZ 1.0e9
+`define DB_POLE2_HZ 1.0e9
 `define DB_RIN_P 47.0e3
 `define DB_RIN_N 47.0e3
 `define DB_RF_P 4.8e6
 `define DB_RF_N 4.8e6
 `define DB_CF 0.8e-12
+`define DB_CSUM 0.0
 `define DB_ACD1 0.0
 `define DB_EN_WHITE 20.0e-9
 `define DB_FC_HZ 0.0

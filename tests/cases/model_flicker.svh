@@ -1,14 +1,15 @@
 // near-ideal stages with white noise of 20 nV/rtHz and a flicker corner of 100 Hz
 `define DB_VDD 3.3
 `define DB_A1 1.0e6
-`define DB_P1_HZ 1.0e3
+`define DB_POLE1_HZ 1.0e3
 `define DB_A2 1.0e3
-`define DB_P2_HZ 1.0e9
+`define DB_POLE2_HZ 1.0e9
 `define DB_RIN_P 47.0e3
 `define DB_RIN_N 47.0e3
 `define DB_RF_P 4.8e6
 `define DB_RF_N 4.8e6
 `define DB_CF 0.8e-12
+`define DB_CSUM 0.0
 `define DB_ACD1 0.0
 `define DB_EN_WHITE 20.0e-9
 `define DB_FC_HZ 100.0

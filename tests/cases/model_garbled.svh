@@ -1,14 +1,15 @@
 // the tt-like set with a garbled DB_A1, which must not compile
 `define DB_VDD 3.3
 `define DB_A1 6.3.0e2
-`define DB_P1_HZ 300.0
+`define DB_POLE1_HZ 230.0
 `define DB_A2 45.0
-`define DB_P2_HZ 30.0e3
+`define DB_POLE2_HZ 10.0e6
 `define DB_RIN_P 50.0e3
 `define DB_RIN_N 50.0e3
 `define DB_RF_P 5.25e6
 `define DB_RF_N 5.25e6
 `define DB_CF 0.73e-12
+`define DB_CSUM 15.0e-12
 `define DB_ACD1 0.0
 `define DB_EN_WHITE 35.0e-9
 `define DB_FC_HZ 200.0

@@ -1,0 +1,21 @@
+// the tt-like set with a negative DB_CSUM, which the model must refuse at time zero
+`define DB_VDD 3.3
+`define DB_A1 630.0
+`define DB_POLE1_HZ 230.0
+`define DB_A2 45.0
+`define DB_POLE2_HZ 10.0e6
+`define DB_RIN_P 50.0e3
+`define DB_RIN_N 50.0e3
+`define DB_RF_P 5.25e6
+`define DB_RF_N 5.25e6
+`define DB_CF 0.73e-12
+`define DB_CSUM -15.0e-12
+`define DB_ACD1 0.0
+`define DB_EN_WHITE 35.0e-9
+`define DB_FC_HZ 200.0
+`define DB_T_BIAS 10.0e-6
+`define DB_IDD_ON 102.0e-6
+`define DB_IDD_PD 0.33e-9
+`define DB_VOCM 1.65
+`define DB_VOUT_LO 0.25
+`define DB_VOUT_HI 3.05
