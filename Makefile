@@ -94,7 +94,7 @@ PARAMS ?= $(MODEL_PARAMS)
 
 # the tt parameters come from the model bench; PARAMS=tests/cases/model_tt.svh runs without it
 $(MODEL_PARAMS): | netlist layout
-	signoff sim $(CONFIG) model --corner tt --out build/model/tt -j 2
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt -j 1
 	@test -s $@ || { echo "the model bench wrote no $@"; exit 1; }
 
 # PARAMS is copied on every run, under the name that the testbench includes, because a
@@ -102,7 +102,7 @@ $(MODEL_PARAMS): | netlist layout
 linearity: $(PARAMS)
 	@mkdir -p build/model/linearity
 	cp $(PARAMS) build/model/linearity/model_params.svh
-	iverilog -g2012 -I build/model/linearity -o build/model/linearity/linearity.vvp \
+	iverilog -g2012 -I build/model/linearity -I model -o build/model/linearity/linearity.vvp \
 	  model/dunlin_bridge.sv model/dunlin_bridge_linearity_tb.sv
 	vvp -n build/model/linearity/linearity.vvp +table=build/model/linearity/linearity.txt \
 	  >build/model/linearity/linearity.log 2>&1; status=$$?; cat build/model/linearity/linearity.log; \
@@ -111,7 +111,7 @@ linearity: $(PARAMS)
 noise-record: $(PARAMS)
 	@mkdir -p build/model/noise
 	cp $(PARAMS) build/model/noise/model_params.svh
-	iverilog -g2012 -I build/model/noise -o build/model/noise/noise.vvp \
+	iverilog -g2012 -I build/model/noise -I model -o build/model/noise/noise.vvp \
 	  model/dunlin_bridge.sv model/dunlin_bridge_noise_tb.sv
 	vvp -n build/model/noise/noise.vvp +table=build/model/noise/density.txt \
 	  >build/model/noise/noise.log 2>&1; status=$$?; cat build/model/noise/noise.log; \

@@ -187,7 +187,7 @@ if {[catch {
 
     # real-number model
     set compile_log [file join $run_dir iverilog.log]
-    if {[catch {exec iverilog -g2012 -I $run_dir -o [file join $run_dir model.vvp] \
+    if {[catch {exec iverilog -g2012 -I $run_dir -I [file join $root model] -o [file join $run_dir model.vvp] \
             [file join $root model dunlin_bridge.sv] [file join $root model dunlin_bridge_tb.sv] >& $compile_log} message]} {
         stop "iverilog failed ($message), see $compile_log"
     }

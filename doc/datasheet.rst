@@ -262,14 +262,14 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - real-number model against the transistors, gain at 100 Hz
      - at most 0.2 dB
-     - not yet in this datasheet
-     - not yet in this datasheet
-     -
-     - model
-     -
-     - open
+     - below 0.0001 dB
+     - below 0.0001 dB
+     - every corner
+     - model against extracted
+     - signoff
+     - met
 
-The model row (model_agreement, figure model.gain_error_db) is left open here. Its figures come from the model bench, which was not part of the sign-off run above, and they are to be entered in this row with the run that makes them.
+The model row (model_agreement) is judged by the model bench of the same run, which measures the model's parameters on the extracted blocks at each corner and prints the difference between the model's gain and the transistors' to 0.0001 dB. Section Real-number model below gives its other figures.
 
 The project's own rows come from the same run and from the stage1 and rfb runs.
 
@@ -660,6 +660,37 @@ Sigma is the sample standard deviation. The offset changes little between corner
 .. image:: curve_cmrr.png
 
 .. image:: curve_offset.png
+
+Real-number model
+-----------------
+
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports (avdd, avss, inp, inn, outp and outn as real, ena as logic). The model bench measures its parameters on the transistors at each corner and runs it there, so the model that a chip's verification uses should take the parameters of the corner that it runs at. The document "Real-number model" gives its equations and parameters. The table gives the model's figures against the transistors' at each corner (signoff run, model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, model / transistors
+     - slow
+     - fast
+   * - gain at 100 Hz
+     - 39.974 / 39.974 dB
+     - 40.015 / 40.015 dB
+     - 39.912 / 39.912 dB
+   * - bandwidth
+     - 33.93 / 34.65 kHz
+     - 26.86 / 27.10 kHz
+     - 43.88 / 45.31 kHz
+   * - noise, 0.5 Hz to 100 Hz
+     - 1.21 / 1.18 uVrms
+     - 1.14 / 1.12 uVrms
+     - 1.29 / 1.26 uVrms
+   * - wake-up to 0.1%
+     - 31.69 / 30.98 us
+     - 40.17 / 39.75 us
+     - 24.43 / 23.74 us
+
+The model's only nonlinearity is its output limit, and it carries no offset, no slewing and no common-mode loop settling. Over a bridge imbalance of -15 mV to +15 mV its gain is 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale (``make linearity``, tt parameters of the model bench), which says nothing about the transistors' distortion (THD row above). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
 
 Layout
 ------

@@ -116,3 +116,29 @@ These cases were found by running the whole channel on the schematic, after the 
      - minor
      - The startup bench watches the voltage across the beta multiplier's resistor (vres), and gives a figure only when it settles above 20 mV and the supply current above 40 uA.
      - startup reads 0 us at tt, slow and fast, with the reference at 84.5 mV, 64.6 mV and 114.9 mV (``signoff sim signoff/dunlin_bridge.toml startup --corner tt``, ``slow`` and ``fast``). With the start-up disabled by the planted fault startup_kick_gate the reference stays at 0.3 uV at tt and 4 nV at slow and the row fails (``signoff run signoff/dunlin_bridge.toml --only faults -j 2``).
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project and builds there. The faults check of the sign-off run (``signoff run signoff/dunlin_bridge.toml``, and the stage1 configuration for the layout fault) must see the named row fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 22 26
+
+   * - fault
+     - slip
+     - row that fails
+     - figures that move
+   * - startup_kick_gate
+     - The gate of the start-up kick device M10 in the bias cell is wired to avss instead of start, so the beta multiplier can stay at zero current.
+     - startup, wakeup, duty_cycle and powerdown_rails, one entry each
+     - startup.start_us, wakeup.wakeup_us, duty.settle_error_pct and powerdown.rail_margin_mv, each of which fails or gives no figure because the channel does not wake (case R6).
+   * - stage1_finger_swap
+     - One finger of the NMOS input pair is typed into the other half of the common-centroid pattern, so M1 gets three fingers and M2 five.
+     - stage1's LVS (signoff/stage1.toml)
+     - none; the netlists no longer match.
+   * - rfb_short_rin_strap
+     - The loop of the rfb layout script that straps the Rin strings to their input and summing taps stops one string short, so each Rin is 7 strings in parallel instead of 8.
+     - gain (39.7 dB to 40.3 dB); rfb's own LVS refuses the layout as well
+     - gain.gain_db falls by about 1.1 dB at every corner (38.81 dB at fast). The model's parameters follow the slip: in the model bench at tt on a patched copy, model.rin_kohm reads 57.14 instead of 50.00, and model.model_gain_db and model.gain_db both read 38.87 dB instead of 39.97 dB, so model_agreement still holds while the gain row fails.

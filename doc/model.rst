@@ -187,7 +187,7 @@ The excess phase is used for the second pole because up to 1.6 MHz the open loop
 Testbench
 ---------
 
-model/dunlin_bridge_tb.sv includes ``model_params.svh`` and runs four copies of the model at once, each with its own step. A copy is stopped by disabling its ``stepping`` block once its figure is taken, so the finer steps cost nothing during the long noise record. The three copies that stand in for transient benches have EN_WHITE set to 0, because the transistor transients are noiseless. Inputs change half a step ahead of the update that reads them.
+model/dunlin_bridge_tb.sv includes ``model_params.svh`` from its run folder and model/dunlin_bridge_parameters.svh, which turns the defines into parameters for every testbench (compile with ``-I`` on both folders), and runs four copies of the model at once, each with its own step. A copy is stopped by disabling its ``stepping`` block once its figure is taken, so the finer steps cost nothing during the long noise record. The three copies that stand in for transient benches have EN_WHITE set to 0, because the transistor transients are noiseless. Inputs change half a step ahead of the update that reads them.
 
 .. list-table::
    :header-rows: 1

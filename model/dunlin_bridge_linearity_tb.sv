@@ -3,26 +3,7 @@
 
 module dunlin_bridge_linearity_tb;
 
-  localparam real VDD = `DB_VDD;
-  localparam real A1 = `DB_A1;
-  localparam real POLE1_HZ = `DB_POLE1_HZ;
-  localparam real A2 = `DB_A2;
-  localparam real POLE2_HZ = `DB_POLE2_HZ;
-  localparam real RIN_P = `DB_RIN_P;
-  localparam real RIN_N = `DB_RIN_N;
-  localparam real RF_P = `DB_RF_P;
-  localparam real RF_N = `DB_RF_N;
-  localparam real CF = `DB_CF;
-  localparam real CSUM = `DB_CSUM;
-  localparam real ACD1 = `DB_ACD1;
-  localparam real EN_WHITE = `DB_EN_WHITE;
-  localparam real FC_HZ = `DB_FC_HZ;
-  localparam real T_BIAS = `DB_T_BIAS;
-  localparam real IDD_ON = `DB_IDD_ON;
-  localparam real IDD_PD = `DB_IDD_PD;
-  localparam real VOCM = `DB_VOCM;
-  localparam real VOUT_LO = `DB_VOUT_LO;
-  localparam real VOUT_HI = `DB_VOUT_HI;
+  `include "dunlin_bridge_parameters.svh"
 
   localparam real PI = 3.141592653589793;
   localparam real STEP = 1.0e-6;
@@ -37,12 +18,7 @@ module dunlin_bridge_linearity_tb;
   real inp = 0.5 * VDD, inn = 0.5 * VDD, outp, outn;
 
   // the settled transfer is wanted, so the noise is left out
-  dunlin_bridge #(
-    .VDD(VDD), .A1(A1), .POLE1_HZ(POLE1_HZ), .A2(A2), .POLE2_HZ(POLE2_HZ),
-    .RIN_P(RIN_P), .RIN_N(RIN_N), .RF_P(RF_P), .RF_N(RF_N), .CF(CF), .CSUM(CSUM), .ACD1(ACD1),
-    .EN_WHITE(0.0), .FC_HZ(FC_HZ), .T_BIAS(T_BIAS), .IDD_ON(IDD_ON), .IDD_PD(IDD_PD),
-    .VOCM(VOCM), .VOUT_LO(VOUT_LO), .VOUT_HI(VOUT_HI), .STEP(STEP), .SEED(1)
-  ) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP), .SEED(1)) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));
 
   real imbalance [0:POINTS-1];
   real settled [0:POINTS-1];

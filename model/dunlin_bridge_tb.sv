@@ -3,26 +3,7 @@
 
 module dunlin_bridge_tb;
 
-  localparam real VDD = `DB_VDD;
-  localparam real A1 = `DB_A1;
-  localparam real POLE1_HZ = `DB_POLE1_HZ;
-  localparam real A2 = `DB_A2;
-  localparam real POLE2_HZ = `DB_POLE2_HZ;
-  localparam real RIN_P = `DB_RIN_P;
-  localparam real RIN_N = `DB_RIN_N;
-  localparam real RF_P = `DB_RF_P;
-  localparam real RF_N = `DB_RF_N;
-  localparam real CF = `DB_CF;
-  localparam real CSUM = `DB_CSUM;
-  localparam real ACD1 = `DB_ACD1;
-  localparam real EN_WHITE = `DB_EN_WHITE;
-  localparam real FC_HZ = `DB_FC_HZ;
-  localparam real T_BIAS = `DB_T_BIAS;
-  localparam real IDD_ON = `DB_IDD_ON;
-  localparam real IDD_PD = `DB_IDD_PD;
-  localparam real VOCM = `DB_VOCM;
-  localparam real VOUT_LO = `DB_VOUT_LO;
-  localparam real VOUT_HI = `DB_VOUT_HI;
+  `include "dunlin_bridge_parameters.svh"
 
   localparam real PI = 3.141592653589793;
   localparam real SIGNAL = 5.0e-3;
@@ -35,12 +16,6 @@ module dunlin_bridge_tb;
 
   localparam integer RECORD = 32768;
   localparam integer WAKE_SAMPLES = 15000;
-
-`define MODEL_PARAMETERS \
-    .VDD(VDD), .A1(A1), .POLE1_HZ(POLE1_HZ), .A2(A2), .POLE2_HZ(POLE2_HZ), \
-    .RIN_P(RIN_P), .RIN_N(RIN_N), .RF_P(RF_P), .RF_N(RF_N), .CF(CF), .CSUM(CSUM), .ACD1(ACD1), \
-    .FC_HZ(FC_HZ), .T_BIAS(T_BIAS), .IDD_ON(IDD_ON), .IDD_PD(IDD_PD), \
-    .VOCM(VOCM), .VOUT_LO(VOUT_LO), .VOUT_HI(VOUT_HI)
 
   real avdd = VDD;
   real avss = 0.0;
@@ -260,55 +235,7 @@ module dunlin_bridge_tb;
 
   // noise record of 32.8 s at 1 ms steps, then its power over 0.5 Hz to 100 Hz
 
-  task automatic fft(input integer size);
-    integer i;
-    integer j;
-    integer k;
-    integer half;
-    integer span;
-    integer start;
-    real angle;
-    real wr;
-    real wi;
-    real tr;
-    real ti;
-    real ur;
-    real ui;
-
-    j = 0;
-    for (i = 0; i < size - 1; i = i + 1) begin
-      if (i < j) begin
-        tr = spectrum_re[i]; spectrum_re[i] = spectrum_re[j]; spectrum_re[j] = tr;
-        ti = spectrum_im[i]; spectrum_im[i] = spectrum_im[j]; spectrum_im[j] = ti;
-      end
-      k = size / 2;
-      while (k <= j) begin
-        j = j - k;
-        k = k / 2;
-      end
-      j = j + k;
-    end
-
-    for (span = 2; span <= size; span = span * 2) begin
-      half = span / 2;
-      for (k = 0; k < half; k = k + 1) begin
-        angle = -2.0 * PI * k / span;
-        wr = $cos(angle);
-        wi = $sin(angle);
-        for (start = k; start < size; start = start + span) begin
-          i = start + half;
-          tr = wr * spectrum_re[i] - wi * spectrum_im[i];
-          ti = wr * spectrum_im[i] + wi * spectrum_re[i];
-          ur = spectrum_re[start];
-          ui = spectrum_im[start];
-          spectrum_re[i] = ur - tr;
-          spectrum_im[i] = ui - ti;
-          spectrum_re[start] = ur + tr;
-          spectrum_im[start] = ui + ti;
-        end
-      end
-    end
-  endtask
+  `include "spectrum.svh"
 
   task automatic record_noise;
     real step_ns;

@@ -38,7 +38,7 @@ proc run_model {case params bench} {
     file mkdir $folder
     file copy -force [file join $cases $params] [file join $folder model_params.svh]
     set binary [file join $folder model.vvp]
-    if {[catch {exec iverilog -g2012 -I $folder -o $binary $model $bench 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 -I $folder -I [file dirname $model] -o $binary $model $bench 2>@1} output]} {
         return [list 1 $output]
     }
     set status [catch {exec vvp -n $binary 2>@1} output]

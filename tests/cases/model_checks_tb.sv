@@ -3,16 +3,11 @@
 
 module model_checks_tb;
 
-  localparam real VDD = `DB_VDD;
+  `include "dunlin_bridge_parameters.svh"
+
   localparam real PI = 3.141592653589793;
   localparam real SIGNAL = 5.0e-3;
   localparam real TONE = 0.1;
-
-`define CHECK_PARAMETERS \
-    .VDD(VDD), .A1(`DB_A1), .POLE1_HZ(`DB_POLE1_HZ), .A2(`DB_A2), .POLE2_HZ(`DB_POLE2_HZ), \
-    .RIN_P(`DB_RIN_P), .RIN_N(`DB_RIN_N), .RF_P(`DB_RF_P), .RF_N(`DB_RF_N), .CF(`DB_CF), .CSUM(`DB_CSUM), \
-    .ACD1(`DB_ACD1), .EN_WHITE(0.0), .FC_HZ(`DB_FC_HZ), .T_BIAS(`DB_T_BIAS), \
-    .IDD_ON(`DB_IDD_ON), .IDD_PD(`DB_IDD_PD), .VOCM(`DB_VOCM), .VOUT_LO(`DB_VOUT_LO), .VOUT_HI(`DB_VOUT_HI)
 
   localparam real CM_STEP = 10.0e-6;
   localparam real STEP_A = 1.0e-6;
@@ -28,13 +23,13 @@ module model_checks_tb;
   real b_inp = 0.5 * VDD, b_inn = 0.5 * VDD, b_outp, b_outn;
   real c_inp = 0.5 * VDD, c_inn = 0.5 * VDD, c_outp, c_outn;
 
-  dunlin_bridge #(`CHECK_PARAMETERS, .STEP(CM_STEP), .SEED(1)) cm_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(CM_STEP), .SEED(1)) cm_dut (
     .avdd(avdd), .avss(avss), .ena(ena), .inp(cm_inp), .inn(cm_inn), .outp(cm_outp), .outn(cm_outn));
-  dunlin_bridge #(`CHECK_PARAMETERS, .STEP(STEP_A), .SEED(2)) a_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP_A), .SEED(2)) a_dut (
     .avdd(avdd), .avss(avss), .ena(ena), .inp(a_inp), .inn(a_inn), .outp(a_outp), .outn(a_outn));
-  dunlin_bridge #(`CHECK_PARAMETERS, .STEP(STEP_B), .SEED(3)) b_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP_B), .SEED(3)) b_dut (
     .avdd(avdd), .avss(avss), .ena(ena), .inp(b_inp), .inn(b_inn), .outp(b_outp), .outn(b_outn));
-  dunlin_bridge #(`CHECK_PARAMETERS, .STEP(STEP_C), .SEED(4)) c_dut (
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP_C), .SEED(4)) c_dut (
     .avdd(avdd), .avss(avss), .ena(ena), .inp(c_inp), .inn(c_inn), .outp(c_outp), .outn(c_outn));
 
   real diff_gain;

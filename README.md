@@ -44,7 +44,7 @@ Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. No row is judged on the model yet.
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, and the curves.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridg
 | phase margin, first-stage cm loop | at least 45 deg | 118.2 deg | slow | extracted |
 | phase margin, second-stage cm loop | at least 45 deg | 97.0 deg | slow | extracted |
 | start-up after a 1 ms ramp | at most 100 us | 0 us | every corner | extracted |
-| model against transistors | at most 0.2 dB | not built | | |
+| model against transistors, gain at 100 Hz | at most 0.2 dB | below 0.0001 dB | every corner | model against extracted |
 
 Rows of the project's own:
 
@@ -79,21 +79,34 @@ Rows of the project's own:
 
 The closed-loop bandwidth, printed by the gain bench, is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast in the same run, just under the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The verdict is SIGNOFF OPEN. Everything that is not met or not built yet is listed in signoff/pending, which CI prints.
 
+## Model
+
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports. The model bench (`tclsh benches/model.tcl`, bench model in signoff/dunlin_bridge.toml) simulates the blocks at each corner, writes the model's parameters (stage gains, the open loop's poles, Rin, Rf, Cf, the summing-node capacitance, the noise densities, the bias start, the currents and the output range), runs the model and prints its figures beside those of the transistors at the same corner. doc/model.rst describes the model's equations and parameters. The figures below come from the model bench in the sign-off run, model against extracted transistors.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain at 100 Hz | 39.974 / 39.974 dB | 40.015 / 40.015 dB | 39.912 / 39.912 dB |
+| bandwidth | 33.93 / 34.65 kHz | 26.86 / 27.10 kHz | 43.88 / 45.31 kHz |
+| noise, 0.5 Hz to 100 Hz | 1.21 / 1.18 uVrms | 1.14 / 1.12 uVrms | 1.29 / 1.26 uVrms |
+| wake-up to 0.1% | 31.69 / 30.98 us | 40.17 / 39.75 us | 24.43 / 23.74 us |
+
+Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip (Design review findings, section Planted faults).
+
 ## Use
 
 The main job, the three-cycle duty record at the typical corner:
 
     make duty
 
-The tests of the project's own measurement script:
+The tests of the project's own measurements, the model and its bench, and the curve script:
 
     make test
 
-`make sim BENCH=wakeup CORNER=slow` runs any bench at one corner, `make layout` draws stage1 and rfb into build/layout/, and `make signoff` runs every configuration in signoff/ whole. `make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records what they gave. CI (`bash .ci/run`) netlists the leaves, draws the layouts, runs `make test`, prints the pending list and runs every configuration in signoff/ whole.
+`make sim BENCH=wakeup CORNER=slow` runs any bench at one corner, `make layout` draws stage1 and rfb into build/layout/, and `make signoff` runs every configuration in signoff/ whole. `make crossings` runs the short benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records what they gave. `make linearity` and `make noise-record` run the model's long records, `make datasheet-runs` runs the datasheet's own benches (configuration datasheet/dunlin_bridge_datasheet.toml) and `make curves` makes the datasheet's curves. CI (`bash .ci/run`) netlists the leaves, draws the layouts, runs `make test`, prints the pending list and runs every configuration in signoff/ whole.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh and make. The layout pictures need the Python that has the klayout module ($PYTHON_EXE).
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh, make and Icarus Verilog (iverilog and vvp, for the model). The layout pictures need the Python that has the klayout module ($PYTHON_EXE), and the curves need gnuplot, which doc/plot_curves.tcl installs from Debian's packages when it is missing.
 
 ## Layout of the project
 
@@ -102,8 +115,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | cells/ | the five xschem leaves (enable, bias, stage1, stage2, rfb); rfb.sch is generated by rfb_gen.tcl |
 | layout/ | the Magic scripts that draw stage1 and rfb |
 | netlist/ | the macro in SPICE, with the loop-break points of its core |
-| benches/ | one ngspice deck per figure, the shared bridge fixture and measure.tcl, which reads the fourier and loop-gain output |
+| benches/ | one ngspice deck per figure, the shared bridge fixture and measure.tcl, which reads the fourier and loop-gain output; the model bench (model.tcl, its extraction procedures in model_extract.tcl and its decks in benches/model/) |
+| model/ | the real-number model, its testbench and the testbenches of the long records |
 | signoff/ | the sign-off configuration of the macro, the configurations of the drawn cells, the copy of the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners to the sign-off one |
-| tests/ | tests of measure.tcl and their cases, and the planted faults |
-| doc/ | the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
+| datasheet/ | the configuration of the datasheet's own benches, outside CI |
+| tests/ | tests of measure.tcl, the model, the model bench's extraction and the curve script, with their cases, and the planted faults |
+| doc/ | the datasheet and its curves (made by plot_curves.tcl), the model's manual, the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
