@@ -223,7 +223,7 @@ The model covers the small-signal channel (gain, bandwidth, the loop gain's effe
 Running
 -------
 
-The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), beside the tests of the bench's fits (``tclsh tests/model_bench_test.tcl``), which check each fit on a synthetic response with a known answer and refuse inverted, short or unreadable input. Each case compiles the model with a parameter set from tests/cases/ and checks one figure against its known answer. A case that fails stays listed as a miss only if it is a known model limit, and none is listed now.
+The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), beside the tests of the bench's fits (``tclsh tests/model_bench_test.tcl``), which check each fit on a synthetic response with a known answer and refuse inverted, short or unreadable input. Each case compiles the model with a parameter set from tests/cases/ and checks one figure against its known answer. A case that fails is printed as a listed miss, and does not fail the run, only when tests/misses names it as a known model limit. The file does not exist now, so no case is listed.
 
 .. list-table::
    :header-rows: 1

@@ -1,26 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/curves_test.tcl (from the project root)
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root doc plot_curves.tcl]
-set cases [file join $root tests cases]
-set work [file join $root build tests curves]
-file delete -force $work
-file mkdir $work
-
-set failed {}
-set passed 0
-
-proc report {name ok detail} {
-    global failed passed
-    if {$ok} {
-        puts "pass  $name"
-        incr passed
-    } else {
-        puts "FAIL  $name: $detail"
-        lappend failed $name
-    }
-}
+set work [work_folder curves]
 
 proc near {value expected {relative 1e-6}} {
     return [expr {abs($value - $expected) <= $relative * abs($expected)}]
@@ -133,7 +116,4 @@ report loop_phase_unwrapped [expr {abs([lindex $last 2] - (-3.0 * atan(10.0) * 1
 expect_error loop_garbled {loop_curve [file join $cases curves_loop_garbled.txt]}
 expect_error loop_missing {loop_curve [file join $work no_such_loop.txt]}
 
-puts "$passed passed, [llength $failed] failed"
-if {[llength $failed] > 0} {
-    exit 1
-}
+finish

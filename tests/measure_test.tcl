@@ -1,44 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/measure_test.tcl (from the project root)
-# a case that fails and is named in tests/misses is printed as a listed miss and does not fail the run
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] harness.tcl]
 set measure [file join $root benches measure.tcl]
-set cases [file join $root tests cases]
-set work [file join $root build tests]
-file delete -force $work
-file mkdir $work
-
-set misses {}
-set misses_file [file join $root tests misses]
-if {[file exists $misses_file]} {
-    set channel [open $misses_file r]
-    foreach line [split [read $channel] "\n"] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match "#*" $line]} {
-            lappend misses [lindex $line 0]
-        }
-    }
-    close $channel
-}
-
-set failed {}
-set listed {}
-set passed 0
-
-proc report {name ok detail} {
-    global failed listed misses passed
-    if {$ok} {
-        puts "pass  $name"
-        incr passed
-    } elseif {$name in $misses} {
-        puts "miss  $name (listed): $detail"
-        lappend listed $name
-    } else {
-        puts "FAIL  $name: $detail"
-        lappend failed $name
-    }
-}
+set work [work_folder measure]
 
 proc run_measure {mode folder} {
     global measure
@@ -233,9 +198,4 @@ write_two_pole [file join $folder loop_dm.txt]
 write_two_pole [file join $folder loop_cm1.txt]
 expect_failure loops_missing loops $folder
 
-puts ""
-puts "[llength $listed] listed misses"
-puts "$passed passed, [llength $failed] failed"
-if {[llength $failed] > 0} {
-    exit 1
-}
+finish

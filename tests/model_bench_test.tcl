@@ -1,42 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/model_bench_test.tcl (from the project root)
-# a case that fails and is named in tests/misses is printed as a listed miss and does not fail the run
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root benches model_extract.tcl]
-set cases [file join $root tests cases]
-set work [file join $root build tests model_bench]
-file delete -force $work
-file mkdir $work
-
-set misses {}
-set misses_file [file join $root tests misses]
-if {[file exists $misses_file]} {
-    set channel [open $misses_file r]
-    foreach line [split [read $channel] "\n"] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match "#*" $line]} {
-            lappend misses [lindex $line 0]
-        }
-    }
-    close $channel
-}
-
-set failed {}
-set passed 0
-
-proc report {name ok detail} {
-    global failed misses passed
-    if {$ok} {
-        puts "pass  $name: $detail"
-        incr passed
-    } elseif {$name in $misses} {
-        puts "miss  $name (listed): $detail"
-    } else {
-        puts "FAIL  $name: $detail"
-        lappend failed $name
-    }
-}
+set work [work_folder model_bench]
 
 # each expected value with its relative tolerance
 proc expect_values {name script expected} {
@@ -293,5 +260,4 @@ set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root benches model.
 report command_without_environment [expr {$status != 0 && ![string match "*gain_error_db*" $output]}] \
     "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
 
-puts "$passed passed, [llength $failed] failed"
-exit [expr {[llength $failed] > 0}]
+finish

@@ -1,35 +1,11 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/model_test.tcl (from the project root)
-# a case that fails and is named in known_limits is printed as a listed miss and does not fail the run
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
+source [file join [file dirname [info script]] harness.tcl]
 set model [file join $root model dunlin_bridge.sv]
 set testbench [file join $root model dunlin_bridge_tb.sv]
 set checks [file join $cases model_checks_tb.sv]
-set work [file join $root build model_tests]
-file delete -force $work
-file mkdir $work
-
-set known_limits {}
-
-set failed {}
-set listed {}
-set passed 0
-
-proc report {name ok detail} {
-    global failed listed known_limits passed
-    if {$ok} {
-        puts "pass  $name: $detail"
-        incr passed
-    } elseif {$name in $known_limits} {
-        puts "miss  $name (listed): $detail"
-        lappend listed $name
-    } else {
-        puts "FAIL  $name: $detail"
-        lappend failed $name
-    }
-}
+set work [work_folder model]
 
 # compile and run one testbench on one parameter set; returns {status output}
 proc run_model {case params bench} {
@@ -210,9 +186,4 @@ expect_refusal negative_csum [run_model negative_csum model_negative_csum.svh $t
 expect_refusal old_parameter_names [run_model old_names model_old_names.svh $testbench]
 expect_refusal default_parameter [run_model default model_tt.svh [file join $cases model_default_tb.sv]]
 
-puts ""
-puts "[llength $listed] listed misses"
-puts "$passed passed, [llength $failed] failed"
-if {[llength $failed] > 0} {
-    exit 1
-}
+finish
