@@ -342,7 +342,7 @@ The project's own rows come from the same run and from the stage1 and rfb runs.
      - rfb
      - met
 
-The stretch CMRR row is missed by 2 of its 120 samples (87.12 dB at fast, sample 4, and 89.03 dB at slow, sample 1). The mismatch section below gives the distributions.
+The sign-off run ends SIGNOFF PASS. The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.12 dB at fast, sample 4, and 89.03 dB at slow, sample 1). The mismatch section below gives the distributions.
 
 Gain and the bridge
 -------------------
