@@ -97,25 +97,24 @@ $(MODEL_PARAMS): | netlist layout
 	signoff sim $(CONFIG) model --corner tt --out build/model/tt -j 1
 	@test -s $@ || { echo "the model bench wrote no $@"; exit 1; }
 
-# PARAMS is copied on every run, under the name that the testbench includes, because a
-# copy kept from an earlier run would look up to date after PARAMS is changed
+# one model record: $(1) its folder under build/model, $(2) its table, $(3) the figure that
+# a finished run prints. PARAMS is copied on every run, under the name that the testbench
+# includes, because a copy kept from an earlier run would look up to date after PARAMS is changed.
+define model_record
+	@mkdir -p build/model/$(1)
+	cp $(PARAMS) build/model/$(1)/model_params.svh
+	iverilog -g2012 -I build/model/$(1) -I model -o build/model/$(1)/$(1).vvp \
+	  model/dunlin_bridge.sv model/dunlin_bridge_$(1)_tb.sv
+	vvp -n build/model/$(1)/$(1).vvp +table=build/model/$(1)/$(2) \
+	  >build/model/$(1)/$(1).log 2>&1; status=$$?; cat build/model/$(1)/$(1).log; \
+	  test $$status -eq 0 && grep -q '^$(3) = ' build/model/$(1)/$(1).log
+endef
+
 linearity: $(PARAMS)
-	@mkdir -p build/model/linearity
-	cp $(PARAMS) build/model/linearity/model_params.svh
-	iverilog -g2012 -I build/model/linearity -I model -o build/model/linearity/linearity.vvp \
-	  model/dunlin_bridge.sv model/dunlin_bridge_linearity_tb.sv
-	vvp -n build/model/linearity/linearity.vvp +table=build/model/linearity/linearity.txt \
-	  >build/model/linearity/linearity.log 2>&1; status=$$?; cat build/model/linearity/linearity.log; \
-	  test $$status -eq 0 && grep -q '^linearity_error_pct = ' build/model/linearity/linearity.log
+	$(call model_record,linearity,linearity.txt,linearity_error_pct)
 
 noise-record: $(PARAMS)
-	@mkdir -p build/model/noise
-	cp $(PARAMS) build/model/noise/model_params.svh
-	iverilog -g2012 -I build/model/noise -I model -o build/model/noise/noise.vvp \
-	  model/dunlin_bridge.sv model/dunlin_bridge_noise_tb.sv
-	vvp -n build/model/noise/noise.vvp +table=build/model/noise/density.txt \
-	  >build/model/noise/noise.log 2>&1; status=$$?; cat build/model/noise/noise.log; \
-	  test $$status -eq 0 && grep -q '^noise_record_rms_uv = ' build/model/noise/noise.log
+	$(call model_record,noise,density.txt,noise_record_rms_uv)
 
 DATASHEET := datasheet/dunlin_bridge_datasheet.toml
 DATASHEET_JOBS ?= 2

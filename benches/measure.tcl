@@ -6,18 +6,23 @@ proc fail {message} {
     error "measure: $message"
 }
 
-proc read_lines {path} {
+proc read_text {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return [split $text "\n"]
+    return $text
 }
 
+proc read_lines {path} {
+    return [split [read_text $path] "\n"]
+}
+
+# ngspice prints nan and inf for a failed figure, and Tcl would take both as numbers
 proc is_number {text} {
-    return [string is double -strict $text]
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
 }
 
 # thd from ngspice's fourier table
@@ -117,24 +122,21 @@ proc passes_180 {first second} {
     return [expr {$odd <= $high}]
 }
 
-# phase margin at the worst unity crossing, and the least clearance from -180 degrees
-# anywhere the loop gain is at or above one
-proc loop_figures {path} {
+# frequency, magnitude and phase in degrees, unwrapped from the first point
+proc loop_response {path} {
     set pi [expr {acos(-1.0)}]
-    set points [read_loop $path]
     set previous_frequency -1
-    set unwrapped {}
-    set magnitudes {}
+    set response {}
     set last_phase 0.0
     set offset 0.0
-    foreach point $points {
+    foreach point [read_loop $path] {
         lassign $point frequency real imaginary
         if {$frequency <= $previous_frequency} {
             fail "$path: frequency does not rise at $frequency"
         }
         set previous_frequency $frequency
         set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
-        if {[llength $unwrapped] > 0} {
+        if {[llength $response] > 0} {
             while {$phase + $offset - $last_phase > 180.0} {
                 set offset [expr {$offset - 360.0}]
             }
@@ -143,9 +145,17 @@ proc loop_figures {path} {
             }
         }
         set last_phase [expr {$phase + $offset}]
-        lappend unwrapped $last_phase
-        lappend magnitudes [expr {hypot($real, $imaginary)}]
+        lappend response [list $frequency [expr {hypot($real, $imaginary)}] $last_phase]
     }
+    return $response
+}
+
+# phase margin at the worst unity crossing, and the least clearance from -180 degrees
+# anywhere the loop gain is at or above one
+proc loop_figures {path} {
+    set points [loop_response $path]
+    set magnitudes [lmap point $points {lindex $point 1}]
+    set unwrapped [lmap point $points {lindex $point 2}]
 
     # a negative-feedback loop gain is near the positive real axis well below crossover
     if {[lindex $magnitudes 0] <= 1.0} {
@@ -231,8 +241,11 @@ proc main {mode folder} {
     }
 }
 
-if {[catch {main [lindex $argv 0] [lindex $argv 1]} status]} {
-    puts stderr $status
-    exit 1
+# doc/plot_curves.tcl sources this file for its readers, so main runs only as a script
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main [lindex $argv 0] [lindex $argv 1]} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
 }
-exit $status

@@ -4,29 +4,18 @@
 set config signoff/dunlin_bridge.toml
 set corners {tt slow fast}
 
+# file readers and the loop response from the benches' own measurement script; its fail is
+# replaced here so that every message names this script
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
 proc fail {message} {
     error "plot_curves: $message"
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ngspice prints nan and inf for a failed figure, and Tcl would take both as numbers
-proc is_number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
 }
 
 # ngspice ascii raw file, one plot: a dict of vector name to its values
 
 proc read_raw {path} {
-    set lines [split [read_text $path] "\n"]
+    set lines [read_lines $path]
     set count ""
     set points ""
     set names {}
@@ -332,7 +321,7 @@ proc statistics {values} {
 
 proc log_figure {path name} {
     set found {}
-    foreach line [split [read_text $path] "\n"] {
+    foreach line [read_lines $path] {
         if {[regexp "^$name = (.*)\$" [string trim $line] -> value]} {
             lappend found [string trim $value]
         }
@@ -369,39 +358,13 @@ proc sample_figures {folder corner names} {
 # magnitude in dB and unwrapped phase from a wrdata file of frequency, real and imaginary part
 
 proc loop_curve {path} {
-    set pi [expr {acos(-1.0)}]
     set rows {}
-    set offset 0.0
-    set last ""
-    foreach line [split [read_text $path] "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != 3 || ![is_number [lindex $fields 0]] || ![is_number [lindex $fields 1]] || ![is_number [lindex $fields 2]]} {
-            fail "$path: unreadable row '$line'"
-        }
-        lassign $fields frequency real imaginary
-        set magnitude [expr {hypot($real, $imaginary)}]
+    foreach point [loop_response $path] {
+        lassign $point frequency magnitude phase
         if {$magnitude <= 0} {
             fail "$path: zero loop gain at $frequency Hz"
         }
-        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi + $offset}]
-        if {$last ne ""} {
-            while {$phase - $last > 180.0} {
-                set phase [expr {$phase - 360.0}]
-                set offset [expr {$offset - 360.0}]
-            }
-            while {$phase - $last < -180.0} {
-                set phase [expr {$phase + 360.0}]
-                set offset [expr {$offset + 360.0}]
-            }
-        }
-        set last $phase
         lappend rows [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
-    }
-    if {[llength $rows] < 3} {
-        fail "$path: fewer than three points"
     }
     return $rows
 }
