@@ -38,3 +38,28 @@ rena drive ena 1k
 cload_p outp 0 2p
 cload_n outn 0 2p
 .ends adc_load
+
+* chip clock at dvdd levels with 5 ns edges, through its driver's resistance
+.subckt chip_clock clk level=1.8 period=500n delay=0
+vclock drive 0 pulse(0 {level} {delay} 5n 5n {period/2-5n} {period})
+rclock drive clk 1k
+.ends chip_clock
+
+* a static logic input through its driver's resistance
+.subckt logic_tie out level=1.8
+vtie drive 0 dc {level}
+rtie drive out 1k
+.ends logic_tie
+
+* the logic's four phase outputs held static where an analysis cannot clock (ac, noise),
+* from dvdd-level sources through the same 1 kohm as the logic's own outputs; phase 0 is A
+.subckt phase_hold shift_a shift_a_n shift_b shift_b_n level=1.8 phase=0
+vhold_a drive_a 0 dc {level*(1-phase)}
+vhold_a_n drive_a_n 0 dc {level*phase}
+vhold_b drive_b 0 dc {level*phase}
+vhold_b_n drive_b_n 0 dc {level*(1-phase)}
+rhold_a drive_a shift_a 1k
+rhold_a_n drive_a_n shift_a_n 1k
+rhold_b drive_b shift_b 1k
+rhold_b_n drive_b_n shift_b_n 1k
+.ends phase_hold

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/measure.tcl thd|loops ?folder?
+# usage: tclsh benches/measure.tcl thd|loops|chop_loops|chop_gain|chop_offset|chop_wakeup ?folder?
 # reads what a bench wrote in its run folder ($SIGNOFF_DIR unless given) and prints figures
 
 proc fail {message} {
@@ -206,6 +206,309 @@ proc loop_figures {path} {
     return [list $margin $clearance]
 }
 
+# chopped records: columns by name from wrdata with wr_singlescale and wr_vecnames
+
+proc read_table {path names} {
+    set lines [read_lines $path]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {}
+    foreach name $names {
+        set column [lsearch -exact $header $name]
+        if {$column < 0} {
+            fail "$path: no column $name"
+        }
+        lappend columns $column
+    }
+    set rows {}
+    set previous -1.0
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            fail "$path: unreadable row '$line'"
+        }
+        set row {}
+        foreach column $columns {
+            set field [lindex $fields $column]
+            if {![is_number $field]} {
+                fail "$path: unreadable row '$line'"
+            }
+            lappend row $field
+        }
+        if {[lindex $row 0] < $previous} {
+            fail "$path: time runs back at [lindex $row 0]"
+        }
+        set previous [lindex $row 0]
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} {
+        fail "$path: fewer than three rows"
+    }
+    return $rows
+}
+
+# times at which column crosses level, each as {time rise|fall}
+proc crossings {rows column level} {
+    set found {}
+    set before [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set y0 [lindex $before $column]
+        set y1 [lindex $row $column]
+        if {($y0 < $level) != ($y1 < $level)} {
+            set t0 [lindex $before 0]
+            set t1 [lindex $row 0]
+            set time [expr {$t0 + ($level - $y0) / ($y1 - $y0) * ($t1 - $t0)}]
+            lappend found [list $time [expr {$y1 > $y0 ? "rise" : "fall"}]]
+        }
+        set before $row
+    }
+    return $found
+}
+
+# column's value at a time, linear between rows
+proc value_at {rows column time} {
+    set before [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {[lindex $row 0] >= $time} {
+            set t0 [lindex $before 0]
+            set t1 [lindex $row 0]
+            if {$t1 == $t0} {
+                return [lindex $row $column]
+            }
+            set fraction [expr {($time - $t0) / ($t1 - $t0)}]
+            return [expr {[lindex $before $column] + $fraction * ([lindex $row $column] - [lindex $before $column])}]
+        }
+        set before $row
+    }
+    fail "no data at [format %.4g $time] s"
+}
+
+# time average of a column from start to end, trapezoids on the simulator's own steps
+proc window_mean {rows column start end} {
+    if {$end <= $start || $start < [lindex $rows 0 0] || $end > [lindex $rows end 0]} {
+        fail "window from [format %.6g $start] s to [format %.6g $end] s lies outside the record"
+    }
+    set area 0.0
+    set last_time $start
+    set last_value [value_at $rows $column $start]
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $end} {
+            break
+        }
+        set value [lindex $row $column]
+        set area [expr {$area + 0.5 * ($value + $last_value) * ($time - $last_time)}]
+        set last_time $time
+        set last_value $value
+    }
+    set value [value_at $rows $column $end]
+    set area [expr {$area + 0.5 * ($value + $last_value) * ($end - $last_time)}]
+    return [expr {$area / ($end - $start)}]
+}
+
+# half-periods ended by chop_phase's edges: {A|B start end}. chop_phase rises where an A half
+# ends and falls where a B half ends, so every half but the first is bounded by two edges,
+# and the first is given the common length
+proc halves {rows phase_column} {
+    set values [lmap row $rows {lindex $row $phase_column}]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low < 0.5} {
+        fail "chop_phase never swings"
+    }
+    set edges [crossings $rows $phase_column [expr {($low + $high) / 2.0}]]
+    if {[llength $edges] < 2} {
+        fail "fewer than two chop_phase edges"
+    }
+    set spacings {}
+    for {set index 1} {$index < [llength $edges]} {incr index} {
+        lappend spacings [expr {[lindex $edges $index 0] - [lindex $edges [expr {$index - 1}] 0]}]
+    }
+    set length [lindex [lsort -real $spacings] [expr {[llength $spacings] / 2}]]
+    foreach spacing $spacings {
+        if {abs($spacing - $length) > 0.01 * $length} {
+            fail "half-periods of [format %.4g $spacing] s and [format %.4g $length] s in one record"
+        }
+    }
+    set found {}
+    set start [expr {[lindex $edges 0 0] - $length}]
+    foreach edge $edges {
+        lassign $edge time direction
+        lappend found [list [expr {$direction eq "rise" ? "A" : "B"}] $start $time]
+        set start $time
+    }
+    return $found
+}
+
+# the adc's conversions: the mean of the last quarter of each half, and each A with the B
+# that follows it averaged. A pair is {end mean_a mean_b average}, and a half that begins
+# before the record does is left out
+proc adc_pairs {rows value_column phase_column} {
+    set means {}
+    foreach half [halves $rows $phase_column] {
+        lassign $half label start end
+        if {$start < [lindex $rows 0 0]} {
+            continue
+        }
+        set quarter [expr {($end - $start) / 4.0}]
+        lappend means [list $label $start $end [window_mean $rows $value_column [expr {$end - $quarter}] $end]]
+    }
+    set pairs {}
+    for {set index 1} {$index < [llength $means]} {incr index} {
+        lassign [lindex $means [expr {$index - 1}]] first_label first_start first_end first_mean
+        lassign [lindex $means $index] second_label second_start second_end second_mean
+        if {$first_label eq "A" && $second_label eq "B"} {
+            lappend pairs [list $second_end $first_mean $second_mean [expr {($first_mean + $second_mean) / 2.0}] $first_start]
+        }
+    }
+    if {[llength $pairs] == 0} {
+        fail "no complete pair of half-periods"
+    }
+    return $pairs
+}
+
+# last time in a half at which the value lies outside band around final, from the half's start
+proc settle_time {rows column start end final band} {
+    set last $start
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $start} {
+            continue
+        }
+        if {$time > $end} {
+            break
+        }
+        if {abs([lindex $row $column] - $final) > $band} {
+            set last $time
+        }
+    }
+    return [expr {$last - $start}]
+}
+
+# the macro must be alive over a pair: supply current above the floor
+proc check_current {rows column start end floor} {
+    set current [window_mean $rows $column $start $end]
+    if {$current < $floor} {
+        fail "supply current [format %.3g $current] A below the [format %.3g $floor] A floor from [format %.4g $start] s"
+    }
+    return $current
+}
+
+set chop_floor 40e-6
+set chop_gain 100.0
+
+# gain from the last pair at each of two imbalances; the record's first pair follows the
+# logic's start and a pair in which the input moves is left out
+proc chop_gain_figures {path} {
+    global chop_floor
+    set rows [read_table $path {time vd chop_phase vin idd}]
+    set levels {}
+    foreach pair [lrange [adc_pairs $rows 1 2] 1 end] {
+        lassign $pair end mean_a mean_b average start
+        set first [value_at $rows 3 [expr {$start + 1e-3 * ($end - $start)}]]
+        set last [value_at $rows 3 [expr {$end - 1e-3 * ($end - $start)}]]
+        if {abs($last - $first) > 1e-7} {
+            continue
+        }
+        dict lappend levels [format %.6e $first] [list $start $end $average]
+    }
+    if {[dict size $levels] != 2} {
+        fail "$path: [dict size $levels] input levels held over whole pairs, expected 2"
+    }
+    set ends {}
+    foreach {level pairs} $levels {
+        lassign [lindex $pairs end] start end average
+        check_current $rows 4 $start $end $chop_floor
+        lappend ends $level $average
+        puts [format "pair average at input %+.4f mV: %.6f V" [expr {$level * 1e3}] $average]
+    }
+    lassign $ends level_1 average_1 level_2 average_2
+    if {$level_1 * $level_2 >= 0} {
+        fail "$path: the two input levels have the same sign"
+    }
+    set gain [expr {($average_1 - $average_2) / ($level_1 - $level_2)}]
+    if {$gain <= 0} {
+        fail "$path: gain [format %.4g $gain] has the wrong sign"
+    }
+    return [list gain_db [expr {20.0 * log10($gain)}]]
+}
+
+# residual offset from the last pair, and the settling of the square wave in every half
+# after the first pair
+proc chop_offset_figures {path} {
+    global chop_floor chop_gain
+    set rows [read_table $path {time vd chop_phase idd}]
+    set pairs [adc_pairs $rows 1 2]
+    if {[llength $pairs] < 2} {
+        fail "$path: fewer than two pairs"
+    }
+    lassign [lindex $pairs end] end mean_a mean_b average start
+    check_current $rows 3 $start $end $chop_floor
+    set settle 0.0
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair end mean_a mean_b average start
+        set middle [expr {($start + $end) / 2.0}]
+        set settle [expr {max($settle, [settle_time $rows 1 $start $middle $mean_a 5e-4])}]
+        set settle [expr {max($settle, [settle_time $rows 1 $middle $end $mean_b 5e-4])}]
+    }
+    return [list \
+        offset_uv [expr {$average / $chop_gain * 1e6}] \
+        square_wave_mv [expr {($mean_a - $mean_b) / 2.0 * 1e3}] \
+        step_settle_us [expr {$settle * 1e6}]]
+}
+
+# time from ena's rise to the end of the first pair within 0.1% of the last, which must
+# itself be near the gain's value
+proc chop_wakeup_figures {path} {
+    global chop_floor chop_gain
+    set rows [read_table $path {time vd chop_phase vin idd ena}]
+    set enables [lmap row $rows {lindex $row 5}]
+    set level [expr {([tcl::mathfunc::min {*}$enables] + [tcl::mathfunc::max {*}$enables]) / 2.0}]
+    set release ""
+    foreach crossing [crossings $rows 5 $level] {
+        if {[lindex $crossing 1] eq "rise"} {
+            set release [lindex $crossing 0]
+            break
+        }
+    }
+    if {$release eq ""} {
+        fail "$path: ena never rises"
+    }
+    set pairs {}
+    foreach pair [adc_pairs $rows 1 2] {
+        if {[lindex $pair 4] >= $release} {
+            lappend pairs $pair
+        }
+    }
+    if {[llength $pairs] < 2} {
+        fail "$path: fewer than two pairs after ena rises"
+    }
+    lassign [lindex $pairs end] end mean_a mean_b final start
+    check_current $rows 4 $start $end $chop_floor
+    set expected [expr {$chop_gain * [value_at $rows 3 $end]}]
+    if {abs($final - $expected) > 0.05 * abs($expected)} {
+        fail "$path: final pair [format %.5g $final] V is not within 5% of [format %.5g $expected] V"
+    }
+    set woken ""
+    foreach pair $pairs {
+        lassign $pair end mean_a mean_b average
+        if {abs($average - $final) > 0.001 * abs($final)} {
+            set woken ""
+        } elseif {$woken eq ""} {
+            set woken $end
+        }
+    }
+    lassign [lindex $pairs 0] end mean_a mean_b average start
+    set first_b [expr {$end - ($end - $start) / 2.0}]
+    set phase [settle_time $rows 1 $release $first_b $mean_a [expr {0.001 * abs($mean_a)}]]
+    return [list wakeup_us [expr {($woken - $release) * 1e6}] phase_settle_us [expr {$phase * 1e6}]]
+}
+
 proc main {mode folder} {
     global env
     if {$folder eq ""} {
@@ -235,8 +538,42 @@ proc main {mode folder} {
             }
             return $status
         }
+        chop_loops {
+            # both static phases; the row takes the worse of the two
+            set status 0
+            foreach loop {dm cm1 cm2} {
+                set worst {}
+                foreach phase {a b} {
+                    if {[catch {loop_figures [file join $folder loop_${loop}_$phase.txt]} figures]} {
+                        puts stderr $figures
+                        set status 1
+                        set worst {}
+                        break
+                    }
+                    lassign $figures margin clearance
+                    puts [format "pm_%s_%s_deg = %.1f" $loop $phase $margin]
+                    puts [format "clearance_%s_%s_deg = %.1f" $loop $phase $clearance]
+                    if {$worst eq ""} {
+                        set worst $figures
+                    } else {
+                        set worst [list [expr {min([lindex $worst 0], $margin)}] [expr {min([lindex $worst 1], $clearance)}]]
+                    }
+                }
+                if {$worst ne ""} {
+                    puts [format "pm_%s_deg = %.1f" $loop [lindex $worst 0]]
+                    puts [format "clearance_%s_deg = %.1f" $loop [lindex $worst 1]]
+                }
+            }
+            return $status
+        }
+        chop_gain - chop_offset - chop_wakeup {
+            foreach {name value} [${mode}_figures [file join $folder $mode.txt]] {
+                puts [format "%s = %.6g" $name $value]
+            }
+            return 0
+        }
         default {
-            fail "unknown mode '$mode', expected thd or loops"
+            fail "unknown mode '$mode', expected thd, loops, chop_loops, chop_gain, chop_offset or chop_wakeup"
         }
     }
 }

@@ -198,4 +198,203 @@ write_two_pole [file join $folder loop_dm.txt]
 write_two_pole [file join $folder loop_cm1.txt]
 expect_failure loops_missing loops $folder
 
+# chopped loops: the worse of the two phases, whichever it is
+
+foreach {case worse} {chop_loops_a_worse a chop_loops_b_worse b} {
+    set folder [case_folder $case]
+    foreach loop {dm cm1 cm2} {
+        foreach phase {a b} {
+            if {$phase eq $worse} {
+                write_loop [file join $folder loop_${loop}_$phase.txt] $gain_knots {{0 -5} {3 -140} {4 -120} {5 -110} {6 -150}}
+            } else {
+                write_two_pole [file join $folder loop_${loop}_$phase.txt]
+            }
+        }
+    }
+    lassign [run_measure chop_loops $folder] status output
+    set values [list [figure $output pm_dm_deg] [figure $output pm_dm_${worse}_deg] [figure $output clearance_cm2_deg]]
+    report $case [expr {$status == 0 && [lindex $values 0] ne "" && abs([lindex $values 0] - 40) < 0.5
+        && [lindex $values 1] ne "" && abs([lindex $values 1] - 40) < 0.5}] "got $values, expected 40 40"
+}
+
+set folder [case_folder chop_loops_missing_phase]
+foreach loop {dm cm1 cm2} {
+    write_two_pole [file join $folder loop_${loop}_a.txt]
+}
+expect_failure chop_loops_missing_phase chop_loops $folder
+
+# chopped records as wrdata writes them: ena rises at 10 us, the logic starts phase A at
+# 12 us and the halves are 48 us long. The output is a square wave of 37 mV around its
+# signal, each level reached from the last with time constant tau, and the signal rises from
+# zero at ena's rise with time constant rise_tau. settle_tau overrides tau in one half.
+
+proc write_chop {path args} {
+    array set option {
+        gain 99.0 residual 0.0 square 0.037 tau 2e-6 rise_tau 1e-6 levels {{0 5e-3}}
+        stop 420e-6 current 1e-4 slow_half -1 slow_tau 0 phase_high B bump_half -1 bump 0.0
+        columns {time vd chop_phase vin idd ena} garble 0
+    }
+    array set option $args
+    set release 10e-6
+    set first 12e-6
+    set half 48e-6
+    set channel [open $path w]
+    puts $channel " [join $option(columns) {            }]"
+    set level_from 0.0
+    set previous_value 0.0
+    set previous_target 0.0
+    set step 0.1e-6
+    for {set index 0} {$index * $step <= $option(stop) + 1e-12} {incr index} {
+        set time [expr {$index * $step}]
+        set vin 0.0
+        foreach knot $option(levels) {
+            lassign $knot from value
+            if {$time >= $from} {
+                set vin $value
+            }
+        }
+        set number [expr {$time < $first ? -1 : int(floor(($time - $first) / $half))}]
+        set in_b [expr {$number >= 0 && $number % 2 == 1}]
+        set start [expr {$number < 0 ? 0.0 : $first + $number * $half}]
+        set sign [expr {$in_b ? -1.0 : 1.0}]
+        set tau [expr {$number == $option(slow_half) ? $option(slow_tau) : $option(tau)}]
+        set signal [expr {$time < $release ? 0.0 : $option(gain) * $vin * (1.0 - exp(-($time - $release) / $option(rise_tau)))}]
+        set target [expr {$signal + $option(residual) + $sign * $option(square) + ($number == $option(bump_half) ? $option(bump) : 0.0)}]
+        if {$number < 0} {
+            set value $signal
+        } else {
+            set old [expr {$signal + $option(residual) - $sign * $option(square)}]
+            if {$number == 0} {
+                set old $signal
+            }
+            set value [expr {$target + ($old - $target) * exp(-($time - $start) / $tau)}]
+        }
+        set high [expr {$option(phase_high) eq "B" ? $in_b : ($number >= 0 && !$in_b)}]
+        set row {}
+        foreach column $option(columns) {
+            switch -- $column {
+                time {lappend row $time}
+                vd {lappend row $value}
+                chop_phase {lappend row [expr {$high ? 1.8 : 0.0}]}
+                vin {lappend row $vin}
+                idd {lappend row $option(current)}
+                ena {lappend row [expr {$time >= $release ? 1.8 : 0.0}]}
+            }
+        }
+        set text [lmap value $row {format %.8e $value}]
+        if {$option(garble) && $index == 1000} {
+            lset text 1 "nan"
+        }
+        puts $channel " [join $text { }]"
+    }
+    close $channel
+}
+
+proc expect_figures {case mode folder expected} {
+    lassign [run_measure $mode $folder] status output
+    set ok [expr {$status == 0}]
+    set got {}
+    foreach {name value tolerance} $expected {
+        set here [figure $output $name]
+        lappend got $name $here
+        if {$here eq "" || abs($here - $value) > $tolerance} {
+            set ok 0
+        }
+    }
+    report $case $ok "got $got, expected $expected: $output"
+}
+
+# gain 99 is 39.913 dB, from the last pair at +5 mV and the last at -5 mV, in either order;
+# the halves settle with 10 us so that only the last quarter reads the settled levels, and
+# the pair in which the input steps is left out
+foreach {case levels} {
+    chop_gain_rising {{0 -5e-3} {206e-6 5e-3}}
+    chop_gain_falling {{0 5e-3} {206e-6 -5e-3}}
+} {
+    set folder [case_folder $case]
+    write_chop [file join $folder chop_gain.txt] levels $levels tau 10e-6 residual 0.02 stop 520e-6
+    expect_figures $case chop_gain $folder {gain_db 39.913 0.005}
+}
+
+set folder [case_folder chop_gain_inverted]
+write_chop [file join $folder chop_gain.txt] levels {{0 5e-3} {206e-6 -5e-3}} gain -99.0 stop 520e-6
+expect_failure chop_gain_inverted chop_gain $folder
+
+set folder [case_folder chop_gain_dead]
+write_chop [file join $folder chop_gain.txt] levels {{0 5e-3} {206e-6 -5e-3}} current 2e-6 stop 520e-6
+expect_failure chop_gain_dead chop_gain $folder
+
+# the first pair is the only one at +5 mV, so only one level is left
+set folder [case_folder chop_gain_first_pair_only]
+write_chop [file join $folder chop_gain.txt] levels {{0 5e-3} {110e-6 -5e-3}} stop 520e-6
+expect_failure chop_gain_first_pair_only chop_gain $folder
+
+set folder [case_folder chop_gain_one_level]
+write_chop [file join $folder chop_gain.txt] levels {{0 5e-3}}
+expect_failure chop_gain_one_level chop_gain $folder
+
+set folder [case_folder chop_gain_garbled]
+write_chop [file join $folder chop_gain.txt] levels {{0 5e-3} {206e-6 -5e-3}} garble 1 stop 520e-6
+expect_failure chop_gain_garbled chop_gain $folder
+
+set folder [case_folder chop_gain_no_column]
+write_chop [file join $folder chop_gain.txt] levels {{0 5e-3} {206e-6 -5e-3}} columns {time vd chop_phase idd ena} stop 520e-6
+expect_failure chop_gain_no_column chop_gain $folder
+
+expect_failure chop_gain_missing chop_gain [case_folder chop_gain_missing]
+
+# offset: a 1 mV residual is 10 uV at the input, and a 74 mV step with tau 3 us settles to
+# 0.5 mV in 14.99 us; one half with tau 4.5 us (22.3 us, the window mean being 0.025 mV short)
+# early and then late in the record, outside the last pair
+set folder [case_folder chop_offset_known]
+write_chop [file join $folder chop_offset.txt] levels {{0 0}} residual 1e-3 tau 3e-6 columns {time vd chop_phase idd}
+expect_figures chop_offset_known chop_offset $folder {offset_uv 10.0 0.05 square_wave_mv 37.0 0.05 step_settle_us 14.99 0.15}
+
+foreach {case half} {chop_offset_slow_early 2 chop_offset_slow_late 5} {
+    set folder [case_folder $case]
+    write_chop [file join $folder chop_offset.txt] levels {{0 0}} residual -1e-3 tau 3e-6 slow_half $half slow_tau 4.5e-6 \
+        columns {time vd chop_phase idd}
+    expect_figures $case chop_offset $folder {offset_uv -10.0 0.05 step_settle_us 22.3 0.2}
+}
+
+# chop_phase high in A reverses every pair, which a square wave alone would not show, but
+# the record then begins with a B half and the last A has no B after it
+set folder [case_folder chop_offset_phase_inverted]
+write_chop [file join $folder chop_offset.txt] levels {{0 0}} residual 1e-3 tau 5e-6 phase_high A columns {time vd chop_phase idd}
+lassign [run_measure chop_offset $folder] status output
+set square [figure $output square_wave_mv]
+report chop_offset_phase_inverted [expr {$status != 0 || ($square ne "" && $square < 0)}] "square wave read as $square mV: $output"
+
+set folder [case_folder chop_offset_dead]
+write_chop [file join $folder chop_offset.txt] levels {{0 0}} current 1e-6 columns {time vd chop_phase idd}
+expect_failure chop_offset_dead chop_offset $folder
+
+set folder [case_folder chop_offset_flat_phase]
+write_chop [file join $folder chop_offset.txt] levels {{0 0}} stop 50e-6 columns {time vd chop_phase idd}
+expect_failure chop_offset_flat_phase chop_offset $folder
+
+# wake-up: with rise_tau 3 us the first pair is settled (108 us - 10 us) and phase A settles to
+# 0.1% in 3 us * ln(1000) = 20.72 us; with 15 us only the second pair is (204 us - 10 us)
+set folder [case_folder chop_wakeup_fast]
+write_chop [file join $folder chop_wakeup.txt] rise_tau 3e-6 tau 1e-7 square 0.0 stop 320e-6
+expect_figures chop_wakeup_fast chop_wakeup $folder {wakeup_us 98.0 0.1 phase_settle_us 20.72 0.15}
+
+set folder [case_folder chop_wakeup_slow]
+write_chop [file join $folder chop_wakeup.txt] rise_tau 15e-6 tau 1e-7 square 0.0 stop 420e-6
+expect_figures chop_wakeup_slow chop_wakeup $folder {wakeup_us 194.0 0.1}
+
+# a pair that leaves the band after the first settled one (the third, by 5 mV in its A half)
+# moves the figure to the end of the fourth
+set folder [case_folder chop_wakeup_relapse]
+write_chop [file join $folder chop_wakeup.txt] rise_tau 3e-6 tau 1e-7 square 0.0 stop 420e-6 bump_half 4 bump 0.005
+expect_figures chop_wakeup_relapse chop_wakeup $folder {wakeup_us 386.0 0.1}
+
+set folder [case_folder chop_wakeup_gain_off]
+write_chop [file join $folder chop_wakeup.txt] rise_tau 3e-6 gain 80.0
+expect_failure chop_wakeup_gain_off chop_wakeup $folder
+
+set folder [case_folder chop_wakeup_no_release]
+write_chop [file join $folder chop_wakeup.txt] rise_tau 3e-6 columns {time vd chop_phase vin idd}
+expect_failure chop_wakeup_no_release chop_wakeup $folder
+
 finish

@@ -1,0 +1,32 @@
+* dunlin_bridge_chop gain from the adc's pair averages, +5 mV then -5 mV
+.include ../netlist/dunlin_bridge_chop.spice
+.include bridge.spice
+
+vsupply avdd 0 {vdd}
+vsense avdd avdd_macro 0
+vdigital dvdd 0 {dvdd}
+xena ena ena_on level={dvdd}
+xclock clk chip_clock level={dvdd}
+vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
+rreset reset_drive rst_n 1k
+xchop chop_en logic_tie level={dvdd}
+xdiv0 div0 logic_tie level={dvdd}
+xdiv1 div1 logic_tie level=0
+
+* the input steps to -5 mV early in the third pair, which the measure leaves out with the first
+vcontrol ctl 0 pwl(0 {5m/vdd} 196u {5m/vdd} 196.1u {-5m/vdd})
+xbridge avdd inp inn ctl bridge_swept
+xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
+xload outp outn adc_load
+
+.control
+save outp outn chop_phase ctl avdd vsense#branch
+tran 0.1u 392u 0 0.1u
+let vd = v(outp) - v(outn)
+let vin = v(ctl) * v(avdd)
+let idd = vsense#branch
+set wr_singlescale
+set wr_vecnames
+wrdata chop_gain.txt vd chop_phase vin idd
+.endc
+.end

@@ -1,0 +1,31 @@
+* dunlin_bridge_chop residual offset of the adc's pair averages, and the square wave's settling
+.include ../netlist/dunlin_bridge_chop.spice
+.include bridge.spice
+
+vsupply avdd 0 {vdd}
+vsense avdd avdd_macro 0
+vdigital dvdd 0 {dvdd}
+xena ena ena_on level={dvdd}
+xclock clk chip_clock level={dvdd}
+vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
+rreset reset_drive rst_n 1k
+xchop chop_en logic_tie level={dvdd}
+xdiv0 div0 logic_tie level={dvdd}
+xdiv1 div1 logic_tie level=0
+
+* offset is judged without the tone, whose conversion by the resistors' mismatch would move it
+xbridge avdd inp inn bridge tone=0
+xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
+xload outp outn adc_load
+
+* two pairs: the second carries both steps of the square wave and gives the offset
+.control
+save outp outn chop_phase vsense#branch
+tran 0.1u 197u 0 0.1u
+let vd = v(outp) - v(outn)
+let idd = vsense#branch
+set wr_singlescale
+set wr_vecnames
+wrdata chop_offset.txt vd chop_phase idd
+.endc
+.end
