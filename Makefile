@@ -63,6 +63,8 @@ test:
 	tclsh tests/model_test.tcl
 	tclsh tests/model_bench_test.tcl
 	tclsh tests/curves_test.tcl
+	tclsh tests/chop_ctrl_test.tcl
+	tclsh tests/chop_logic_test.tcl
 
 clean:
 	rm -rf build
@@ -145,3 +147,17 @@ datasheet-runs: netlist layout
 	run startup $(CONFIG) startup --corner tt,slow,fast; \
 	run bandwidth $(CONFIG) gain --corner tt,slow,fast; \
 	test -z "$$failed" || { echo "datasheet runs that failed or gave no value:$$failed"; exit 1; }
+
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CHOP_CTRL := build/rtl/chop_ctrl.vvp
+
+netlist: $(CHOP_CTRL)
+
+# the d_cosim deck runs the compiled file
+test: $(CHOP_CTRL)
+
+# -s keeps the kit's cells from becoming roots, because d_cosim takes the first root module as the design
+$(CHOP_CTRL): rtl/chop_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s chop_ctrl -o $@ \
+	  rtl/chop_ctrl.sv $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
