@@ -45,8 +45,10 @@ iinj_c2n 0 outn_c2 dc 0 ac 0
 * per phase, run 1 injects voltage and run 2 current; loop_*_a.txt and loop_*_b.txt hold
 * frequency, real and imaginary parts
 .control
-foreach phase a b
-  if $phase = b
+foreach phase 0 1
+  set name = a
+  if $phase = 1
+    set name = b
     alterparam held = 1
     reset
   end
@@ -57,11 +59,11 @@ foreach phase a b
   let tv_c2 = -(v(outp_c2) + v(outn_c2)) / (v(cm2p_c2) + v(cm2n_c2))
   set voltage_plot = $curplot
 
-  foreach name vinj_dmp vinj_dmn vinj_c1p vinj_c1n vinj_c2p vinj_c2n
-    alter $name acmag = 0
+  foreach source vinj_dmp vinj_dmn vinj_c1p vinj_c1n vinj_c2p vinj_c2n
+    alter $source acmag = 0
   end
-  foreach name iinj_dmp iinj_dmn iinj_c1p iinj_c1n iinj_c2p iinj_c2n
-    alter $name acmag = 1
+  foreach source iinj_dmp iinj_dmn iinj_c1p iinj_c1n iinj_c2p iinj_c2n
+    alter $source acmag = 1
   end
   ac dec 100 1m 100meg
   let ti_dm = -(2 - i(vinj_dmp) + i(vinj_dmn)) / (i(vinj_dmp) - i(vinj_dmn))
@@ -70,16 +72,10 @@ foreach phase a b
   let t_dm = ({$voltage_plot}.tv_dm * ti_dm - 1) / ({$voltage_plot}.tv_dm + ti_dm + 2)
   let t_c1 = ({$voltage_plot}.tv_c1 * ti_c1 - 1) / ({$voltage_plot}.tv_c1 + ti_c1 + 2)
   let t_c2 = ({$voltage_plot}.tv_c2 * ti_c2 - 1) / ({$voltage_plot}.tv_c2 + ti_c2 + 2)
-  wrdata loop_dm_$phase.txt t_dm
-  wrdata loop_cm1_$phase.txt t_c1
-  wrdata loop_cm2_$phase.txt t_c2
+  wrdata loop_dm_{$name}.txt t_dm
+  wrdata loop_cm1_{$name}.txt t_c1
+  wrdata loop_cm2_{$name}.txt t_c2
 
-  foreach name vinj_dmp vinj_dmn vinj_c1p vinj_c1n vinj_c2p vinj_c2n
-    alter $name acmag = 1
-  end
-  foreach name iinj_dmp iinj_dmn iinj_c1p iinj_c1n iinj_c2p iinj_c2n
-    alter $name acmag = 0
-  end
 end
 .endc
 .end

@@ -9,7 +9,8 @@ xclock clk chip_clock level={dvdd}
 vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
 rreset reset_drive rst_n 1k
 xchop chop_en logic_tie level={dvdd}
-* N = 48 puts both changes inside 52 us
+* N = 48 puts both changes inside 52 us; the phases settle at reset, before the 5 us from
+* which the edges are read
 xdiv0 div0 logic_tie level=0
 xdiv1 div1 logic_tie level=0
 xbridge avdd inp inn bridge
@@ -20,7 +21,7 @@ xload outp outn adc_load
 * gap is taken between those points of the phase that falls and the one that rises
 .control
 save avdd dvdd xdut.shift_a xdut.shift_b xdut.xcore.phase_a xdut.xcore.phase_a_b xdut.xcore.phase_b xdut.xcore.phase_b_b
-tran 5n 52u 0 5n
+tran 5n 52u 0 20n
 let supply = v(avdd)[0]
 let logic = v(dvdd)[0]
 let mid = supply / 2
@@ -29,23 +30,23 @@ let high = 0.9 * supply
 let logic_mid = logic / 2
 
 * A to B, then B to A
-meas tran logic_a_fall when v(xdut.shift_a)=$&logic_mid fall=1
-meas tran logic_b_rise when v(xdut.shift_b)=$&logic_mid rise=1
-meas tran logic_b_fall when v(xdut.shift_b)=$&logic_mid fall=1
-meas tran logic_a_rise when v(xdut.shift_a)=$&logic_mid rise=1
-meas tran a_fall_mid when v(xdut.xcore.phase_a)=$&mid fall=1
-meas tran b_rise_mid when v(xdut.xcore.phase_b)=$&mid rise=1
-meas tran b_fall_mid when v(xdut.xcore.phase_b)=$&mid fall=1
-meas tran a_rise_mid when v(xdut.xcore.phase_a)=$&mid rise=1
+meas tran logic_a_fall when v(xdut.shift_a)=$&logic_mid fall=1 td=5u
+meas tran logic_b_rise when v(xdut.shift_b)=$&logic_mid rise=1 td=5u
+meas tran logic_b_fall when v(xdut.shift_b)=$&logic_mid fall=1 td=5u
+meas tran logic_a_rise when v(xdut.shift_a)=$&logic_mid rise=1 td=5u
+meas tran a_fall_mid when v(xdut.xcore.phase_a)=$&mid fall=1 td=5u
+meas tran b_rise_mid when v(xdut.xcore.phase_b)=$&mid rise=1 td=5u
+meas tran b_fall_mid when v(xdut.xcore.phase_b)=$&mid fall=1 td=5u
+meas tran a_rise_mid when v(xdut.xcore.phase_a)=$&mid rise=1 td=5u
 
-meas tran a_off when v(xdut.xcore.phase_a)=$&low fall=1
-meas tran a_b_off when v(xdut.xcore.phase_a_b)=$&high rise=1
-meas tran b_on when v(xdut.xcore.phase_b)=$&low rise=1
-meas tran b_b_on when v(xdut.xcore.phase_b_b)=$&high fall=1
-meas tran b_off when v(xdut.xcore.phase_b)=$&low fall=1
-meas tran b_b_off when v(xdut.xcore.phase_b_b)=$&high rise=1
-meas tran a_on when v(xdut.xcore.phase_a)=$&low rise=1
-meas tran a_b_on when v(xdut.xcore.phase_a_b)=$&high fall=1
+meas tran a_off when v(xdut.xcore.phase_a)=$&low fall=1 td=5u
+meas tran a_b_off when v(xdut.xcore.phase_a_b)=$&high rise=1 td=5u
+meas tran b_on when v(xdut.xcore.phase_b)=$&low rise=1 td=5u
+meas tran b_b_on when v(xdut.xcore.phase_b_b)=$&high fall=1 td=5u
+meas tran b_off when v(xdut.xcore.phase_b)=$&low fall=1 td=5u
+meas tran b_b_off when v(xdut.xcore.phase_b_b)=$&high rise=1 td=5u
+meas tran a_on when v(xdut.xcore.phase_a)=$&low rise=1 td=5u
+meas tran a_b_on when v(xdut.xcore.phase_a_b)=$&high fall=1 td=5u
 
 let delays = vector(4)
 let delays[0] = a_fall_mid - logic_a_fall
@@ -60,7 +61,7 @@ let gaps[1] = (a_on + a_b_on - abs(a_on - a_b_on)) / 2 - (b_off + b_b_off + abs(
 let gap_ns = vecmin(gaps) * 1e9
 let overlap_ns = (abs(gap_ns) - gap_ns) / 2
 echo "shifter delays: $&delays s"
-echo "gaps A to B and B to A: $&gaps[0] s, $&gaps[1] s"
+echo "gaps A to B and B to A: $&gaps s"
 if vecmin(delays) > 0
   echo "delay_ns = $&delay_ns"
 else

@@ -1,0 +1,44 @@
+* dunlin_bridge_chop input-referred noise, 0.5 Hz to 100 Hz, estimated from .noise in both static phases
+.include ../netlist/dunlin_bridge_chop.spice
+.include bridge.spice
+
+* .noise cannot clock the logic, so its four outputs are held from dvdd-level sources through
+* the same 1 kohm, once in each phase. ngspice has no periodic noise analysis: the chopped
+* figures are an estimate made by benches/measure.tcl from these records
+.param held = 0
+
+vsupply avdd 0 {vdd}
+xena ena ena_on level={dvdd}
+xhold shift_a shift_a_n shift_b shift_b_n phase_hold level={dvdd} phase={held}
+xbridge avdd inp inn bridge
+xdut avdd 0 ena inp inn outp outn outp outn o1p o1n o1p o1n outp outn shift_a shift_a_n shift_b shift_b_n
++ dunlin_bridge_chop_core
+xload outp outn adc_load
+
+* per phase: the band itself, the odd multiples of f_chop (10.417 kHz at 2 MHz and N = 96)
+* from which chopping brings the first stage's noise down, and the even multiples that the
+* adc's pair sampling folds into the band; each record keeps every device's share
+.control
+set filetype = ascii
+foreach phase 0 1
+  set name = a
+  if $phase = 1
+    set name = b
+    alterparam held = 1
+    reset
+  end
+  op
+  let on_gds = vector(4)
+  let on_gds[0] = @m.xdut.xchop_in.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  noise v(outp, outn) v.xbridge.vtone_p dec 20 0.5 100 1
+  setplot noise1
+  write chop_noise_band_{$name}.raw
+  noise v(outp, outn) v.xbridge.vtone_p lin 8 10.41667k 156.25k 1
+  setplot noise1
+  write chop_noise_odd_{$name}.raw
+  noise v(outp, outn) v.xbridge.vtone_p lin 100 20.83333k 2.083333meg 1
+  setplot noise1
+  write chop_noise_even_{$name}.raw
+end
+.endc
+.end
