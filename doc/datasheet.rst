@@ -118,6 +118,8 @@ Each figure names its run and corner. In the signoff, curves and datasheet runs,
      - ``signoff run signoff/stage1.toml``
    * - rfb
      - ``signoff run signoff/rfb.toml``
+   * - model
+     - ``signoff sim signoff/dunlin_bridge.toml model`` at tt, slow and fast, which gives the same figures as the model bench of the signoff run
    * - curves
      - ``make curves``, which runs ``tclsh doc/plot_curves.tcl``. It calls ``signoff sim signoff/dunlin_bridge.toml`` for loops and wakeup at tt, slow and fast, noise at tt and cmrr with 40 samples at each corner.
    * - datasheet
@@ -271,7 +273,7 @@ The table gives every row of the specification's limits as judged in the sign-of
 
 The model row (model_agreement) is judged by the model bench of the same run, which measures the model's parameters on the extracted blocks at each corner and prints the difference between the model's gain and the transistors' to 0.0001 dB. Section Real-number model below gives its other figures.
 
-The project's own rows come from the same run and from the stage1 and rfb runs.
+The project's own rows come from the same run and from the stage1, rfb and model runs. The two model rows hold the model's own figures, with the parameters that the model bench measures at each corner, to the specification's gain and wake-up limits.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +342,22 @@ The project's own rows come from the same run and from the stage1 and rfb runs.
      - fast (40.04 dB at slow)
      - rfb extracted
      - rfb
+     - met
+   * - real-number model's own gain at 100 Hz
+     - 39.7 dB to 40.3 dB
+     - 39.97 dB
+     - 39.91 dB
+     - fast (40.02 dB at slow)
+     - model, parameters from extracted
+     - model
+     - met
+   * - real-number model's own wake-up to 0.1%, 5 mV input
+     - at most 100 us
+     - 31.69 us
+     - 40.17 us
+     - slow
+     - model, parameters from extracted
+     - model
      - met
 
 The sign-off run ends SIGNOFF PASS. The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.12 dB at fast, sample 4, and 89.03 dB at slow, sample 1). The mismatch section below gives the distributions.

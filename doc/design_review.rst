@@ -142,3 +142,36 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
      - The loop of the rfb layout script that straps the Rin strings to their input and summing taps stops one string short, so each Rin is 7 strings in parallel instead of 8.
      - gain (39.7 dB to 40.3 dB); rfb's own LVS refuses the layout as well
      - gain.gain_db falls by about 1.1 dB at every corner (38.81 dB at fast). The model's parameters follow the slip: in the model bench at tt on a patched copy, model.rin_kohm reads 57.14 instead of 50.00, and model.model_gain_db and model.gain_db both read 38.87 dB instead of 39.97 dB, so model_agreement still holds while the gain row fails.
+   * - miller_plate_size
+     - Every Miller plate of stage 2 (CC1a to CC2d) is entered at 73 um by 73 um instead of 35 um by 35 um, so Cc is about 4.3 times its design value on both sides.
+     - model_wakeup (at most 100 us)
+     - model.model_wakeup_us reads 104.89 us at slow, 80.71 us at tt and 60.41 us at fast, because the model's bandwidth follows the measured open loop down to 10.47 kHz at slow. The transistors' wakeup.wakeup_us follows it (105.36 us at slow), while the gain and model_agreement rows still hold (case D1).
+   * - bias_unit_ratio
+     - The four unit copies of M4 in the bias cell's beta multiplier are entered at W = 1 um instead of 4 um, so the 4:1 ratio becomes 1:1 and the multiplier has no working current.
+     - idd_active
+     - idd.idd_active_ua is not given, because the voltage across the multiplier's resistor is 0.84 mV and the supply current 3.77 uA at tt (case D2).
+
+Review of the drawn macro
+-------------------------
+
+These cases were found by a review of the macro as drawn and signed off. The figures come from ``signoff sim signoff/dunlin_bridge.toml BENCH --corner CORNER``, one bench at one corner, on the worktree or on a copy of it with the named fault's patch applied, with stage1 and rfb extracted as in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - No planted fault showed a figure of the real-number model moving. The circuit fault startup_kick_gate stops the channel and the layout fault rfb_short_rin_strap fails the transistors' gain row. model_agreement compares the model only with the transistors, so a slip that moves both would pass it, and no row held the model's own figures to the specification's limits.
+     - serious
+     - Two rows of the project's own on the model bench hold the model's own figures to the specification's limits at every corner: model_gain on model_gain_db (39.7 dB to 40.3 dB) and model_wakeup on model_wakeup_us (at most 100 us). The planted fault miller_plate_size makes the model's wake-up leave its limit. Note that a slip can move the model's wake-up only a little past 100 us before the wakeup bench withholds the transistors' figure, which stops the model bench. With the plates at 78 um the output change over its 10 mV step was 0.943 V at slow, outside 5% of 1 V, and with 70 um the model's wake-up was 98.09 us. At 73 um the model's wake-up is 4.89 us past its limit and the step check 9 mV inside its own.
+     - The clean model bench at tt, slow and fast gives model_gain 39.974 dB, 40.015 dB and 39.912 dB and model_wakeup 31.69 us, 40.17 us and 24.43 us, all met. On a copy with miller_plate_size applied, model_wakeup is 80.71 us at tt, 104.89 us at slow (missed) and 60.41 us at fast, and the bench runs to its end at every corner. At slow the wakeup bench's step check reads 0.959 V, model_gain is 40.015 dB and model_agreement 0.0001 dB.
+   * - D2
+     - The idd bench printed idd_active_ua whether or not the macro woke, so a dead macro read a passing current. With the beta multiplier's ratio at one (fault bias_unit_ratio) it read 3.77 uA at tt, which met the 120 uA limit. The planted fault startup_kick_gate does not show this, because the bench starts active from an operating point, where the working bias is found without the start-up kick (102.17 uA, 84.5 mV across the multiplier's resistor).
+     - serious
+     - The bench averages the voltage across the beta multiplier's resistor (vres) over the same 60 us to 100 us window as the current, and prints idd_active_ua only when it is above 20 mV and the current above 40 uA. Otherwise it names the failed check and gives no active figure. idd_pd_na is printed as before.
+     - idd at tt reads 102.17 uA with 84.5 mV across the resistor, and at tt and 85 C 122.3 uA (not judged) with 105.2 mV and idd_pd 0.33 nA. On a copy with bias_unit_ratio applied the reference is 0.84 mV and the current 3.77 uA, the bench gives no idd_active figure and the idd_active row fails. The same copy with the previous bench read 3.77 uA and met the row.

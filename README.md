@@ -76,6 +76,10 @@ Rows of the project's own:
 | the same at tt, 85 C | at least 0 mV | 1276 mV | tt, 85 C | extracted |
 | stage1: first-stage gain at 100 Hz, in the channel (signoff/stage1.toml) | at least 54 dB | 54.75 dB | fast | stage1 extracted, the rest schematic |
 | rfb: gain set by the network with the bridge (signoff/rfb.toml) | 39.85 dB to 40.15 dB | 39.95 dB to 40.04 dB | fast, slow | rfb extracted |
+| model's own gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | model, parameters from extracted |
+| model's own wake-up to 0.1% | at most 100 us | 40.17 us | slow | model, parameters from extracted |
+
+The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
 The closed-loop bandwidth, printed by the gain bench, is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast in the same run, just under the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF PASS, with every locked row met at every corner and the five planted faults of the configuration caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
 
@@ -90,7 +94,7 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
 | noise, 0.5 Hz to 100 Hz | 1.21 / 1.18 uVrms | 1.14 / 1.12 uVrms | 1.29 / 1.26 uVrms |
 | wake-up to 0.1% | 31.69 / 30.98 us | 40.17 / 39.75 us | 24.43 / 23.74 us |
 
-Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip (Design review findings, section Planted faults).
+Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 104.89 us at slow and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
 
 ## Use
 
