@@ -18,26 +18,26 @@ xbridge avdd inp inn bridge
 xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
 xload outp outn adc_load
 
-* active current over one whole chopping period (96 us), and leakage after 220 us of
-* power-down; the active figure needs the bias running, because a macro that never woke
-* would read a passing current
+* active current over one whole chopping period (96 us), and leakage after 220 us of power-down
 .control
-save outp outn vsense#branch xdut.xcore.ib1n
+save outp outn vsense#branch xdut.xcore.xbias.vres
 tran 0.2u 340u 0 0.2u
 meas tran active avg vsense#branch from=3u to=99u
+meas tran reference avg v(xdut.xcore.xbias.vres) from=3u to=99u
 meas tran down avg vsense#branch from=320u to=340u
-meas tran bias_gate avg v(xdut.xcore.ib1n) from=3u to=99u
 let idd_active_ua = active * 1e6
 let idd_pd_na = down * 1e9
-echo "bias gate ib1n: $&bias_gate V"
-if active > 40u
-  if bias_gate > 0.5
+echo "chop_idd active: $&active A, beta multiplier reference $&reference V across its resistor"
+
+* a macro whose bias never started draws almost nothing, which would pass the active row
+if reference > 20m
+  if active > 40u
     echo "idd_active_ua = $&idd_active_ua"
   else
-    echo "chop_idd: the bias gate ib1n sits below 0.5 V, so the bias is not running, no active figure"
+    echo "chop_idd: active current below the 40 uA floor, no idd_active figure"
   end
 else
-  echo "chop_idd: active current below the 40 uA floor, no active figure"
+  echo "chop_idd: reference below the 20 mV floor, the bias did not start, no idd_active figure"
 end
 echo "idd_pd_na = $&idd_pd_na"
 .endc

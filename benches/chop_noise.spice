@@ -27,18 +27,34 @@ foreach phase 0 1
     alterparam held = 1
     reset
   end
+
+  * drain-source conductance of the input chopper's devices, for any that reads nan below
   op
-  let on_gds = vector(4)
-  let on_gds[0] = @m.xdut.xchop_in.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let gds = vector(8)
+  let gds[0] = @m.xdut.xchop_in.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let gds[1] = @m.xdut.xchop_in.xm2.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gds[2] = @m.xdut.xchop_in.xm3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let gds[3] = @m.xdut.xchop_in.xm4.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gds[4] = @m.xdut.xchop_in.xm5.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let gds[5] = @m.xdut.xchop_in.xm6.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  let gds[6] = @m.xdut.xchop_in.xm7.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let gds[7] = @m.xdut.xchop_in.xm8.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  echo $&gds > chop_noise_gds_{$name}.txt
+
+  * each noise run leaves its densities in noise1 once the older plots are gone
+  destroy all
   noise v(outp, outn) v.xbridge.vtone_p dec 20 0.5 100 1
   setplot noise1
   write chop_noise_band_{$name}.raw
+  destroy all
   noise v(outp, outn) v.xbridge.vtone_p lin 8 10.41667k 156.25k 1
   setplot noise1
   write chop_noise_odd_{$name}.raw
-  noise v(outp, outn) v.xbridge.vtone_p lin 100 20.83333k 2.083333meg 1
+  destroy all
+  noise v(outp, outn) v.xbridge.vtone_p lin 100 20.83333k 2.083333meg
   setplot noise1
   write chop_noise_even_{$name}.raw
+  destroy all
 end
 .endc
 .end

@@ -1,7 +1,4 @@
 * chopper on-resistance in both phases, every path with both ends at 1.6 V
-.include ../build/xschem/enable.spice
-.include ../build/xschem/lshift.spice
-.include ../build/xschem/chopper.spice
 .include bridge.spice
 
 vsupply avdd 0 {vdd}
@@ -88,7 +85,7 @@ echo "phase b, in_p to out_n: $&ron_bn ohm, share $&on_bn on the path and $&off_
 * a path counts only when at least 99.9% of the current returns through it and at most
 * 0.1% through the switch of the other phase, which must then be 1000 times higher
 let expected = (on_ap gt 0.999) and (on_an gt 0.999) and (on_bp gt 0.999) and (on_bn gt 0.999)
-let isolated = (off_ap lt 0.001) and (off_an lt 0.001) and (off_bp lt 0.001) and (off_bn lt 0.001)
+let isolated = (abs(off_ap) lt 0.001) and (abs(off_an) lt 0.001) and (abs(off_bp) lt 0.001) and (abs(off_bn) lt 0.001)
 
 let worst = ron_ap
 if ron_an > worst
@@ -102,10 +99,25 @@ if ron_bn > worst
 end
 let ron_kohm = worst / 1k
 
+* the largest share that returns through a switch that should be off; junction leakage
+* can give it either sign
+let crossed = abs(off_ap)
+if abs(off_an) > crossed
+  let crossed = abs(off_an)
+end
+if abs(off_bp) > crossed
+  let crossed = abs(off_bp)
+end
+if abs(off_bn) > crossed
+  let crossed = abs(off_bn)
+end
+let crossed_share_pct = 100 * crossed
+echo "crossed_share_pct = $&crossed_share_pct"
+
 if expected and isolated
   echo "ron_kohm = $&ron_kohm"
 else
-  echo "chopper_ron: a path is not in its expected phase or the other phase conducts, no figure"
+  echo "chopper_ron: a path is not in its expected phase or the other phase conducts, no ron_kohm"
 end
 .endc
 .end

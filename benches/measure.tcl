@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/measure.tcl thd|loops|chop_loops|chop_gain|chop_offset|chop_wakeup ?folder?
+# usage: tclsh benches/measure.tcl thd|loops|chop_loops|chop_gain|chop_offset|chop_wakeup|chop_noise ?folder?
 # reads what a bench wrote in its run folder ($SIGNOFF_DIR unless given) and prints figures
 
 proc fail {message} {
@@ -206,6 +206,99 @@ proc loop_figures {path} {
     return [list $margin $clearance]
 }
 
+# ngspice ascii raw file, one plot: a dict of vector name to its values
+
+proc read_raw {path} {
+    set lines [read_lines $path]
+    set count ""
+    set points ""
+    set names {}
+    set index 0
+    while {$index < [llength $lines]} {
+        set line [lindex $lines $index]
+        incr index
+        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
+            continue
+        }
+        if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points]} {
+            continue
+        }
+        if {$line eq "Variables:"} {
+            if {$count eq ""} {
+                fail "$path: variables listed before their number"
+            }
+            for {set number 0} {$number < $count} {incr number} {
+                set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+                incr index
+                if {[llength $fields] < 3 || [lindex $fields 0] != $number} {
+                    fail "$path: variable $number is unreadable"
+                }
+                lappend names [lindex $fields 1]
+            }
+            continue
+        }
+        if {$line eq "Values:"} {
+            break
+        }
+    }
+    if {$count eq "" || $points eq "" || [llength $names] == 0} {
+        fail "$path: no raw header with variables and points"
+    }
+    if {$line ne "Values:"} {
+        fail "$path: no values"
+    }
+
+    set values [regexp -all -inline {\S+} [join [lrange $lines $index end] " "]]
+    if {[llength $values] != $points * ($count + 1)} {
+        fail "$path: [llength $values] fields where $points points of $count vectors need [expr {$points * ($count + 1)}]"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set position 0
+    for {set point 0} {$point < $points} {incr point} {
+        if {[lindex $values $position] != $point} {
+            fail "$path: point $point is out of order"
+        }
+        incr position
+        foreach name $names {
+            set value [lindex $values $position]
+            incr position
+            if {![is_number $value] && ![string match -nocase *nan $value]} {
+                fail "$path: '$value' in $name is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# a device's total is a vector whose name is not another vector's name with a suffix
+proc device_totals {names} {
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+    set totals {}
+    foreach name $names {
+        if {![string match onoise* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set part 0
+        for {set index [expr {[string length $name] - 1}]} {$index > 0} {incr index -1} {
+            if {[string index $name $index] in {. _} && [dict exists $known [string range $name 0 [expr {$index - 1}]]]} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            lappend totals $name
+        }
+    }
+    return $totals
+}
+
 # chopped records: columns by name from wrdata with wr_singlescale and wr_vecnames
 
 proc read_table {path names} {
@@ -346,8 +439,8 @@ proc halves {rows phase_column} {
 }
 
 # the adc's conversions: the mean of the last quarter of each half, and each A with the B
-# that follows it averaged. A pair is {end mean_a mean_b average}, and a half that begins
-# before the record does is left out
+# that follows it averaged. A pair is {end mean_a mean_b average start}, and a half that
+# begins before the record does is left out
 proc adc_pairs {rows value_column phase_column} {
     set means {}
     foreach half [halves $rows $phase_column] {
@@ -509,6 +602,198 @@ proc chop_wakeup_figures {path} {
     return [list wakeup_us [expr {($woken - $release) * 1e6}] phase_settle_us [expr {$phase * 1e6}]]
 }
 
+# chopped noise, estimated from .noise with the phases held
+
+# output-referred power density of the first stage and of the rest at each point, the
+# signal gain, and the devices that read nan
+proc noise_groups {raw path} {
+    foreach name {frequency inoise_spectrum onoise_spectrum} {
+        if {![dict exists $raw $name]} {
+            fail "$path: no $name"
+        }
+    }
+    set totals [device_totals [dict keys $raw]]
+    if {[llength $totals] == 0} {
+        fail "$path: no device's share"
+    }
+    set points {}
+    set skipped {}
+    foreach frequency [dict get $raw frequency] input [dict get $raw inoise_spectrum] output [dict get $raw onoise_spectrum] {
+        if {![is_number $input] || ![is_number $output] || $input <= 0 || $output <= 0} {
+            fail "$path: noise totals at $frequency Hz are not positive numbers"
+        }
+        lappend points [list $frequency [expr {$output / $input}] 0.0 0.0]
+    }
+    foreach name $totals {
+        set group [expr {[string match *.xstage1.* $name] ? 2 : 3}]
+        set index 0
+        foreach value [dict get $raw $name] {
+            if {![is_number $value]} {
+                dict set skipped $name 1
+            } else {
+                lset points $index $group [expr {[lindex $points $index $group] + $value * $value}]
+            }
+            incr index
+        }
+    }
+    set index 0
+    foreach output [dict get $raw onoise_spectrum] {
+        lassign [lindex $points $index] frequency gain stage1 rest
+        if {abs(sqrt($stage1 + $rest) - $output) > 0.01 * $output} {
+            fail "$path: the devices add to [format %.4g [expr {sqrt($stage1 + $rest)}]] V/rtHz at $frequency Hz, not $output"
+        }
+        incr index
+    }
+    return [list $points [dict keys $skipped]]
+}
+
+# frequencies that must be multiples of a first one, within 0.1%
+proc check_multiples {path points multiples} {
+    set first [lindex $points 0 0]
+    if {[llength $points] != [llength $multiples]} {
+        fail "$path: [llength $points] frequencies where [llength $multiples] are expected"
+    }
+    foreach point $points multiple $multiples {
+        if {abs([lindex $point 0] / $first - $multiple / double([lindex $multiples 0])) > 1e-3 * $multiple} {
+            fail "$path: [lindex $point 0] Hz is not the expected multiple"
+        }
+    }
+}
+
+# trapezoids over a list of {frequency density_squared}
+proc band_power {points} {
+    set power 0.0
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 s0
+        lassign [lindex $points $index] f1 s1
+        set power [expr {$power + 0.5 * ($s0 + $s1) * ($f1 - $f0)}]
+    }
+    return $power
+}
+
+# The first stage sits between the choppers, so its input-referred density at the odd multiples
+# k f_chop reaches the band with weight 8/(pi k)^2; the weights past k = 15 are taken at k = 15.
+# The adc's pair of quarter windows passes the even multiples m f_chop with sinc(m/8)^2 and
+# cancels the odd ones, so those fold into the band; one sample per half folds them whole.
+# The switches of the input chopper that read nan get 4kT gds / (gds_n + gds_p)^2 in series
+# with the input when their gate conducts.
+proc chop_noise_figures {folder} {
+    global env
+    set pi [expr {acos(-1.0)}]
+    if {![info exists env(SIGNOFF_TEMP)] || ![is_number $env(SIGNOFF_TEMP)]} {
+        fail "SIGNOFF_TEMP is not set"
+    }
+    set four_kt [expr {4.0 * 1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15)}]
+    set odd {1 3 5 7 9 11 13 15}
+    set even {}
+    for {set multiple 2} {$multiple <= 200} {incr multiple 2} {
+        lappend even $multiple
+    }
+    set conducting {a {1 2 3 4} b {5 6 7 8}}
+    set continuous {}
+    set static_a ""
+    set folded_window 0.0
+    set folded_one 0.0
+    set figures {}
+    foreach phase {a b} {
+        set path [file join $folder chop_noise_band_$phase.raw]
+        lassign [noise_groups [read_raw $path] $path] band skipped_band
+        if {[lindex $band 0 0] > 0.5 || [lindex $band end 0] < 99.0} {
+            fail "$path: the record does not span 0.5 Hz to 100 Hz"
+        }
+        set path [file join $folder chop_noise_odd_$phase.raw]
+        lassign [noise_groups [read_raw $path] $path] harmonics skipped_odd
+        check_multiples $path $harmonics $odd
+        set path [file join $folder chop_noise_even_$phase.raw]
+        set even_raw [read_raw $path]
+        foreach name {frequency inoise_spectrum onoise_spectrum} {
+            if {![dict exists $even_raw $name]} {
+                fail "$path: no $name"
+            }
+        }
+        set aliases [lmap frequency [dict get $even_raw frequency] output [dict get $even_raw onoise_spectrum] {list $frequency $output}]
+        check_multiples $path $aliases $even
+        if {abs([lindex $aliases 0 0] - 2.0 * [lindex $harmonics 0 0]) > 1e-3 * [lindex $aliases 0 0]} {
+            fail "$path: the even multiples do not belong to [lindex $harmonics 0 0] Hz"
+        }
+
+        # first stage at the odd multiples, in V^2/Hz at the input
+        set stage1 0.0
+        set weights 0.0
+        foreach point $harmonics multiple $odd {
+            lassign $point frequency gain power
+            set weight [expr {8.0 / ($pi * $pi * $multiple * $multiple)}]
+            set stage1 [expr {$stage1 + $weight * $power / ($gain * $gain)}]
+            set weights [expr {$weights + $weight}]
+        }
+        lassign [lindex $harmonics end] frequency gain power
+        set stage1 [expr {$stage1 + (1.0 - $weights) * $power / ($gain * $gain)}]
+
+        # switches that read nan
+        set path [file join $folder chop_noise_gds_$phase.txt]
+        set gds [regexp -all -inline {\S+} [string map {\" ""} [read_text $path]]]
+        if {[llength $gds] != 8 || [llength [lmap value $gds {expr {[is_number $value] && $value > 0 ? 1 : [continue]}}]] != 8} {
+            fail "$path: eight positive conductances expected, got '$gds'"
+        }
+        set hand 0.0
+        foreach name [lsort -unique [concat $skipped_band $skipped_odd]] {
+            if {[regexp {\.xchop_in\.xm(\d)\.} $name -> device]} {
+                if {$device in [dict get $conducting $phase]} {
+                    set partner [expr {$device % 2 ? $device + 1 : $device - 1}]
+                    set own [lindex $gds [expr {$device - 1}]]
+                    set both [expr {$own + [lindex $gds [expr {$partner - 1}]]}]
+                    set hand [expr {$hand + $four_kt * $own / ($both * $both)}]
+                    puts [format "phase %s: %s reads nan, replaced by 4kT gds/(gds_n + gds_p)^2 = %.3g nV/rtHz at the input" \
+                        [string toupper $phase] $name [expr {sqrt($four_kt * $own / ($both * $both)) * 1e9}]]
+                    continue
+                }
+            }
+            puts "phase [string toupper $phase]: $name reads nan and is left out"
+        }
+        lappend figures switch_hand_term_${phase}_nv [expr {sqrt($hand) * 1e9}]
+
+        set chopped {}
+        set plain {}
+        foreach point $band {
+            lassign $point frequency gain power rest
+            lappend chopped [list $frequency [expr {$rest / ($gain * $gain) + $stage1 + $hand}]]
+            lappend plain [list $frequency [expr {($power + $rest) / ($gain * $gain)}]]
+        }
+        lappend continuous $chopped
+        if {$phase eq "a"} {
+            set static_a [band_power $plain]
+        }
+        lappend figures stage1_chopped_${phase}_nv [expr {sqrt($stage1) * 1e9}]
+
+        # aliases of the output density, referred to the input by the gain at the band's top
+        set gain [lindex $band end 1]
+        set width [expr {[lindex $band end 0] - [lindex $band 0 0]}]
+        foreach alias $aliases multiple $even {
+            set output [lindex $alias 1]
+            if {![is_number $output] || $output <= 0} {
+                fail "$path: output density at [lindex $alias 0] Hz is not a positive number"
+            }
+            set argument [expr {$pi * $multiple / 8.0}]
+            set window [expr {sin($argument) / $argument}]
+            set power [expr {2.0 * $output * $output * $width / ($gain * $gain)}]
+            set folded_window [expr {$folded_window + $power * $window * $window}]
+            set folded_one [expr {$folded_one + $power}]
+        }
+    }
+
+    # the two phases take equal time, in the band and in the aliases
+    set averaged [lmap a [lindex $continuous 0] b [lindex $continuous 1] {
+        list [lindex $a 0] [expr {([lindex $a 1] + [lindex $b 1]) / 2.0}]
+    }]
+    set power [band_power $averaged]
+    lappend figures \
+        noise_static_a_uvrms [expr {sqrt($static_a) * 1e6}] \
+        noise_uvrms [expr {sqrt($power) * 1e6}] \
+        noise_adc_uvrms [expr {sqrt($power + $folded_window / 2.0) * 1e6}] \
+        noise_one_sample_uvrms [expr {sqrt($power + $folded_one / 2.0) * 1e6}]
+    return $figures
+}
+
 proc main {mode folder} {
     global env
     if {$folder eq ""} {
@@ -566,6 +851,13 @@ proc main {mode folder} {
             }
             return $status
         }
+        chop_noise {
+            puts "chop_noise: an estimate from .noise in the two static phases, not a periodic noise analysis"
+            foreach {name value} [chop_noise_figures $folder] {
+                puts [format "%s = %.6g" $name $value]
+            }
+            return 0
+        }
         chop_gain - chop_offset - chop_wakeup {
             foreach {name value} [${mode}_figures [file join $folder $mode.txt]] {
                 puts [format "%s = %.6g" $name $value]
@@ -573,7 +865,7 @@ proc main {mode folder} {
             return 0
         }
         default {
-            fail "unknown mode '$mode', expected thd, loops, chop_loops, chop_gain, chop_offset or chop_wakeup"
+            fail "unknown mode '$mode', expected thd, loops, chop_loops, chop_gain, chop_offset, chop_wakeup or chop_noise"
         }
     }
 }

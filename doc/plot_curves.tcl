@@ -4,80 +4,12 @@
 set config signoff/dunlin_bridge.toml
 set corners {tt slow fast}
 
-# file readers and the loop response from the benches' own measurement script; its fail is
-# replaced here so that every message names this script
+# file readers, the raw reader and the loop response from the benches' own measurement script;
+# its fail is replaced here so that every message names this script
 source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
 
 proc fail {message} {
     error "plot_curves: $message"
-}
-
-# ngspice ascii raw file, one plot: a dict of vector name to its values
-
-proc read_raw {path} {
-    set lines [read_lines $path]
-    set count ""
-    set points ""
-    set names {}
-    set index 0
-    while {$index < [llength $lines]} {
-        set line [lindex $lines $index]
-        incr index
-        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
-            continue
-        }
-        if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points]} {
-            continue
-        }
-        if {$line eq "Variables:"} {
-            if {$count eq ""} {
-                fail "$path: variables listed before their number"
-            }
-            for {set number 0} {$number < $count} {incr number} {
-                set fields [regexp -all -inline {\S+} [lindex $lines $index]]
-                incr index
-                if {[llength $fields] < 3 || [lindex $fields 0] != $number} {
-                    fail "$path: variable $number is unreadable"
-                }
-                lappend names [lindex $fields 1]
-            }
-            continue
-        }
-        if {$line eq "Values:"} {
-            break
-        }
-    }
-    if {$count eq "" || $points eq "" || [llength $names] == 0} {
-        fail "$path: no raw header with variables and points"
-    }
-    if {$line ne "Values:"} {
-        fail "$path: no values"
-    }
-
-    set values [regexp -all -inline {\S+} [join [lrange $lines $index end] " "]]
-    if {[llength $values] != $points * ($count + 1)} {
-        fail "$path: [llength $values] fields where $points points of $count vectors need [expr {$points * ($count + 1)}]"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set position 0
-    for {set point 0} {$point < $points} {incr point} {
-        if {[lindex $values $position] != $point} {
-            fail "$path: point $point is out of order"
-        }
-        incr position
-        foreach name $names {
-            set value [lindex $values $position]
-            incr position
-            if {![is_number $value] && ![string match -nocase *nan $value]} {
-                fail "$path: '$value' in $name is not a number"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
 }
 
 # element lines of one subcircuit, continuations joined
@@ -220,31 +152,6 @@ proc noise_group {name inputs units} {
         return bridge
     }
     return rest
-}
-
-# a device's total is a vector whose name is not another vector's name with a suffix
-proc device_totals {names} {
-    set known [dict create]
-    foreach name $names {
-        dict set known $name 1
-    }
-    set totals {}
-    foreach name $names {
-        if {![string match onoise* $name] || $name eq "onoise_spectrum"} {
-            continue
-        }
-        set part 0
-        for {set index [expr {[string length $name] - 1}]} {$index > 0} {incr index -1} {
-            if {[string index $name $index] in {. _} && [dict exists $known [string range $name 0 [expr {$index - 1}]]]} {
-                set part 1
-                break
-            }
-        }
-        if {!$part} {
-            lappend totals $name
-        }
-    }
-    return $totals
 }
 
 proc noise_table {raw netlist_text} {

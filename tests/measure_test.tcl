@@ -397,4 +397,122 @@ set folder [case_folder chop_wakeup_no_release]
 write_chop [file join $folder chop_wakeup.txt] rise_tau 3e-6 columns {time vd chop_phase vin idd}
 expect_failure chop_wakeup_no_release chop_wakeup $folder
 
+# chopped noise: raw records written as ngspice writes them, gain 100 throughout. The rest of
+# the channel is 40 nV/rtHz and the first stage 10 nV/rtHz at every odd multiple of f_chop
+# but 300 nV/rtHz in the band, where chopping removes it, so the band holds
+# sqrt((40^2 + 10^2) * 99.5) = 411.3 nVrms. The aliases are all but nil except at 2 f_chop,
+# where 41.23 nV/rtHz folds in twice with sinc(1/4)^2 = 0.8106 (0.6659 uVrms in all) or
+# twice whole (0.7124 uVrms)
+
+proc write_raw {path frequencies columns} {
+    set channel [open $path w]
+    puts $channel "Title: test\nDate: test\nPlotname: Noise Spectral Density Curves\nFlags: real"
+    puts $channel "No. Variables: [expr {[llength $columns] / 2 + 1}]\nNo. Points: [llength $frequencies]\nVariables:"
+    puts $channel "\t0\tfrequency\tfrequency"
+    set index 1
+    foreach {name values} $columns {
+        puts $channel "\t$index\t$name\tvoltage-density"
+        incr index
+    }
+    puts $channel "Values:"
+    set point 0
+    foreach frequency $frequencies {
+        puts $channel " $point\t$frequency"
+        foreach {name values} $columns {
+            puts $channel "\t[lindex $values $point]"
+        }
+        incr point
+    }
+    close $channel
+}
+
+proc write_noise_case {folder args} {
+    array set option {stage1_b 10e-9 nan_device "" alias 41.23e-9 odd_step 2 missing ""}
+    array set option $args
+    set f_chop 10416.67
+    set stage1_name onoise.m.xdut.xstage1.xm1.msky130_fd_pr__nfet_g5v0d10v5
+    set stage1_part $stage1_name.1overf
+    set rest_name onoise.r.xdut.xrfb.xr1
+    set switch_name onoise.m.xdut.xchop_in.xm1.msky130_fd_pr__nfet_g5v0d10v5
+    foreach phase {a b} {
+        set stage1_odd [expr {$phase eq "a" ? 10e-9 : $option(stage1_b)}]
+        set band {}
+        for {set step 0} {$step <= 46} {incr step} {
+            lappend band [expr {0.5 * pow(10.0, $step / 20.0)}]
+        }
+        lset band end 100.0
+        set odd {}
+        for {set multiple 1} {$multiple <= 15} {incr multiple $option(odd_step)} {
+            lappend odd [expr {$multiple * $f_chop}]
+        }
+        set even {}
+        for {set multiple 2} {$multiple <= 200} {incr multiple 2} {
+            lappend even [expr {$multiple * $f_chop}]
+        }
+        foreach {kind frequencies stage1} [list band $band 300e-9 odd $odd $stage1_odd] {
+            set count [llength $frequencies]
+            set stage1_out [lrepeat $count [expr {100 * $stage1}]]
+            set rest_out [lrepeat $count [expr {100 * 40e-9}]]
+            set switch_out [lrepeat $count 1e-15]
+            if {$option(nan_device) eq $phase} {
+                set switch_out [lrepeat $count nan]
+            }
+            set total [expr {100 * sqrt($stage1 * $stage1 + 40e-9 * 40e-9)}]
+            write_raw [file join $folder chop_noise_${kind}_$phase.raw] $frequencies [list \
+                inoise_spectrum [lrepeat $count [expr {$total / 100}]] \
+                $stage1_name $stage1_out $stage1_part $stage1_out $rest_name $rest_out $switch_name $switch_out \
+                onoise_spectrum [lrepeat $count $total]]
+        }
+        set aliases [lrepeat [llength $even] 1e-15]
+        lset aliases 0 [expr {100 * $option(alias)}]
+        write_raw [file join $folder chop_noise_even_$phase.raw] $even [list \
+            inoise_spectrum $aliases onoise_spectrum $aliases]
+        set channel [open [file join $folder chop_noise_gds_$phase.txt] w]
+        puts $channel "1e-3 1e-3 1e-3 1e-3 1e-12 1e-12 1e-12 1e-12"
+        close $channel
+    }
+    foreach file $option(missing) {
+        file delete [file join $folder $file]
+    }
+}
+
+set env(SIGNOFF_TEMP) 27
+set folder [case_folder chop_noise_known]
+write_noise_case $folder
+expect_figures chop_noise_known chop_noise $folder {noise_uvrms 0.4113 0.001 noise_adc_uvrms 0.6659 0.001
+    noise_one_sample_uvrms 0.7124 0.001 noise_static_a_uvrms 3.0195 0.005 switch_hand_term_a_nv 0 1e-9}
+
+# a first stage of 30 nV/rtHz at f_chop in phase B alone: (40^2 + (10^2 + 30^2) / 2) * 99.5
+set folder [case_folder chop_noise_phases_differ]
+write_noise_case $folder stage1_b 30e-9
+expect_figures chop_noise_phases_differ chop_noise $folder {noise_uvrms 0.4571 0.001 stage1_chopped_b_nv 30.0 0.01}
+
+# the conducting nfet of the input chopper reads nan in phase A: 4kT 1 mS / (2 mS)^2 at 27 C
+set folder [case_folder chop_noise_switch_nan]
+write_noise_case $folder nan_device a
+expect_figures chop_noise_switch_nan chop_noise $folder {switch_hand_term_a_nv 2.0353 0.002 switch_hand_term_b_nv 0 1e-9}
+
+set folder [case_folder chop_noise_not_multiples]
+write_noise_case $folder odd_step 1
+expect_failure chop_noise_not_multiples chop_noise $folder
+
+set folder [case_folder chop_noise_missing_phase]
+write_noise_case $folder missing chop_noise_odd_b.raw
+expect_failure chop_noise_missing_phase chop_noise $folder
+
+set folder [case_folder chop_noise_missing_gds]
+write_noise_case $folder missing chop_noise_gds_a.txt
+expect_failure chop_noise_missing_gds chop_noise $folder
+
+set folder [case_folder chop_noise_garbled]
+write_noise_case $folder
+set path [file join $folder chop_noise_band_b.raw]
+set channel [open $path r]
+set text [read $channel]
+close $channel
+set channel [open $path w]
+puts -nonewline $channel [string range $text 0 end-200]
+close $channel
+expect_failure chop_noise_garbled chop_noise $folder
+
 finish
