@@ -496,7 +496,8 @@ set chop_floor 40e-6
 set chop_gain 100.0
 
 # gain from the last pair at each of two imbalances; the record's first pair follows the
-# logic's start and a pair in which the input moves is left out
+# logic's start and a pair in which the input moves is left out. The settling of those pairs'
+# halves to 0.5 mV shows the dead cycle's glitch, which grows with the output
 proc chop_gain_figures {path} {
     global chop_floor
     set rows [read_table $path {time vd chop_phase vin idd}]
@@ -508,15 +509,19 @@ proc chop_gain_figures {path} {
         if {abs($last - $first) > 1e-7} {
             continue
         }
-        dict lappend levels [format %.6e $first] [list $start $end $average]
+        dict lappend levels [format %.6e $first] [list $start $end $average $mean_a $mean_b]
     }
     if {[dict size $levels] != 2} {
         fail "$path: [dict size $levels] input levels held over whole pairs, expected 2"
     }
     set ends {}
+    set settle 0.0
     foreach {level pairs} $levels {
-        lassign [lindex $pairs end] start end average
+        lassign [lindex $pairs end] start end average mean_a mean_b
         check_current $rows 4 $start $end $chop_floor
+        set middle [expr {($start + $end) / 2.0}]
+        set settle [expr {max($settle, [settle_time $rows 1 $start $middle $mean_a 5e-4])}]
+        set settle [expr {max($settle, [settle_time $rows 1 $middle $end $mean_b 5e-4])}]
         lappend ends $level $average
         puts [format "pair average at input %+.4f mV: %.6f V" [expr {$level * 1e3}] $average]
     }
@@ -528,7 +533,7 @@ proc chop_gain_figures {path} {
     if {$gain <= 0} {
         fail "$path: gain [format %.4g $gain] has the wrong sign"
     }
-    return [list gain_db [expr {20.0 * log10($gain)}]]
+    return [list gain_db [expr {20.0 * log10($gain)}] step_settle_us [expr {$settle * 1e6}]]
 }
 
 # residual offset from the last pair, and the settling of the square wave in every half
@@ -697,7 +702,18 @@ proc chop_noise_figures {folder} {
     set figures {}
     foreach phase {a b} {
         set path [file join $folder chop_noise_band_$phase.raw]
-        lassign [noise_groups [read_raw $path] $path] band skipped_band
+        set band_raw [read_raw $path]
+        lassign [noise_groups $band_raw $path] band skipped_band
+
+        # each input chopper device's share of the band, at the input
+        foreach name [lsort [device_totals [dict keys $band_raw]]] {
+            if {[regexp {\.xchop_in\.(xm\d+)\.} $name -> device] && $name ni $skipped_band} {
+                set share [band_power [lmap point $band value [dict get $band_raw $name] {
+                    list [lindex $point 0] [expr {$value * $value / ([lindex $point 1] * [lindex $point 1])}]
+                }]]
+                puts [format "phase %s: input chopper %s adds %.3g nVrms in the band" [string toupper $phase] $device [expr {sqrt($share) * 1e9}]]
+            }
+        }
         if {[lindex $band 0 0] > 0.5 || [lindex $band end 0] < 99.0} {
             fail "$path: the record does not span 0.5 Hz to 100 Hz"
         }

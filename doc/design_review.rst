@@ -145,11 +145,15 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
    * - miller_plate_size
      - Every Miller plate of stage 2 (CC1a to CC2d) is entered at 73 um by 73 um instead of 35 um by 35 um, so Cc is about 4.3 times its design value on both sides.
      - model_wakeup (at most 100 us)
-     - model.model_wakeup_us reads 104.89 us at slow, 80.71 us at tt and 60.41 us at fast, because the model's bandwidth follows the measured open loop down to 10.47 kHz at slow. The transistors' wakeup.wakeup_us follows it (105.36 us at slow), while the gain and model_agreement rows still hold (case D1).
+     - model.model_wakeup_us reads 104.89 us at slow, 80.71 us at tt and 60.41 us at fast, because the model's bandwidth follows the measured open loop down to 10.47 kHz at slow. The transistors' wakeup.wakeup_us follows it (105.36 us at slow), while the gain and model_agreement rows still hold (case W1).
+   * - chopper_gate_phase
+     - The gate of M6 in the chopper cell, the pfet of the crossed switch from in_p to out_n, is wired to phase_a_b instead of phase_b_b, so that switch conducts in phase A beside the straight one.
+     - chopper_isolation (at most 0.1%)
+     - chopper_ron.crossed_share_pct reads 11.04% at tt instead of 4e-5%, and chopper_ron.ron_kohm is withheld because a path no longer carries its whole current (case W1).
    * - bias_unit_ratio
      - The four unit copies of M4 in the bias cell's beta multiplier are entered at W = 1 um instead of 4 um, so the 4:1 ratio becomes 1:1 and the multiplier has no working current.
      - idd_active
-     - idd.idd_active_ua is not given, because the voltage across the multiplier's resistor is 0.84 mV and the supply current 3.77 uA at tt (case D2).
+     - idd.idd_active_ua is not given, because the voltage across the multiplier's resistor is 0.84 mV and the supply current 3.77 uA at tt (case W2).
 
 Review of the drawn macro
 -------------------------
@@ -165,13 +169,60 @@ These cases were found by a review of the macro as drawn and signed off. The fig
      - severity
      - fix
      - test or run
-   * - D1
+   * - W1
      - No planted fault showed a figure of the real-number model moving. The circuit fault startup_kick_gate stops the channel and the layout fault rfb_short_rin_strap fails the transistors' gain row. model_agreement compares the model only with the transistors, so a slip that moves both would pass it, and no row held the model's own figures to the specification's limits.
      - serious
-     - Two rows of the project's own on the model bench hold the model's own figures to the specification's limits at every corner: model_gain on model_gain_db (39.7 dB to 40.3 dB) and model_wakeup on model_wakeup_us (at most 100 us). The planted fault miller_plate_size makes the model's wake-up leave its limit. Note that a slip can move the model's wake-up only a little past 100 us before the wakeup bench withholds the transistors' figure, which stops the model bench. With the plates at 78 um the output change over its 10 mV step was 0.943 V at slow, outside 5% of 1 V, and with 70 um the model's wake-up was 98.09 us. At 73 um the model's wake-up is 4.89 us past its limit and the step check 9 mV inside its own.
-     - The clean model bench at tt, slow and fast gives model_gain 39.974 dB, 40.015 dB and 39.912 dB and model_wakeup 31.69 us, 40.17 us and 24.43 us, all met. On a copy with miller_plate_size applied, model_wakeup is 80.71 us at tt, 104.89 us at slow (missed) and 60.41 us at fast, and the bench runs to its end at every corner. At slow the wakeup bench's step check reads 0.959 V, model_gain is 40.015 dB and model_agreement 0.0001 dB.
-   * - D2
+     - Two rows of the project's own on the model bench hold the model's own figures to the specification's limits at every corner: model_gain on model_gain_db (39.7 dB to 40.3 dB) and model_wakeup on model_wakeup_us (at most 100 us). The planted fault miller_plate_size makes the model's wake-up leave its limit. Note that a slip can move the model's wake-up only a little past 100 us before the wakeup bench withholds the transistors' figure, which stops the model bench. With the plates at 78 um the output change over its 10 mV step was 0.943 V at slow, outside 5% of 1 V, and with 70 um the model's wake-up was 98.09 us. At 73 um the model's wake-up is 4.89 us past its limit and the step check 9 mV inside its own. The chopper gets a wiring slip of its own, chopper_gate_phase, with a row of the project's own that it fails (chopper_isolation, the largest share of a path's current through a switch of the other phase, at most 0.1%).
+     - The clean model bench at tt, slow and fast gives model_gain 39.974 dB, 40.015 dB and 39.912 dB and model_wakeup 31.69 us, 40.17 us and 24.43 us, all met. On a copy with miller_plate_size applied, model_wakeup is 80.71 us at tt, 104.89 us at slow (missed) and 60.41 us at fast, and the bench runs to its end at every corner. At slow the wakeup bench's step check reads 0.959 V, model_gain is 40.015 dB and model_agreement 0.0001 dB. The chopper wiring slip chopper_gate_phase is caught by the short chopper_ron bench: on a patched copy chopper_isolation reads 11.04% at tt against 4e-5% on the clean cell (``signoff sim signoff/dunlin_bridge.toml chopper_ron --corner tt``).
+   * - W2
      - The idd bench printed idd_active_ua whether or not the macro woke, so a dead macro read a passing current. With the beta multiplier's ratio at one (fault bias_unit_ratio) it read 3.77 uA at tt, which met the 120 uA limit. The planted fault startup_kick_gate does not show this, because the bench starts active from an operating point, where the working bias is found without the start-up kick (102.17 uA, 84.5 mV across the multiplier's resistor).
      - serious
      - The bench averages the voltage across the beta multiplier's resistor (vres) over the same 60 us to 100 us window as the current, and prints idd_active_ua only when it is above 20 mV and the current above 40 uA. Otherwise it names the failed check and gives no active figure. idd_pd_na is printed as before.
      - idd at tt reads 102.17 uA with 84.5 mV across the resistor, and at tt and 85 C 122.3 uA (not judged) with 105.2 mV and idd_pd 0.33 nA. On a copy with bias_unit_ratio applied the reference is 0.84 mV and the current 3.77 uA, the bench gives no idd_active figure and the idd_active row fails. The same copy with the previous bench read 3.77 uA and met the row.
+
+Chopped variant
+---------------
+
+The chopped variant's plan was reviewed in the same way before its circuits were built. The figures come from ``signoff sim signoff/dunlin_bridge.toml BENCH --corner CORNER``, one bench at one corner, with stage1 and rfb extracted from their layouts and the other leaves, the chopper and lshift among them, simulated as netlisted from cells/. Rows with mismatch ran their 10 samples. chop_ctrl runs in Icarus through d_cosim in every transient, and the ac and noise benches hold the logic's four outputs static from dvdd-level sources through 1 kohm, once in each phase, because neither analysis can clock the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The chopped wake-up could not meet 100 us. Every wake-up starts in phase A and the first offset-free datum is the first A and B pair, which ended at 128.5 us with N = 128 at 2 MHz. The raw output never settles to 0.1% either, because it carries the square wave.
+     - serious
+     - Wake-up is the time to the first pair average within 0.1% of the final one. N is 48, 96, 192 or 384 with 96 as the default, and the adc converts over the last quarter of each half-period.
+     - chop_wakeup, 10 samples at each corner: 96.50 us at tt, slow and fast in every sample. The first pair is already within 0.1%. phase_settle_us reads 30.70 us at tt without mismatch, 35.77 us to 37.52 us at slow and 23.36 us to 24.61 us at fast, so at slow the raw output in phase A settles only after the window opens at 36 us, as the plan expected.
+   * - C2
+     - One adc sample per half-period folds the closed-loop band into the baseband, which would lift 0.44 uVrms to about 1.15 uVrms.
+     - serious
+     - The adc converts over the last quarter of each half-period. The budget is 0.45 uVrms continuous-time and 0.75 uVrms as that adc sees it.
+     - chop_noise at tt (an estimate): 0.432 uVrms continuous-time, 0.691 uVrms with the quarter window and 0.940 uVrms with one sample per half-period. The static phase A alone gives 1.18 uVrms, the plain macro's figure. At fast the quarter window gives 0.755 uVrms and at slow 0.626 uVrms, where no row judges noise.
+   * - C3
+     - chop_noise would read nan or low, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
+     - minor
+     - Devices that read nan are named and left out, and any switch of the input chopper among them is replaced by 4kT gds / (gds_n + gds_p)^2 from the operating point, printed as a hand term.
+     - chop_noise at tt prints each input chopper device's share. The conducting nfets read 16.8 nVrms in the band and the pfets 7.79 nVrms in each phase, and the open ones below 2e-6 nVrms. None of them reads nan, so the hand term is 0. The devices that read nan are xbias.xm19 and xenable.xm6, as in the plain macro, and two fully-on nfets of each shifter's gated drivers, which carry no signal.
+   * - C4
+     - idd on dvdd cannot see the logic, because chop_ctrl runs behind d_cosim's bridges, and a divider held in reset still clocks its flip-flops while the macro is powered down.
+     - minor
+     - The dvdd figure is taken from the routed block. chop_ctrl gates its own divider's clock with sky130_fd_sc_hd__dlclkp_1 while ena or chop_en is low, and only its six synchroniser flip-flops stay on the free clock.
+     - chop_idd prints the avdd current only: 102.19 uA while chopping and 0.20 nA powered down with the clock running at tt. tests/chop_ctrl_test.tcl (``make test``) checks that the gated clock stops while idle. The routed block's power is listed in signoff/pending.
+   * - C5
+     - A level shifter sized at the slow corner can fail to flip at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V.
+     - minor
+     - lshift is sized at that crossing: 4/0.5 pull-downs against a 0.5/1 cross-coupled pair.
+     - lshift at the crossing (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``): delay 2.44 ns and a gap of 497.96 ns between the phases. At tt, slow and fast the gap is 497.7 ns to 498.0 ns.
+   * - C6
+     - The phases are undefined when the logic cannot act. With dvdd off and avdd on each shifter's latch holds either state, a clock that stops in the dead time leaves the loop open, and ena and chop_en arrive asynchronously to clk.
+     - minor
+     - pd forces each shifter's out side to phase A. ena and chop_en pass two flip-flops each, the second on the falling edge so that held phase A is reached by the third rising edge after chop_en falls. A div change waits for the next phase change.
+     - tests/chop_ctrl_test.tcl (``make test``) drives reset in phase B, ena and chop_en falling and rising at every count, a div change part-way through a count and a clock that stops three cycles after chop_en falls, and checks for overlap and unknowns. chop_wakeup starts powered down with both latches forced into phase B, and chop_pd_phase reads 2.5e-5 mV at tt against its 50 mV limit. The falling-edge stage is explained in doc/failures/chop_ctrl_stop_latency.rst.
+
+Left to the designers by the plan, and seen in the runs above: the dead cycle leaves a glitch that grows with the output, about -4.4 mV at 0.5 V output and of the same sign in both phases. In chop_gain, with the output near 0.5 V, every half settles within 0.5 mV of its window's mean in 12.2 us at tt, 13.9 us at slow and 10.7 us at fast (chop_gain.step_settle_us, printed and not judged). Without signal the square wave's own steps settle in at most 26.4 us at tt, 32.5 us at slow and 20.3 us at fast in the worst of 10 samples (chop_step_settle, at most 36 us). The first stage's common-mode loop stays closed through the dead cycle because CMFB1 senses ahead of the output chopper.

@@ -305,15 +305,15 @@ proc expect_figures {case mode folder expected} {
 }
 
 # gain 99 is 39.913 dB, from the last pair at +5 mV and the last at -5 mV, in either order;
-# the halves settle with 10 us so that only the last quarter reads the settled levels, and
-# the pair in which the input steps is left out
+# the pair in which the input steps is left out, and the 74 mV steps of the square wave settle
+# to 0.5 mV in 3 us * ln(148) = 14.99 us
 foreach {case levels} {
     chop_gain_rising {{0 -5e-3} {206e-6 5e-3}}
     chop_gain_falling {{0 5e-3} {206e-6 -5e-3}}
 } {
     set folder [case_folder $case]
-    write_chop [file join $folder chop_gain.txt] levels $levels tau 10e-6 residual 0.02 stop 520e-6
-    expect_figures $case chop_gain $folder {gain_db 39.913 0.005}
+    write_chop [file join $folder chop_gain.txt] levels $levels tau 3e-6 residual 0.02 stop 520e-6
+    expect_figures $case chop_gain $folder {gain_db 39.913 0.005 step_settle_us 14.99 0.15}
 }
 
 set folder [case_folder chop_gain_inverted]
