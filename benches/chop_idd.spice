@@ -20,8 +20,13 @@ xload outp outn adc_load
 
 * active current over one whole chopping period (96 us), and leakage after 220 us of power-down
 .control
-save outp outn vsense#branch xdut.xcore.xbias.vres
+save outp outn vsense#branch xdut.xcore.xbias.vres chop_phase dvdd
 tran 0.2u 340u 0 0.2u
+
+* the logic must have chopped inside the window: d_cosim only warns when it cannot load the
+* design and then holds every output low, so the active figure uses the edge's time
+let logic_mid = v(dvdd)[0] / 2
+meas tran chopped when v(chop_phase)=$&logic_mid rise=1 from=3u to=99u
 meas tran active avg vsense#branch from=3u to=99u
 meas tran reference avg v(xdut.xcore.xbias.vres) from=3u to=99u
 meas tran down avg vsense#branch from=320u to=340u
@@ -31,10 +36,10 @@ echo "chop_idd active: $&active A, beta multiplier reference $&reference V acros
 
 * a macro whose bias never started draws almost nothing, which would pass the active row
 if reference > 20m
-  if active > 40u
+  if (active > 40u) & (chopped > 3u)
     echo "idd_active_ua = $&idd_active_ua"
   else
-    echo "chop_idd: active current below the 40 uA floor, no idd_active figure"
+    echo "chop_idd: active current below the 40 uA floor or no phase change, no idd_active figure"
   end
 else
   echo "chop_idd: reference below the 20 mV floor, the bias did not start, no idd_active figure"

@@ -20,18 +20,11 @@ puts $channel $output
 close $channel
 
 # every check of the testbench, then its own count and exit status
-set lines [regexp -all -line -inline {^(pass|FAIL)  (\S+): (.*)$} $output]
-set failed_lines 0
-foreach {line verdict name detail} $lines {
-    report chop_ctrl_$name [expr {$verdict eq "pass"}] $detail
-    if {$verdict ne "pass"} {
-        incr failed_lines
-    }
-}
+lassign [report_lines chop_ctrl $output] count failed_lines
 if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
     report chop_ctrl_run 0 "the testbench printed no count (exit $status), see [file join $work chop_ctrl_test.log]"
 } else {
-    set consistent [expr {[llength $lines] > 0 && $failures == $failed_lines && ($status != 0) == ($failures > 0)}]
-    report chop_ctrl_run $consistent "[expr {[llength $lines] / 4}] checks, $failures failed, exit $status"
+    set consistent [expr {$count > 0 && $failures == $failed_lines && ($status != 0) == ($failures > 0)}]
+    report chop_ctrl_run $consistent "$count checks, $failures failed, exit $status"
 }
 finish

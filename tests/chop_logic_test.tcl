@@ -29,20 +29,13 @@ puts $channel $output
 close $channel
 
 # every check line of the deck, then its own count and exit status
-set lines [regexp -all -line -inline {^(pass|FAIL)  (\S+): (.*)$} $output]
-set failed_lines 0
-foreach {line verdict name detail} $lines {
-    report chop_logic_$name [expr {$verdict eq "pass"}] $detail
-    if {$verdict ne "pass"} {
-        incr failed_lines
-    }
-}
+lassign [report_lines chop_logic $output] count failed_lines
 set counted [regexp -line {^checks = (\d+)$} $output -> checks]
 set counted [expr {$counted && [regexp -line {^failures = (\d+)$} $output -> failures]}]
 if {!$counted} {
     report chop_logic_run 0 "the deck printed no count (exit $status), see [file join $work chop_logic.log]"
 } else {
-    set consistent [expr {$checks == [llength $lines] / 4 && $failures == $failed_lines && ($status != 0) == ($failures > 0)}]
+    set consistent [expr {$checks == $count && $failures == $failed_lines && ($status != 0) == ($failures > 0)}]
     report chop_logic_run $consistent "$checks checks, $failures failed, exit $status"
 }
 

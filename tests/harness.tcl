@@ -43,6 +43,20 @@ proc report {name ok detail} {
     }
 }
 
+# each "pass|FAIL  name: detail" line of a testbench's output as a case of its own, under a
+# prefix; returns the number of such lines and of those that failed
+proc report_lines {prefix output} {
+    set lines [regexp -all -line -inline {^(pass|FAIL)  (\S+): (.*)$} $output]
+    set failed_lines 0
+    foreach {line verdict name detail} $lines {
+        report ${prefix}_$name [expr {$verdict eq "pass"}] $detail
+        if {$verdict ne "pass"} {
+            incr failed_lines
+        }
+    }
+    return [list [expr {[llength $lines] / 4}] $failed_lines]
+}
+
 proc finish {} {
     global failed listed passed
     puts ""
