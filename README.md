@@ -1,6 +1,6 @@
 # dunlin_bridge
 
-dunlin_bridge is the bridge-sensor front end of a resistive pressure-sensor chip, built as a SKY130 hard macro from the kit's 5 V devices. It amplifies the millivolt signal of a 5 kohm bridge by 40 dB with a fully differential two-stage amplifier inside a resistive loop, and drives the 2 pF sampling capacitors of the chip's ADC. It runs from the 3.3 V analog supply (3.0 V to 3.6 V) over -20 C to 85 C. The chip duty-cycles it through the enable pin, and it wakes from power-down in well under 100 us.
+dunlin_bridge is the bridge-sensor front end of a resistive pressure-sensor chip, built as a SKY130 hard macro from the kit's 5 V devices. It amplifies the millivolt signal of a 5 kohm bridge by 40 dB with a fully differential two-stage amplifier inside a resistive loop, and drives the 2 pF sampling capacitors of the chip's ADC. It runs from the 3.3 V analog supply (3.0 V to 3.6 V) over -20 C to 85 C. The chip duty-cycles it through the enable pin, and it wakes from power-down in well under 100 us. A chopped variant, dunlin_bridge_chop, chops the first stage for microvolt offset, with its logic on the chip's 1.8 V digital supply.
 
 The first stage is a current-reuse OTA. Its NMOS and PMOS input pairs share their gates and one 30 uA bias current, so each side's transconductance is the sum of both pairs and no load devices are needed. Its common-mode feedback (CMFB1) acts on a small controlled part of the PMOS tail, and its reference is a replica of the second-stage PMOS, which sets the second stage's current by mirroring. The second stage is a PMOS common-source Miller stage with its own resistive-sense common-mode feedback (CMFB2). Rin, Rf and Cf of both halves are built from one res_high_po unit.
 
@@ -81,7 +81,65 @@ Rows of the project's own:
 
 The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
-The closed-loop bandwidth, printed by the gain bench, is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast in the same run, just under the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF PASS, with every locked row met at every corner and the five planted faults of the configuration caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+The closed-loop bandwidth, printed by the gain bench, is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast in the same run, just under the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eight planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+
+## Chopped variant
+
+dunlin_bridge_chop is the same channel with its first stage chopped, for chips that need microvolt offset and no flicker noise at the bridge's frequencies. The input chopper sits between the summing nodes and the gates of the first stage, and the output chopper between the first stage's outputs and the second stage's gates. Both are one cell (chopper), four transmission gates of 20/0.5 devices, driven by the same two non-overlapping phases. They pass straight in phase A and cross in phase B, so the loop keeps its polarity in both phases. CMFB1 senses the first stage's outputs ahead of the output chopper, so its loop stays closed through the dead cycle. The plain macro is unchanged.
+
+```
+ inp --Rin--(sump)--[chop in]--(g1p/g1n)-- stage1 --(o1p/o1n)--[chop out]--(g2p/g2n)-- stage2 --+--> outp/outn
+             +-----------------------------Rf || Cf (rfb)---------------------------------------+
+ clk --> chop_ctrl (dvdd, Icarus through d_cosim) --> lshift x2 (pd holds phase A) --> both choppers
+```
+
+chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena and chop_en pass two flip-flops each, and while either is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the next phase change. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current, and pd forces phase A on and phase B off whatever their latches hold.
+
+| div[1:0] | N | f_chop at 2 MHz | half-period |
+|---|---|---|---|
+| 0 | 48 | 20.8 kHz | 24 us (typical and fast only) |
+| 1 | 96 | 10.4 kHz | 48 us (default) |
+| 2 | 192 | 5.2 kHz | 96 us |
+| 3 | 384 | 2.6 kHz | 192 us |
+
+| port | direction | description |
+|---|---|---|
+| avdd, avss, inp, inn, outp, outn | | as in the plain macro |
+| ena | input | high enables, low powers down, at dvdd levels |
+| dvdd | supply | 1.8 V digital supply, 1.62 V to 1.98 V |
+| clk | input | chip clock, 2 MHz (1.9 MHz to 2.1 MHz with the default div) |
+| rst_n | input | active-low reset of the logic |
+| chop_en | input | high to chop, low to hold phase A |
+| div0, div1 | input | N as in the table above |
+| chop_phase | output | high during phase B, at dvdd levels |
+
+The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase` (netlist/dunlin_bridge_chop.spice). The macro is powered down with ena low, chops with ena and chop_en high and clk running, and behaves as the plain macro in phase A with chop_en low. clk must run for three cycles after chop_en falls. The first A and B pair after ena rises ends 2N + 1 to 2N + 2 clock cycles later.
+
+Every chopped transient runs chop_ctrl in Icarus through d_cosim, behind adc_bridge and dac_bridge models at dvdd levels with 2 ns edges and 1 kohm on every logic output (netlist/chop_logic.spice), with clk from a source with 5 ns edges through 1 kohm. ac and .noise cannot clock the logic, so chop_cmrr, chop_loops and chop_noise hold its four phase outputs from dvdd-level sources through the same 1 kohm, once in each phase, and compute the chopped figure from the two. The noise figures are estimates from .noise, made by benches/measure.tcl, which moves the first stage's density to the odd multiples of f_chop and folds the aliases that the ADC's sampling brings into the band.
+
+The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml`, with stage1 and rfb extracted from their layouts and the other leaves, chopper and lshift among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| gain from the pair averages, +5 mV then -5 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow |
+| residual offset of the pair averages, sigma of 10 samples | at most 10 uV | 7.15 uV | fast (5.49 uV at tt) |
+| square wave's settling to 0.5 mV after each phase change | at most 36 us | 32.55 us | slow, sample 2 |
+| CMRR at 50 Hz, mean of phase A and phase B, least of 10 samples | at least 90 dB | 91.42 dB | fast, sample 1 |
+| noise 0.5 Hz to 100 Hz, continuous-time (estimate) | at most 0.45 uVrms | 0.432 uVrms | tt |
+| the same as the ADC's quarter windows see it (estimate) | at most 0.75 uVrms | 0.691 uVrms | tt |
+| wake-up to the first pair within 0.1% of the final pair | at most 100 us | 96.50 us | every corner and sample |
+| phases while powered down, latches started in phase B | at most 50 mV from phase A | 0.0008 mV | fast |
+| supply current while chopping | at most 120 uA | 102.19 uA | tt, 27 C |
+| supply current powered down, clock running | at most 100 nA | 0.75 nA | tt, 85 C |
+| phase margin, differential loop, worse phase | at least 45 deg | 124.4 deg | fast |
+| phase margin, first-stage cm loop, worse phase | at least 45 deg | 127.0 deg | slow |
+| phase margin, second-stage cm loop, worse phase | at least 45 deg | 95.3 deg | slow |
+| first-stage cm loop's clearance from -180 degrees | at least 30 deg | 43.6 deg | slow |
+| gap between the phases at avdd levels | at least 250 ns | 497.5 ns | slow |
+| input chopper's on-resistance at 1.6 V | at most 1.5 kohm | 0.611 kohm | slow |
+| share of a path's current through the other phase's switch | at most 0.1% | 0.0005% | fast |
+
+With one ADC sample per half-period in place of the quarter window the noise estimate is 0.940 uVrms at tt. The glitch that the dead cycle leaves grows with the output (about -4.4 mV at 0.5 V) and settles within 0.5 mV in at most 13.9 us, at slow (chop_gain.step_settle_us, printed). The level shifters also flip at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V, with a 2.44 ns delay and a 497.96 ns gap (`signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high`). The planted fault tests/faults/chopper_gate_phase.patch wires the gate of one crossed pfet of the chopper to phase_a_b, and the chopper_isolation row reads 11.04% at tt. The chopper and lshift are not drawn yet, and the parts of the chopped variant still to be built are listed in signoff/pending.
 
 ## Model
 
@@ -102,7 +160,7 @@ The main job, the three-cycle duty record at the typical corner:
 
     make duty
 
-The tests of the project's own measurements, the model and its bench, and the curve script:
+The tests of the project's own measurements, the model and its bench, the curve script and chop_ctrl:
 
     make test
 
@@ -110,19 +168,20 @@ The tests of the project's own measurements, the model and its bench, and the cu
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh, make and Icarus Verilog (iverilog and vvp, for the model). The layout pictures need the Python that has the klayout module ($PYTHON_EXE), and the curves need gnuplot, which doc/plot_curves.tcl installs from Debian's packages when it is missing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh, make and Icarus Verilog (iverilog and vvp, for the model and chop_ctrl), with ngspice's ivlng co-simulation library for the chopped benches. chop_ctrl is compiled against the kit's sky130_fd_sc_hd cell models for its clock gate. The layout pictures need the Python that has the klayout module ($PYTHON_EXE), and the curves need gnuplot, which doc/plot_curves.tcl installs from Debian's packages when it is missing.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| cells/ | the five xschem leaves (enable, bias, stage1, stage2, rfb); rfb.sch is generated by rfb_gen.tcl |
+| cells/ | the seven xschem leaves (enable, bias, stage1, stage2, rfb, and chopper and lshift for the chopped variant); rfb.sch is generated by rfb_gen.tcl |
+| rtl/ | chop_ctrl, the chopped variant's logic, in SystemVerilog |
 | layout/ | the Magic scripts that draw stage1 and rfb |
-| netlist/ | the macro in SPICE, with the loop-break points of its core |
+| netlist/ | both macros in SPICE, each with the loop-break points of its core, and the d_cosim subcircuit of chop_ctrl |
 | benches/ | one ngspice deck per figure, the shared bridge fixture and measure.tcl, which reads the fourier and loop-gain output; the model bench (model.tcl, its extraction procedures in model_extract.tcl and its decks in benches/model/) |
 | model/ | the real-number model, its testbench and the testbenches of the long records |
 | signoff/ | the sign-off configuration of the macro, the configurations of the drawn cells, the copy of the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners to the sign-off one |
 | datasheet/ | the configuration of the datasheet's own benches, outside CI |
-| tests/ | tests of measure.tcl, the model, the model bench's extraction and the curve script, with their cases, and the planted faults |
+| tests/ | tests of measure.tcl, the model, the model bench's extraction, the curve script and chop_ctrl (alone in Icarus and through d_cosim), with their cases, and the planted faults |
 | doc/ | the datasheet and its curves (made by plot_curves.tcl), the model's manual, the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
