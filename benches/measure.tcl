@@ -483,6 +483,13 @@ proc settle_time {rows column start end final band} {
     return [expr {$last - $start}]
 }
 
+# the longer settling of a pair's two halves, each to band around its own window's mean
+proc pair_settle {rows column pair band} {
+    lassign $pair end mean_a mean_b average start
+    set middle [expr {($start + $end) / 2.0}]
+    return [expr {max([settle_time $rows $column $start $middle $mean_a $band], [settle_time $rows $column $middle $end $mean_b $band])}]
+}
+
 # the macro must be alive over a pair: supply current above the floor
 proc check_current {rows column start end floor} {
     set current [window_mean $rows $column $start $end]
@@ -509,7 +516,7 @@ proc chop_gain_figures {path} {
         if {abs($last - $first) > 1e-7} {
             continue
         }
-        dict lappend levels [format %.6e $first] [list $start $end $average $mean_a $mean_b]
+        dict lappend levels [format %.6e $first] $pair
     }
     if {[dict size $levels] != 2} {
         fail "$path: [dict size $levels] input levels held over whole pairs, expected 2"
@@ -517,11 +524,10 @@ proc chop_gain_figures {path} {
     set ends {}
     set settle 0.0
     foreach {level pairs} $levels {
-        lassign [lindex $pairs end] start end average mean_a mean_b
+        set pair [lindex $pairs end]
+        lassign $pair end mean_a mean_b average start
         check_current $rows 4 $start $end $chop_floor
-        set middle [expr {($start + $end) / 2.0}]
-        set settle [expr {max($settle, [settle_time $rows 1 $start $middle $mean_a 5e-4])}]
-        set settle [expr {max($settle, [settle_time $rows 1 $middle $end $mean_b 5e-4])}]
+        set settle [expr {max($settle, [pair_settle $rows 1 $pair 5e-4])}]
         lappend ends $level $average
         puts [format "pair average at input %+.4f mV: %.6f V" [expr {$level * 1e3}] $average]
     }
@@ -549,10 +555,7 @@ proc chop_offset_figures {path} {
     check_current $rows 3 $start $end $chop_floor
     set settle 0.0
     foreach pair [lrange $pairs 1 end] {
-        lassign $pair end mean_a mean_b average start
-        set middle [expr {($start + $end) / 2.0}]
-        set settle [expr {max($settle, [settle_time $rows 1 $start $middle $mean_a 5e-4])}]
-        set settle [expr {max($settle, [settle_time $rows 1 $middle $end $mean_b 5e-4])}]
+        set settle [expr {max($settle, [pair_settle $rows 1 $pair 5e-4])}]
     }
     return [list \
         offset_uv [expr {$average / $chop_gain * 1e6}] \
