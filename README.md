@@ -107,13 +107,13 @@ chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of 
 | avdd, avss, inp, inn, outp, outn | | as in the plain macro |
 | ena | input | high enables, low powers down, at dvdd levels |
 | dvdd | supply | 1.8 V digital supply, 1.62 V to 1.98 V |
-| clk | input | chip clock, 2 MHz (1.9 MHz to 2.1 MHz with the default div) |
+| clk | input | chip clock at dvdd levels, 2 MHz |
 | rst_n | input | active-low reset of the logic |
 | chop_en | input | high to chop, low to hold phase A |
 | div0, div1 | input | N as in the table above |
 | chop_phase | output | high during phase B, at dvdd levels |
 
-The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase` (netlist/dunlin_bridge_chop.spice). The macro is powered down with ena low, chops with ena and chop_en high and clk running, and behaves as the plain macro in phase A with chop_en low. clk must run for three cycles after chop_en falls. The first A and B pair after ena rises ends 2N + 1 to 2N + 2 clock cycles later.
+The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase` (netlist/dunlin_bridge_chop.spice). The macro is powered down with ena low, chops with ena and chop_en high and clk running, and behaves as the plain macro in phase A with chop_en low. clk must run for three cycles after chop_en falls. The first A and B pair after ena rises ends 2N + 1 to 2N + 2 clock cycles later (96.5 us to 97 us at 2 MHz with the default div), so a wake-up within 100 us needs clk at 1.94 MHz or more.
 
 Every chopped transient runs chop_ctrl in Icarus through d_cosim, behind adc_bridge and dac_bridge models at dvdd levels with 2 ns edges and 1 kohm on every logic output (netlist/chop_logic.spice), with clk from a source with 5 ns edges through 1 kohm. ac and .noise cannot clock the logic, so chop_cmrr, chop_loops and chop_noise hold its four phase outputs from dvdd-level sources through the same 1 kohm, once in each phase, and compute the chopped figure from the two. The noise figures are estimates from .noise, made by benches/measure.tcl, which moves the first stage's density to the odd multiples of f_chop and folds the aliases that the ADC's sampling brings into the band.
 
