@@ -128,7 +128,7 @@ The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.
 | noise 0.5 Hz to 100 Hz, continuous-time (estimate) | at most 0.45 uVrms | 0.432 uVrms | tt |
 | the same as the ADC's quarter windows see it (estimate) | at most 0.75 uVrms | 0.691 uVrms | tt |
 | wake-up to the first pair within 0.1% of the final pair | at most 100 us | 96.50 us | every corner and sample |
-| phases while powered down, latches started in phase B | at most 50 mV from phase A | 0.0008 mV | fast |
+| phases while powered down, latches started in phase B | at most 50 mV from phase A | 0.0006 mV | fast |
 | supply current while chopping | at most 120 uA | 102.19 uA | tt, 27 C |
 | supply current powered down, clock running | at most 100 nA | 0.75 nA | tt, 85 C |
 | phase margin, differential loop, worse phase | at least 45 deg | 124.4 deg | fast |
