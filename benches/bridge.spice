@@ -51,6 +51,17 @@ vtie drive 0 dc {level}
 rtie drive out 1k
 .ends logic_tie
 
+* the chip's digital side of a chopped run: the clock, rst_n released at 1 us, chop_en high and
+* the div pins tied, N = 96 unless div0 is given low
+.subckt chip_digital clk rst_n chop_en div0 div1 level=1.8 div0_level=1.8 div1_level=0
+xclock clk chip_clock level={level}
+vreset reset_drive 0 pwl(0 0 1u 0 1.005u {level})
+rreset reset_drive rst_n 1k
+xchop chop_en logic_tie level={level}
+xdiv0 div0 logic_tie level={div0_level}
+xdiv1 div1 logic_tie level={div1_level}
+.ends chip_digital
+
 * the logic's four phase outputs held static where an analysis cannot clock (ac, noise),
 * from dvdd-level sources through the same 1 kohm as the logic's own outputs; phase 0 is A
 .subckt phase_hold shift_a shift_a_n shift_b shift_b_n level=1.8 phase=0

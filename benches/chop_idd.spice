@@ -8,12 +8,7 @@ vsense avdd avdd_macro 0
 vdigital dvdd 0 {dvdd}
 vena_drive ena_drive 0 pwl(0 {dvdd} 100u {dvdd} 100.005u 0)
 rena ena_drive ena 1k
-xclock clk chip_clock level={dvdd}
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
-rreset reset_drive rst_n 1k
-xchop chop_en logic_tie level={dvdd}
-xdiv0 div0 logic_tie level={dvdd}
-xdiv1 div1 logic_tie level=0
+xdigital clk rst_n chop_en div0 div1 chip_digital level={dvdd} div0_level={dvdd}
 xbridge avdd inp inn bridge
 xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
 xload outp outn adc_load

@@ -6,12 +6,7 @@ vsupply avdd 0 {vdd}
 vsense avdd avdd_macro 0
 vdigital dvdd 0 {dvdd}
 xena ena ena_on level={dvdd}
-xclock clk chip_clock level={dvdd}
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
-rreset reset_drive rst_n 1k
-xchop chop_en logic_tie level={dvdd}
-xdiv0 div0 logic_tie level={dvdd}
-xdiv1 div1 logic_tie level=0
+xdigital clk rst_n chop_en div0 div1 chip_digital level={dvdd} div0_level={dvdd}
 
 * offset is judged without the tone, whose conversion by the resistors' mismatch would move it
 xbridge avdd inp inn bridge tone=0

@@ -9,12 +9,7 @@ vsense avdd avdd_macro 0
 vdigital dvdd 0 {dvdd}
 vena_drive ena_drive 0 pwl(0 0 {t_release} 0 {t_release+5n} {dvdd})
 rena ena_drive ena 1k
-xclock clk chip_clock level={dvdd}
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
-rreset reset_drive rst_n 1k
-xchop chop_en logic_tie level={dvdd}
-xdiv0 div0 logic_tie level={dvdd}
-xdiv1 div1 logic_tie level=0
+xdigital clk rst_n chop_en div0 div1 chip_digital level={dvdd} div0_level={dvdd}
 
 vcontrol ctl 0 dc {5m/vdd}
 xbridge avdd inp inn ctl bridge_swept

@@ -5,14 +5,9 @@
 vsupply avdd 0 {vdd}
 vdigital dvdd 0 {dvdd}
 xena ena ena_on level={dvdd}
-xclock clk chip_clock level={dvdd}
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
-rreset reset_drive rst_n 1k
-xchop chop_en logic_tie level={dvdd}
 * N = 48 puts both changes inside 52 us; the phases settle at reset, before the 5 us from
 * which the edges are read
-xdiv0 div0 logic_tie level=0
-xdiv1 div1 logic_tie level=0
+xdigital clk rst_n chop_en div0 div1 chip_digital level={dvdd} div0_level=0
 xbridge avdd inp inn bridge
 xdut avdd 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
 xload outp outn adc_load

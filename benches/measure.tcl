@@ -274,6 +274,15 @@ proc read_raw {path} {
     return $columns
 }
 
+# a noise record's frequency and both totals, each missing one failing with prefix before its name
+proc require_totals {raw prefix} {
+    foreach name {frequency inoise_spectrum onoise_spectrum} {
+        if {![dict exists $raw $name]} {
+            fail "$prefix $name"
+        }
+    }
+}
+
 # a device's total is a vector whose name is not another vector's name with a suffix
 proc device_totals {names} {
     set known [dict create]
@@ -615,11 +624,7 @@ proc chop_wakeup_figures {path} {
 # output-referred power density of the first stage and of the rest at each point, the
 # signal gain, and the devices that read nan
 proc noise_groups {raw path} {
-    foreach name {frequency inoise_spectrum onoise_spectrum} {
-        if {![dict exists $raw $name]} {
-            fail "$path: no $name"
-        }
-    }
+    require_totals $raw "$path: no"
     set totals [device_totals [dict keys $raw]]
     if {[llength $totals] == 0} {
         fail "$path: no device's share"
@@ -725,11 +730,7 @@ proc chop_noise_figures {folder} {
         check_multiples $path $harmonics $odd
         set path [file join $folder chop_noise_even_$phase.raw]
         set even_raw [read_raw $path]
-        foreach name {frequency inoise_spectrum onoise_spectrum} {
-            if {![dict exists $even_raw $name]} {
-                fail "$path: no $name"
-            }
-        }
+        require_totals $even_raw "$path: no"
         set aliases [lmap frequency [dict get $even_raw frequency] output [dict get $even_raw onoise_spectrum] {list $frequency $output}]
         check_multiples $path $aliases $even
         if {abs([lindex $aliases 0 0] - 2.0 * [lindex $harmonics 0 0]) > 1e-3 * [lindex $aliases 0 0]} {

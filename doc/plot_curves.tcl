@@ -156,11 +156,7 @@ proc noise_group {name inputs units} {
 
 proc noise_table {raw netlist_text} {
     set groups {input_pairs rin rf bridge rest}
-    foreach name {frequency inoise_spectrum onoise_spectrum} {
-        if {![dict exists $raw $name]} {
-            fail "noise record has no $name"
-        }
-    }
+    require_totals $raw "noise record has no"
     set inputs [input_devices $netlist_text]
     set units [feedback_units $netlist_text]
     set totals [device_totals [dict keys $raw]]
