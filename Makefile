@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CELLS := enable bias stage1 stage2 rfb chopper lshift
+CELLS := enable bias stage1 stage2 rfb chopper lshift o1cap
 CONFIG := signoff/dunlin_bridge.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

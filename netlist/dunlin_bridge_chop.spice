@@ -19,6 +19,7 @@ xshift_b avdd avss shift_b_n shift_b pd pd_b phase_b_b phase_b lshift
 xchop_in avdd avss sump sumn g1p g1n phase_a phase_a_b phase_b phase_b_b chopper
 xstage1 avdd avss g1p g1n o1p o1n cm1p cm1n ib1p ib1n pd pd_b stage1
 xchop_out avdd avss cm1p cm1n g2p g2n phase_a phase_a_b phase_b phase_b_b chopper
+xo1cap avdd avss o1p o1n o1cap
 xstage2 avdd avss g2p g2n outp outn cm2p cm2n vocm ib2n pd pd_b stage2
 xrfb avdd avss inp inn sump sumn fbp fbn rfb
 
