@@ -45,6 +45,15 @@ vclock drive 0 pulse(0 {level} {delay} 5n 5n {period/2-5n} {period})
 rclock drive clk 1k
 .ends chip_clock
 
+* the same clock stopped low from stop to restart. Both times must fall in a low half of the
+* clock, so that the gate switches while the pulse is low and adds no edge of its own.
+.subckt stopped_clock clk level=1.8 period=500n stop=1 restart=2
+vclock running 0 pulse(0 {level} 0 5n 5n {period/2-5n} {period})
+vgate gate 0 pwl(0 1 {stop} 1 {stop+5n} 0 {restart} 0 {restart+5n} 1)
+bclock drive 0 v = v(running) * v(gate)
+rclock drive clk 1k
+.ends stopped_clock
+
 * a static logic input through its driver's resistance
 .subckt logic_tie out level=1.8
 vtie drive 0 dc {level}
@@ -63,12 +72,13 @@ xdiv1 div1 logic_tie level={div1_level}
 .ends chip_digital
 
 * the logic's four phase outputs held static where an analysis cannot clock (ac, noise),
-* from dvdd-level sources through the same 1 kohm as the logic's own outputs; phase 0 is A
-.subckt phase_hold shift_a shift_a_n shift_b shift_b_n level=1.8 phase=0
-vhold_a drive_a 0 dc {level*(1-phase)}
-vhold_a_n drive_a_n 0 dc {level*phase}
-vhold_b drive_b 0 dc {level*phase}
-vhold_b_n drive_b_n 0 dc {level*(1-phase)}
+* from dvdd-level sources through the same 1 kohm as the logic's own outputs; phase 0 is A,
+* and dead=1 gives the dead cycle (phase_a and phase_b low)
+.subckt phase_hold shift_a shift_a_n shift_b shift_b_n level=1.8 phase=0 dead=0
+vhold_a drive_a 0 dc {level*(1-phase)*(1-dead)}
+vhold_a_n drive_a_n 0 dc {level*(1-(1-phase)*(1-dead))}
+vhold_b drive_b 0 dc {level*phase*(1-dead)}
+vhold_b_n drive_b_n 0 dc {level*(1-phase*(1-dead))}
 rhold_a drive_a shift_a 1k
 rhold_a_n drive_a_n shift_a_n 1k
 rhold_b drive_b shift_b 1k

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/measure.tcl thd|loops|chop_loops|chop_gain|chop_offset|chop_wakeup|chop_noise ?folder?
+# usage: tclsh benches/measure.tcl thd|loops|chop_loops|chop_gain|chop_offset|chop_wakeup|chop_stop|chop_noise ?folder?
 # reads what a bench wrote in its run folder ($SIGNOFF_DIR unless given) and prints figures
 
 proc fail {message} {
@@ -619,6 +619,65 @@ proc chop_wakeup_figures {path} {
     return [list wakeup_us [expr {($woken - $release) * 1e6}] phase_settle_us [expr {$phase * 1e6}]]
 }
 
+# a clock stopped in a dead cycle: o1's largest common-mode excursion while it is stopped, from
+# its value at the stop, and the first whole pair after the restart against the last pair
+# before the stop, referred to the input through the gain of the pair before
+proc chop_stop_figures {path} {
+    global chop_floor chop_gain
+    set rows [read_table $path {time vd chop_phase vin idd o1_cm clock_gate phase_a phase_b}]
+    set edges [crossings $rows 6 0.5]
+    if {[llength $edges] != 2 || [lindex $edges 0 1] ne "fall"} {
+        fail "$path: the clock does not stop and restart exactly once"
+    }
+    set stop [lindex $edges 0 0]
+    set restart [lindex $edges 1 0]
+
+    # both phases' switches off from the stop to the restart, or the stop missed the dead cycle
+    set high [tcl::mathfunc::max {*}[lmap row $rows {expr {max([lindex $row 7], [lindex $row 8])}}]]
+    set reference [value_at $rows 5 $stop]
+    set excursion 0.0
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $stop || $time > $restart} {
+            continue
+        }
+        if {[lindex $row 7] > 0.1 * $high || [lindex $row 8] > 0.1 * $high} {
+            fail "$path: a phase is on at [format %.6g $time] s while the clock is stopped"
+        }
+        set excursion [expr {max($excursion, abs([lindex $row 5] - $reference))}]
+    }
+
+    # the half under way at the stop is longer than the rest, so the record is split there
+    set before {}
+    set after {}
+    foreach row $rows {
+        if {[lindex $row 0] <= $stop} {
+            lappend before $row
+        }
+        if {[lindex $row 0] >= $stop} {
+            lappend after $row
+        }
+    }
+    set last [lindex [adc_pairs $before 1 2] end]
+    set first [lindex [adc_pairs $after 1 2] 0]
+    lassign $first end mean_a mean_b average start
+    if {$start + 0.375 * ($end - $start) <= $restart} {
+        fail "$path: the first pair's window opens before the restart"
+    }
+    foreach pair [list $last $first] {
+        check_current $rows 4 [lindex $pair 4] [lindex $pair 0] $chop_floor
+    }
+    set input [value_at $rows 3 [lindex $last 0]]
+    set expected [expr {$chop_gain * $input}]
+    if {$input == 0 || abs([lindex $last 3] - $expected) > 0.05 * abs($expected)} {
+        fail "$path: pair before the stop [format %.5g [lindex $last 3]] V is not within 5% of [format %.5g $expected] V"
+    }
+    set gain [expr {[lindex $last 3] / $input}]
+    return [list \
+        o1_cm_excursion_mv [expr {$excursion * 1e3}] \
+        pair_error_uv [expr {($average - [lindex $last 3]) / $gain * 1e6}]]
+}
+
 # chopped noise, estimated from .noise with the phases held
 
 # output-referred power density of the first stage and of the rest at each point, the
@@ -844,20 +903,21 @@ proc main {mode folder} {
             return $status
         }
         chop_loops {
-            # both static phases; the row takes the worse of the two
+            # every state in which the loop is closed; the row takes the worst. The differential
+            # loop is open in the dead state, where the input chopper is open.
             set status 0
-            foreach loop {dm cm1 cm2} {
+            foreach {loop states} {dm {a b} cm1 {a b dead} cm2 {a b dead}} {
                 set worst {}
-                foreach phase {a b} {
-                    if {[catch {loop_figures [file join $folder loop_${loop}_$phase.txt]} figures]} {
+                foreach state $states {
+                    if {[catch {loop_figures [file join $folder loop_${loop}_$state.txt]} figures]} {
                         puts stderr $figures
                         set status 1
                         set worst {}
                         break
                     }
                     lassign $figures margin clearance
-                    puts [format "pm_%s_%s_deg = %.1f" $loop $phase $margin]
-                    puts [format "clearance_%s_%s_deg = %.1f" $loop $phase $clearance]
+                    puts [format "pm_%s_%s_deg = %.1f" $loop $state $margin]
+                    puts [format "clearance_%s_%s_deg = %.1f" $loop $state $clearance]
                     if {$worst eq ""} {
                         set worst $figures
                     } else {
@@ -878,14 +938,14 @@ proc main {mode folder} {
             }
             return 0
         }
-        chop_gain - chop_offset - chop_wakeup {
+        chop_gain - chop_offset - chop_wakeup - chop_stop {
             foreach {name value} [${mode}_figures [file join $folder $mode.txt]] {
                 puts [format "%s = %.6g" $name $value]
             }
             return 0
         }
         default {
-            fail "unknown mode '$mode', expected thd, loops, chop_loops, chop_gain, chop_offset, chop_wakeup or chop_noise"
+            fail "unknown mode '$mode', expected thd, loops, chop_loops, chop_gain, chop_offset, chop_wakeup, chop_stop or chop_noise"
         }
     }
 }

@@ -198,30 +198,58 @@ write_two_pole [file join $folder loop_dm.txt]
 write_two_pole [file join $folder loop_cm1.txt]
 expect_failure loops_missing loops $folder
 
-# chopped loops: the worse of the two phases, whichever it is
+# chopped loops: the worst of the states in which each loop is closed, whichever it is. The
+# differential loop has no dead state, so a file for it is never read.
 
-foreach {case worse} {chop_loops_a_worse a chop_loops_b_worse b} {
-    set folder [case_folder $case]
-    foreach loop {dm cm1 cm2} {
-        foreach phase {a b} {
-            if {$phase eq $worse} {
-                write_loop [file join $folder loop_${loop}_$phase.txt] $gain_knots {{0 -5} {3 -140} {4 -120} {5 -110} {6 -150}}
+set chop_states {dm {a b} cm1 {a b dead} cm2 {a b dead}}
+
+proc write_chop_loops {folder worse {leave_out ""}} {
+    global chop_states gain_knots
+    foreach {loop states} $::chop_states {
+        foreach state $states {
+            set path [file join $folder loop_${loop}_$state.txt]
+            if {"${loop}_$state" eq $leave_out} {
+                continue
+            }
+            if {$state eq $worse} {
+                write_loop $path $gain_knots {{0 -5} {3 -140} {4 -120} {5 -110} {6 -150}}
             } else {
-                write_two_pole [file join $folder loop_${loop}_$phase.txt]
+                write_two_pole $path
             }
         }
     }
-    lassign [run_measure chop_loops $folder] status output
-    set values [list [figure $output pm_dm_deg] [figure $output pm_dm_${worse}_deg] [figure $output clearance_cm2_deg]]
-    report $case [expr {$status == 0 && [lindex $values 0] ne "" && abs([lindex $values 0] - 40) < 0.5
-        && [lindex $values 1] ne "" && abs([lindex $values 1] - 40) < 0.5}] "got $values, expected 40 40"
+    set channel [open [file join $folder loop_dm_dead.txt] w]
+    puts $channel "not a loop"
+    close $channel
 }
 
-set folder [case_folder chop_loops_missing_phase]
-foreach loop {dm cm1 cm2} {
-    write_two_pole [file join $folder loop_${loop}_a.txt]
+foreach {case worse} {chop_loops_a_worse a chop_loops_b_worse b chop_loops_dead_worse dead} {
+    set folder [case_folder $case]
+    write_chop_loops $folder $worse
+    lassign [run_measure chop_loops $folder] status output
+    set cm1 [figure $output pm_cm1_deg]
+    set dm [figure $output pm_dm_deg]
+    set expected_dm [expr {$worse eq "dead" ? 51.83 : 40.0}]
+    report $case [expr {$status == 0 && $cm1 ne "" && abs($cm1 - 40) < 0.5 && [figure $output pm_cm1_${worse}_deg] ne ""
+        && $dm ne "" && abs($dm - $expected_dm) < 0.5}] "pm_cm1_deg = $cm1, pm_dm_deg = $dm, expected 40 and $expected_dm: $output"
 }
-expect_failure chop_loops_missing_phase chop_loops $folder
+
+# the dead state's clearance, 10 degrees in the first of two dips, then in the second
+foreach {case dead_phase} {
+    chop_loops_dead_dip_first {{0 0} {2 -170} {3 -120} {4 -155} {5 -110} {6 -150}}
+    chop_loops_dead_dip_last {{0 0} {2 -155} {3 -120} {4 -170} {5 -110} {6 -150}}
+} {
+    set folder [case_folder $case]
+    write_chop_loops $folder none
+    write_loop [file join $folder loop_cm1_dead.txt] $dip_gain $dead_phase
+    expect_figure $case chop_loops $folder clearance_cm1_deg 10.0 0.5
+}
+
+foreach {case leave_out} {chop_loops_missing_phase cm2_b chop_loops_missing_dead cm1_dead} {
+    set folder [case_folder $case]
+    write_chop_loops $folder none $leave_out
+    expect_failure $case chop_loops $folder
+}
 
 # chopped records as wrdata writes them: ena rises at 10 us, the logic starts phase A at
 # 12 us and the halves are 48 us long. The output is a square wave of 37 mV around its
@@ -514,5 +542,86 @@ set channel [open $path w]
 puts -nonewline $channel [string range $text 0 end-200]
 close $channel
 expect_failure chop_noise_garbled chop_noise $folder
+
+# a clock stopped in a dead cycle: halves of 48 us from 2.5 us with the stop 375 ns into the
+# dead cycle at 194.5 us and the restart 20 us later, so the half under way is 68 us long. The
+# pair average is 0.5 V before the stop and shift after it, at 5 mV input.
+
+proc write_stop {path args} {
+    array set option {shift 2e-3 bumps {{199e-6 0.030} {205e-6 -0.012}} phase_on_at -1 gate 1 garble 0}
+    array set option $args
+    set stop 194.875e-6
+    set restart [expr {$stop + 20e-6}]
+    set edges {50.5e-6 98.5e-6 146.5e-6 194.5e-6 262.5e-6 310.5e-6}
+    set channel [open $path w]
+    puts $channel " time vd chop_phase vin idd o1_cm clock_gate phase_a phase_b"
+    for {set index 0} {$index <= 3120} {incr index} {
+        set time [expr {$index * 0.1e-6}]
+        set count 0
+        set last_edge 0.0
+        foreach edge $edges {
+            if {$time >= $edge} {
+                incr count
+                set last_edge $edge
+            }
+        }
+        set in_b [expr {$count % 2}]
+        set dead [expr {($count > 0 && $time < $last_edge + 0.5e-6) || ($time >= 194.5e-6 && $time < $restart + 0.125e-6)}]
+        set value [expr {0.5 + ($in_b ? -0.037 : 0.037) + ($time > $restart ? $option(shift) : 0.0)}]
+
+        # o1 at 1.87 V with a slow drift outside the stop, which must not count
+        set cm [expr {1.87 + ($time < $stop ? 0.1 * ($stop - $time) / $stop : 0.0)}]
+        foreach bump $option(bumps) {
+            lassign $bump at height
+            set cm [expr {$cm + $height * exp(-pow(($time - $at) / 1e-6, 2))}]
+        }
+        set cm [expr {$cm + 0.08 * exp(-pow(($time - 100e-6) / 1e-6, 2))}]
+
+        set gate [expr {($time >= $stop && $time < $restart) ? 0.0 : 1.0}]
+        if {!$option(gate)} {
+            set gate 1.0
+        }
+        set phase_a [expr {!$dead && !$in_b ? 3.3 : 0.0}]
+        set phase_b [expr {!$dead && $in_b ? 3.3 : 0.0}]
+        if {$option(phase_on_at) >= 0 && abs($time - $option(phase_on_at)) < 1e-6} {
+            set phase_a 3.3
+        }
+        set row [list $time $value [expr {$in_b ? 1.8 : 0.0}] 5e-3 1e-4 $cm $gate $phase_a $phase_b]
+        set text [lmap field $row {format %.8e $field}]
+        if {$option(garble) && $index == 2000} {
+            lset text 5 "nan"
+        }
+        puts $channel " [join $text { }]"
+    }
+    close $channel
+}
+
+# a 2 mV shift of the pair at a gain of 100 is 20 uV at the input; the larger of the two
+# bumps inside the stop counts, whichever comes first, and the drift before the stop and the
+# 80 mV bump at 100 us do not
+foreach {case bumps excursion} {
+    chop_stop_larger_first {{199e-6 0.030} {205e-6 -0.012}} 30.0
+    chop_stop_larger_last {{199e-6 0.012} {205e-6 -0.030}} 30.0
+} {
+    set folder [case_folder $case]
+    write_stop [file join $folder chop_stop.txt] bumps $bumps
+    expect_figures $case chop_stop $folder [list o1_cm_excursion_mv $excursion 0.3 pair_error_uv 20.0 0.3]
+}
+
+set folder [case_folder chop_stop_falling_pair]
+write_stop [file join $folder chop_stop.txt] shift -4e-3
+expect_figures chop_stop_falling_pair chop_stop $folder {pair_error_uv -40.0 0.3}
+
+foreach {case options} {
+    chop_stop_phase_on {phase_on_at 204e-6}
+    chop_stop_never_stops {gate 0}
+    chop_stop_garbled {garble 1}
+} {
+    set folder [case_folder $case]
+    write_stop [file join $folder chop_stop.txt] {*}$options
+    expect_failure $case chop_stop $folder
+}
+
+expect_failure chop_stop_missing chop_stop [case_folder chop_stop_missing]
 
 finish

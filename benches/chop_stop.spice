@@ -1,0 +1,46 @@
+* dunlin_bridge_chop with its clock stopped for 20 us in a dead cycle, 5 mV input
+.include ../netlist/dunlin_bridge_chop.spice
+.include bridge.spice
+
+* The clock stops 375 ns into the dead cycle that ends the second pair, half-way through clk's
+* low half, and restarts 20 us later, so both of the bench's own edges lie 125 ns from clk's
+* edges. The post checks that both phases stayed off through the stop.
+.param t_stop = 194.875u
+.param t_restart = {t_stop + 20u}
+
+vsupply avdd 0 {vdd}
+vsense avdd avdd_macro 0
+vdigital dvdd 0 {dvdd}
+xena ena ena_on level={dvdd}
+
+* the chip's digital side as chip_digital gives it, with the stopped clock
+xclock clk stopped_clock level={dvdd} stop={t_stop} restart={t_restart}
+vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
+rreset reset_drive rst_n 1k
+xchop chop_en logic_tie level={dvdd}
+xdiv0 div0 logic_tie level={dvdd}
+xdiv1 div1 logic_tie level=0
+
+* no tone, so that the two pairs differ only by what the stop left
+vcontrol ctl 0 dc {5m/vdd}
+xbridge avdd inp inn ctl bridge_swept tone=0
+xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
+xload outp outn adc_load
+
+* the last pair before the stop, and the first whole pair after the restart, which ends near 310.5 us
+.control
+save outp outn chop_phase ctl avdd vsense#branch xclock.gate xdut.o1p xdut.o1n
++ xdut.xcore.phase_a xdut.xcore.phase_b
+tran 0.1u 312u 0 0.1u
+let vd = v(outp) - v(outn)
+let vin = v(ctl) * v(avdd)
+let idd = vsense#branch
+let o1_cm = (v(xdut.o1p) + v(xdut.o1n)) / 2
+let clock_gate = v(xclock.gate)
+let phase_a = v(xdut.xcore.phase_a)
+let phase_b = v(xdut.xcore.phase_b)
+set wr_singlescale
+set wr_vecnames
+wrdata chop_stop.txt vd chop_phase vin idd o1_cm clock_gate phase_a phase_b
+.endc
+.end
