@@ -2,11 +2,16 @@
 .include ../netlist/dunlin_bridge_chop.spice
 .include bridge.spice
 
-* The clock stops 375 ns into the dead cycle that ends the second pair, half-way through clk's
-* low half, and restarts 20 us later, so both of the bench's own edges lie 125 ns from clk's
-* edges. The post checks that both phases stayed off through the stop.
-.param t_stop = 194.875u
+* The second pair ends 5 + 4 N clock cycles after the start, where a dead cycle begins (N is
+* half_cycles, the count that the div pins tied below select). The clock stops half-way through
+* that cycle's low half and restarts 20 us later, so both of the bench's own edges lie a quarter
+* period (125 ns) from clk's edges. The post checks that both phases stayed off through the stop.
+.param half_cycles = 96
+.param period = 500n
+.param t_stop = {(5 + 4 * half_cycles + 0.75) * period}
 .param t_restart = {t_stop + 20u}
+.param t_end = {t_restart + (2 * half_cycles + 3) * period}
+.csparam t_end = {t_end}
 
 vsupply avdd 0 {vdd}
 vsense avdd avdd_macro 0
@@ -14,7 +19,7 @@ vdigital dvdd 0 {dvdd}
 xena ena ena_on level={dvdd}
 
 * the chip's digital side as chip_digital gives it, with the stopped clock
-xclock clk stopped_clock level={dvdd} stop={t_stop} restart={t_restart}
+xclock clk stopped_clock level={dvdd} period={period} stop={t_stop} restart={t_restart}
 vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
 rreset reset_drive rst_n 1k
 xchop chop_en logic_tie level={dvdd}
@@ -27,11 +32,11 @@ xbridge avdd inp inn ctl bridge_swept tone=0
 xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
 xload outp outn adc_load
 
-* the last pair before the stop, and the first whole pair after the restart, which ends near 310.5 us
+* the last pair before the stop, and the first whole pair after the restart
 .control
 save outp outn chop_phase ctl avdd vsense#branch xclock.gate xdut.o1p xdut.o1n
 + xdut.xcore.phase_a xdut.xcore.phase_b
-tran 0.1u 312u 0 0.1u
+tran 0.1u $&t_end 0 0.1u
 let vd = v(outp) - v(outn)
 let vin = v(ctl) * v(avdd)
 let idd = vsense#branch

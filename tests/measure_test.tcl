@@ -205,7 +205,7 @@ set chop_states {dm {a b} cm1 {a b dead} cm2 {a b dead}}
 
 proc write_chop_loops {folder worse {leave_out ""}} {
     global chop_states gain_knots
-    foreach {loop states} $::chop_states {
+    foreach {loop states} $chop_states {
         foreach state $states {
             set path [file join $folder loop_${loop}_$state.txt]
             if {"${loop}_$state" eq $leave_out} {
