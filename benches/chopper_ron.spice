@@ -14,16 +14,16 @@ rshift_aa_in logic_high shift_aa_in 1k
 rshift_aa_in_b logic_low shift_aa_in_b 1k
 rshift_ba_in logic_high shift_ba_in 1k
 rshift_ba_in_b logic_low shift_ba_in_b 1k
-xshift_aa avdd 0 shift_aa_in shift_aa_in_b pd pd_b a_phase_a a_phase_a_b lshift
-xshift_ba avdd 0 shift_ba_in shift_ba_in_b pd pd_b a_phase_b_b a_phase_b lshift
+xshift_aa avdd 0 shift_aa_in shift_aa_in_b pd pd_b 0 a_phase_a a_phase_a_b lshift
+xshift_ba avdd 0 shift_ba_in shift_ba_in_b pd pd_b avdd a_phase_b_b a_phase_b lshift
 
 * shifters held in phase b
 rshift_ab_in logic_low shift_ab_in 1k
 rshift_ab_in_b logic_high shift_ab_in_b 1k
 rshift_bb_in logic_low shift_bb_in 1k
 rshift_bb_in_b logic_high shift_bb_in_b 1k
-xshift_ab avdd 0 shift_ab_in shift_ab_in_b pd pd_b b_phase_a b_phase_a_b lshift
-xshift_bb avdd 0 shift_bb_in shift_bb_in_b pd pd_b b_phase_b_b b_phase_b lshift
+xshift_ab avdd 0 shift_ab_in shift_ab_in_b pd pd_b 0 b_phase_a b_phase_a_b lshift
+xshift_bb avdd 0 shift_bb_in shift_bb_in_b pd pd_b avdd b_phase_b_b b_phase_b lshift
 
 * phase wiring
 cw_a_phase_a a_phase_a 0 50f

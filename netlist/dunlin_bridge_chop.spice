@@ -11,10 +11,12 @@
 xenable avdd avss ena pd pd_b enable
 xbias avdd avss pd pd_b ib1p ib1n ib2n vocm bias
 
-* pd holds the out side of both shifters high, so phase B's shifter takes its inputs swapped
-* and gives phase_b_b on that side: a powered-down macro sits in phase A
-xshift_a avdd avss shift_a shift_a_n pd pd_b phase_a phase_a_b lshift
-xshift_b avdd avss shift_b_n shift_b pd pd_b phase_b_b phase_b lshift
+* pd and both inputs low hold the out side of both shifters high, so phase B's shifter takes
+* its inputs swapped and gives phase_b_b on that side: a powered-down macro sits in phase A.
+* fall_late picks the edge that waits, so that each phase turns on a few ns after it was asked
+* to and turns off at once: phase_a rises late, phase_b_b falls late
+xshift_a avdd avss shift_a shift_a_n pd pd_b avss phase_a phase_a_b lshift
+xshift_b avdd avss shift_b_n shift_b pd pd_b avdd phase_b_b phase_b lshift
 
 xchop_in avdd avss sump sumn g1p g1n phase_a phase_a_b phase_b phase_b_b chopper
 xstage1 avdd avss g1p g1n o1p o1n cm1p cm1n ib1p ib1n pd pd_b stage1
@@ -43,6 +45,34 @@ cw_phase_a phase_a avss 80f
 cw_phase_a_b phase_a_b avss 80f
 cw_phase_b phase_b avss 80f
 cw_phase_b_b phase_b_b avss 80f
+
+* stage-1 outputs, about 250 um of met2 from stage1 to the output chopper beside stage 2
+cw_o1p o1p avss 25f
+cw_o1n o1n avss 25f
+
+* summing nodes, about 150 um from rfb to the input chopper
+cw_sump sump avss 15f
+cw_sumn sumn avss 15f
+
+* every phase line crosses each of these four nets once, at right angles on the next metal,
+* about 0.3 fF with fringe; where a line runs beside a pair it keeps 5 um away, which leaves
+* the side coupling far below that
+cx_phase_a_o1p phase_a o1p 0.3f
+cx_phase_a_o1n phase_a o1n 0.3f
+cx_phase_a_sump phase_a sump 0.3f
+cx_phase_a_sumn phase_a sumn 0.3f
+cx_phase_a_b_o1p phase_a_b o1p 0.3f
+cx_phase_a_b_o1n phase_a_b o1n 0.3f
+cx_phase_a_b_sump phase_a_b sump 0.3f
+cx_phase_a_b_sumn phase_a_b sumn 0.3f
+cx_phase_b_o1p phase_b o1p 0.3f
+cx_phase_b_o1n phase_b o1n 0.3f
+cx_phase_b_sump phase_b sump 0.3f
+cx_phase_b_sumn phase_b sumn 0.3f
+cx_phase_b_b_o1p phase_b_b o1p 0.3f
+cx_phase_b_b_o1n phase_b_b o1n 0.3f
+cx_phase_b_b_sump phase_b_b sump 0.3f
+cx_phase_b_b_sumn phase_b_b sumn 0.3f
 .ends dunlin_bridge_chop_core
 
 .subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase
