@@ -65,11 +65,19 @@ let errors[3] = abs(v(xrest.phase_b_b)[last] - supply)
 let phase_error_mv = vecmax(errors) * 1e3
 meas tran idd_rest avg vsense_rest#branch from=60u to=70u
 let idd_ua = idd_rest * 1e6
+
+* the second core before dvdd falls is the same circuit with its inputs driven, so the
+* difference is what the shifters draw at rest over what they draw in use
+meas tran idd_driven avg vsense_fall#branch from=2u to=10u
+let idd_driven_ua = idd_driven * 1e6
+let excess_ua = abs(idd_rest - idd_driven) * 1e6
 echo "latches at the start: $&starts V"
 echo "phases' distance from A at the end: $&errors V"
 if (vecmax(abs(starts - supply / 2)) < 0.01 * supply)
   echo "phase_error_mv = $&phase_error_mv"
   echo "idd_ua = $&idd_ua"
+  echo "idd_driven_ua = $&idd_driven_ua"
+  echo "excess_ua = $&excess_ua"
 else
   echo "chop_dvdd_off: the latches did not start at mid-rail, no figures"
 end

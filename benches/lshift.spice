@@ -105,6 +105,20 @@ end
 echo "gap_ns = $&gap_ns"
 echo "overlap_ns = $&overlap_ns"
 
+* each switch's two gates cross mid-rail together, or their channel charges do not cancel
+meas tran a_b_rise_mid when v(xdut.xcore.phase_a_b)=$&mid rise=1 td=5u
+meas tran b_b_fall_mid when v(xdut.xcore.phase_b_b)=$&mid fall=1 td=5u
+meas tran b_b_rise_mid when v(xdut.xcore.phase_b_b)=$&mid rise=1 td=5u
+meas tran a_b_fall_mid when v(xdut.xcore.phase_a_b)=$&mid fall=1 td=5u
+let skews = vector(4)
+let skews[0] = a_b_rise_mid - a_fall_mid
+let skews[1] = b_b_fall_mid - b_rise_mid
+let skews[2] = b_b_rise_mid - b_fall_mid
+let skews[3] = a_b_fall_mid - a_rise_mid
+let skew_ns = vecmax(abs(skews)) * 1e9
+echo "pfet gate's mid-rail crossing after the nfet gate's (A off, B on, B off, A on): $&skews s"
+echo "skew_ns = $&skew_ns"
+
 * the stage-1 outputs as the switches of phase A open, from 2 ns before the first off point
 let t_quiet = a_b_off - 2n
 let t_kick_end = a_b_off + 20n
