@@ -15,7 +15,7 @@ vsense_rest avdd avdd_rest 0
 vsense_fall avdd avdd_fall 0
 xena ena ena_on level=1.8
 
-* first core: dvdd at 0 V from the start, both latches started at mid-rail
+* first core with dvdd at 0 V from the start and both latches at mid-rail
 rrest_a rest_a 0 1k
 rrest_a_n rest_a_n 0 1k
 rrest_b rest_b 0 1k
@@ -27,7 +27,7 @@ xload_rest outp_rest outn_rest adc_load
 .ic v(xrest.xshift_a.latch)={vdd/2} v(xrest.xshift_a.latch_b)={vdd/2}
 + v(xrest.xshift_b.latch)={vdd/2} v(xrest.xshift_b.latch_b)={vdd/2}
 
-* second core: held in phase B until dvdd falls over 1 us, then a 5 us power-down with dvdd
+* second core held in phase B until dvdd falls over 1 us, then powered down for 5 us with dvdd
 * still off
 vdvdd_fall dvdd_fall 0 pwl(0 {dvdd} {t_dvdd_fall} {dvdd} {t_dvdd_fall+1u} 0)
 vzero zero 0 0
@@ -82,7 +82,7 @@ else
   echo "chop_dvdd_off: the latches did not start at mid-rail, no figures"
 end
 
-* second core: which phase it holds once dvdd is off, and after the power-down
+* second core's phase once dvdd is off, and after the power-down
 meas tran held_a find v(xfall.phase_a) at=$&t_held
 meas tran held_a_b find v(xfall.phase_a_b) at=$&t_held
 meas tran held_b find v(xfall.phase_b) at=$&t_held

@@ -137,7 +137,7 @@ let kick_o1_mv = vecmax(abs(kicks)) * 1e3
 echo "o1p and o1n from their values 2 ns before phase A opens, highest and lowest in 20 ns: $&kicks V"
 echo "kick_o1_mv = $&kick_o1_mv"
 
-* one edge: the outgoing phase's off points and the incoming phase's on points after each event
+* the outgoing phase's off points and the incoming phase's on points after each one-edge event
 let edge_times = vector(4)
 let edge_times[0] = $&t_edge_ab
 let edge_times[1] = $&t_edge_ba

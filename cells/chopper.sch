@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 20 270 0 0 {name=l6 lab=in_p}
 C {lab_pin.sym} -20 300 0 0 {name=l7 lab=phase_a_b}
 C {lab_pin.sym} 20 300 0 0 {name=l8 lab=avdd}
-T {same size as m1, so that its gate moves as much charge as m1's the other way. the two channels do not hold equal charge at the signal's level, and with the shifter's edges matched within 0.23 ns about +28 mv is left on o1p and o1n alike at tt as phase a opens: common mode, which the pair average does not see} 60 280 0 0 0.2 0.2 {}
+T {same size as m1, so that its gate moves as much charge as m1's the other way. the two channels do not hold equal charge at the signal's level, and with the shifter's edges matched within 0.26 ns about +28 mv is left on o1p and o1n alike at tt as phase a opens: common mode, which the pair average does not see} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M3 W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=out_n}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=in_n}

@@ -46,17 +46,18 @@ cw_phase_a_b phase_a_b avss 80f
 cw_phase_b phase_b avss 80f
 cw_phase_b_b phase_b_b avss 80f
 
-* stage-1 outputs, about 250 um of met2 from stage1 to the output chopper beside stage 2
+* stage-1 outputs, about 250 um of met2 at 0.1 fF/um from stage1 to the output chopper
+* beside stage 2
 cw_o1p o1p avss 25f
 cw_o1n o1n avss 25f
 
-* summing nodes, about 150 um from rfb to the input chopper
+* summing nodes, about 150 um at 0.1 fF/um from rfb to the input chopper
 cw_sump sump avss 15f
 cw_sumn sumn avss 15f
 
 * every phase line crosses each of these four nets once, at right angles on the next metal,
-* about 0.3 fF with fringe; where a line runs beside a pair it keeps 5 um away, which leaves
-* the side coupling far below that
+* for at most about 0.3 fF with fringe. where a line runs beside a pair it keeps 5 um away,
+* and its side coupling is then far smaller
 cx_phase_a_o1p phase_a o1p 0.3f
 cx_phase_a_o1n phase_a o1n 0.3f
 cx_phase_a_sump phase_a sump 0.3f
