@@ -6,7 +6,7 @@ set unit_length 105.05
 set rin_series 8
 set rin_parallel 8
 set rf_series 105
-set cf_side 19
+set cf_side 17.7
 
 set lines {}
 set label_count 0
@@ -94,7 +94,7 @@ dummy_row b
 
 # feedback capacitors
 set x [expr {$pitch * 37}]
-note $x -80 "cf, 0.73 pf across rf at tt"
+note $x -80 "cf, 0.64 pf across rf at tt, 0.67 pf as magic extracts it, for a closed-loop bandwidth near 39 khz at tt and 30 khz at slow"
 capacitor CFP $x 0 sump fbn
 capacitor CFN [expr {$x + 200}] 0 sumn fbp
 

@@ -7,6 +7,7 @@ proc iu {um} { expr {int(round($um * 200))} }
 # geometry in um: one unit per slot along x, heads at the top (t) and bottom (b); the n half
 # is the p half turned 180 degrees about the array centre, so both see the same wiring
 set pitch 1.17
+set cf_side 17.7
 set slot_count 342
 set centre [expr {($slot_count - 1) * $pitch / 2}]
 set pad_inner 53.0
@@ -41,7 +42,7 @@ proc port_spot {net layer x y} {
 # generated devices
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 generated_unit l 105.05 guard 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated_cf w 19 l 19
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated_cf w $cf_side l $cf_side
 set unit_cell [instance list celldef generated_unit]
 set cf_cell [instance list celldef generated_cf]
 foreach name {generated_unit generated_cf} {
@@ -102,7 +103,7 @@ for {set slot 0} {$slot < $slot_count} {incr slot} {
     box values 0 0 0 0
     getcell $unit_cell child 0 0 parent [iu [slot_x $slot]] 0
 }
-set cf_x [expr {[slot_x [expr {$slot_count - 1}]] + 0.345 + 4.0 + 10.435}]
+set cf_x [expr {[slot_x [expr {$slot_count - 1}]] + 0.345 + 4.0 + $cf_side / 2.0 + 0.935}]
 box values 0 0 0 0
 getcell $cf_cell child 0 0 parent [iu $cf_x] 0
 box values 0 0 0 0
@@ -113,12 +114,12 @@ foreach half {p n} {
     # top plate on met4 up to the summing bus, bottom plate on met3 down to the feedback track
     set y_sum [track_y t 5]
     set y_fb [track_y b 6]
-    rect metal4 [expr {$cf_x - 1}] 8.0 [expr {$cf_x + 1}] [expr {$y_sum + 0.5}]
+    rect metal4 [expr {$cf_x - 1}] [expr {$cf_side / 2.0 - 1.5}] [expr {$cf_x + 1}] [expr {$y_sum + 0.5}]
     square metal3 $cf_x $y_sum 0.5
     square via3 $cf_x $y_sum 0.25
     square via2 $cf_x $y_sum 0.25
     square metal2 $cf_x $y_sum 0.5
-    rect metal3 [expr {$cf_x - 1}] [expr {$y_fb - 0.5}] [expr {$cf_x + 1}] -9.0
+    rect metal3 [expr {$cf_x - 1}] [expr {$y_fb - 0.5}] [expr {$cf_x + 1}] [expr {0.5 - $cf_side / 2.0}]
     square via2 $cf_x $y_fb 0.25
     square metal2 $cf_x $y_fb 0.5
 

@@ -38,7 +38,7 @@ module chop_ctrl (
     end
 
   // the second stage takes the falling edge, so that a fall of ena or chop_en during phase B
-  // reaches held phase A at the third rising edge of clk; half a period (125 ns at 4 MHz) is
+  // reaches held phase A at the third rising edge of clk; half a period (238 ns at 2.1 MHz) is
   // still left to resolve metastability
   always_ff @(negedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
@@ -62,14 +62,17 @@ module chop_ctrl (
   );
 
   // half-period length, loaded at every phase change
+  // N = 93 at 1.9 MHz to 2.1 MHz, scaled for 1 MHz, 4 MHz and 8 MHz clocks; a power of two
+  // cannot meet both ends of the clock range (the first pair after ena ends 2N + 1 cycles
+  // later, within 100 us at 1.9 MHz, and the adc's window opens late enough at 2.1 MHz)
   logic [8:0] count, count_last;
 
   always_comb
     case (div)
-      2'd0: count_last = 9'd47;
-      2'd1: count_last = 9'd95;
-      2'd2: count_last = 9'd191;
-      default: count_last = 9'd383;
+      2'd0: count_last = 9'd45;
+      2'd1: count_last = 9'd92;
+      2'd2: count_last = 9'd185;
+      default: count_last = 9'd371;
     endcase
 
   // phases and divider

@@ -158,7 +158,12 @@ module chop_ctrl_test;
   endfunction
 
   function automatic integer half(input logic [1:0] select);
-    return 48 << select;
+    case (select)
+      2'd0: return 46;
+      2'd1: return 93;
+      2'd2: return 186;
+      default: return 372;
+    endcase
   endfunction
 
   task automatic clear_lengths;
@@ -358,12 +363,12 @@ module chop_ctrl_test;
     edges(200);
     #(0.2 * PERIOD);
     div = 2'd0;
-    edges(384 + 2 * 48 + 5);
-    expected_lengths = '{96, 384, 48, 48};
+    edges(372 + 2 * 46 + 5);
+    expected_lengths = '{93, 372, 46, 46};
     ok = half_lengths.size() > expected_lengths.size();
     for (int i = 0; i < expected_lengths.size() && ok; i++)
       ok = half_lengths[i + 1] == expected_lengths[i];
-    check(DIV_CHANGE, ok, $sformatf("half-periods %s, expected 96 384 48 48 after the first", listed_half_lengths()));
+    check(DIV_CHANGE, ok, $sformatf("half-periods %s, expected 93 372 46 46 after the first", listed_half_lengths()));
 
     // a change in the dead cycle just after a phase change, which has already loaded its count;
     // the first entry is the phase A half ending at that change
@@ -372,9 +377,9 @@ module chop_ctrl_test;
     #(0.5 * PERIOD);
     clear_lengths();
     div = 2'd1;
-    edges(48 + 96 + 5);
-    ok = half_lengths.size() >= 3 && half_lengths[1] == 48 && half_lengths[2] == 96;
-    check(DIV_CHANGE, ok, $sformatf("change in a dead cycle: half-periods %s, expected 48 then 96 after the first", listed_half_lengths()));
+    edges(46 + 93 + 5);
+    ok = half_lengths.size() >= 3 && half_lengths[1] == 46 && half_lengths[2] == 93;
+    check(DIV_CHANGE, ok, $sformatf("change in a dead cycle: half-periods %s, expected 46 then 93 after the first", listed_half_lengths()));
 
     report();
   end

@@ -9,8 +9,8 @@ rclock clock clk 1k
 vrst rst_n 0 pwl(0 0 1u 0 1.005u {dvdd})
 vena ena 0 {dvdd}
 
-* div starts at 1 (N = 96) and becomes 2 (N = 192) part-way through the phase A half from 194.6 us;
-* chop_en falls in the phase B half from 434.6 us
+* div starts at 1 (N = 93) and becomes 2 (N = 186) part-way through the phase A half from 188.6 us;
+* chop_en falls in the phase B half from 421.1 us
 vdiv0 div0 0 pwl(0 {dvdd} 200u {dvdd} 200.005u 0)
 vdiv1 div1 0 pwl(0 0 200u 0 200.005u {dvdd})
 vchop chop_en 0 pwl(0 {dvdd} 450.3u {dvdd} 450.305u 0)
@@ -34,7 +34,7 @@ let supply = dvdd[0]
 let half = supply / 2
 let checks = 0
 let failures = 0
-foreach figure chop_phase_period chop_phase_high phase_a_period phase_a_high phase_a_n_period phase_a_n_low phase_b_period phase_b_high phase_b_n_period phase_b_n_low dead_a_to_b dead_b_to_a complement_skew div_wait chop_phase_high_192 phase_b_high_192 stop_to_dead stop_to_held held_a_min held_b_max held_chop_phase_max overlap
+foreach figure chop_phase_period chop_phase_high phase_a_period phase_a_high phase_a_n_period phase_a_n_low phase_b_period phase_b_high phase_b_n_period phase_b_n_low dead_a_to_b dead_b_to_a complement_skew div_wait chop_phase_high_186 phase_b_high_186 stop_to_dead stop_to_held held_a_min held_b_max held_chop_phase_max overlap
   let $figure = -1
 end
 foreach output phase_a phase_a_n phase_b phase_b_n chop_phase
@@ -42,7 +42,7 @@ foreach output phase_a phase_a_n phase_b phase_b_n chop_phase
   let low_$output = -1
 end
 
-* every output's period and pulse width with N = 96, edges at 50.6 us, 98.6 us, 146.6 us and 194.6 us
+* every output's period and pulse width with N = 93, edges at 49.1 us, 95.6 us, 142.1 us and 188.6 us
 meas tran chop_phase_period trig v(chop_phase) val=$&half rise=1 targ v(chop_phase) val=$&half rise=2
 meas tran chop_phase_high trig v(chop_phase) val=$&half rise=1 targ v(chop_phase) val=$&half fall=1
 meas tran phase_a_period trig v(phase_a) val=$&half fall=1 targ v(phase_a) val=$&half fall=2
@@ -57,10 +57,10 @@ meas tran dead_a_to_b trig v(phase_a) val=$&half fall=1 targ v(phase_b) val=$&ha
 meas tran dead_b_to_a trig v(phase_b) val=$&half fall=1 targ v(phase_a) val=$&half rise=2
 meas tran complement_skew trig v(phase_a) val=$&half fall=1 targ v(phase_a_n) val=$&half rise=1
 
-* the div change waits for the phase change at 242.6 us
+* the div change waits for the phase change at 235.1 us
 meas tran div_wait trig v(chop_phase) val=$&half fall=2 targ v(chop_phase) val=$&half rise=3
-meas tran chop_phase_high_192 trig v(chop_phase) val=$&half rise=3 targ v(chop_phase) val=$&half fall=3
-meas tran phase_b_high_192 trig v(phase_b) val=$&half rise=3 targ v(phase_b) val=$&half fall=3
+meas tran chop_phase_high_186 trig v(chop_phase) val=$&half rise=3 targ v(chop_phase) val=$&half fall=3
+meas tran phase_b_high_186 trig v(phase_b) val=$&half rise=3 targ v(phase_b) val=$&half fall=3
 
 * stop: dead cycle at the second rising edge of clk after the fall, held phase A at the third
 meas tran stop_to_dead trig v(chop_en) val=$&half fall=1 targ v(phase_b) val=$&half fall=4
@@ -80,22 +80,22 @@ meas tran overlap max lower from=1u to=470u
 * expected values and tolerances
 let period = 500n
 foreach figure chop_phase_period phase_a_period phase_a_n_period phase_b_period phase_b_n_period
-  let want_$figure = 192 * period
+  let want_$figure = 186 * period
   let tolerance_$figure = 5n
 end
-let want_chop_phase_high = 96 * period
-let want_div_wait = 96 * period
-let want_chop_phase_high_192 = 192 * period
-let want_phase_b_high_192 = 191 * period
+let want_chop_phase_high = 93 * period
+let want_div_wait = 93 * period
+let want_chop_phase_high_186 = 186 * period
+let want_phase_b_high_186 = 185 * period
 foreach figure phase_a_high phase_a_n_low phase_b_high phase_b_n_low
-  let want_$figure = 95 * period
+  let want_$figure = 92 * period
 end
 let want_dead_a_to_b = period
 let want_dead_b_to_a = period
 let want_complement_skew = 0
 let want_stop_to_dead = 450.6025u + period - 450.3025u
 let want_stop_to_held = want_stop_to_dead + period
-foreach figure chop_phase_high div_wait chop_phase_high_192 phase_b_high_192 phase_a_high phase_a_n_low phase_b_high phase_b_n_low dead_a_to_b dead_b_to_a complement_skew
+foreach figure chop_phase_high div_wait chop_phase_high_186 phase_b_high_186 phase_a_high phase_a_n_low phase_b_high phase_b_n_low dead_a_to_b dead_b_to_a complement_skew
   let tolerance_$figure = 5n
 end
 * the stop is timed from chop_en itself, so the bridges' delays of about 4 ns come in
@@ -116,7 +116,7 @@ foreach output phase_a phase_a_n phase_b phase_b_n chop_phase
 end
 
 * checks
-foreach figure chop_phase_period chop_phase_high phase_a_period phase_a_high phase_a_n_period phase_a_n_low phase_b_period phase_b_high phase_b_n_period phase_b_n_low dead_a_to_b dead_b_to_a complement_skew div_wait chop_phase_high_192 phase_b_high_192 stop_to_dead stop_to_held held_a_min held_b_max held_chop_phase_max overlap high_phase_a low_phase_a high_phase_a_n low_phase_a_n high_phase_b low_phase_b high_phase_b_n low_phase_b_n high_chop_phase low_chop_phase
+foreach figure chop_phase_period chop_phase_high phase_a_period phase_a_high phase_a_n_period phase_a_n_low phase_b_period phase_b_high phase_b_n_period phase_b_n_low dead_a_to_b dead_b_to_a complement_skew div_wait chop_phase_high_186 phase_b_high_186 stop_to_dead stop_to_held held_a_min held_b_max held_chop_phase_max overlap high_phase_a low_phase_a high_phase_a_n low_phase_a_n high_phase_b low_phase_b high_phase_b_n low_phase_b_n high_chop_phase low_chop_phase
   let value = $figure
   let want = want_$figure
   let checks = checks + 1
