@@ -51,11 +51,17 @@ vtie drive 0 dc {level}
 rtie drive out 1k
 .ends logic_tie
 
-* the chip's digital side of a chopped run: the clock, rst_n released at 1 us, chop_en high and
-* the div pins tied, N = 96 unless div0 is given low
+* clock of the chopped runs, which a row can move across 1.9 MHz to 2.1 MHz, and chop_ctrl's
+* count for div = 1, which sets the records' lengths
+.param fclk = 2e6
+.param chop_count = 93
+
+* the chip's digital side of a chopped run: the clock at fclk, chop_en high and the div pins tied,
+* N = chop_count unless div0 is given low. rst_n rises a quarter period after a rising edge of
+* clk, because an edge within a few ns of clk's can stop the co-simulation
 .subckt chip_digital clk rst_n chop_en div0 div1 level=1.8 div0_level=1.8 div1_level=0
-xclock clk chip_clock level={level}
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {level})
+xclock clk chip_clock level={level} period={1/fclk}
+vreset reset_drive 0 pwl(0 0 {2.25/fclk} 0 {2.25/fclk+5n} {level})
 rreset reset_drive rst_n 1k
 xchop chop_en logic_tie level={level}
 xdiv0 div0 logic_tie level={div0_level}

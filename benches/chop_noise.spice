@@ -15,11 +15,20 @@ xdut avdd 0 ena inp inn outp outn outp outn o1p o1n o1p o1n outp outn shift_a sh
 + dunlin_bridge_chop_core
 xload outp outn adc_load
 
-* per phase: the band itself, the odd multiples of f_chop (10.417 kHz at 2 MHz and N = 96)
-* from which chopping brings the first stage's noise down, and the even multiples that the
-* adc's pair sampling folds into the band; each record keeps every device's share
+* per phase: the band itself, the odd multiples of f_chop = fclk / (2 N) from which chopping brings
+* the first stage's noise down, and the even multiples that the adc's pair sampling folds into
+* the band; each record keeps every device's share
+.csparam fclk = {fclk}
+.csparam chop_count = {chop_count}
 .control
 set filetype = ascii
+let clock_mhz = fclk / 1e6
+echo "clock_mhz = $&clock_mhz"
+echo "$&fclk $&chop_count" > chop_noise_clock.txt
+let odd_first = fclk / (2 * chop_count)
+let odd_last = 15 * odd_first
+let even_first = 2 * odd_first
+let even_last = 200 * odd_first
 foreach phase 0 1
   set name = a
   if $phase = 1
@@ -47,11 +56,11 @@ foreach phase 0 1
   setplot noise1
   write chop_noise_band_{$name}.raw
   destroy all
-  noise v(outp, outn) v.xbridge.vtone_p lin 8 10.41667k 156.25k 1
+  noise v(outp, outn) v.xbridge.vtone_p lin 8 $&odd_first $&odd_last 1
   setplot noise1
   write chop_noise_odd_{$name}.raw
   destroy all
-  noise v(outp, outn) v.xbridge.vtone_p lin 100 20.83333k 2.083333meg
+  noise v(outp, outn) v.xbridge.vtone_p lin 100 $&even_first $&even_last
   setplot noise1
   write chop_noise_even_{$name}.raw
   destroy all

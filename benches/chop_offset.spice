@@ -13,10 +13,16 @@ xbridge avdd inp inn bridge tone=0
 xdut avdd_macro 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
 xload outp outn adc_load
 
+.csparam fclk = {fclk}
+.csparam chop_count = {chop_count}
+
 * two pairs: the second carries both steps of the square wave and gives the offset
 .control
 save outp outn chop_phase vsense#branch
-tran 0.1u 197u 0 0.1u
+let stop = (4 * chop_count + 10) / fclk
+let clock_mhz = fclk / 1e6
+echo "clock_mhz = $&clock_mhz"
+tran 0.1u $&stop 0 0.1u
 let vd = v(outp) - v(outn)
 let idd = vsense#branch
 set wr_singlescale

@@ -2,7 +2,11 @@
 .include ../netlist/dunlin_bridge_chop.spice
 .include bridge.spice
 
-.param t_release = 10u
+* ena rises a quarter period after a rising edge of clk, away from both of its edges
+.param t_release = {20.25/fclk}
+.csparam fclk = {fclk}
+.csparam chop_count = {chop_count}
+.csparam t_release = {t_release}
 
 vsupply avdd 0 {vdd}
 vsense avdd avdd_macro 0
@@ -25,7 +29,11 @@ xload outp outn adc_load
 .control
 save outp outn chop_phase ctl avdd ena vsense#branch xdut.xcore.xshift_a.latch xdut.xcore.xshift_b.latch
 + xdut.xcore.phase_a xdut.xcore.phase_a_b xdut.xcore.phase_b xdut.xcore.phase_b_b
-tran 0.1u 305u 0 0.1u
+let stop = t_release + (6 * chop_count + 8) / fclk
+let clock_mhz = fclk / 1e6
+echo "clock_mhz = $&clock_mhz"
+echo "chop_wakeup: N = $&chop_count, three pairs after the release"
+tran 0.1u $&stop 0 0.1u
 let supply = v(avdd)[0]
 let latch_a = v(xdut.xcore.xshift_a.latch)[0]
 let latch_b = v(xdut.xcore.xshift_b.latch)[0]

@@ -703,6 +703,16 @@ proc chop_noise_figures {folder} {
         lappend even $multiple
     }
     set conducting {a {1 2 3 4} b {5 6 7 8}}
+
+    # f_chop of the run, from the clock and the count N that the deck ran
+    set path [file join $folder chop_noise_clock.txt]
+    set clock [regexp -all -inline {\S+} [string map {\" ""} [read_text $path]]]
+    if {[llength $clock] != 2 || ![is_number [lindex $clock 0]] || ![is_number [lindex $clock 1]]
+            || [lindex $clock 0] <= 0 || [lindex $clock 1] < 1} {
+        fail "$path: a clock frequency and a count expected, got '$clock'"
+    }
+    lassign $clock clock_hz count
+    set f_chop [expr {$clock_hz / (2.0 * $count)}]
     set continuous {}
     set static_a ""
     set folded_window 0.0
@@ -728,6 +738,9 @@ proc chop_noise_figures {folder} {
         set path [file join $folder chop_noise_odd_$phase.raw]
         lassign [noise_groups [read_raw $path] $path] harmonics skipped_odd
         check_multiples $path $harmonics $odd
+        if {abs([lindex $harmonics 0 0] - $f_chop) > 1e-3 * $f_chop} {
+            fail "$path: first odd multiple at [lindex $harmonics 0 0] Hz, but f_chop is [format %.6g $f_chop] Hz ($clock_hz Hz, N = $count)"
+        }
         set path [file join $folder chop_noise_even_$phase.raw]
         set even_raw [read_raw $path]
         require_totals $even_raw "$path: no"
@@ -807,6 +820,7 @@ proc chop_noise_figures {folder} {
     }]
     set power [band_power $averaged]
     lappend figures \
+        f_chop_khz [expr {$f_chop / 1e3}] \
         noise_static_a_uvrms [expr {sqrt($static_a) * 1e6}] \
         noise_uvrms [expr {sqrt($power) * 1e6}] \
         noise_adc_uvrms [expr {sqrt($power + $folded_window / 2.0) * 1e6}] \

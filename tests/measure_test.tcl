@@ -427,9 +427,12 @@ proc write_raw {path frequencies columns} {
 }
 
 proc write_noise_case {folder args} {
-    array set option {stage1_b 10e-9 nan_device "" alias 41.23e-9 odd_step 2 missing ""}
+    array set option {stage1_b 10e-9 nan_device "" alias 41.23e-9 odd_step 2 missing "" clock {2e6 96} f_chop 10416.67}
     array set option $args
-    set f_chop 10416.67
+    set f_chop $option(f_chop)
+    set channel [open [file join $folder chop_noise_clock.txt] w]
+    puts $channel $option(clock)
+    close $channel
     set stage1_name onoise.m.xdut.xstage1.xm1.msky130_fd_pr__nfet_g5v0d10v5
     set stage1_part $stage1_name.1overf
     set rest_name onoise.r.xdut.xrfb.xr1
@@ -480,7 +483,30 @@ set env(SIGNOFF_TEMP) 27
 set folder [case_folder chop_noise_known]
 write_noise_case $folder
 expect_figures chop_noise_known chop_noise $folder {noise_uvrms 0.4113 0.001 noise_adc_uvrms 0.6659 0.001
-    noise_one_sample_uvrms 0.7124 0.001 noise_static_a_uvrms 3.0195 0.005 switch_hand_term_a_nv 0 1e-9}
+    noise_one_sample_uvrms 0.7124 0.001 noise_static_a_uvrms 3.0195 0.005 switch_hand_term_a_nv 0 1e-9
+    f_chop_khz 10.4167 0.0001}
+
+# the same records at 1.9 MHz and N = 93
+set folder [case_folder chop_noise_clock_low]
+write_noise_case $folder clock {1.9e6 93} f_chop 10215.05
+expect_figures chop_noise_clock_low chop_noise $folder {noise_uvrms 0.4113 0.001 f_chop_khz 10.2151 0.0001}
+
+# records at 2 MHz and N = 96 read with another clock, with half the count, or with no clock
+set folder [case_folder chop_noise_clock_other]
+write_noise_case $folder clock {1.9e6 93}
+expect_failure chop_noise_clock_other chop_noise $folder
+
+set folder [case_folder chop_noise_count_half]
+write_noise_case $folder clock {2e6 48}
+expect_failure chop_noise_count_half chop_noise $folder
+
+set folder [case_folder chop_noise_clock_missing]
+write_noise_case $folder missing chop_noise_clock.txt
+expect_failure chop_noise_clock_missing chop_noise $folder
+
+set folder [case_folder chop_noise_clock_garbled]
+write_noise_case $folder clock {2e6 N}
+expect_failure chop_noise_clock_garbled chop_noise $folder
 
 # a first stage of 30 nV/rtHz at f_chop in phase B alone: (40^2 + (10^2 + 30^2) / 2) * 99.5
 set folder [case_folder chop_noise_phases_differ]
