@@ -15,12 +15,18 @@ xbridge_out avdd out_p out_n bridge
 vmeter_rin bridge_in_p in_p dc 0
 vmeter_rf fb_out_p pin_out_p dc 0
 
-* stage-1 input pairs: cgg of the nmos (2.02 pf) and pmos (2.27 pf) input devices at the tt
-* operating point of the schematic channel
-cin_in_p sum_in_p 0 4.3p
-cin_in_n sum_in_n 0 4.3p
-cin_out_p sum_out_p 0 4.3p
-cin_out_n sum_out_n 0 4.3p
+* stage 1's measured input admittance at 35 khz, miller part included: 6.47 pf and 0.216 us per
+* side at tt in the closed channel with stage1 extracted (stage1_input bench of the dunlin_bridge
+* configuration, which reads 6.28 pf at slow and 6.76 pf at fast). The ratio of the two copies
+* does not depend on this load, because it divides out of both summing-node responses
+cin_in_p sum_in_p 0 6.47p
+cin_in_n sum_in_n 0 6.47p
+cin_out_p sum_out_p 0 6.47p
+cin_out_n sum_out_n 0 6.47p
+rgate_in_p sum_in_p 0 4.63meg
+rgate_in_n sum_in_n 0 4.63meg
+rgate_out_p sum_out_p 0 4.63meg
+rgate_out_n sum_out_n 0 4.63meg
 
 * outputs at avdd/2 through 1 kohm with the adc loads; the figures use the node voltages,
 * so the source resistance drops out

@@ -21,7 +21,7 @@ Floorplan
    * - routing channels
      - seven met2 tracks above and seven below the heads, 0.4 um wide at a pitch of 0.8 um
    * - Cf p and Cf n
-     - cap_mim_m3_1 of 19 um by 19 um, centred 14.78 um beyond the last unit at each end
+     - cap_mim_m3_1 of 17.7 um by 17.7 um, centred 14.13 um beyond the last unit at each end
    * - substrate ring
      - psubdiff, local interconnect and met1, 1 um wide, 453 um by 124 um outside
    * - cell

@@ -5,4 +5,4 @@ With both stages of the ena and chop_en synchronisers on the rising edge of clk,
 
 Cause. The first edge loads the first stage and the second edge the second, so the phase registers can act only at the third edge. That edge starts the dead cycle, and phase A follows at the fourth.
 
-Fix. The second stage takes the falling edge of clk. The phase registers then see the fall at the second rising edge, which starts the dead cycle, and phase A is held from the third. The first stage keeps half a period to resolve metastability (125 ns at 4 MHz). The same latency sets the start: the first phase A begins at the second rising edge after ena or chop_en rises, so the first A and B pair after ena rises ends 2N + 1 to 2N + 2 clk cycles later (96.5 us to 97 us at 2 MHz with N = 96).
+Fix. The second stage takes the falling edge of clk. The phase registers then see the fall at the second rising edge, which starts the dead cycle, and phase A is held from the third. The first stage keeps half a period to resolve metastability (250 ns at 2 MHz, 238 ns at 2.1 MHz). The same latency sets the start: the first phase A begins at the second rising edge after ena or chop_en rises, so the first A and B pair after ena rises ends 2N + 1 to 2N + 2 clk cycles later (93.5 us to 94 us at 2 MHz with N = 93).

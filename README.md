@@ -95,25 +95,32 @@ dunlin_bridge_chop is the same channel with its first stage chopped, for chips t
 
 chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena and chop_en pass two flip-flops each, and while either is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the next phase change. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current, and pd forces phase A on and phase B off whatever their latches hold.
 
-| div[1:0] | N | f_chop at 2 MHz | half-period |
-|---|---|---|---|
-| 0 | 48 | 20.8 kHz | 24 us (typical and fast only) |
-| 1 | 96 | 10.4 kHz | 48 us (default) |
-| 2 | 192 | 5.2 kHz | 96 us |
-| 3 | 384 | 2.6 kHz | 192 us |
+| div[1:0] | N | clk | f_chop | half-period |
+|---|---|---|---|---|
+| 1 | 93 | 1.9 MHz to 2.1 MHz | 10.2 kHz to 11.3 kHz | 48.9 us to 44.3 us |
+
+div = 1 is the only setting offered, because only it has runs of chop_gain, chop_offset and chop_wakeup, listed below. chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, which keep the half-period near 48 us with clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them. No power of two serves both ends of the clock range. The first pair after ena rises must end within 100 us at 1.9 MHz, which limits N to 94, and at 2.1 MHz the ADC's window opens 0.75 N - 1 cycles after a phase change (32.7 us with N = 93), by which time the output's square wave must have settled. That settling sets the closed-loop bandwidth at 29.7 kHz or more at slow, through Cf (doc/failures/chop_clock_range.rst).
+
+| bench | configuration | corners | clk | worst figure |
+|---|---|---|---|---|
+| chop_gain | signoff/dunlin_bridge.toml | tt, slow, fast | 1.9 MHz, 2 MHz, 2.1 MHz | 39.91 dB to 40.02 dB (fast, slow), the same at every clock |
+| chop_offset | signoff/dunlin_bridge.toml | tt, slow, fast, 10 samples each | 1.9 MHz, 2 MHz, 2.1 MHz | offset sigma 7.18 uV (fast), square wave settled in 29.57 us (slow, 1.9 MHz) and 29.06 us at 2.1 MHz |
+| chop_wakeup | signoff/dunlin_bridge.toml | tt, slow, fast, 10 samples each | 1.9 MHz, 2 MHz, 2.1 MHz | 98.82 us at 1.9 MHz, 89.41 us at 2.1 MHz, every corner and sample |
+
+The runs are `signoff sim signoff/dunlin_bridge.toml BENCH --corner tt,slow,fast --at fclk=CLOCKS -j 2`, with stage1 and rfb extracted and CLOCKS the clocks listed. The chopped benches take the clock from the parameter fclk (2 MHz unless a row sets it, for example `at = {fclk = 1.9e6}`) and print it as clock_mhz.
 
 | port | direction | description |
 |---|---|---|
 | avdd, avss, inp, inn, outp, outn | | as in the plain macro |
 | ena | input | high enables, low powers down, at dvdd levels |
 | dvdd | supply | 1.8 V digital supply, 1.62 V to 1.98 V |
-| clk | input | chip clock at dvdd levels, 2 MHz |
+| clk | input | chip clock at dvdd levels, 1.9 MHz to 2.1 MHz |
 | rst_n | input | active-low reset of the logic |
 | chop_en | input | high to chop, low to hold phase A |
-| div0, div1 | input | N as in the table above |
+| div0, div1 | input | div0 high and div1 low (div = 1, N = 93) |
 | chop_phase | output | high during phase B, at dvdd levels |
 
-The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase` (netlist/dunlin_bridge_chop.spice). The macro is powered down with ena low, chops with ena and chop_en high and clk running, and behaves as the plain macro in phase A with chop_en low. clk must run for three cycles after chop_en falls. The first A and B pair after ena rises ends 2N + 1 to 2N + 2 clock cycles later (96.5 us to 97 us at 2 MHz with the default div), so a wake-up within 100 us needs clk at 1.94 MHz or more.
+The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase` (netlist/dunlin_bridge_chop.spice). The macro is powered down with ena low, chops with ena and chop_en high and clk running, and behaves as the plain macro in phase A with chop_en low. clk must run for three cycles after chop_en falls. The first A and B pair after ena rises ends 2N + 1 to 2N + 2 clock cycles later, 98.4 us to 98.9 us at 1.9 MHz and 89.0 us to 89.5 us at 2.1 MHz.
 
 Every chopped transient runs chop_ctrl in Icarus through d_cosim, behind adc_bridge and dac_bridge models at dvdd levels with 2 ns edges and 1 kohm on every logic output (netlist/chop_logic.spice), with clk from a source with 5 ns edges through 1 kohm. ac and .noise cannot clock the logic, so chop_cmrr, chop_loops and chop_noise hold its four phase outputs from dvdd-level sources through the same 1 kohm, once in each phase, and compute the chopped figure from the two. The noise figures are estimates from .noise, made by benches/measure.tcl, which moves the first stage's density to the odd multiples of f_chop and folds the aliases that the ADC's sampling brings into the band.
 
