@@ -95,12 +95,40 @@ Every port is labelled in the top cell.
      - met2
      - track b6 at Cf p, right end
 
+Feedback capacitor
+------------------
+
+Each Cf is one cap_mim_m3_1 of 17.7 um by 17.7 um, 0.640 pF by the kit's model. It sets the channel's closed-loop bandwidth, which must lie in the 35 kHz to 50 kHz window at typical (the dunlin_bridge architecture, section Signal path) and reach 29.7 kHz at slow, where the chopped variant's square wave must settle before the ADC's window opens at the fastest clock (section Chopping frequency). Magic's extraction with the kit's rules adds 28.5 fF from the metal4 over each capacitor to its metal3 bottom plate, in parallel with the device, because the kit orders the MIM plane out of sequence. The MIM's own top plate lies between the two metals, so that coupling is not real, and the extracted Cf reads 4.5% high. The size is chosen so that the bandwidth lies inside the window both with the term, as every row judges it, and without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - channel netlist
+     - tt
+     - slow
+     - fast
+   * - stage1 and rfb extracted
+     - 39.39 kHz
+     - 30.62 kHz
+     - 51.84 kHz
+   * - the same without the coupling across Cf
+     - 40.99 kHz
+     - 31.67 kHz
+     -
+   * - every leaf from its schematic
+     - 35.00 kHz
+     - 27.68 kHz
+     - 45.18 kHz
+
+The first row is ``signoff sim signoff/dunlin_bridge.toml gain --corner tt,slow,fast`` and the last the same with ``--schematic``. The second row reran copies of the first row's tt and slow decks with the two coupling capacitors (Cw330 and Cw333 of the extracted rfb) deleted. The schematic netlists hold none of the wiring along Rf, whose coupling between the two halves raises the bandwidth (section Ratio and corner frequency), so they read lowest. Only the typical corner is bounded by the window.
+
 Verification
 ------------
 
-``signoff run signoff/rfb.toml`` ends SIGNOFF PASS. The KLayout deck and Magic's full rules find no violation, LVS matches 344 devices and 8 ports after series and parallel units are merged, and the extracted netlist carries 798.1 fF of wiring capacitance (capacitance only).
+``signoff run signoff/rfb.toml --only drc,lvs`` passes both checks with the 17.7 um Cf. The KLayout deck and Magic's full rules find no violation, and LVS matches 344 devices and 8 ports after series and parallel units are merged. The wiring capacitance of 798.1 fF and the SIGNOFF PASS of the whole configuration were given by ``signoff run signoff/rfb.toml`` with the earlier Cf of 19 um by 19 um, and that whole run has not been repeated.
 
-Extracted capacitance of the ports, from the same run (build/signoff/rfb/netlists/rfb.spice):
+Extracted capacitance of the ports, from the extracted rfb of ``signoff sim signoff/dunlin_bridge.toml gain --corner tt``:
 
 .. list-table::
    :header-rows: 1
@@ -110,21 +138,21 @@ Extracted capacitance of the ports, from the same run (build/signoff/rfb/netlist
      - to avss
      - largest coupling
    * - sump, sumn
-     - 35.4 fF each
-     - 32.7 fF to fbn and fbp (across Cf), 23.9 fF to inp and inn
+     - 35.3 fF each
+     - 28.5 fF to fbn and fbp (across Cf), 23.9 fF to inp and inn
    * - inp, inn
      - 13.3 fF each
      - 23.9 fF to sump and sumn
    * - fbp, fbn
-     - 18.2 fF each
-     - 32.7 fF to sumn and sump
+     - 16.9 fF each
+     - 28.5 fF to sumn and sump
 
-The 320 inner nodes of the strings carry 2.5 fF each on average and 6.0 fF at most. Of the 32.7 fF across each Cf, about 30 fF is the met4 top-plate connection over the met3 bottom plate inside the capacitor, which Magic counts beside the MIM device although the MIM's own top plate lies between them at the met4 potential. The extracted Cf is therefore about 4% above the drawn one.
+Of the 28.5 fF across each Cf, 28.4 fF is the per-area (84 aF/um2) and per-perimeter (29 aF/um) term of the 17.7 um plate, which Magic counts beside the MIM device.
 
 Ratio and corner frequency
 --------------------------
 
-The testbench benches/rfb_ratio.spice drives two copies of the cell, one from the bridge (2.5 kohm per side) and one from the outputs (avdd/2 through 1 kohm, with the 2 pF ADC loads). Each summing node carries 4.3 pF for the first stage's input pairs, the cgg of its NMOS (2.02 pF) and PMOS (2.27 pF) input devices at the tt operating point of the schematic channel. With the summing nodes held still by the loop, the gain is the ratio of the two copies' summing-node responses at each frequency, which is the closed-loop gain with unlimited loop gain. The corner frequency is where that gain falls by 3 dB from its value at 100 Hz.
+The testbench benches/rfb_ratio.spice drives two copies of the cell, one from the bridge (2.5 kohm per side) and one from the outputs (avdd/2 through 1 kohm, with the 2 pF ADC loads). Each summing node carries the first stage's measured input admittance at 35 kHz, 6.47 pF in parallel with 4.63 Mohm per side, which the stage1_input bench reads in the closed channel at tt with stage1 extracted (Miller part included, 6.28 pF at slow and 6.76 pF at fast). The ratio of the two copies does not depend on that load, because it divides out of both summing-node responses: the corner reads 77.88 kHz at tt with this load and with the 4.3 pF of the input devices' cgg that the testbench carried before. With the summing nodes held still by the loop, the gain is the ratio of the two copies' summing-node responses at each frequency, which is the closed-loop gain with unlimited loop gain. The corner frequency is where that gain falls by 3 dB from its value at 100 Hz.
 
 .. list-table::
    :header-rows: 1
@@ -140,25 +168,25 @@ The testbench benches/rfb_ratio.spice drives two copies of the cell, one from th
    * - tt
      - 40.000 dB
      - 40.000 dB
-     - 52.4 kHz
-     - 62.0 kHz
+     - 63.2 kHz
+     - 77.9 kHz
      - 50.00 kohm
      - 5.250 Mohm
    * - slow
      - 40.037 dB
      - 40.037 dB
-     - 43.4 kHz
-     - 50.5 kHz
+     - 52.5 kHz
+     - 63.3 kHz
      - 54.85 kohm
      - 5.759 Mohm
    * - fast
      - 39.952 dB
      - 39.952 dB
-     - 64.6 kHz
-     - 78.0 kHz
+     - 77.5 kHz
+     - 98.1 kHz
      - 44.76 kohm
      - 4.700 Mohm
 
-Extracted figures come from ``signoff run signoff/rfb.toml`` and schematic figures from ``signoff sim signoff/rfb.toml rfb_ratio --corner C --schematic`` at each corner. Rin and Rf are the real parts of one branch's admittance at 100 Hz and agree between the two netlists within 0.001%. The gain moves with the corners only through the bridge's fixed 2.5 kohm against Rin.
+Extracted figures come from ``signoff sim signoff/rfb.toml rfb_ratio --corner tt,slow,fast`` and schematic figures from the same with ``--schematic``. Rin and Rf are the real parts of one branch's admittance at 100 Hz and agree between the two netlists within 0.001%. The gain moves with the corners only through the bridge's fixed 2.5 kohm against Rin.
 
-The corner lies well above 1/(2 pi Rf Cf), which is 41.3 kHz at tt with 0.733 pF of Cf. With both ends of Rf held, the capacitance spread along its 105 units lowers its transfer admittance, and this acts as a negative capacitance of about one sixth of the spread capacitance in parallel with Cf. The effective feedback capacitance 1/(2 pi Rf fc) is 0.579 pF on the schematic, where the spread capacitance is the kit model's body capacitance alone. It is 0.489 pF when extracted, where the inner nodes add wiring and coupling to their neighbours of the other half, which move in the opposite direction. The closed-loop bandwidth of the channel stays below this corner and has to be judged in the channel with the extracted cell.
+The corner lies well above 1/(2 pi Rf Cf), which is 47.4 kHz at tt with 0.640 pF of Cf. With both ends of Rf held, the capacitance spread along its 105 units lowers its transfer admittance, and this acts as a negative capacitance of about one sixth of the spread capacitance in parallel with Cf. The effective feedback capacitance 1/(2 pi Rf fc) is 0.480 pF on the schematic, where the spread capacitance is the kit model's body capacitance alone. It is 0.389 pF when extracted, where the inner nodes add wiring and coupling to their neighbours of the other half, which move in the opposite direction. The closed-loop bandwidth of the channel stays below this corner and has to be judged in the channel with the extracted cell.
