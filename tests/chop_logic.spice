@@ -6,14 +6,16 @@
 vdvdd dvdd 0 {dvdd}
 vclock clock 0 pulse(0 {dvdd} 100n 5n 5n 245n 500n)
 rclock clock clk 1k
-vrst rst_n 0 pwl(0 0 1u 0 1.005u {dvdd})
+* rst_n, div and chop_en change 115 ns or more from clk's edges, because an edge within a few ns
+* of clk's can stop the co-simulation
+vrst rst_n 0 pwl(0 0 0.97u 0 0.975u {dvdd})
 vena ena 0 {dvdd}
 
 * div starts at 1 (N = 93) and becomes 2 (N = 186) part-way through the phase A half from 188.6 us;
 * chop_en falls in the phase B half from 421.1 us
-vdiv0 div0 0 pwl(0 {dvdd} 200u {dvdd} 200.005u 0)
-vdiv1 div1 0 pwl(0 0 200u 0 200.005u {dvdd})
-vchop chop_en 0 pwl(0 {dvdd} 450.3u {dvdd} 450.305u 0)
+vdiv0 div0 0 pwl(0 {dvdd} 199.97u {dvdd} 199.975u 0)
+vdiv1 div1 0 pwl(0 0 199.97u 0 199.975u {dvdd})
+vchop chop_en 0 pwl(0 {dvdd} 450.47u {dvdd} 450.475u 0)
 
 xlogic dvdd 0 clk rst_n ena chop_en div0 div1 phase_a phase_a_n phase_b phase_b_n chop_phase chop_logic
 
@@ -93,7 +95,7 @@ end
 let want_dead_a_to_b = period
 let want_dead_b_to_a = period
 let want_complement_skew = 0
-let want_stop_to_dead = 450.6025u + period - 450.3025u
+let want_stop_to_dead = 450.6025u + period - 450.4725u
 let want_stop_to_held = want_stop_to_dead + period
 foreach figure chop_phase_high div_wait chop_phase_high_186 phase_b_high_186 phase_a_high phase_a_n_low phase_b_high phase_b_n_low dead_a_to_b dead_b_to_a complement_skew
   let tolerance_$figure = 5n

@@ -81,7 +81,7 @@ Rows of the project's own:
 
 The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
-The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast (`signoff sim signoff/dunlin_bridge.toml gain --corner tt,slow,fast`, extracted), inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (doc/rfb_layout.rst). Cf is 17.7 um by 17.7 um so that the chopped variant's square wave settles at 2.1 MHz. The rows of this table were met in the sign-off run with the earlier Cf of 19 um by 19 um and are not yet rerun as a whole; the runs of the rows that Cf moves are listed in doc/failures/chop_clock_range.rst. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eight planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast (`signoff sim signoff/dunlin_bridge.toml gain --corner tt,slow,fast`, extracted), inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um so that the chopped variant's square wave settles at 2.1 MHz. The rows of this table were met in the sign-off run with the earlier Cf of 19 um by 19 um and are not yet rerun as a whole; the runs of the rows that Cf moves are listed in the design-failure note "Chopped rows lost at the ends of the clock range". The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eight planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
 
 ## Chopped variant
 
@@ -99,7 +99,7 @@ chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of 
 |---|---|---|---|---|
 | 1 | 93 | 1.9 MHz to 2.1 MHz | 10.2 kHz to 11.3 kHz | 48.9 us to 44.3 us |
 
-div = 1 is the only setting offered, because only it has runs of chop_gain, chop_offset and chop_wakeup, listed below. chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, which keep the half-period near 48 us with clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them. No power of two serves both ends of the clock range. The first pair after ena rises must end within 100 us at 1.9 MHz, which limits N to 94, and at 2.1 MHz the ADC's window opens 0.75 N - 1 cycles after a phase change (32.7 us with N = 93), by which time the output's square wave must have settled. That settling sets the closed-loop bandwidth at 29.7 kHz or more at slow, through Cf (doc/failures/chop_clock_range.rst).
+div = 1 is the only setting offered, because only it has runs of chop_gain, chop_offset and chop_wakeup, listed below. chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, which keep the half-period near 48 us with clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them. No power of two serves both ends of the clock range. The first pair after ena rises must end within 100 us at 1.9 MHz, which limits N to 94, and at 2.1 MHz the ADC's window opens 0.75 N - 1 cycles after a phase change (32.7 us with N = 93), by which time the output's square wave must have settled. That settling sets the closed-loop bandwidth at 29.7 kHz or more at slow, through Cf (design-failure note "Chopped rows lost at the ends of the clock range").
 
 | bench | configuration | corners | clk | worst figure |
 |---|---|---|---|---|
