@@ -24,7 +24,7 @@ Fix. N, the closed-loop bandwidth and the first stage's offset are set together.
 
 The other counts follow the same half-period: N = 46, 186 and 372 for div = 0, 2 and 3, for clocks near 1 MHz, 4 MHz and 8 MHz. Only div = 1 has runs.
 
-The rows chop_wakeup_1m9, chop_wakeup_2m1, chop_step_settle_2m1 and chop_noise_adc_1m9 in signoff/dunlin_bridge.toml hold the ends of the range. With the fix, chop_wakeup reads 98.82 us at 1.9 MHz and 89.41 us at 2.1 MHz at every corner and in every one of 10 samples (``signoff sim signoff/dunlin_bridge.toml chop_wakeup --corner slow,tt,fast --at fclk=1.9e6,2.1e6 -j 2``). The first phase A settles within 0.1% in at most 35.42 us at 1.9 MHz and 34.03 us at 2.1 MHz, at slow. chop_offset gives the square wave settled within 0.5 mV at most 29.06 us after the edge of chop_phase that starts a half at 2.1 MHz, 29.35 us at 2 MHz and 29.57 us at 1.9 MHz, all at slow, for square waves of up to 77.2 mV in 10 samples, and a residual offset of 7.18 uV sigma at fast (``signoff sim signoff/dunlin_bridge.toml chop_offset --corner slow,tt,fast --at fclk=2.1e6,2e6,1.9e6 -j 2``). The gain bench gives the bandwidth (``signoff sim signoff/dunlin_bridge.toml gain --corner tt`` and ``--corner slow``), and chop_noise at tt gives 0.713 uVrms as the ADC sees it at 1.9 MHz (``signoff sim signoff/dunlin_bridge.toml chop_noise --corner tt --at fclk=1.9e6``), against 0.75 uVrms.
+The rows chop_wakeup_1m9, chop_wakeup_2m1, chop_step_settle_2m1 and chop_noise_adc_1m9 in signoff/dunlin_bridge.toml hold the ends of the range. With the fix, chop_wakeup reads 98.82 us at 1.9 MHz and 89.41 us at 2.1 MHz at every corner and in every one of 10 samples (``signoff sim signoff/dunlin_bridge.toml chop_wakeup --corner slow,tt,fast --at fclk=1.9e6,2.1e6 -j 2``). The first phase A settles within 0.1% in at most 35.42 us at 1.9 MHz and 34.03 us at 2.1 MHz, at slow. chop_offset gives the square wave settled within 0.5 mV at most 29.06 us after the edge of chop_phase that starts a half at 2.1 MHz, 29.35 us at 2 MHz and 29.57 us at 1.9 MHz, all at slow, for square waves of up to 77.2 mV in 10 samples, and a residual offset of 7.18 uV sigma at fast (``signoff sim signoff/dunlin_bridge.toml chop_offset --corner slow,tt,fast --at fclk=2.1e6,2e6,1.9e6 -j 2``). The gain bench gives the bandwidth (``signoff sim signoff/dunlin_bridge.toml gain --corner tt`` and ``--corner slow``), and chop_noise at tt gives 0.713 uVrms as the ADC sees it at 1.9 MHz and 0.705 uVrms at 2 MHz, against 0.75 uVrms, with 0.432 uVrms continuous-time (``signoff sim signoff/dunlin_bridge.toml chop_noise --corner tt --at fclk=1.9e6``, and ``fclk=2e6``).
 
 Cf is shared with the plain macro, whose rows that Cf moves were run again with the new cell (stage1 and rfb extracted, ``signoff sim signoff/dunlin_bridge.toml BENCH --corner tt,slow,fast -j 2``, noise and thd at tt alone, duty at all three although its row is at tt). All are met.
 
