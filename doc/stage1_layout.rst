@@ -72,7 +72,7 @@ Compensation parts
 
 C1, M20, M33 and M34 take their sizes from variables at the top of layout/stage1.tcl, so a change of size is a one-line edit there and in the schematic. M33 (0.42/20) and M34 (1/4), with the short CMFB1 loads M18 and M19 (1/0.5), set the zero of the integrator close to its pole (design-failure note "First-stage common-mode loop conditionally stable"). The gate and drain stubs of a diode with L = 0.5 um lie closer than via2 spacing allows, so they share one via2. The kit's MIM generator stops at 30 um on a side, so C1 (50 um by 50 um in the schematic) is drawn as four units of 25 um by 25 um stacked in one column. Their bottom plates share one metal3 sheet that the cmref track runs into, and their top plates are joined by a metal4 spine that cmout reaches on metal4. LVS merges the four units into one device of the same area. The drawn units have twice the perimeter of one 50 um plate, which adds 38 fF (0.8%) to the 5.04 pF.
 
-Magic's extraction with the kit's rules adds a coupling capacitor between the metal4 above each MIM and the metal3 below it, in parallel with the device, because the kit orders the MIM plane out of sequence. The top plate lies between the two metals, so the coupling is not real. In stage1 the only MIM is C1, the integrator of CMFB1 from cmout (top plates and the metal4 spine) to cmref (bottom plates on the metal3 sheet). The extracted netlist gives it 230.4 fF from cmout to cmref (Cw61 in the stage1 netlist of ``signoff sim signoff/dunlin_bridge.toml gain --corner tt``), 4.5% of the 5.08 pF of the four drawn units. About 222 fF of it is the per-area and per-perimeter term of the four 25 um plates, and the rest is the spine where it crosses the metal3 sheet between the units. The extracted CMFB1 integrator is therefore 4.5% larger than the drawn one, and the first-stage common-mode loop that the rows judge crosses over about 4% lower than the drawn circuit's, with correspondingly slower common-mode settling after a wake-up. Every row is held with the term in place, and the cm1 margins and clearance must be read with that 4% in mind.
+Magic's extraction with the kit's rules adds a coupling capacitor between the metal4 above each MIM and the metal3 below it, in parallel with the device, because the kit orders the MIM plane out of sequence. The top plate lies between the two metals, so the coupling is not real. In stage1 the only MIM is C1, the integrator of CMFB1 from cmout (top plates and the metal4 spine) to cmref (bottom plates on the metal3 sheet). The extracted netlist gives it 230.4 fF from cmout to cmref (Cw61 in the stage1 netlist of ``signoff sim signoff/dunlin_bridge.toml gain --corner tt``), 4.5% of the 5.08 pF of the four drawn units. About 222 fF of it is the per-area and per-perimeter term of the four 25 um plates, and the rest is the spine where it crosses the metal3 sheet between the units. The extracted CMFB1 integrator is therefore 4.5% larger than the drawn one. Every row is held with the term in place. It hardly moves the common-mode loop, because the loop crosses over above the zero that C1 makes with M33, where C1 acts as a short. Copies of the nominal loops decks of ``signoff sim signoff/dunlin_bridge.toml loops --corner tt,slow,fast`` with that capacitor deleted give the same pm_cm1 (119.7 degrees at tt, 118.3 degrees at slow) and a cm1 clearance within 0.1 degree (48.5 against 48.6 degrees at tt, 43.6 degrees at slow either way).
 
 Verification
 ------------
