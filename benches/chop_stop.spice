@@ -2,13 +2,13 @@
 .include ../netlist/dunlin_bridge_chop.spice
 .include bridge.spice
 
-* The second pair ends 5 + 4 N clock cycles after the start, where a dead cycle begins (N is
+* The second pair ends 6 + 4 N clock cycles after the start, where a dead cycle begins (N is
 * half_cycles, the count that the div pins tied below select). The clock stops half-way through
 * that cycle's low half and restarts 20 us later, so both of the bench's own edges lie a quarter
-* period (125 ns) from clk's edges. The post checks that both phases stayed off through the stop.
-.param half_cycles = 96
-.param period = 500n
-.param t_stop = {(5 + 4 * half_cycles + 0.75) * period}
+* period from clk's edges. The post checks that both phases stayed off through the stop.
+.param half_cycles = {chop_count}
+.param period = {1/fclk}
+.param t_stop = {(6 + 4 * half_cycles + 0.75) * period}
 .param t_restart = {t_stop + 20u}
 .param t_end = {t_restart + (2 * half_cycles + 3) * period}
 .csparam t_end = {t_end}
@@ -20,7 +20,7 @@ xena ena ena_on level={dvdd}
 
 * the chip's digital side as chip_digital gives it, with the stopped clock
 xclock clk stopped_clock level={dvdd} period={period} stop={t_stop} restart={t_restart}
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd})
+vreset reset_drive 0 pwl(0 0 {2.25*period} 0 {2.25*period+5n} {dvdd})
 rreset reset_drive rst_n 1k
 xchop chop_en logic_tie level={dvdd}
 xdiv0 div0 logic_tie level={dvdd}

@@ -16,11 +16,11 @@ vsupply avdd 0 {vdd}
 vdigital dvdd 0 {dvdd}
 xena ena ena_on level={dvdd}
 
-* N = 48 puts both changes through the dead cycle inside 52 us, and the reset falls in the
+* N = 46 puts both changes through the dead cycle inside 52 us, and the reset falls in the
 * second phase B. rst_n is driven here, so the fixture's own is left open. Every edge of this
 * deck lies 125 ns from the clock's.
 xdigital clk rst_n_fixture chop_en div0 div1 chip_digital level={dvdd} div0_level=0
-vreset reset_drive 0 pwl(0 0 1u 0 1.005u {dvdd} {t_reset} {dvdd} {t_reset+5n} 0 {t_reset+1u} 0 {t_reset+1.005u} {dvdd})
+vreset reset_drive 0 pwl(0 0 1.125u 0 1.13u {dvdd} {t_reset} {dvdd} {t_reset+5n} 0 {t_reset+1u} 0 {t_reset+1.005u} {dvdd})
 rreset reset_drive rst_n 1k
 xbridge avdd inp inn bridge
 xdut avdd 0 dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase dunlin_bridge_chop
