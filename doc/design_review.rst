@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding that held is listed with the fix taken and the run that covers it. Runs are named by the command that made them, at the corner given. The first two tables give the figures of the sign-off run ``signoff run signoff/dunlin_bridge.toml``, in which stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from cells/.
+The plan of the channel was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding that held is listed with the fix taken and the run that covers it. Runs are named by the command that made them, at the corner given. The first two tables give the figures of the sign-off run ``signoff run signoff/dunlin_bridge.toml`` of the design as it now stands (Cf of 17.7 um square), in which stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from cells/.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - In power-down the stage-2 PMOS gates float, so the outputs are pulled up into Rf, Rin and the bridge (0.25 uA to 0.62 uA at tt, 3.3 V, 85 C).
      - serious
      - PMOS switches pull both stage-1 outputs to avdd and the stage-2 load gates are held at avss. CMFB1 senses with NMOS pairs, so it restarts from inputs at avdd.
-     - idd at 85 C after 220 us of power-down: 0.33 nA, outputs at rest at 1.660 V. Wake-up 39.8 us at slow and 23.7 us at fast.
+     - idd at 85 C after 220 us of power-down: 0.33 nA, outputs at rest at 1.660 V. Wake-up 34.8 us at slow and 20.5 us at fast.
    * - R2
      - The PMOS tail runs out of headroom at slow (3.0 V, -20 C, PMOS threshold near 1.15 V) at the tone's crest, and goes into triode with input L of 8 um or more.
      - serious
@@ -28,18 +28,18 @@ First review
    * - R3
      - The differential loop has 37 degrees of margin with a few pF of Cc, because gm2 is only 0.1 mS and the high-frequency feedback factor is set by Cin and Cf.
      - serious
-     - Cc of about 9.9 pF per side with a 17 kohm nulling resistor, Cf of about 0.74 pF.
-     - loops with the 2 pF loads and Cf in place: pm_dm_deg is 127.7 at tt, 133.5 at slow and 124.8 at fast.
+     - Cc of about 9.9 pF per side with a 17 kohm nulling resistor, Cf of 0.64 pF (17.7 um square since case D2).
+     - loops with the 2 pF loads and Cf in place: pm_dm_deg is 135.8 at tt, 141.6 at slow and 132.4 at fast.
    * - R4
      - CMFB1's loop gain stays above one out to tens of MHz when the whole PMOS tail is controlled.
      - serious
      - The PMOS tail is split into a fixed part and a smaller controlled part.
-     - loops, broken at the stage-1 outputs so that both common-mode paths are cut: pm_cm1_deg is 119.5 at tt, 118.2 at slow and 122.2 at fast. The conditional stability of the same loop is case V2 below.
+     - loops, broken at the stage-1 outputs so that both common-mode paths are cut: pm_cm1_deg is 119.7 at tt, 118.3 at slow and 122.4 at fast. The conditional stability of the same loop is case V2 below.
    * - R5
      - The wake-up budget closes only at typical, because Rf and Cf are both higher at slow.
      - serious
      - Closed-loop bandwidth of 35 kHz to 50 kHz at typical, every wake-up term budgeted at slow.
-     - wakeup: 31.0 us at tt, 39.8 us at slow, 23.7 us at fast. The crossings, among them fast transistors with slow passives, are recorded in doc/crossings.rst.
+     - wakeup: 27.0 us at tt, 34.8 us at slow, 20.5 us at fast. The crossings, among them fast transistors with slow passives, are recorded in doc/crossings.rst.
    * - R6
      - The wakeup and duty benches can pass a dead macro, and a one-arm imbalance turns the tone into a differential error.
      - serious
@@ -49,12 +49,12 @@ First review
      - A single-unit Rin gives only about 80 dB of resistor CMRR at three sigma.
      - minor
      - Rin of each half is 8 by 8 units (about 5000 um2), Rf is 105 units.
-     - cmrr with 40 samples at each corner: least 90.6 dB at tt, 89.0 dB at slow and 87.1 dB at fast (sample 4), so the 90 dB stretch row is missed by one sample at slow and one at fast.
+     - cmrr with 40 samples at each corner: least 90.8 dB at tt, 89.2 dB at slow (sample 17) and 87.5 dB at fast (sample 4), so the 90 dB stretch row is missed by one sample at slow and one at fast.
    * - R8
      - CMFB2's sense resistors put a pole at 20 kHz to 60 kHz inside its loop.
      - minor
      - Each 3 Mohm sense string is bypassed by 0.52 pF.
-     - loops: pm_cm2_deg is 97.0 at slow (104.1 at tt, 107.7 at fast).
+     - loops: pm_cm2_deg is 97.0 at slow (104.0 at tt, 107.7 at fast).
    * - R9
      - The idd bench would read the bridge's 660 uA.
      - minor
@@ -75,7 +75,7 @@ Second review
    * - S1
      - The cmrr bench linearises only at avdd/2, so a loss of CMRR at the tone's trough or crest, where the first stage has least headroom, would not be seen. The headroom bench ran only at slow with the crest.
      - The cmrr bench repeats op and ac at avdd/2 and avdd/2 plus and minus 100 mV for every mismatch sample and prints the least CMRR. The headroom bench runs the same three common modes at every corner, as a row of the project's own.
-     - cmrr and headroom at tt, slow and fast in the sign-off run. At fast the PMOS input pair keeps 417 mV of margin at the least of the three common modes, and the least CMRR at fast is 87.1 dB. At the crossing of fast transistors with high passives the same trough costs more (doc/crossings.rst).
+     - cmrr and headroom at tt, slow and fast in the sign-off run. At fast the PMOS input pair keeps 417 mV of margin at the least of the three common modes, and the least CMRR at fast is 87.5 dB. At the crossing of fast transistors with high passives the same trough costs more (doc/crossings.rst).
 
 Third review
 ------------
@@ -154,6 +154,18 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
      - The four unit copies of M4 in the bias cell's beta multiplier are entered at W = 1 um instead of 4 um, so the 4:1 ratio becomes 1:1 and the multiplier has no working current.
      - idd_active
      - idd.idd_active_ua is not given, because the voltage across the multiplier's resistor is 0.84 mV and the supply current 3.77 uA at tt (case W2).
+   * - o1cap_plate_size
+     - Both plates of o1cap are entered at 30 um square, the largest unit of the kit's MIM generator, instead of 50 um, so each stage-1 output carries about 1.8 pF behind its 50 kohm.
+     - chop_stability_cm1 (at least 45 degrees)
+     - chop_loops.pm_cm1_dead_deg falls to 23.8 degrees at fast and 30.4 degrees at most over the corners, in the faults check of the sign-off run.
+   * - o1cap_left_out
+     - The o1cap instance is left out of the chopped core.
+     - chop_stop_o1_cm (at most 50 mV)
+     - chop_stop.o1_cm_excursion_mv reads 289.57 mV to 542.39 mV over the corners, in the faults check of the sign-off run.
+   * - lshift_fall_late_tie
+     - fall_late of the phase-B shifter is tied to avss as in the phase-A one, so phase B turns on at once and off late.
+     - lshift_break (at least 1 ns)
+     - lshift.break_ns reads -0.69 ns to -0.71 ns over the corners, so the switches make before they break, in the faults check of the sign-off run.
 
 Review of the drawn macro
 -------------------------
@@ -183,7 +195,7 @@ These cases were found by a review of the macro as drawn and signed off. The fig
 Chopped variant
 ---------------
 
-The chopped variant's plan was reviewed in the same way before its circuits were built. The figures come from ``signoff sim signoff/dunlin_bridge.toml BENCH --corner CORNER``, one bench at one corner, with stage1 and rfb extracted from their layouts and the other leaves, the chopper and lshift among them, simulated as netlisted from cells/. Rows with mismatch ran their 10 samples. chop_ctrl runs in Icarus through d_cosim in every transient, and the ac and noise benches hold the logic's four outputs static from dvdd-level sources through 1 kohm, once in each phase, because neither analysis can clock the logic.
+The chopped variant's plan was reviewed in the same way before its circuits were built. The figures come from ``signoff sim signoff/dunlin_bridge.toml BENCH --corner CORNER``, one bench at one corner, with stage1 and rfb extracted from their layouts and the other leaves, the chopper and lshift among them, simulated as netlisted from cells/. Rows with mismatch ran their 10 samples. chop_ctrl runs in Icarus through d_cosim in every transient, and the ac and noise benches hold the logic's four outputs static from dvdd-level sources through 1 kohm, once in each phase, because neither analysis can clock the logic. The figures of this table predate the review of the chopped landing below, which changed N to 93, Cf to 17.7 um square and the level shifters, and added o1cap.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +238,57 @@ The chopped variant's plan was reviewed in the same way before its circuits were
      - tests/chop_ctrl_test.tcl (``make test``) drives reset in phase B, ena and chop_en falling and rising at every count, a div change part-way through a count and a clock that stops three cycles after chop_en falls, and checks for overlap and unknowns. chop_wakeup starts powered down with both latches forced into phase B, and chop_pd_phase reads 2.5e-5 mV at tt against its 50 mV limit. The falling-edge stage is explained in doc/failures/chop_ctrl_stop_latency.rst.
 
 Left to the designers by the plan, and seen in the runs above: the dead cycle leaves a glitch that grows with the output, about -4.4 mV at 0.5 V output and of the same sign in both phases. In chop_gain, with the output near 0.5 V, every half settles within 0.5 mV of its window's mean in 12.2 us at tt, 13.9 us at slow and 10.7 us at fast (chop_gain.step_settle_us, printed and not judged). Without signal the square wave's own steps settle in at most 26.4 us at tt, 32.5 us at slow and 20.3 us at fast in the worst of 10 samples (chop_step_settle, at most 36 us). The first stage's common-mode loop stays closed through the dead cycle because CMFB1 senses ahead of the output chopper.
+
+That loop did stay closed, but it was unstable there, which the review below found (case D1).
+
+Review of the chopped landing
+-----------------------------
+
+The landed chopped variant was reviewed again from its netlists, its benches and the internal nodes of one transient, with runs outside CI of its mode changes, supply states and clock range. The figures after each fix come from the sign-off run ``signoff run signoff/dunlin_bridge.toml`` of the fixed design, with stage1 and rfb extracted and the other leaves simulated as netlisted from cells/, unless a row names another run. The figures before a fix come from the runs named in the design-failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - In every dead cycle the open output chopper took Cc off o1p and o1n, and CMFB1, left with o1's own capacitance, rang at about 2.4 MHz and grew. In chop_loops with the dead state added its margin there was -25.1 degrees at tt, and with the clock stopped in a dead cycle for 20 us o1's common mode swung by 430 mV (design-failure note "First-stage cm loop unstable in the dead cycle"). chop_loops had judged only phases A and B.
+     - serious
+     - A new leaf of the chopped variant, o1cap, puts 5 pF in series with 50 kohm from each stage-1 output to avdd. A first fix of 15 pF alone held the loop but slowed o1's common mode on wake-up, so that chop_wakeup missed at slow in one sample of the sign-off run (186.88 us), and the series resistor let the capacitor shrink. chop_loops judges phase A, phase B and the dead state, and the stability rows take the worst state in which each loop is closed. A new bench, chop_stop, stops clk in a dead cycle for 20 us.
+     - chop_loops: the first-stage cm loop keeps 56.7 degrees at tt, 60.8 degrees at slow and 54.0 degrees at fast in the dead state, its least over every state (row chop_stability_cm1), with a clearance of at least 43.5 degrees (slow, phase A). The second-stage cm loop keeps at least 93.8 degrees and the differential loop 133.1 degrees in phases A and B. chop_stop: o1's common mode moves at most 0.95 mV during the stop (tt, 0.30 mV at slow, 0.88 mV at fast, against 50 mV), and the first pair after the restart is within 0.001 uV of the pair before it, referred to the input. chop_wakeup holds in every sample (case D2). The planted faults o1cap_plate_size and o1cap_left_out make chop_stability_cm1 and chop_stop_o1_cm fail.
+   * - D2
+     - With N = 96 the first pair ended past 100 us at 1.9 MHz (101.98 us at slow with the count set back to 96), and at 2.1 MHz the ADC's window opened 33.8 us after a phase change while the three-sigma square wave needed 36 us at slow. N = 48 at 2 MHz was offered with no run (design-failure note "Chopped rows lost at the ends of the clock range").
+     - serious
+     - N = 93 for div = 1 (46, 186 and 372 for the other settings), and Cf of 17.7 um square for a closed-loop bandwidth of 39.4 kHz at tt and 30.6 kHz at slow, extracted. The benches take the clock from the parameter fclk. Rows of the project's own hold the wake-up at 1.9 MHz and 2.1 MHz, the square wave's settling at 2.1 MHz against the window's opening there, (0.75 N - 1) / 2.1 MHz = 32.7 us, and the ADC's noise at 1.9 MHz. Only div = 1 at 1.9 MHz to 2.1 MHz is offered.
+     - chop_wakeup reads 98.82 us at 1.9 MHz, 93.88 us at 2 MHz and 89.41 us at 2.1 MHz at every corner and in every one of 10 samples, and the first phase A settles within 0.1% in at most 34.97 us (slow). The square wave settles within 0.5 mV in at most 28.67 us at 2.1 MHz (slow, sample 1) against 32.7 us, and 29.05 us at 2 MHz against 34.3 us. chop_noise gives 0.713 uVrms as the ADC's quarter windows see it at 1.9 MHz and 0.706 uVrms at 2 MHz (estimates, tt). The plain macro's closed-loop bandwidth is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast, its wake-up 34.85 us at slow, and every plain row is met. With N set back to 96 chop_wakeup read 101.98 us at 1.9 MHz at slow (``signoff sim signoff/dunlin_bridge.toml chop_wakeup --corner slow --samples 0 --at fclk=1.9e6``).
+   * - D3
+     - With dvdd at 0 V and ena high both shifters' latches floated near mid-rail. chop_dvdd_off on the landed cell gave the pfets of both phases on, joining sump to sumn, and 179.36 uA at tt against 102.16 uA with the inputs driven (design-failure note "Shifter latches undecided with dvdd off").
+     - minor
+     - A 1/1 nfet keeper on each shifter's latch makes phase A the only state held actively with both inputs low, and pd resets the latch to phase A at no current. A latch that holds phase B when dvdd falls with ena high stays in phase B, unchopped at normal current, until ena next falls, because no circuit without static current can tell that case from a held phase.
+     - chop_dvdd_off at every corner: the phases lie within 0.0003 mV of phase A (fast) against 50 mV, avdd draws 102.17 uA at tt against 120 uA, and the shifters add at most 0.0124 uA (slow) to the current of the same core with its inputs driven, against 1 uA. The bench's second core shows phase B held when dvdd falls in it and phase A after a 5 us power-down. chop_pd_phase reads 0.0003 mV at fast.
+   * - D4
+     - Where both phases changed on one logic edge the shifters made before they broke on the nfet switches: -1.83 ns to -3.03 ns at tt over the four cases (design-failure note "Switches made before they broke on one logic edge").
+     - minor
+     - Each shifter ends in a non-overlap stage on avdd whose pin fall_late picks the edge that waits, so every phase turns off at once and turns on about 3 ns later in both shifters, pd included. The lshift bench drives a second core's four logic lines on one edge both ways, lets ena fall in phase B and resets the logic in phase B, and the row lshift_break (at least 1 ns) judges the least gap.
+     - lshift: the least one-edge gap is 3.27 ns at tt, 3.67 ns at slow and 3.06 ns at fast (row lshift_break, at least 1 ns), and the dead cycle's gap is 503.06 ns or more. At slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V the least gap was 2.79 ns (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, run on the shifter's own branch before o1cap was sized, which the shifter does not drive). The planted fault lshift_fall_late_tie makes lshift_break fail.
+   * - D5
+     - o1p/o1n and sump/sumn had no wire estimate and no phase line coupled to a signal net. Each switch's pfet gate crossed mid-rail up to 1.39 ns away from its nfet gate, so their channel charge did not cancel, and o1 took a +53.9 mV kick as phase A opened at tt.
+     - minor
+     - Estimates of 25 fF on o1p and o1n and 15 fF on sump and sumn, and 0.3 fF from each phase line to each of those four nets, in netlist/dunlin_bridge_chop.spice. The non-overlap stage drives both gates of a switch from the same taps, within 0.23 ns of each other at mid-rail at tt. The note in cells/chopper.sch on M2 now says what remains.
+     - lshift prints each switch's gate skew, 0.23 ns at tt and fast and 0.26 ns at slow, and the kick on o1 as phase A opens, 27.7 mV at tt, 20.7 mV at slow and 39.7 mV at fast, which is common mode and which the pair average does not see. With the estimates in place chop_offset gives a residual sigma of 8.01 uV at fast over 10 samples against 10 uV, and chop_gain 39.91 dB to 40.02 dB.
+   * - W4
+     - benches/rfb_ratio.spice loaded the summing nodes with ideal 4.3 pF capacitors, about a quarter of what the input pairs present at 35 kHz.
+     - minor
+     - The load is the first stage's measured input admittance, 6.47 pF in parallel with 4.63 Mohm per side at tt, printed by a new bench stage1_input (stretch row stage1_input_cap, no limit).
+     - ``signoff run signoff/rfb.toml``: rfb_gain 39.95 dB to 40.04 dB, and corner_khz 77.9 kHz at tt, 63.3 kHz at slow and 98.1 kHz at fast. corner_khz read the same 77.88 kHz at tt with the 4.3 pF loads, because the summing-node load divides out of it. stage1_input reads 6.28 pF to 6.76 pF over the corners.
+   * - W6
+     - Magic counts the metal3 to metal4 overlap across each MIM in parallel with it, so the extracted Cf read 4.4% high and the bandwidth at tt sat at 34.6 kHz, under its 35 kHz to 50 kHz window.
+     - minor
+     - Cf is 17.7 um square, 0.640 pF drawn and 0.669 pF extracted, so both views lie inside the window. In stage1 the same term adds 230.4 fF (4.5%) across C1, CMFB1's integrator, and deleting it changes pm_cm1 by nothing and the clearance by 0.1 degree at most (stage1 layout, section on extraction).
+     - The gain bench of the sign-off run gives 39.39 kHz at tt, extracted, and 40.99 kHz with the coupling across each Cf deleted from copies of its decks, both inside 35 kHz to 50 kHz. The pending row bandwidth is removed.
+
+D6 (the cut pair when chop_en falls in phase B) is met by the datasheet and the logic bench, which are not built yet and stand in signoff/pending.

@@ -44,26 +44,26 @@ Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, and the curves.
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures and the curves as they stood with the earlier Cf of 19 um square, and has not been rerun since (signoff/pending).
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 87.12 dB | fast, sample 4 | extracted |
-| CMRR stretch | at least 90 dB | 87.12 dB (missed) | fast, sample 4 | extracted |
+| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 87.51 dB | fast, sample 4 | extracted |
+| CMRR stretch | at least 90 dB | 87.51 dB (missed) | fast, sample 4 | extracted |
 | offset sigma (stretch) | at most 0.5 mV | 0.370 mV | tt, 40 samples | extracted |
 | gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | extracted |
 | THD at 100 Hz, 10 mV peak | at most -60 dB | -79.66 dB | fast | extracted |
 | noise, 0.5 Hz to 100 Hz | at most 3 uVrms | 1.18 uVrms | tt | extracted |
-| wake-up to 0.1% | at most 100 us | 39.75 us | slow | extracted |
+| wake-up to 0.1% | at most 100 us | 34.85 us | slow | extracted |
 | supply current, active | at most 120 uA | 102.2 uA | tt, 27 C | extracted |
 | supply current, powered down | at most 100 nA | 0.33 nA | tt, 85 C | extracted |
 | channel gain, +10 mV and -10 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow | extracted |
 | duty-cycle settling error | at most 0.1% | 0.0003% | tt | extracted |
-| phase margin, differential loop | at least 45 deg | 124.8 deg | fast | extracted |
-| phase margin, first-stage cm loop | at least 45 deg | 118.2 deg | slow | extracted |
+| phase margin, differential loop | at least 45 deg | 132.4 deg | fast | extracted |
+| phase margin, first-stage cm loop | at least 45 deg | 118.3 deg | slow | extracted |
 | phase margin, second-stage cm loop | at least 45 deg | 97.0 deg | slow | extracted |
 | start-up after a 1 ms ramp | at most 100 us | 0 us | every corner | extracted |
-| model against transistors, gain at 100 Hz | at most 0.2 dB | below 0.0001 dB | every corner | model against extracted |
+| model against transistors, gain at 100 Hz | at most 0.2 dB | 0 dB as printed | every corner | model against extracted |
 
 Rows of the project's own:
 
@@ -71,29 +71,123 @@ Rows of the project's own:
 |---|---|---|---|---|
 | first-stage headroom | at least 50 mV | 170 mV | slow, PMOS fixed tail | stage1 schematic, the rest extracted |
 | first-stage cm loop, least clearance from -180 degrees while its gain is above one, 10 samples | at least 30 deg | 36.6 deg | slow, sample 1 | extracted |
-| recovery from a 30 mV overload stepped to 5 mV, 10 samples | at most 100 us | 53.85 us | slow, sample 1 | extracted |
-| outputs inside the rails through power-down | at least 0 mV | 1187 mV | slow | extracted |
-| the same at tt, 85 C | at least 0 mV | 1276 mV | tt, 85 C | extracted |
+| recovery from a 30 mV overload stepped to 5 mV, 10 samples | at most 100 us | 47.95 us | slow, sample 1 | extracted |
+| outputs inside the rails through power-down | at least 0 mV | 1193 mV | slow | extracted |
+| the same at tt, 85 C | at least 0 mV | 1285 mV | tt, 85 C | extracted |
 | stage1: first-stage gain at 100 Hz, in the channel (signoff/stage1.toml) | at least 54 dB | 54.75 dB | fast | stage1 extracted, the rest schematic |
 | rfb: gain set by the network with the bridge (signoff/rfb.toml) | 39.85 dB to 40.15 dB | 39.95 dB to 40.04 dB | fast, slow | rfb extracted |
 | model's own gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | model, parameters from extracted |
-| model's own wake-up to 0.1% | at most 100 us | 40.17 us | slow | model, parameters from extracted |
+| model's own wake-up to 0.1% | at most 100 us | 35.33 us | slow | model, parameters from extracted |
 
 The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
-The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast (`signoff sim signoff/dunlin_bridge.toml gain --corner tt,slow,fast`, extracted), inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um so that the chopped variant's square wave settles at 2.1 MHz. The rows of this table were met in the sign-off run with the earlier Cf of 19 um by 19 um and are not yet rerun as a whole; the runs of the rows that Cf moves are listed in the design-failure note "Chopped rows lost at the ends of the clock range". The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eight planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
 
 ## Chopped variant
 
-dunlin_bridge_chop is the same channel with its first stage chopped, for chips that need microvolt offset and no flicker noise at the bridge's frequencies. The input chopper sits between the summing nodes and the gates of the first stage, and the output chopper between the first stage's outputs and the second stage's gates. Both are one cell (chopper), four transmission gates of 20/0.5 devices, driven by the same two non-overlapping phases. They pass straight in phase A and cross in phase B, so the loop keeps its polarity in both phases. CMFB1 senses the first stage's outputs ahead of the output chopper, so its loop stays closed through the dead cycle. The plain macro is unchanged.
+dunlin_bridge_chop is the same channel with its first stage chopped, for chips that need microvolt offset and no flicker noise at the bridge's frequencies. The input chopper sits between the summing nodes and the gates of the first stage, and the output chopper between the first stage's outputs and the second stage's gates. Both are one cell (chopper), four transmission gates of 20/0.5 devices, driven by the same two non-overlapping phases. They pass straight in phase A and cross in phase B, so the loop keeps its polarity in both phases. CMFB1 senses the first stage's outputs ahead of the output chopper, so its loop stays closed through the dead cycle, when the open output chopper takes Cc off the stage-1 outputs. A leaf of its own, o1cap, then holds that loop stable with 5 pF in series with 50 kohm from each stage-1 output to avdd. The plain macro is unchanged apart from Cf, which both share.
 
 ```
  inp --Rin--(sump)--[chop in]--(g1p/g1n)-- stage1 --(o1p/o1n)--[chop out]--(g2p/g2n)-- stage2 --+--> outp/outn
+             |                                          |                                       |
+             |                                o1cap (5 pF + 50 kohm to avdd)                    |
              +-----------------------------Rf || Cf (rfb)---------------------------------------+
  clk --> chop_ctrl (dvdd, Icarus through d_cosim) --> lshift x2 (pd holds phase A) --> both choppers
 ```
 
-chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena and chop_en pass two flip-flops each, and while either is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the next phase change. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current, and pd forces phase A on and phase B off whatever their latches hold.
+chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena and chop_en pass two flip-flops each, and while either is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the next phase change. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current. Each ends in a non-overlap stage whose pin fall_late picks the edge that waits, so that every switch turns off at once and turns on about 3 ns later, also where both phases change on one edge (reset or power-down in phase B). pd forces phase A on and phase B off whatever the latches hold, and resets the latches to phase A. A keeper makes phase A the state that a latch holds with both inputs low, so that with dvdd off and ena high the choppers sit in phase A. A latch that holds phase B when dvdd falls with ena high stays in phase B, unchopped at its normal current, until ena next falls.
+
+| div[1:0] | N | clk | f_chop | half-period |
+|---|---|---|---|---|
+| 1 | 93 | 1.9 MHz to 2.1 MHz | 10.2 kHz to 11.3 kHz | 48.9 us to 44.3 us |
+
+div = 1 is the only setting offered, because only it has runs of chop_gain, chop_offset and chop_wakeup, listed below. chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, which keep the half-period near 48 us with clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them. No power of two serves both ends of the clock range. The first pair after ena rises must end within 100 us at 1.9 MHz, which limits N to 94, and at 2.1 MHz the ADC's window opens 0.75 N - 1 cycles after a phase change (32.7 us with N = 93), by which time the output's square wave must have settled. That settling sets the closed-loop bandwidth at 29.7 kHz or more at slow, through Cf (design-failure note "Chopped rows lost at the ends of the clock range").
+
+| bench | corners | clk | worst figure | run |
+|---|---|---|---|---|
+| chop_gain | tt, slow, fast | 2 MHz | 39.91 dB to 40.02 dB (fast, slow) | sign-off run |
+| chop_gain | tt, slow, fast | 1.9 MHz, 2.1 MHz | 39.91 dB to 40.02 dB (fast, slow) at both | `signoff sim signoff/dunlin_bridge.toml chop_gain --corner tt,slow,fast --at fclk=1.9e6,2.1e6` |
+| chop_offset | tt, slow, fast, 10 samples each | 2 MHz, 2.1 MHz | offset sigma 8.01 uV (fast), square wave settled in 29.05 us at 2 MHz and 28.67 us at 2.1 MHz (slow) | sign-off run |
+| chop_offset | tt, slow, fast, 10 samples each | 1.9 MHz | offset sigma 8.01 uV (fast), square wave settled in 29.31 us (slow) | `signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6` |
+| chop_wakeup | tt, slow, fast, 10 samples each | 1.9 MHz, 2 MHz, 2.1 MHz | 98.82 us, 93.88 us and 89.41 us, every corner and sample | sign-off run |
+
+The sign-off run is `signoff run signoff/dunlin_bridge.toml`. Every run has stage1 and rfb extracted and the other leaves as netlisted. The chopped benches take the clock from the parameter fclk (2 MHz unless a row sets it, for example `at = {fclk = 1.9e6}`) and print it as clock_mhz.
+
+| port | direction | description |
+|---|---|---|
+| avdd | supply | 3.0 V to 3.6 V |
+| avss | ground | |
+| ena | input | high enables, low powers down; 1.8 V or 3.3 V logic |
+| inp, inn | input | bridge outputs, common mode avdd/2 |
+| outp, outn | output | differential output, common mode avdd/2, 2 pF each |
+
+The subcircuit is `.subckt dunlin_bridge avdd avss ena inp inn outp outn`. In power-down the outputs are not driven and rest near the bridge's common mode through Rf.
+
+## Layout
+
+The first stage with CMFB1 (stage1) and the feedback network (rfb) are drawn in Magic by one Tcl script each in layout/, from the kit's own device generators. The input pairs and the CMFB1 sense quad are interdigitated in common-centroid order with dummy fingers, and the Rin and Rf units of both halves are interleaved in one row with dummies at both ends. doc/stage1_layout.rst and doc/rfb_layout.rst describe both cells, and the pictures doc/stage1_layout.png and doc/rfb_layout.png are made from the built GDS by doc/plot_layout.py (`make plots`).
+
+| cell | area | wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| stage1 | 39414 um2 | 2039 fF | clean (KLayout deck and Magic) | match |
+| rfb | 56316 um2 | 798 fF | clean (KLayout deck and Magic) | match |
+
+Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb.toml) with one row on that block, and both end SIGNOFF PASS in `signoff run signoff/stage1.toml` and `signoff run signoff/rfb.toml`. The planted layout fault tests/faults/stage1_finger_swap.patch wires one finger of M1 into the M2 half, and stage1's LVS refuses it.
+
+## Results
+
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures and the curves as they stood with the earlier Cf of 19 um square, and has not been rerun since (signoff/pending).
+
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 87.51 dB | fast, sample 4 | extracted |
+| CMRR stretch | at least 90 dB | 87.51 dB (missed) | fast, sample 4 | extracted |
+| offset sigma (stretch) | at most 0.5 mV | 0.370 mV | tt, 40 samples | extracted |
+| gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | extracted |
+| THD at 100 Hz, 10 mV peak | at most -60 dB | -79.66 dB | fast | extracted |
+| noise, 0.5 Hz to 100 Hz | at most 3 uVrms | 1.18 uVrms | tt | extracted |
+| wake-up to 0.1% | at most 100 us | 34.85 us | slow | extracted |
+| supply current, active | at most 120 uA | 102.2 uA | tt, 27 C | extracted |
+| supply current, powered down | at most 100 nA | 0.33 nA | tt, 85 C | extracted |
+| channel gain, +10 mV and -10 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow | extracted |
+| duty-cycle settling error | at most 0.1% | 0.0003% | tt | extracted |
+| phase margin, differential loop | at least 45 deg | 132.4 deg | fast | extracted |
+| phase margin, first-stage cm loop | at least 45 deg | 118.3 deg | slow | extracted |
+| phase margin, second-stage cm loop | at least 45 deg | 97.0 deg | slow | extracted |
+| start-up after a 1 ms ramp | at most 100 us | 0 us | every corner | extracted |
+| model against transistors, gain at 100 Hz | at most 0.2 dB | 0 dB as printed | every corner | model against extracted |
+
+Rows of the project's own:
+
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| first-stage headroom | at least 50 mV | 170 mV | slow, PMOS fixed tail | stage1 schematic, the rest extracted |
+| first-stage cm loop, least clearance from -180 degrees while its gain is above one, 10 samples | at least 30 deg | 36.6 deg | slow, sample 1 | extracted |
+| recovery from a 30 mV overload stepped to 5 mV, 10 samples | at most 100 us | 47.95 us | slow, sample 1 | extracted |
+| outputs inside the rails through power-down | at least 0 mV | 1193 mV | slow | extracted |
+| the same at tt, 85 C | at least 0 mV | 1285 mV | tt, 85 C | extracted |
+| stage1: first-stage gain at 100 Hz, in the channel (signoff/stage1.toml) | at least 54 dB | 54.75 dB | fast | stage1 extracted, the rest schematic |
+| rfb: gain set by the network with the bridge (signoff/rfb.toml) | 39.85 dB to 40.15 dB | 39.95 dB to 40.04 dB | fast, slow | rfb extracted |
+| model's own gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | model, parameters from extracted |
+| model's own wake-up to 0.1% | at most 100 us | 35.33 us | slow | model, parameters from extracted |
+
+The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
+
+The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+
+## Chopped variant
+
+dunlin_bridge_chop is the same channel with its first stage chopped, for chips that need microvolt offset and no flicker noise at the bridge's frequencies. The input chopper sits between the summing nodes and the gates of the first stage, and the output chopper between the first stage's outputs and the second stage's gates. Both are one cell (chopper), four transmission gates of 20/0.5 devices, driven by the same two non-overlapping phases. They pass straight in phase A and cross in phase B, so the loop keeps its polarity in both phases. CMFB1 senses the first stage's outputs ahead of the output chopper, so its loop stays closed through the dead cycle, when the open output chopper takes Cc off the stage-1 outputs. A leaf of its own, o1cap, then holds that loop stable with 5 pF in series with 50 kohm from each stage-1 output to avdd. The plain macro is unchanged apart from Cf, which both share.
+
+```
+ inp --Rin--(sump)--[chop in]--(g1p/g1n)-- stage1 --(o1p/o1n)--[chop out]--(g2p/g2n)-- stage2 --+--> outp/outn
+             |                                          |                                       |
+             |                                o1cap (5 pF + 50 kohm to avdd)                    |
+             +-----------------------------Rf || Cf (rfb)---------------------------------------+
+ clk --> chop_ctrl (dvdd, Icarus through d_cosim) --> lshift x2 (pd holds phase A) --> both choppers
+```
+
+chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena and chop_en pass two flip-flops each, and while either is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the next phase change. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current. Each ends in a non-overlap stage whose pin fall_late picks the edge that waits, so that every switch turns off at once and turns on about 3 ns later, also where both phases change on one edge (reset or power-down in phase B). pd forces phase A on and phase B off whatever the latches hold, and resets the latches to phase A. A keeper makes phase A the state that a latch holds with both inputs low, so that with dvdd off and ena high the choppers sit in phase A. A latch that holds phase B when dvdd falls with ena high stays in phase B, unchopped at its normal current, until ena next falls.
 
 | div[1:0] | N | clk | f_chop | half-period |
 |---|---|---|---|---|
@@ -124,29 +218,38 @@ The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp ou
 
 Every chopped transient runs chop_ctrl in Icarus through d_cosim, behind adc_bridge and dac_bridge models at dvdd levels with 2 ns edges and 1 kohm on every logic output (netlist/chop_logic.spice), with clk from a source with 5 ns edges through 1 kohm. ac and .noise cannot clock the logic, so chop_cmrr, chop_loops and chop_noise hold its four phase outputs from dvdd-level sources through the same 1 kohm, once in each phase, and compute the chopped figure from the two. The noise figures are estimates from .noise, made by benches/measure.tcl, which moves the first stage's density to the odd multiples of f_chop and folds the aliases that the ADC's sampling brings into the band.
 
-The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml`, with stage1 and rfb extracted from their layouts and the other leaves, chopper and lshift among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
+The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml`, with stage1 and rfb extracted from their layouts and the other leaves, chopper, lshift and o1cap among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. The clock is 2 MHz unless the row names another. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| gain from the pair averages, +5 mV then -5 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow |
-| residual offset of the pair averages, sigma of 10 samples | at most 10 uV | 7.15 uV | fast (5.49 uV at tt) |
-| square wave's settling to 0.5 mV after each phase change | at most 36 us | 32.55 us | slow, sample 2 |
-| CMRR at 50 Hz, mean of phase A and phase B, least of 10 samples | at least 90 dB | 91.42 dB | fast, sample 1 |
+| gain from the pair averages, +5 mV then -5 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow |
+| residual offset of the pair averages, sigma of 10 samples | at most 10 uV | 8.01 uV | fast (6.30 uV at tt) |
+| square wave's settling to 0.5 mV after each phase change | at most 34.3 us (the window's opening at 2 MHz) | 29.05 us | slow, sample 1 |
+| the same at 2.1 MHz | at most 32.7 us (the window's opening at 2.1 MHz) | 28.67 us | slow, sample 1 |
+| CMRR at 50 Hz, mean of phase A and phase B, least of 10 samples | at least 90 dB | 93.17 dB | fast, sample 1 |
 | noise 0.5 Hz to 100 Hz, continuous-time (estimate) | at most 0.45 uVrms | 0.432 uVrms | tt |
-| the same as the ADC's quarter windows see it (estimate) | at most 0.75 uVrms | 0.691 uVrms | tt |
-| wake-up to the first pair within 0.1% of the final pair | at most 100 us | 96.50 us | every corner and sample |
-| phases while powered down, latches started in phase B | at most 50 mV from phase A | 0.0006 mV | fast |
+| the same as the ADC's quarter windows see it (estimate) | at most 0.75 uVrms | 0.706 uVrms | tt |
+| the same at 1.9 MHz, where the band folds most (estimate) | at most 0.75 uVrms | 0.713 uVrms | tt |
+| wake-up to the first pair within 0.1% of the final pair | at most 100 us | 93.88 us | every corner and sample |
+| the same at 1.9 MHz | at most 100 us | 98.82 us | every corner and sample |
+| the same at 2.1 MHz | at most 100 us | 89.41 us | every corner and sample |
+| phases while powered down, latches started in phase B | at most 50 mV from phase A | 0.0003 mV | fast |
+| phases with dvdd at 0 V and ena high, latches started at mid-rail | at most 50 mV from phase A | 0.0003 mV | fast |
+| supply current in that state | at most 120 uA | 102.17 uA | tt, 27 C |
+| the shifters' share of it | at most 1 uA | 0.0124 uA | slow |
 | supply current while chopping | at most 120 uA | 102.19 uA | tt, 27 C |
-| supply current powered down, clock running | at most 100 nA | 0.75 nA | tt, 85 C |
-| phase margin, differential loop, worse phase | at least 45 deg | 124.4 deg | fast |
-| phase margin, first-stage cm loop, worse phase | at least 45 deg | 127.0 deg | slow |
-| phase margin, second-stage cm loop, worse phase | at least 45 deg | 95.3 deg | slow |
-| first-stage cm loop's clearance from -180 degrees | at least 30 deg | 43.6 deg | slow |
-| gap between the phases at avdd levels | at least 250 ns | 497.5 ns | slow |
+| supply current powered down, clock running | at most 100 nA | 1.53 nA | tt, 85 C |
+| phase margin, differential loop, worse of phases A and B | at least 45 deg | 133.1 deg | fast |
+| phase margin, first-stage cm loop, worst of phases A and B and the dead cycle | at least 45 deg | 54.0 deg | fast, dead cycle |
+| phase margin, second-stage cm loop, worst of the three | at least 45 deg | 93.8 deg | slow |
+| first-stage cm loop's clearance from -180 degrees, worst of the three | at least 30 deg | 43.5 deg | slow |
+| stage-1 outputs' common mode with clk stopped 20 us in a dead cycle | at most 50 mV | 0.95 mV | tt |
+| gap between the phases at avdd levels through the dead cycle | at least 250 ns | 503.06 ns | fast |
+| gap between the phases where both change on one edge | at least 1 ns | 3.06 ns | fast |
 | input chopper's on-resistance at 1.6 V | at most 1.5 kohm | 0.611 kohm | slow |
 | share of a path's current through the other phase's switch | at most 0.1% | 0.0005% | fast |
 
-With one ADC sample per half-period in place of the quarter window the noise estimate is 0.940 uVrms at tt. The glitch that the dead cycle leaves grows with the output (about -4.4 mV at 0.5 V) and settles within 0.5 mV in at most 13.9 us, at slow (chop_gain.step_settle_us, printed). The level shifters also flip at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V, with a 2.44 ns delay and a 497.96 ns gap (`signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high`). The planted fault tests/faults/chopper_gate_phase.patch wires the gate of one crossed pfet of the chopper to phase_a_b, and the chopper_isolation row reads 11.04% at tt. The chopper and lshift are not drawn yet, and the parts of the chopped variant still to be built are listed in signoff/pending.
+With one ADC sample per half-period in place of the quarter window the noise estimate is 0.976 uVrms at tt. The glitch that the dead cycle leaves grows with the output and o1cap's load, and the halves of chop_gain, with the output near 0.5 V, settle within 0.5 mV of their window's mean in at most 16.45 us (slow, chop_gain.step_settle_us, printed). The first pair after a 20 us stop of clk in a dead cycle is within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (`signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high`, run before o1cap was sized, which the shifters do not drive). A latch that holds phase B when dvdd falls with ena high keeps phase B at the macro's normal current until ena next falls (chop_dvdd_off prints held_b_error_mv and after_pd_error_mv). The planted faults of the chopped variant are chopper_gate_phase (the chopper_isolation row reads 19.18% at slow), o1cap_plate_size (chop_stability_cm1 23.8 deg at fast), o1cap_left_out (chop_stop_o1_cm 542 mV at fast) and lshift_fall_late_tie (lshift_break -0.71 ns at fast). The chopper, lshift and o1cap are not drawn yet, and the parts of the chopped variant still to be built are listed in signoff/pending.
 
 ## Model
 
@@ -155,11 +258,11 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
 | figure | tt | slow | fast |
 |---|---|---|---|
 | gain at 100 Hz | 39.974 / 39.974 dB | 40.015 / 40.015 dB | 39.912 / 39.912 dB |
-| bandwidth | 33.93 / 34.65 kHz | 26.86 / 27.10 kHz | 43.88 / 45.31 kHz |
+| bandwidth | 38.66 / 39.39 kHz | 30.42 / 30.62 kHz | 50.23 / 51.84 kHz |
 | noise, 0.5 Hz to 100 Hz | 1.21 / 1.18 uVrms | 1.14 / 1.12 uVrms | 1.29 / 1.26 uVrms |
-| wake-up to 0.1% | 31.69 / 30.98 us | 40.17 / 39.75 us | 24.43 / 23.74 us |
+| wake-up to 0.1% | 27.69 / 26.98 us | 35.33 / 34.85 us | 21.21 / 20.53 us |
 
-Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 104.89 us at slow and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
+Records too long for CI run on the model with the tt parameters of the model bench. The two below were made with the earlier Cf of 19 um square and have not been rerun. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 100.29 us at slow in the faults check of the sign-off run (104.89 us before Cf became 17.7 um square) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
 
 ## Use
 
@@ -181,7 +284,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | folder | contents |
 |---|---|
-| cells/ | the seven xschem leaves (enable, bias, stage1, stage2, rfb, and chopper and lshift for the chopped variant); rfb.sch is generated by rfb_gen.tcl |
+| cells/ | the eight xschem leaves (enable, bias, stage1, stage2, rfb, and chopper, lshift and o1cap for the chopped variant); rfb.sch is generated by rfb_gen.tcl |
 | rtl/ | chop_ctrl, the chopped variant's logic, in SystemVerilog |
 | layout/ | the Magic scripts that draw stage1 and rfb |
 | netlist/ | both macros in SPICE, each with the loop-break points of its core, and the d_cosim subcircuit of chop_ctrl |
