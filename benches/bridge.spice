@@ -65,16 +65,21 @@ rtie drive out 1k
 .param fclk = 2e6
 .param chop_count = 93
 
-* the chip's digital side of a chopped run: the clock at fclk, chop_en high and the div pins tied,
-* N = chop_count unless div0 is given low. rst_n rises a quarter period after a rising edge of
-* clk, because an edge within a few ns of clk's can stop the co-simulation
-.subckt chip_digital clk rst_n chop_en div0 div1 level=1.8 div0_level=1.8 div1_level=0
-xclock clk chip_clock level={level} period={1/fclk}
+* the chip's digital side of a chopped run apart from the clock: chop_en high and the div pins
+* tied, N = chop_count unless div0 is given low. rst_n rises a quarter period after a rising
+* edge of clk, because an edge within a few ns of clk's can stop the co-simulation
+.subckt chip_controls rst_n chop_en div0 div1 level=1.8 div0_level=1.8 div1_level=0
 vreset reset_drive 0 pwl(0 0 {2.25/fclk} 0 {2.25/fclk+5n} {level})
 rreset reset_drive rst_n 1k
 xchop chop_en logic_tie level={level}
 xdiv0 div0 logic_tie level={div0_level}
 xdiv1 div1 logic_tie level={div1_level}
+.ends chip_controls
+
+* the same with the clock at fclk
+.subckt chip_digital clk rst_n chop_en div0 div1 level=1.8 div0_level=1.8 div1_level=0
+xclock clk chip_clock level={level} period={1/fclk}
+xcontrols rst_n chop_en div0 div1 chip_controls level={level} div0_level={div0_level} div1_level={div1_level}
 .ends chip_digital
 
 * the logic's four phase outputs held static where an analysis cannot clock (ac, noise),

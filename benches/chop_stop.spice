@@ -20,11 +20,7 @@ xena ena ena_on level={dvdd}
 
 * the chip's digital side as chip_digital gives it, with the stopped clock
 xclock clk stopped_clock level={dvdd} period={period} stop={t_stop} restart={t_restart}
-vreset reset_drive 0 pwl(0 0 {2.25*period} 0 {2.25*period+5n} {dvdd})
-rreset reset_drive rst_n 1k
-xchop chop_en logic_tie level={dvdd}
-xdiv0 div0 logic_tie level={dvdd}
-xdiv1 div1 logic_tie level=0
+xcontrols rst_n chop_en div0 div1 chip_controls level={dvdd} div0_level={dvdd}
 
 * no tone, so that the two pairs differ only by what the stop left
 vcontrol ctl 0 dc {5m/vdd}
