@@ -63,7 +63,7 @@ test:
 	tclsh tests/model_test.tcl
 	tclsh tests/model_bench_test.tcl
 	tclsh tests/curves_test.tcl
-	tclsh tests/chop_ctrl_test.tcl
+	tclsh tests/logic_test.tcl
 	tclsh tests/chop_logic_test.tcl
 
 clean:

@@ -25,16 +25,19 @@ module chop_ctrl (
       reset_sync_n <= reset_meta;
     end
 
-  // ena and chop_en synchronisers
+  // ena, chop_en and div synchronisers
   logic ena_meta, chop_en_meta, ena_sync, chop_en_sync;
+  logic [1:0] div_meta, div_sync;
 
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
       ena_meta <= 1'b0;
       chop_en_meta <= 1'b0;
+      div_meta <= 2'd1;
     end else begin
       ena_meta <= ena;
       chop_en_meta <= chop_en;
+      div_meta <= div;
     end
 
   // the second stage takes the falling edge, so that a fall of ena or chop_en during phase B
@@ -44,9 +47,11 @@ module chop_ctrl (
     if (!reset_sync_n) begin
       ena_sync <= 1'b0;
       chop_en_sync <= 1'b0;
+      div_sync <= 2'd1;
     end else begin
       ena_sync <= ena_meta;
       chop_en_sync <= chop_en_meta;
+      div_sync <= div_meta;
     end
 
   logic run;
@@ -68,7 +73,7 @@ module chop_ctrl (
   logic [8:0] count, count_last;
 
   always_comb
-    case (div)
+    case (div_sync)
       2'd0: count_last = 9'd45;
       2'd1: count_last = 9'd92;
       2'd2: count_last = 9'd185;

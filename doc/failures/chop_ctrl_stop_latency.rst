@@ -1,7 +1,7 @@
 Phase A held one edge late after a stop
 =======================================
 
-With both stages of the ena and chop_en synchronisers on the rising edge of clk, chop_ctrl reaches held phase A at the fourth rising edge after chop_en falls during phase B, one edge after clk may stop. In tests/chop_ctrl_test.sv the checks stop_in_phase_b and clock_stop fail for that form, and so do first_phase_a, clock_gate and reset_in_phase_b, whose edge counts follow the synchroniser's latency.
+With both stages of the ena and chop_en synchronisers on the rising edge of clk, chop_ctrl reaches held phase A at the fourth rising edge after chop_en falls during phase B, one edge after clk may stop. In the logic bench (benches/logic_tb.sv) the checks stop_in_phase_b and clock_stop fail for that form, and so do first_phase_a, clock_gate and reset_in_phase_b, whose edge counts follow the synchroniser's latency.
 
 Cause. The first edge loads the first stage and the second edge the second, so the phase registers can act only at the third edge. That edge starts the dead cycle, and phase A follows at the fourth.
 

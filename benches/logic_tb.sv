@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-module chop_ctrl_test;
+module logic_tb;
 
   localparam real PERIOD = 500.0;
 
@@ -13,7 +13,7 @@ module chop_ctrl_test;
   // checks and their counts
   localparam integer OVERLAP = 0, COMPLEMENTS = 1, UNKNOWN = 2, DEAD_TIME = 3, CHOP_PHASE = 4,
     HALF_PERIOD = 5, FIRST_PHASE_A = 6, HOLD = 7, CLOCK_GATE = 8, STOP_IN_B = 9, CLOCK_STOP = 10,
-    RESET_IN_B = 11, DIV_CHANGE = 12, CHECKS = 13;
+    RESET_IN_B = 11, DIV_CHANGE = 12, CUT_HALF = 13, RESTART = 14, DEAD_STOP = 15, CHECKS = 16;
 
   string names [0:CHECKS-1];
   integer checked [0:CHECKS-1];
@@ -34,6 +34,9 @@ module chop_ctrl_test;
     names[CLOCK_STOP] = "clock_stop";
     names[RESET_IN_B] = "reset_in_phase_b";
     names[DIV_CHANGE] = "div_change";
+    names[CUT_HALF] = "cut_half";
+    names[RESTART] = "restart";
+    names[DEAD_STOP] = "clock_stop_in_dead_cycle";
     for (int i = 0; i < CHECKS; i++) begin
       checked[i] = 0;
       missed[i] = 0;
@@ -259,6 +262,7 @@ module chop_ctrl_test;
       edges(4);
       start_and_time(1'b0, "before a fall in phase B");
       wait (phase_b === 1'b1);
+      clear_lengths();
       edges(10);
       #((stop_case < 2 ? 0.7 : 0.2) * PERIOD);
       if (input_index == 0)
@@ -274,6 +278,12 @@ module chop_ctrl_test;
         $sformatf("second edge: phase_a %b phase_b %b chop_phase %b, a dead cycle expected", phase_a, phase_b, chop_phase));
       @(posedge clk);
       expect_held(STOP_IN_B, input_index == 0 ? "ena fell in phase B" : "chop_en fell in phase B");
+
+      // the cut half is marked only by chop_phase falling with phase B, after the dead cycle
+      // ahead of it and twelve cycles of phase B
+      check(CUT_HALF, half_lengths.size() == 1 && half_lengths[0] == 13,
+        $sformatf("%s fell 10 cycles into phase B: chop_phase high for %s cycles, 13 expected, N = %0d",
+          input_index == 0 ? "ena" : "chop_en", listed_half_lengths(), half(div)));
       expect_quiet(3 * half(div), input_index == 0 ? "ena low" : "chop_en low");
       ena = 1'b1;
       chop_en = 1'b1;
@@ -311,6 +321,88 @@ module chop_ctrl_test;
         clock_on = 1'b1;
         expect_quiet(5, "clock restarted");
       end
+    end
+
+    // ena or chop_en low for one to four cycles from every count of a pair, so that the rise
+    // lands at every count, in the dead cycle and in held phase A
+    div = 2'd0;
+    for (position = 0; position < 2 * half(div); position++) begin
+      for (int gap = 1; gap <= 4; gap++) begin
+        input_index = (position + gap) % 2;
+        chop_en = 1'b0;
+        ena = 1'b1;
+        edges(4);
+        start_and_time(1'b0, "before a restart");
+        wait (phase_b === 1'b1);
+        wait (phase_a === 1'b1);
+        edges(position);
+        #(0.3 * PERIOD);
+        if (input_index == 0)
+          ena = 1'b0;
+        else
+          chop_en = 1'b0;
+        edges(gap);
+        #(0.3 * PERIOD);
+        ena = 1'b1;
+        chop_en = 1'b1;
+
+        // chop_phase must next rise within N + 2 edges of the rise, and the halves after that
+        // are full; a rise in the dead cycle ahead of phase B leaves chop_phase high for that
+        // cycle alone, a cut half of no length
+        start_edges = 0;
+        ok = chop_phase === 1'b0;
+        while (start_edges < 1000) begin
+          @(posedge clk);
+          #1;
+          start_edges++;
+          if (chop_phase === 1'b0)
+            ok = 1'b1;
+          else if (ok && chop_phase === 1'b1)
+            break;
+        end
+        clear_lengths();
+        edges(3 * half(div) + 2);
+        ok = start_edges <= half(div) + 2 && half_lengths.size() >= 3;
+        for (int i = 1; i < half_lengths.size(); i++)
+          ok = ok && half_lengths[i] == half(div);
+        check(RESTART, ok, $sformatf("%s low for %0d cycles from %0d cycles into the pair: chop_phase rose %0d edges after the rise, then half-periods %s",
+          input_index == 0 ? "ena" : "chop_en", gap, position, start_edges, listed_half_lengths()));
+      end
+    end
+
+    // clk stopped high and low in the dead cycle after each phase, then restarted
+    div = 2'd0;
+    chop_en = 1'b0;
+    ena = 1'b1;
+    edges(4);
+    start_and_time(1'b0, "before a stop in a dead cycle");
+    for (int stop_case = 0; stop_case < 4; stop_case++) begin
+      logic [4:0] held_outputs;
+      if (stop_case % 2 == 0) begin
+        wait (phase_a === 1'b1);
+        wait (phase_a === 1'b0);
+      end else begin
+        wait (phase_b === 1'b1);
+        wait (phase_b === 1'b0);
+      end
+      clear_lengths();
+      if (stop_case >= 2)
+        @(negedge clk);
+      clock_on = 1'b0;
+      #1;
+      held_outputs = {phase_a, phase_a_n, phase_b, phase_b_n, chop_phase};
+      start_edges = gated_edges;
+      #(40 * PERIOD);
+      check(DEAD_STOP, {phase_a, phase_a_n, phase_b, phase_b_n, chop_phase} === held_outputs && !phase_a && !phase_b
+        && gated_edges == start_edges,
+        $sformatf("clock stopped %s after phase %s: outputs %b, then %b, %0d gated edges", stop_case >= 2 ? "low" : "high",
+          stop_case % 2 ? "B" : "A", held_outputs, {phase_a, phase_a_n, phase_b, phase_b_n, chop_phase}, gated_edges - start_edges));
+      clock_on = 1'b1;
+      edges(2 * half(div) + 2);
+      ok = half_lengths.size() >= 2;
+      for (int i = 0; i < half_lengths.size(); i++)
+        ok = ok && half_lengths[i] == half(div);
+      check(DEAD_STOP, ok, $sformatf("after the stop: half-periods %s, N = %0d", listed_half_lengths(), half(div)));
     end
 
     // reset during phase B, with the clock running and with it stopped
@@ -400,7 +492,7 @@ module chop_ctrl_test;
     end
     $display("failures = %0d", failures);
     if (failures > 0)
-      $fatal(1, "chop_ctrl_test: %0d failed", failures);
+      $fatal(1, "logic_tb: %0d failed", failures);
     $finish;
   endtask
 
@@ -408,7 +500,7 @@ module chop_ctrl_test;
     #(100.0e6);
     $display("FAIL  timeout: the testbench did not finish");
     $display("failures = 1");
-    $fatal(1, "chop_ctrl_test: timeout");
+    $fatal(1, "logic_tb: timeout");
   end
 
 endmodule
