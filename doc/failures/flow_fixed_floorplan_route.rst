@@ -1,5 +1,5 @@
-Routing violations in a fixed small core
-========================================
+Routing violations with a fixed floorplan
+=========================================
 
 The first configuration of the stock flow fixed the die at 80 um by 80 um and the core at 60 um by 60 um with a placement density of 0.5. Detailed routing of chop_ctrl then began with 29 violations in its first pass (met1 shorts and spacing, a few on met2) and still had 2 after the fifth pass over stubborn tiles, where the run was stopped. That run was made with the configuration as it stood before flow/config.mk was committed, with the flow's make target finish in build/flow.
 
