@@ -473,6 +473,30 @@ module logic_tb;
     ok = half_lengths.size() >= 3 && half_lengths[1] == 46 && half_lengths[2] == 93;
     check(DIV_CHANGE, ok, $sformatf("change in a dead cycle: half-periods %s, expected 46 then 93 after the first", listed_half_lengths()));
 
+    // div from 0 to 1 at every count of a pair. A half's count is loaded at the dead edge that
+    // starts it, two edges after the change at the earliest, so a change in the last cycle
+    // before a dead edge, or in the dead cycle itself, leaves one more half of 46
+    for (position = 0; position < 2 * half(2'd0); position++) begin
+      div = 2'd0;
+      chop_en = 1'b0;
+      ena = 1'b1;
+      edges(4);
+      start_and_time(1'b0, "before a change of div");
+      wait (phase_b === 1'b1);
+      wait (phase_a === 1'b1);
+      edges(position);
+      #(0.3 * PERIOD);
+      div = 2'd1;
+      clear_lengths();
+      edges(2 * half(2'd1) + 2 * half(2'd0) + 5);
+      ok = half_lengths.size() >= 3 && half_lengths[0] == half(2'd0) && half_lengths[2] == half(2'd1);
+      if (position % half(2'd0) >= half(2'd0) - 2)
+        ok = ok && half_lengths[1] == half(2'd0);
+      else
+        ok = ok && half_lengths[1] == half(2'd1);
+      check(DIV_CHANGE, ok, $sformatf("div 0 to 1 at %0d cycles into the pair: half-periods %s", position, listed_half_lengths()));
+    end
+
     report();
   end
 
@@ -497,7 +521,7 @@ module logic_tb;
   endtask
 
   initial begin
-    #(100.0e6);
+    #(300.0e6);
     $display("FAIL  timeout: the testbench did not finish");
     $display("failures = 1");
     $fatal(1, "logic_tb: timeout");
