@@ -64,6 +64,7 @@ test:
 	tclsh tests/model_bench_test.tcl
 	tclsh tests/curves_test.tcl
 	tclsh tests/logic_test.tcl
+	tclsh tests/flow_reports_test.tcl
 	tclsh tests/chop_logic_test.tcl
 
 clean:

@@ -11,6 +11,7 @@ set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
 set liberty [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib]
 set models [file join $pdk sky130A libs.ref sky130_fd_sc_hd verilog]
+source [file join $root benches flow_reports.tcl]
 
 proc stop {message} {
     puts stderr "flow: $message"
@@ -50,12 +51,9 @@ foreach name {6_final.odb 6_final.spef 6_final.v} {
 }
 
 # violations left by the detailed router's last pass
-set route_log [read_text [file join $logs 5_2_route.log]]
-set counts [regexp -all -inline -line {Number of violations = (\d+)\.} $route_log]
-if {[llength $counts] == 0} {
-    stop "the routing log gives no count of violations"
+if {[catch {route_violations [read_text [file join $logs 5_2_route.log]]} route_violations]} {
+    stop $route_violations
 }
-set route_violations [lindex $counts end]
 
 # setup and hold at slow and fast, derated by the sdc
 set env(RESULTS) $results
@@ -67,30 +65,8 @@ set timing_log [file join $work timing.log]
 if {[catch {exec openroad -no_init -exit [file join $root flow timing.tcl] >$timing_log 2>@1}]} {
     stop "timing failed, see $timing_log"
 }
-set timing [read_text $timing_log]
-if {![regexp {check_setup begin\n(.*?)check_setup end} $timing -> problems]} {
-    stop "timing gives no check_setup, see $timing_log"
-}
-if {[string trim $problems] ne ""} {
-    stop "the constraints leave paths untimed: [string trim $problems]"
-}
-foreach corner {slow fast} {
-    foreach check {setup hold} {
-        set next [expr {$check eq "setup" ? "hold $corner" : ($corner eq "slow" ? "setup fast" : "slacks end")}]
-        if {![regexp "\n$check $corner\n(.*?)\n$next" $timing -> table]} {
-            stop "no $check slack at $corner, see $timing_log"
-        }
-        set values [regexp -all -inline -line {^\S.*?\s+(-?\d+\.\d+)$} $table]
-        if {[llength $values] == 0} {
-            stop "no $check slack at $corner, see $timing_log"
-        }
-        foreach {line value} $values {
-            if {![info exists worst($check)] || $value < $worst($check)} {
-                set worst($check) $value
-                set where($check) $corner
-            }
-        }
-    }
+if {[catch {worst_slacks [read_text $timing_log]} worst]} {
+    stop "$worst, see $timing_log"
 }
 
 # dvdd power at tt from the routed netlist's own activity, chopping at 2 MHz with div = 1
@@ -111,18 +87,17 @@ set power_log [file join $work power.log]
 if {[catch {exec openroad -no_init -exit [file join $root flow power.tcl] >$power_log 2>@1}]} {
     stop "power failed, see $power_log"
 }
-set power [read_text $power_log]
-if {![regexp -line {^Annotated (\d+) pin activities} $power -> annotated] || $annotated < 100} {
-    stop "the record annotated too few pins, see $power_log"
+if {[catch {total_power_uw [read_text $power_log]} power]} {
+    stop "$power, see $power_log"
 }
-if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $power -> total_w] || ![string is double -strict $total_w]} {
-    stop "no total power, see $power_log"
-}
+lassign $power power_uw annotated
 
-puts "worst setup at $where(setup), worst hold at $where(hold), power at tt over a record of $record_us us"
-puts "setup_slack_ns = $worst(setup)"
-puts "hold_slack_ns = $worst(hold)"
+lassign [dict get $worst setup] setup_slack setup_corner
+lassign [dict get $worst hold] hold_slack hold_corner
+puts "worst setup at $setup_corner, worst hold at $hold_corner, power at tt over a record of $record_us us"
+puts "setup_slack_ns = $setup_slack"
+puts "hold_slack_ns = $hold_slack"
 puts "route_violations = $route_violations"
-puts "dvdd_power_uw = [format %.3f [expr {$total_w * 1e6}]]"
+puts "dvdd_power_uw = [format %.3f $power_uw]"
 puts "power_pins_annotated = $annotated"
 puts "flow_minutes = [format %.1f [expr {([clock seconds] - $start) / 60.0}]]"

@@ -14,6 +14,5 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN = 0.1
 
-# about ninety cells
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
