@@ -1,5 +1,4 @@
-# readers of the flow's reports, for benches/flow.tcl and its tests; each raises an error on
-# input that it cannot read
+# each reader raises an error on input that it cannot read
 
 # violations after the detailed router's last pass
 proc route_violations {text} {
