@@ -105,6 +105,11 @@ if {[catch {
         [extract::column $stages open_imag] "open loop"] open_gain pole1 pole2
     set acd1 [extract::figure $stage_figures acd1 stages]
 
+    # first-stage offset, what the open loop's gain leaves across the stage-1 input removed
+    set offset_figures [simulate [file join $decks offset.spice] offset]
+    set vos1 [extract::input_offset [extract::figure $offset_figures out_dc offset] \
+        [extract::figure $offset_figures sum_dc offset] $open_gain]
+
     # feedback network, each branch at 100 Hz and the rf corner with cf
     simulate [file join $decks network.spice] network
     set network [extract::table [file join $run_dir network.dat]]
@@ -168,6 +173,7 @@ if {[catch {
         DB_CF [extract::check_range cf $cf 0.2e-12 2e-12] \
         DB_CSUM [extract::check_range csum $csum 0.5e-12 50e-12] \
         DB_ACD1 [extract::check_range acd1 $acd1 -0.1 0.1] \
+        DB_VOS1 [extract::check_range vos1 $vos1 -0.02 0.02] \
         DB_EN_WHITE [extract::check_range en_white $en_white 1e-9 1e-6] \
         DB_FC_HZ [extract::check_range fc_hz $fc 0 1e5] \
         DB_T_BIAS [extract::check_range t_bias $t_bias 0 100e-6] \
@@ -220,6 +226,7 @@ set printed [list \
     cf_pf [expr {$cf * 1e12}] \
     csum_pf [expr {$csum * 1e12}] \
     acd1 $acd1 \
+    vos1_uv [expr {$vos1 * 1e6}] \
     en_white_nv [expr {$en_white * 1e9}] \
     fc_hz $fc \
     t_bias_us [expr {$t_bias * 1e6}] \

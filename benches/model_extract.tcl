@@ -316,6 +316,20 @@ proc extract::rise_time {times values start final fraction what} {
     return [expr {max(0.0, $crossing - $start)}]
 }
 
+# input-referred offset of an amplifier whose loop holds its output at out with its input at
+# sum, for an open loop of gain (positive, both stages inverting)
+proc extract::input_offset {out sum gain} {
+    foreach {name value} [list out $out sum $sum gain $gain] {
+        if {![is_finite $value]} {
+            fail "offset: $name is '$value', not a finite number"
+        }
+    }
+    if {$gain <= 0} {
+        fail "offset: open-loop gain $gain is not positive"
+    }
+    return [expr {double($out) / $gain - $sum}]
+}
+
 # lowest and highest single output over both signs of the imbalance
 proc extract::rails {highs lows} {
     return [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]

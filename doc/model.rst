@@ -67,6 +67,17 @@ The input-referred noise is added to the unloaded bridge difference, half to eac
 
 The white part is a Gaussian sample each step with a variance of EN_WHITE^2/(2 STEP). The flicker part is a sum of first-order Gauss-Markov sections, three per decade from 1 mHz up to 100 kHz or the Nyquist frequency of the step, whichever is lower. Every section has the variance EN_WHITE^2 FC_HZ ln(10^(1/3)), which makes the sum follow 1/f within 1% from 0.1 Hz to 20 Hz at a 1 ms step, rising to 4% at 100 Hz from the sections near Nyquist. A section whose corner is far below the step rate is updated only every 2^n steps (at most 0.1 rad of its corner per update), which keeps the cost per step near that of one section. Every sample comes from $dist_normal on the model's own seed variable, which starts at SEED, so a record is repeated exactly.
 
+Offset and chopped mode
+-----------------------
+
+VOS1 is the first stage's input-referred offset. It adds to u, so that in the plain macro the output carries (1 + RF/(RIN + RSRC)) VOS1, the noise gain of the loop times the offset.
+
+With CHOPPED = 1 the model is dunlin_bridge_chop's channel, and the ports phase_a and phase_b are the two phases as the choppers see them after the level shifters. Both choppers pass straight in phase A (phase_a high, phase_b low) and cross in phase B (phase_a low, phase_b high). The signal keeps its sign through both crossings, so the model keeps its loop as in the plain macro and changes only the sign with which VOS1 and the input-referred noise enter: plus in phase A, minus in phase B. The output then carries a square wave of 2 (1 + RF/(RIN + RSRC)) VOS1 from peak to peak, which settles after each phase change with the channel's own poles, and the mean of a phase A and a phase B window cancels it.
+
+With both phases low both choppers are open. The stage-1 gates and outputs keep their charge and Cc holds stage 2, so the differential loop is open and the model holds both stage states and the outputs. The summing nodes still relax through Rin, Rf and Cf towards the held outputs and the inputs. The model leaves out what the circuit does in that state beyond this: the charge that the switches inject, the glitch on the stage-1 outputs when they meet the other stage-2 gate at the next phase, o1cap and the first stage's common-mode loop.
+
+While ena is low the level shifters are held in phase A, so the model takes phase A whatever the phases are, including unknown values. With ena high, an unknown phase stops the run with $fatal. Both phases high short the choppers' inputs and stop the run with $fatal whatever ena is, 1 ps after the later rise, so that two phases that change on one edge are read after both have moved. The integer ``chop_state`` inside the model is 1 in phase A, -1 in phase B and 0 while both choppers are open. With CHOPPED = 0 the phases are ignored and the model is the plain macro.
+
 Power-down and wake-up
 ----------------------
 
@@ -116,6 +127,10 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
      - V/V
      - -0.1 to 0.1
      - stage-1 common-mode to differential conversion, referred to its input
+   * - VOS1
+     - V
+     - -0.1 to 0.1
+     - first stage's input-referred offset
    * - EN_WHITE
      - V/sqrt(Hz)
      - 0 to 1e-3
@@ -156,6 +171,10 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
      - integer
      - 0 or more
      - noise seed
+   * - CHOPPED
+     - integer
+     - 0 or 1, default 0
+     - 1 for the chopped variant, whose choppers follow phase_a and phase_b
 
 Each ``DB_`` define in ``model_params.svh`` gives the parameter of the same name without the prefix. A parameter file with the stage pole names of the first model (``DB_P1_HZ``, ``DB_P2_HZ``) does not compile.
 
@@ -218,7 +237,7 @@ The noise figure is one seeded record. Over ten seeds with tests/cases/model_fli
 Coverage
 --------
 
-The model covers the small-signal channel (gain, bandwidth, the loop gain's effect on both, CMRR from the resistor ratios and from stage 1), input-referred noise, power-down, wake-up after the bias delay, and the output rails. It leaves out the offset, the nonlinearity of the stages (so THD and the linearity record read only the loop and the rails), slewing, the common-mode loops and their settling, the fall of CSUM with frequency, the dependence on supply and temperature within a run, and any frequency dependence of ACD1. Wake-up is the bias start followed by linear settling at full bias, and the CMFB settling that the transistors show is not in it.
+The model covers the small-signal channel (gain, bandwidth, the loop gain's effect on both, CMRR from the resistor ratios and from stage 1), input-referred noise, power-down, wake-up after the bias delay, and the output rails. It leaves out the nonlinearity of the stages (so THD and the linearity record read only the loop and the rails), slewing, the common-mode loops and their settling, the fall of CSUM with frequency, the dependence on supply and temperature within a run, and any frequency dependence of ACD1. Wake-up is the bias start followed by linear settling at full bias, and the CMFB settling that the transistors show is not in it.
 
 Running
 -------
@@ -267,6 +286,24 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), b
    * - wakeup_bias_start
      - model_wake_short, model_wake_long
      - T_BIAS of 5 us and 25 us give wake-up times 20 us apart within 0.1 us
+   * - chop_square_wave
+     - model_chop
+     - chopped, VOS1 of 50 uV and a 1 mV input, phases from a 2 MHz clock with half-periods of 93 cycles, each opening with a dead cycle: phase A window mean less phase B window mean (last quarter of each half-period, last two pairs) of 2 (1 + G) VOS1 within 10 uV
+   * - chop_pair_cancels
+     - model_chop
+     - the same pairs' mean referred to the input within 0.001 uV of the 1 mV input
+   * - chop_plain_offset
+     - model_chop
+     - CHOPPED = 0 with the phases toggled, both high included: (1 + G) VOS1 at the output within 1 uV
+   * - chop_dead_state_holds, chop_after_dead_state
+     - model_chop
+     - 20 us with both phases low and the input reversed half-way: no change of the output; back in phase A, -G 1 mV + (1 + G) VOS1 within 1 uV
+   * - chop_phase_a_while_ena_low, chop_phase_b_after_ena
+     - model_chop
+     - unknown phases, then phase B, with ena low: chop_state reads phase A at every step; phase B kept after ena rises gives G 1 mV - (1 + G) VOS1 within 1 uV
+   * - chop_fault_bench_runs, chop_phases_overlap, chop_phase_unknown
+     - model_chop, model_chop_fault_tb.sv
+     - the fault testbench gives its figure with legal phases, and stops with a non-zero exit and no figure when phase_b rises while phase_a is high or when phase_a is unknown with ena high
    * - missing_define, garbled_value, negative_value, negative_csum, old_parameter_names, default_parameter
      - model_missing, model_garbled, model_negative, model_negative_csum, model_old_names, model_default_tb.sv
      - non-zero exit and no figure

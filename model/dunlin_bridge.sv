@@ -13,6 +13,7 @@ module dunlin_bridge #(
   parameter real CF = -1.0e30,
   parameter real CSUM = -1.0e30,
   parameter real ACD1 = -1.0e30,
+  parameter real VOS1 = -1.0e30,
   parameter real EN_WHITE = -1.0e30,
   parameter real FC_HZ = -1.0e30,
   parameter real T_BIAS = -1.0e30,
@@ -24,7 +25,8 @@ module dunlin_bridge #(
   parameter real RSRC = 2500.0,
   parameter real CLOAD = 2.0e-12,
   parameter real STEP = -1.0e30,
-  parameter integer SEED = -1
+  parameter integer SEED = -1,
+  parameter integer CHOPPED = 0
 ) (
   input real avdd,
   input real avss,
@@ -32,7 +34,9 @@ module dunlin_bridge #(
   input real inp,
   input real inn,
   output real outp,
-  output real outn
+  output real outn,
+  input logic phase_a,
+  input logic phase_b
 );
 
   localparam real UNSET = -1.0e30;
@@ -78,6 +82,11 @@ module dunlin_bridge #(
   real rise_time;
   logic started;
 
+  // first-stage offset with the chopper's sign; chop_state is 1 in phase A, -1 in phase B
+  // and 0 while both choppers are open
+  real offset;
+  integer chop_state;
+
   integer seed_state;
   real white_sigma;
   real flicker_total;
@@ -110,6 +119,7 @@ module dunlin_bridge #(
     require("CF", CF, 1.0e-18, 1.0e-6);
     require("CSUM", CSUM, 0.0, 1.0e-6);
     require("ACD1", ACD1, -0.1, 0.1);
+    require("VOS1", VOS1, -0.1, 0.1);
     require("EN_WHITE", EN_WHITE, 0.0, 1.0e-3);
     require("FC_HZ", FC_HZ, 0.0, 1.0e9);
     require("T_BIAS", T_BIAS, 0.0, 1.0);
@@ -124,6 +134,8 @@ module dunlin_bridge #(
     require("STEP", STEP, 1.0e-12, 1.0);
     if (SEED < 0)
       $fatal(1, "dunlin_bridge %m: parameter SEED is not set");
+    if (CHOPPED != 0 && CHOPPED != 1)
+      $fatal(1, "dunlin_bridge %m: parameter CHOPPED = %0d is neither 0 nor 1", CHOPPED);
 
     // a positive loop gain is what closes Rf as negative feedback
     if (A1 * A2 <= 0.0)
@@ -324,12 +336,12 @@ module dunlin_bridge #(
     span_n = slope_n * (VOUT_HI - VOUT_LO);
     sp = slope_p * VOUT_LO + base_p;
     sn = slope_n * VOUT_LO + base_n;
-    low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid);
-    high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid);
+    low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid + offset);
+    high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset);
 
     // closed form while both outputs stay clear of the rails
     u_zero = (1.0 + 0.5 * ACD1) * (slope_p * VOCM + base_p)
-           - (1.0 - 0.5 * ACD1) * (slope_n * VOCM + base_n) - ACD1 * mid;
+           - (1.0 - 0.5 * ACD1) * (slope_n * VOCM + base_n) - ACD1 * mid + offset;
     u_slope = -0.5 * ((1.0 + 0.5 * ACD1) * slope_p + (1.0 - 0.5 * ACD1) * slope_n);
     x = (held + loop * u_zero) / (1.0 - loop * u_slope);
     converged = VOCM + 0.5 * x < LINEAR_HI && VOCM - 0.5 * x < LINEAR_HI
@@ -346,7 +358,7 @@ module dunlin_bridge #(
       vn = VOCM - 0.5 * x;
       sp = slope_p * limit(vn) + base_p;
       sn = slope_n * limit(vp) + base_n;
-      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
+      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset;
       h = x - held - loop * u;
       slope = 1.0 + 0.5 * loop * ((1.0 + 0.5 * ACD1) * slope_p * limit_slope(vn)
                                   + (1.0 - 0.5 * ACD1) * slope_n * limit_slope(vp));
@@ -370,7 +382,7 @@ module dunlin_bridge #(
     end else begin
       sp = slope_p * limit(VOCM - 0.5 * x) + base_p;
       sn = slope_n * limit(VOCM + 0.5 * x) + base_n;
-      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
+      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset;
     end
 
     // both states clamped so that a railed loop cannot wind up
@@ -399,6 +411,52 @@ module dunlin_bridge #(
     idd = IDD_ON;
   endtask
 
+  // both choppers open
+
+  // The stage-1 gates and o1 hold their charge and Cc holds stage 2, so the differential loop
+  // is open: both stage states and the outputs hold, and only the passive network relaxes on
+  // the summing nodes. The charge that the switches inject, the glitch on o1 as it meets the
+  // other stage-2 gate at the next phase, and the first stage's common mode are left out.
+  task hold(input real vin_p, input real vin_n);
+    real next_p;
+    real next_n;
+
+    next_p = drive(k_p, vin_p, outn);
+    next_n = drive(k_n, vin_n, outp);
+    node_p = c_p * node_p + (q_p - c_p) * drive_p + (1.0 - q_p) * next_p;
+    node_n = c_n * node_n + (q_n - c_n) * drive_n + (1.0 - q_n) * next_n;
+    drive_p = next_p;
+    drive_n = next_n;
+    sump = node_p + share * outn;
+    sumn = node_n + share * outp;
+    idd = IDD_ON;
+  endtask
+
+  // choppers
+
+  // pd holds both level shifters in phase A, so the phases count only while ena is high
+  function integer chopper;
+    if (CHOPPED == 0 || ena !== 1'b1)
+      chopper = 1;
+    else if (phase_a === 1'b1 && phase_b === 1'b0)
+      chopper = 1;
+    else if (phase_a === 1'b0 && phase_b === 1'b1)
+      chopper = -1;
+    else if (phase_a === 1'b0 && phase_b === 1'b0)
+      chopper = 0;
+    else
+      $fatal(1, "dunlin_bridge %m: phases a = %b and b = %b at %t", phase_a, phase_b, $realtime);
+  endfunction
+
+  // Overlapping phases short the choppers' inputs, so they stop the run whatever ena is. The
+  // check waits 1 ps so that two phases changed on one edge are read after both have moved.
+  always @(posedge phase_a or posedge phase_b)
+    if (CHOPPED != 0) begin
+      #0.001;
+      if (phase_a === 1'b1 && phase_b === 1'b1)
+        $fatal(1, "dunlin_bridge %m: phase_a and phase_b both high at %t", $realtime);
+    end
+
   // enable
 
   always @(posedge ena)
@@ -415,6 +473,8 @@ module dunlin_bridge #(
     setup_noise();
     started = 0;
     rise_time = 0.0;
+    offset = VOS1;
+    chop_state = 1;
     outp = VOCM;
     outn = VOCM;
     idd = IDD_PD;
@@ -427,9 +487,15 @@ module dunlin_bridge #(
       if (ena !== 1'b0 && ena !== 1'b1)
         $fatal(1, "dunlin_bridge %m: ena is %b at %t", ena, $realtime);
 
+      chop_state = chopper();
       if (ena === 1'b1 && now - rise_time >= T_BIAS && started) begin
-        noise = next_noise();
-        run(inp + 0.5 * noise, inn - 0.5 * noise);
+        // the noise runs on through a dead state, so that its record stays continuous
+        noise = chop_state * next_noise();
+        offset = chop_state * VOS1;
+        if (chop_state == 0)
+          hold(inp, inn);
+        else
+          run(inp + 0.5 * noise, inn - 0.5 * noise);
       end else begin
         rest(inp, inn);
       end

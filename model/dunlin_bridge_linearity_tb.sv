@@ -18,7 +18,8 @@ module dunlin_bridge_linearity_tb;
   real inp = 0.5 * VDD, inn = 0.5 * VDD, outp, outn;
 
   // the settled transfer is wanted, so the noise is left out
-  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP), .SEED(1)) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP), .SEED(1)) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   real imbalance [0:POINTS-1];
   real settled [0:POINTS-1];

@@ -19,11 +19,13 @@ module dunlin_bridge_noise_tb;
   real level_inp = 0.5 * VDD, level_inn = 0.5 * VDD, level_outp, level_outn;
 
   dunlin_bridge #(`MODEL_PARAMETERS, .STEP(STEP), .EN_WHITE(EN_WHITE), .SEED(7)) dut (
-    .avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));
+    .avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   // a noiseless copy gives the gain that refers the record to the input
   dunlin_bridge #(`MODEL_PARAMETERS, .STEP(STEP), .EN_WHITE(0.0), .SEED(8)) level_dut (
-    .avdd(avdd), .avss(avss), .ena(ena), .inp(level_inp), .inn(level_inn), .outp(level_outp), .outn(level_outn));
+    .avdd(avdd), .avss(avss), .ena(ena), .inp(level_inp), .inn(level_inn), .outp(level_outp), .outn(level_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   real record [0:RECORD-1];
   real spectrum_re [0:SEGMENT-1];

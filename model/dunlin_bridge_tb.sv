@@ -30,16 +30,20 @@ module dunlin_bridge_tb;
   // the transistor transients are noiseless, so only the noise record carries noise
 
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(GAIN_STEP), .SEED(1)) gain_dut (
-    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(gain_inp), .inn(gain_inn), .outp(gain_outp), .outn(gain_outn));
+    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(gain_inp), .inn(gain_inn), .outp(gain_outp), .outn(gain_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(WIDE_STEP), .SEED(2)) wide_dut (
-    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(wide_inp), .inn(wide_inn), .outp(wide_outp), .outn(wide_outn));
+    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(wide_inp), .inn(wide_inn), .outp(wide_outp), .outn(wide_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(WAKE_STEP), .SEED(3)) wake_dut (
-    .avdd(avdd), .avss(avss), .ena(wake_ena), .inp(wake_inp), .inn(wake_inn), .outp(wake_outp), .outn(wake_outn));
+    .avdd(avdd), .avss(avss), .ena(wake_ena), .inp(wake_inp), .inn(wake_inn), .outp(wake_outp), .outn(wake_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(EN_WHITE), .RSRC(RSRC), .STEP(QUIET_STEP), .SEED(4)) quiet_dut (
-    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(quiet_inp), .inn(quiet_inn), .outp(quiet_outp), .outn(quiet_outn));
+    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(quiet_inp), .inn(quiet_inn), .outp(quiet_outp), .outn(quiet_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   real gain;
   real bandwidth;

@@ -215,6 +215,20 @@ expect_failure rise_zero_final {extract::rise_time $times $rising $start 0.0 0.5
 expect_failure rise_negative_final {extract::rise_time $times $rising $start -1e-4 0.5 negative}
 expect_failure rise_short_values {extract::rise_time $times [lrange $rising 0 end-1] $start $final 0.5 short}
 
+# input offset: a loop of gain 33113 and feedback share 52.5/5302.5 around a known offset,
+# read back with both signs
+
+set beta [expr {52.5 / 5302.5}]
+foreach {label offset} {positive 50e-6 negative -50e-6} {
+    set out [expr {33113.0 * $offset / (1.0 + 33113.0 * $beta)}]
+    set sum [expr {-$beta * $out}]
+    expect_values input_offset_$label {extract::input_offset $out $sum 33113.0} [list [list $offset 1e-6]]
+}
+expect_failure input_offset_garbled {extract::input_offset 5.0348e-3 1.2.3 33113.0}
+expect_failure input_offset_missing {extract::input_offset "" -4.985e-5 33113.0}
+expect_failure input_offset_no_gain {extract::input_offset 5.0348e-3 -4.985e-5 0.0}
+expect_failure input_offset_inverted_gain {extract::input_offset 5.0348e-3 -4.985e-5 -33113.0}
+
 # railed outputs
 
 expect_values rails_high_first {extract::rails {3.12 3.20} {0.19 0.11}} {{0.11 1e-9} {3.20 1e-9}}

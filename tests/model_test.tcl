@@ -7,8 +7,8 @@ set testbench [file join $root model dunlin_bridge_tb.sv]
 set checks [file join $cases model_checks_tb.sv]
 set work [work_folder model]
 
-# compile and run one testbench on one parameter set; returns {status output}
-proc run_model {case params bench} {
+# compile and run one testbench on one parameter set, with any plusargs; returns {status output}
+proc run_model {case params bench args} {
     global work cases model
     set folder [file join $work $case]
     file mkdir $folder
@@ -17,7 +17,7 @@ proc run_model {case params bench} {
     if {[catch {exec iverilog -g2012 -I $folder -I [file dirname $model] -o $binary $model $bench 2>@1} output]} {
         return [list 1 $output]
     }
-    set status [catch {exec vvp -n $binary 2>@1} output]
+    set status [catch {exec vvp -n $binary {*}$args 2>@1} output]
     return [list $status $output]
 }
 
@@ -177,7 +177,26 @@ if {$short eq "" || $long eq ""} {
         "5 us gives $short us, 25 us gives $long us, expected 20 us apart"
 }
 
+# chopped mode with 50 uV of first-stage offset and a 1 mV input: the offset reaches the
+# output through the noise gain 1 + rf/(rin + rsrc), with its sign, and flips in phase B
+
+set noise_gain [expr {1.0 + $ideal}]
+set result [run_model chop model_chop.svh [file join $cases model_chop_tb.sv]]
+expect chop_square_wave $result chop_step_v [expr {2.0 * $noise_gain * 50e-6}] 0.01e-3
+expect chop_pair_cancels $result chop_pair_error_uv 0.0 0.001
+expect chop_plain_offset $result plain_offset_v [expr {$noise_gain * 50e-6}] 0.001e-3
+expect chop_dead_state_holds $result hold_spread_v 0.0 1e-12
+expect chop_after_dead_state $result hold_after_v [expr {-$ideal * 1e-3 + $noise_gain * 50e-6}] 0.001e-3
+expect chop_phase_a_while_ena_low $result forced_a_errors 0 0
+expect chop_phase_b_after_ena $result pd_phase_b_v [expr {$ideal * 1e-3 - $noise_gain * 50e-6}] 0.001e-3
+
+set fault_bench [file join $cases model_chop_fault_tb.sv]
+expect chop_fault_bench_runs [run_model chop_fault model_chop.svh $fault_bench] fault_outp_v [expr {1.65 + 0.5 * $noise_gain * 50e-6}] 1e-5
+
 # refusals: each must end non-zero with no figure
+
+expect_refusal chop_phases_overlap [run_model chop_overlap model_chop.svh $fault_bench +overlap]
+expect_refusal chop_phase_unknown [run_model chop_unknown model_chop.svh $fault_bench +unknown]
 
 expect_refusal missing_define [run_model missing model_missing.svh $testbench]
 expect_refusal garbled_value [run_model garbled model_garbled.svh $testbench]

@@ -24,13 +24,17 @@ module model_checks_tb;
   real c_inp = 0.5 * VDD, c_inn = 0.5 * VDD, c_outp, c_outn;
 
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(CM_STEP), .SEED(1)) cm_dut (
-    .avdd(avdd), .avss(avss), .ena(ena), .inp(cm_inp), .inn(cm_inn), .outp(cm_outp), .outn(cm_outn));
+    .avdd(avdd), .avss(avss), .ena(ena), .inp(cm_inp), .inn(cm_inn), .outp(cm_outp), .outn(cm_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP_A), .SEED(2)) a_dut (
-    .avdd(avdd), .avss(avss), .ena(ena), .inp(a_inp), .inn(a_inn), .outp(a_outp), .outn(a_outn));
+    .avdd(avdd), .avss(avss), .ena(ena), .inp(a_inp), .inn(a_inn), .outp(a_outp), .outn(a_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP_B), .SEED(3)) b_dut (
-    .avdd(avdd), .avss(avss), .ena(ena), .inp(b_inp), .inn(b_inn), .outp(b_outp), .outn(b_outn));
+    .avdd(avdd), .avss(avss), .ena(ena), .inp(b_inp), .inn(b_inn), .outp(b_outp), .outn(b_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
   dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .STEP(STEP_C), .SEED(4)) c_dut (
-    .avdd(avdd), .avss(avss), .ena(ena), .inp(c_inp), .inn(c_inn), .outp(c_outp), .outn(c_outn));
+    .avdd(avdd), .avss(avss), .ena(ena), .inp(c_inp), .inn(c_inn), .outp(c_outp), .outn(c_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   real diff_gain;
   real cm_gain;

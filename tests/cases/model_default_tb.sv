@@ -17,7 +17,8 @@ module model_default_tb;
     .ACD1(0.0), .EN_WHITE(35.0e-9), .FC_HZ(200.0), .T_BIAS(10.0e-6),
     .IDD_ON(102.0e-6), .IDD_PD(0.33e-9), .VOCM(1.65), .VOUT_LO(0.25), .VOUT_HI(3.05),
     .STEP(1.0e-6), .SEED(1)
-  ) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn));
+  ) dut (.avdd(avdd), .avss(avss), .ena(ena), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
+    .phase_a(1'b1), .phase_b(1'b0));
 
   initial begin
     #1000000;

@@ -11,6 +11,7 @@
 `define DB_CF 0.8e-12
 `define DB_CSUM 0.0
 `define DB_ACD1 0.0
+`define DB_VOS1 0.0
 `define DB_EN_WHITE 20.0e-9
 `define DB_FC_HZ 100.0
 `define DB_T_BIAS 10.0e-6

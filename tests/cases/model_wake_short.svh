@@ -11,6 +11,7 @@
 `define DB_CF 0.73e-12
 `define DB_CSUM 15.0e-12
 `define DB_ACD1 0.0
+`define DB_VOS1 0.0
 `define DB_EN_WHITE 35.0e-9
 `define DB_FC_HZ 200.0
 `define DB_T_BIAS 5.0e-6
