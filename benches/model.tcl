@@ -14,6 +14,13 @@ proc environment {name} {
     return $::env($name)
 }
 
+# "sample" measures the parameters on the run's mismatch sample, and compares the model's
+# cmrr and offset with the transistors' on it
+set sampled [expr {$argv eq "sample"}]
+if {!$sampled && [llength $argv] > 0} {
+    stop "unknown arguments: $argv"
+}
+
 set run_dir [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -24,6 +31,12 @@ foreach path [list $header $netlist] {
     }
 }
 file mkdir $run_dir
+if {$sampled} {
+    set seed [environment SIGNOFF_SEED]
+    if {![regexp -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} [join [extract::read_lines $header] "\n"]]} {
+        stop "the header $header draws no mismatch, so there is no sample to compare"
+    }
+}
 
 # one thread and the same compatibility mode as the plain benches
 set channel [open [file join $run_dir .spiceinit] w]
@@ -78,7 +91,8 @@ if {[catch {
     # (wakeup does for a channel far from its gain) leaves the others to be printed
     set transistor [dict create]
     set withheld {}
-    foreach {bench names} {gain {gain_db bandwidth_khz} noise noise_uvrms wakeup wakeup_us} {
+    set channel_benches {gain {gain_db bandwidth_khz} noise noise_uvrms wakeup wakeup_us}
+    foreach {bench names} [expr {$sampled ? {} : $channel_benches}] {
         set figures [simulate [file join $benches $bench.spice] $bench]
         foreach name $names {
             if {[dict exists $figures $name]} {
@@ -88,7 +102,7 @@ if {[catch {
             }
         }
     }
-    if {![dict exists $transistor gain_db]} {
+    if {!$sampled && ![dict exists $transistor gain_db]} {
         extract::fail "the gain bench gave no gain_db"
     }
 
@@ -123,6 +137,16 @@ if {[catch {
         set cf_$half [expr {1.0 / (2 * acos(-1) * [set rf_$half] * [set corner_$half])}]
     }
     set cf [expr {($cf_p + $cf_n) / 2}]
+
+    # On a sample the four copies of rfb in the network deck draw mismatch of their own, so
+    # each half's rf/rin is read in the channel, and scaled by the deck's mean rin.
+    if {$sampled} {
+        set rin [expr {($rin_p + $rin_n) / 2}]
+        foreach half {p n} {
+            set rin_$half $rin
+            set rf_$half [expr {$rin * [extract::figure $offset_figures ratio_$half offset]}]
+        }
+    }
 
     # summing-node capacitance at the closed loop's own -3 dB frequency, where it sets the
     # bandwidth; it falls at higher frequencies as the Miller effect of stage 1 fades
@@ -185,16 +209,36 @@ if {[catch {
 
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
     set channel [open [file join $run_dir model_params.svh] w]
-    puts $channel "// written by benches/model.tcl from the block runs at corner $corner"
+    if {$sampled} {
+        puts $channel "// written by benches/model.tcl from the block runs at corner $corner, mismatch seed $seed"
+    } else {
+        puts $channel "// written by benches/model.tcl from the block runs at corner $corner"
+    }
     foreach {name value} $parameters {
         puts $channel "`define $name [format %.9g $value]"
     }
     close $channel
 
+    # transistors' cmrr and offset on the sample, from the cmrr deck
+    if {$sampled} {
+        set cmrr_figures [simulate [file join $benches cmrr.spice] cmrr]
+        set cmrr_least [extract::figure $cmrr_figures cmrr_db cmrr]
+        set offset_mv [extract::figure $cmrr_figures offset_mv cmrr]
+        set cmrr_balanced [extract::log_value [file join $run_dir cmrr.log] \
+            {^cmrr at common-mode shift 0 V: (\S+) dB$} "cmrr at the bridge's own common mode"]
+
+        # both decks hold the channel alike, so a different draw shows as a different offset
+        set offset_out_mv [expr {1e3 * [extract::figure $offset_figures out_dc offset] / 100.0}]
+        if {abs($offset_out_mv - $offset_mv) > 1e-6 + 1e-6 * abs($offset_mv)} {
+            extract::fail "the offset deck reads [format %.6g $offset_out_mv] mV and the cmrr deck [format %.6g $offset_mv] mV, so they drew different samples"
+        }
+    }
+
     # real-number model
+    set testbench [expr {$sampled ? "dunlin_bridge_sample_tb.sv" : "dunlin_bridge_tb.sv"}]
     set compile_log [file join $run_dir iverilog.log]
     if {[catch {exec iverilog -g2012 -I $run_dir -I [file join $root model] -o [file join $run_dir model.vvp] \
-            [file join $root model dunlin_bridge.sv] [file join $root model dunlin_bridge_tb.sv] >& $compile_log} message]} {
+            [file join $root model dunlin_bridge.sv] [file join $root model $testbench] >& $compile_log} message]} {
         stop "iverilog failed ($message), see $compile_log"
     }
     set model_log [file join $run_dir vvp.log]
@@ -203,7 +247,11 @@ if {[catch {
     }
     set model [extract::figures $model_log]
     set model_figures {}
-    foreach name {model_gain_db model_bandwidth_khz model_noise_uvrms model_wakeup_us model_idd_ua model_idd_pd_na} {
+    set model_names {model_gain_db model_bandwidth_khz model_noise_uvrms model_wakeup_us model_idd_ua model_idd_pd_na}
+    if {$sampled} {
+        set model_names {model_cmrr_db model_offset_mv}
+    }
+    foreach name $model_names {
         lappend model_figures $name [extract::figure $model $name model]
     }
 } message]} {
@@ -238,6 +286,19 @@ set printed [list \
 lappend printed {*}$transistor {*}$model_figures
 foreach {name value} $printed {
     puts "$name = [format %.6g $value]"
+}
+
+# the transistors' cmrr at the bridge's own common mode is the one that the model's matches,
+# because the model's conversion does not change with the common mode
+if {$sampled} {
+    set model_offset [dict get $model_figures model_offset_mv]
+    set model_cmrr [dict get $model_figures model_cmrr_db]
+    puts "cmrr_db = [format %.6g $cmrr_least]"
+    puts "cmrr_balanced_db = [format %.6g $cmrr_balanced]"
+    puts "offset_mv = [format %.6g $offset_mv]"
+    puts "cmrr_error_db = [format %.6g [expr {$model_cmrr - $cmrr_balanced}]]"
+    puts "offset_error_uv = [format %.6g [expr {1e3 * abs($model_offset - $offset_mv)}]]"
+    exit 0
 }
 if {[llength $withheld] > 0} {
     stop "no agreement figure, because [join $withheld { and }]"

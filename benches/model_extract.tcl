@@ -61,6 +61,23 @@ proc extract::figures {path} {
     return $result
 }
 
+# the first group of the one line of a log that matches pattern, which must be a finite number
+proc extract::log_value {path pattern what} {
+    set found {}
+    foreach line [read_lines $path] {
+        if {[regexp $pattern [string trim $line] -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$path: [llength $found] lines give $what"
+    }
+    if {![is_finite [lindex $found 0]]} {
+        fail "$path: $what reads '[lindex $found 0]'"
+    }
+    return [lindex $found 0]
+}
+
 proc extract::figure {figures name source} {
     if {![dict exists $figures $name]} {
         fail "$source gave no $name"

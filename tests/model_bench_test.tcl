@@ -260,6 +260,25 @@ expect_failure figures_nan {extract::figures [file join $cases model_bench_nan.l
 expect_failure figures_empty_value {extract::figures [file join $cases model_bench_empty.log]}
 expect_failure figures_conflicting {extract::figures [file join $cases model_bench_duplicate.log]}
 
+# one value from a log line
+
+set log_path [file join $work cmrr.log]
+set channel [open $log_path w]
+puts $channel "cmrr at common-mode shift 0 V: 101.159 dB\ncmrr at common-mode shift 0.1 V: 99.7427 dB\ncmrr_db = 99.7427"
+close $channel
+set balanced {^cmrr at common-mode shift 0 V: (\S+) dB$}
+expect_values log_value_read {extract::log_value $log_path $balanced balanced} {{101.159 0}}
+expect_failure log_value_absent {extract::log_value $log_path {^cmrr at common-mode shift 0.2 V: (\S+) dB$} absent}
+expect_failure log_value_missing_file {extract::log_value [file join $work absent.log] $balanced balanced}
+set channel [open $log_path w]
+puts $channel "cmrr at common-mode shift 0 V: 101.159 dB\ncmrr at common-mode shift 0 V: 99.7427 dB"
+close $channel
+expect_failure log_value_twice {extract::log_value $log_path $balanced balanced}
+set channel [open $log_path w]
+puts $channel "cmrr at common-mode shift 0 V: nan dB"
+close $channel
+expect_failure log_value_garbled {extract::log_value $log_path $balanced balanced}
+
 # plausible ranges
 
 expect_values range_inside {extract::check_range rin 50e3 30e3 80e3} {{50e3 0}}
@@ -272,6 +291,22 @@ expect_failure range_infinite {extract::check_range rin inf 30e3 80e3}
 
 set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root benches model.tcl] 2>@1} output]
 report command_without_environment [expr {$status != 0 && ![string match "*gain_error_db*" $output]}] \
+    "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
+
+# the sample mode stops on a header that draws no mismatch, and the command on an unknown mode
+
+set nominal_header [file join $work header.spice]
+set channel [open $nominal_header w]
+puts $channel "* tt\n.param MC_MM_SWITCH=0\n.option seed=1"
+close $channel
+set sample_environment [list SIGNOFF_DIR=[file join $work sample_run] SIGNOFF_HEADER=$nominal_header \
+    SIGNOFF_NETLIST=$nominal_header SIGNOFF_VDD=3.3 SIGNOFF_SEED=1]
+set status [catch {exec env {*}$sample_environment tclsh [file join $root benches model.tcl] sample 2>@1} output]
+report sample_without_mismatch [expr {$status != 0 && [string match "*draws no mismatch*" $output] \
+        && ![string match "*offset_error_uv*" $output]}] \
+    "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
+set status [catch {exec env {*}$sample_environment tclsh [file join $root benches model.tcl] samples 2>@1} output]
+report unknown_mode [expr {$status != 0 && [string match "*unknown arguments*" $output]}] \
     "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
 
 finish

@@ -166,6 +166,14 @@ expect cmrr_mismatch $result check_cmrr_db [db [expr {($k_p + $k_n) / (2.0 * abs
 set result [run_model cmrr_acd1 model_acd1.svh $checks]
 expect cmrr_acd1 $result check_cmrr_db [db [expr {1.0 / 3.0e-4}]] 0.1
 
+# the sample testbench on a known resistor mismatch and offset: the offset reaches the output
+# as VOS1/(1 - k), and the bench divides it by 100 as the cmrr deck does
+
+set sample_bench [file join $root model dunlin_bridge_sample_tb.sv]
+set result [run_model sample model_sample.svh $sample_bench]
+expect sample_cmrr $result model_cmrr_db [db [expr {($k_p + $k_n) / (2.0 * abs($k_p - $k_n))}]] 0.1
+expect sample_offset $result model_offset_mv [expr {1e3 * -100e-6 / (1.0 - ($k_p + $k_n) / 2.0) / 100.0}] 1e-5
+
 # wake-up moves with the bias start
 
 set short [figure [lindex [run_model wake_short model_wake_short.svh $testbench] 1] model_wakeup_us]
@@ -203,6 +211,7 @@ expect_refusal garbled_value [run_model garbled model_garbled.svh $testbench]
 expect_refusal negative_value [run_model negative model_negative.svh $testbench]
 expect_refusal negative_csum [run_model negative_csum model_negative_csum.svh $testbench]
 expect_refusal old_parameter_names [run_model old_names model_old_names.svh $testbench]
+expect_refusal sample_unbounded_cmrr [run_model sample_ideal model_ideal.svh $sample_bench]
 expect_refusal default_parameter [run_model default model_tt.svh [file join $cases model_default_tb.sv]]
 
 finish
