@@ -148,6 +148,20 @@ if {[catch {
         }
     }
 
+    # static transfer, as a 5th-order polynomial and as the loop's excess input; the sample
+    # leaves it out, because its cmrr and offset do not depend on it
+    set k [expr {0.5 * ($rf_p / ($rf_p + $rin_p + 2500.0) + $rf_n / ($rf_n + $rin_n + 2500.0))}]
+    if {$sampled} {
+        lassign {0.0 0.0 0.0 0.0 0.0} nl2 nl3 nl4 nl5 nl_span
+    } else {
+        simulate [file join $decks transfer.spice] transfer
+        set transfer [extract::table [file join $run_dir transfer.dat]]
+        set imbalances [extract::column $transfer imbalance]
+        set outputs [extract::column $transfer output]
+        lassign [extract::loop_excess $imbalances $outputs $k "static transfer"] nl2 nl3 nl4 nl5 nl_span
+        set static_thd [extract::sine_thd [extract::polynomial $imbalances $outputs 5 "static transfer"] 10e-3 "static transfer"]
+    }
+
     # summing-node capacitance at the closed loop's own -3 dB frequency, where it sets the
     # bandwidth; it falls at higher frequencies as the Miller effect of stage 1 fades
     set out_real [extract::column $stages out_real]
@@ -198,6 +212,11 @@ if {[catch {
         DB_CSUM [extract::check_range csum $csum 0.5e-12 50e-12] \
         DB_ACD1 [extract::check_range acd1 $acd1 -0.1 0.1] \
         DB_VOS1 [extract::check_range vos1 $vos1 -0.02 0.02] \
+        DB_NL2 [extract::check_range nl2 $nl2 -1e-2 1e-2] \
+        DB_NL3 [extract::check_range nl3 $nl3 -1e-2 1e-2] \
+        DB_NL4 [extract::check_range nl4 $nl4 -1e-2 1e-2] \
+        DB_NL5 [extract::check_range nl5 $nl5 -1e-2 1e-2] \
+        DB_NL_SPAN [extract::check_range nl_span $nl_span 0 [expr {2 * $vdd}]] \
         DB_EN_WHITE [extract::check_range en_white $en_white 1e-9 1e-6] \
         DB_FC_HZ [extract::check_range fc_hz $fc 0 1e5] \
         DB_T_BIAS [extract::check_range t_bias $t_bias 0 100e-6] \
@@ -247,7 +266,7 @@ if {[catch {
     }
     set model [extract::figures $model_log]
     set model_figures {}
-    set model_names {model_gain_db model_bandwidth_khz model_noise_uvrms model_wakeup_us model_idd_ua model_idd_pd_na}
+    set model_names {model_gain_db model_thd_db model_bandwidth_khz model_noise_uvrms model_wakeup_us model_idd_ua model_idd_pd_na}
     if {$sampled} {
         set model_names {model_cmrr_db model_offset_mv}
     }
@@ -275,6 +294,11 @@ set printed [list \
     csum_pf [expr {$csum * 1e12}] \
     acd1 $acd1 \
     vos1_uv [expr {$vos1 * 1e6}] \
+    nl2 $nl2 \
+    nl3 $nl3 \
+    nl4 $nl4 \
+    nl5 $nl5 \
+    nl_span_v $nl_span \
     en_white_nv [expr {$en_white * 1e9}] \
     fc_hz $fc \
     t_bias_us [expr {$t_bias * 1e6}] \
@@ -284,6 +308,9 @@ set printed [list \
     vout_lo_v $vout_lo \
     vout_hi_v $vout_hi]
 lappend printed {*}$transistor {*}$model_figures
+if {!$sampled} {
+    lappend printed static_thd_db $static_thd
+}
 foreach {name value} $printed {
     puts "$name = [format %.6g $value]"
 }

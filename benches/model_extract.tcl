@@ -347,6 +347,161 @@ proc extract::input_offset {out sum gain} {
     return [expr {double($out) / $gain - $sum}]
 }
 
+# least-squares polynomial c0 + c1 x + ... + c_order x^order, returned from c0 up. x is
+# scaled to its largest magnitude so that the normal equations stay well conditioned.
+proc extract::polynomial {xs ys order what} {
+    same_length $what $xs $ys
+    if {[llength $xs] <= $order + 1} {
+        fail "$what: [llength $xs] points cannot fit order $order with any residual"
+    }
+    set scale 0.0
+    foreach x $xs {
+        set scale [expr {max($scale, abs(double($x)))}]
+    }
+    if {$scale == 0} {
+        fail "$what: every point is at zero"
+    }
+    set size [expr {$order + 1}]
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach x $xs y $ys {
+        set t [expr {double($x) / $scale}]
+        set powers {}
+        set p 1.0
+        for {set i 0} {$i < $size} {incr i} {
+            lappend powers $p
+            set p [expr {$p * $t}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + [lindex $powers $i] * [lindex $powers $j]}]
+            }
+            set m($i,$size) [expr {$m($i,$size) + [lindex $powers $i] * $y}]
+        }
+    }
+
+    # gaussian elimination with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs($m($i,$k)) > abs($m($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($m($pivot,$k)) < 1e-300} {
+            fail "$what: the points do not span a polynomial of order $order"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $m($k,$j)
+            set m($k,$j) $m($pivot,$j)
+            set m($pivot,$j) $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j <= $size} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]
+            }
+        }
+    }
+    set scaled {}
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set value $m($i,$size)
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set value [expr {$value - $m($i,$j) * $c($j)}]
+        }
+        set c($i) [expr {$value / $m($i,$i)}]
+    }
+    set coefficients {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend coefficients [expr {$c($i) / pow($scale, $i)}]
+    }
+    return $coefficients
+}
+
+# Static nonlinearity of a closed channel as the model carries it: the stage-1 input that the
+# loop needs beyond its linear gain to hold the output y. With k = rf/(rf + rin + rsrc) the
+# loop settles where k x = D y + e(y), so k x fitted as a polynomial of y up to y^5 gives e's
+# terms from y^2 up, whatever D is. Returns e's four terms and the largest output magnitude.
+proc extract::loop_excess {imbalances outputs k what} {
+    same_length $what $imbalances $outputs
+    if {[llength $imbalances] < 11} {
+        fail "$what: [llength $imbalances] points, at least 11 needed"
+    }
+    foreach x $imbalances y $outputs {
+        if {![is_finite $x] || ![is_finite $y]} {
+            fail "$what: unreadable point '$x $y'"
+        }
+    }
+    check_scale $imbalances $what -1e300
+    set previous ""
+    foreach y $outputs {
+        if {$previous ne "" && $y <= $previous} {
+            fail "$what: the output does not rise with the imbalance at $y V"
+        }
+        set previous $y
+    }
+    if {!([is_finite $k] && $k > 0 && $k < 1)} {
+        fail "$what: feedback share k = $k is not between 0 and 1"
+    }
+    set span 0.0
+    foreach y $outputs {
+        set span [expr {max($span, abs(double($y)))}]
+    }
+    set driven [lmap x $imbalances {expr {$k * $x}}]
+    lassign [polynomial $outputs $driven 5 $what] c0 c1 c2 c3 c4 c5
+    return [list $c2 $c3 $c4 $c5 $span]
+}
+
+# thd in dB of the polynomial c0 + c1 x + ... driven by a sine of the given amplitude, from
+# the second harmonic to the ninth as ngspice's fourier gives them
+proc extract::sine_thd {coefficients amplitude what} {
+    foreach c $coefficients {
+        if {![is_finite $c]} {
+            fail "$what: unreadable coefficient '$c'"
+        }
+    }
+    set samples 256
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    for {set n 0} {$n < $samples} {incr n} {
+        set x [expr {$amplitude * sin(2 * $pi * $n / $samples)}]
+        set y 0.0
+        foreach c [lreverse $coefficients] {
+            set y [expr {$y * $x + $c}]
+        }
+        lappend values $y
+    }
+    set power 0.0
+    for {set h 1} {$h <= 9} {incr h} {
+        set re 0.0
+        set im 0.0
+        set n 0
+        foreach y $values {
+            set re [expr {$re + $y * cos(2 * $pi * $h * $n / $samples)}]
+            set im [expr {$im + $y * sin(2 * $pi * $h * $n / $samples)}]
+            incr n
+        }
+        set magnitude [expr {2.0 * hypot($re, $im) / $samples}]
+        if {$h == 1} {
+            set fundamental $magnitude
+        } else {
+            set power [expr {$power + $magnitude * $magnitude}]
+        }
+    }
+    set largest 0.0
+    foreach y $values {
+        set largest [expr {max($largest, abs($y))}]
+    }
+    if {$fundamental <= 1e-9 * $largest} {
+        fail "$what: no fundamental"
+    }
+    # a linear polynomial leaves rounding alone, which is floored at -300 dB
+    return [expr {20.0 * log10(max(sqrt($power) / $fundamental, 1e-15))}]
+}
+
 # lowest and highest single output over both signs of the imbalance
 proc extract::rails {highs lows} {
     return [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]

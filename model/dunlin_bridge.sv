@@ -14,6 +14,11 @@ module dunlin_bridge #(
   parameter real CSUM = -1.0e30,
   parameter real ACD1 = -1.0e30,
   parameter real VOS1 = -1.0e30,
+  parameter real NL2 = -1.0e30,
+  parameter real NL3 = -1.0e30,
+  parameter real NL4 = -1.0e30,
+  parameter real NL5 = -1.0e30,
+  parameter real NL_SPAN = -1.0e30,
   parameter real EN_WHITE = -1.0e30,
   parameter real FC_HZ = -1.0e30,
   parameter real T_BIAS = -1.0e30,
@@ -97,6 +102,36 @@ module dunlin_bridge #(
   real flicker_drive [0:MAX_SECTIONS-1];
   integer flicker_interval [0:MAX_SECTIONS-1];
 
+  // static nonlinearity
+
+  // excess(y) is the stage-1 input that the open loop needs beyond its linear gain to hold the
+  // output difference y at dc. It is placed at the output, where stage 2 makes it: the stage-2
+  // state for y is y + A1 A2 excess(y), so the loop suppresses it by its own gain at each
+  // harmonic. It is held at its value at NL_SPAN beyond the span that the fit saw, so that the
+  // polynomial cannot fold the loop near the rails.
+  localparam logic NONLINEAR = NL2 != 0.0 || NL3 != 0.0 || NL4 != 0.0 || NL5 != 0.0;
+  localparam real GAIN0 = A1 * A2;
+
+  function real excess(input real y);
+    real clamped;
+    clamped = y > NL_SPAN ? NL_SPAN : (y < -NL_SPAN ? -NL_SPAN : y);
+    excess = clamped * clamped * (NL2 + clamped * (NL3 + clamped * (NL4 + clamped * NL5)));
+  endfunction
+
+  function real excess_slope(input real y);
+    if (y > NL_SPAN || y < -NL_SPAN)
+      excess_slope = 0.0;
+    else
+      excess_slope = y * (2.0 * NL2 + y * (3.0 * NL3 + y * (4.0 * NL4 + y * 5.0 * NL5)));
+  endfunction
+
+  function real excess_bound;
+    real s;
+    s = NL_SPAN;
+    excess_bound = s * s * ((NL2 < 0.0 ? -NL2 : NL2) + s * ((NL3 < 0.0 ? -NL3 : NL3)
+                 + s * ((NL4 < 0.0 ? -NL4 : NL4) + s * (NL5 < 0.0 ? -NL5 : NL5))));
+  endfunction
+
   // parameter checks
 
   task automatic require(input string name, input real value, input real low, input real high);
@@ -107,6 +142,8 @@ module dunlin_bridge #(
   endtask
 
   task automatic check_parameters;
+    integer index;
+
     require("VDD", VDD, 1.0, 6.0);
     require("A1", A1 < 0.0 ? -A1 : A1, 1.0, 1.0e9);
     require("POLE1_HZ", POLE1_HZ, 1.0e-3, 1.0e12);
@@ -120,6 +157,11 @@ module dunlin_bridge #(
     require("CSUM", CSUM, 0.0, 1.0e-6);
     require("ACD1", ACD1, -0.1, 0.1);
     require("VOS1", VOS1, -0.1, 0.1);
+    require("NL2", NL2, -1.0, 1.0);
+    require("NL3", NL3, -1.0, 1.0);
+    require("NL4", NL4, -1.0, 1.0);
+    require("NL5", NL5, -1.0, 1.0);
+    require("NL_SPAN", NL_SPAN, 0.0, 2.0 * VDD);
     require("EN_WHITE", EN_WHITE, 0.0, 1.0e-3);
     require("FC_HZ", FC_HZ, 0.0, 1.0e9);
     require("T_BIAS", T_BIAS, 0.0, 1.0);
@@ -140,6 +182,11 @@ module dunlin_bridge #(
     // a positive loop gain is what closes Rf as negative feedback
     if (A1 * A2 <= 0.0)
       $fatal(1, "dunlin_bridge %m: A1 = %g and A2 = %g give positive feedback", A1, A2);
+
+    // the stage-2 state must rise with the output, or the loop would have two solutions
+    for (index = -100; index <= 100; index = index + 1)
+      if (1.0 + GAIN0 * excess_slope(0.01 * index * NL_SPAN) <= 0.0)
+        $fatal(1, "dunlin_bridge %m: NL2 to NL5 fold the output at %g V", 0.01 * index * NL_SPAN);
   endtask
 
   // smooth output limit
@@ -291,7 +338,7 @@ module dunlin_bridge #(
 
     // stage 1 outputs are both pulled to avdd, and the loop restarts from the resting outputs
     stage1 = 0.0;
-    stage2 = outp - outn;
+    stage2 = outp - outn + GAIN0 * excess(outp - outn);
     idd = IDD_PD;
   endtask
 
@@ -336,8 +383,10 @@ module dunlin_bridge #(
     span_n = slope_n * (VOUT_HI - VOUT_LO);
     sp = slope_p * VOUT_LO + base_p;
     sn = slope_n * VOUT_LO + base_n;
-    low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid + offset);
-    high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset);
+    low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid + offset)
+        - GAIN0 * excess_bound();
+    high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset)
+         + GAIN0 * excess_bound();
 
     // closed form while both outputs stay clear of the rails
     u_zero = (1.0 + 0.5 * ACD1) * (slope_p * VOCM + base_p)
@@ -347,9 +396,13 @@ module dunlin_bridge #(
     converged = VOCM + 0.5 * x < LINEAR_HI && VOCM - 0.5 * x < LINEAR_HI
              && VOCM + 0.5 * x > LINEAR_LO && VOCM - 0.5 * x > LINEAR_LO;
 
-    // otherwise newton on h(x) = x - held - loop u(x), which rises with slope 1 or more
-    if (!converged) begin
-      x = stage2;
+    // otherwise newton on h(x) = x + GAIN0 excess(x) - held - loop u(x), x now the output
+    // difference before the limit, which rises with slope 1 or more; with the nonlinearity it
+    // starts from the linear solution, which lies close
+    if (!converged || NONLINEAR) begin
+      if (!converged)
+        x = stage2;
+      converged = 0;
       if (x < low || x > high)
         x = 0.5 * (low + high);
     end
@@ -359,9 +412,10 @@ module dunlin_bridge #(
       sp = slope_p * limit(vn) + base_p;
       sn = slope_n * limit(vp) + base_n;
       u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset;
-      h = x - held - loop * u;
-      slope = 1.0 + 0.5 * loop * ((1.0 + 0.5 * ACD1) * slope_p * limit_slope(vn)
-                                  + (1.0 - 0.5 * ACD1) * slope_n * limit_slope(vp));
+      h = x + GAIN0 * excess(x) - held - loop * u;
+      slope = 1.0 + GAIN0 * excess_slope(x)
+            + 0.5 * loop * ((1.0 + 0.5 * ACD1) * slope_p * limit_slope(vn)
+                            + (1.0 - 0.5 * ACD1) * slope_n * limit_slope(vp));
       if (h > 0.0)
         high = x;
       else
@@ -378,7 +432,7 @@ module dunlin_bridge #(
     // stage 1 follows from the solved x. Taking u back from the summing nodes would cancel two
     // values near avdd/2 and lift the rounding by the whole loop gain.
     if (loop != 0.0) begin
-      u = (x - held) / loop;
+      u = (x + GAIN0 * excess(x) - held) / loop;
     end else begin
       sp = slope_p * limit(VOCM - 0.5 * x) + base_p;
       sn = slope_n * limit(VOCM + 0.5 * x) + base_n;
@@ -399,9 +453,13 @@ module dunlin_bridge #(
     if (stage2 < -swing)
       stage2 = -swing;
 
-    // outputs, then the feedback network
-    outp = limit(VOCM + 0.5 * stage2);
-    outn = limit(VOCM - 0.5 * stage2);
+    // outputs, then the feedback network; x is the output difference unless a clamp acted
+    if (NONLINEAR)
+      x = stage2 - GAIN0 * excess(x);
+    else
+      x = stage2;
+    outp = limit(VOCM + 0.5 * x);
+    outn = limit(VOCM - 0.5 * x);
     node_p = base_p + (1.0 - q_p) * (1.0 - k_p - share) * outn;
     node_n = base_n + (1.0 - q_n) * (1.0 - k_n - share) * outp;
     drive_p = drive(k_p, vin_p, outn);

@@ -13,6 +13,11 @@ localparam real CF = `DB_CF;
 localparam real CSUM = `DB_CSUM;
 localparam real ACD1 = `DB_ACD1;
 localparam real VOS1 = `DB_VOS1;
+localparam real NL2 = `DB_NL2;
+localparam real NL3 = `DB_NL3;
+localparam real NL4 = `DB_NL4;
+localparam real NL5 = `DB_NL5;
+localparam real NL_SPAN = `DB_NL_SPAN;
 localparam real EN_WHITE = `DB_EN_WHITE;
 localparam real FC_HZ = `DB_FC_HZ;
 localparam real T_BIAS = `DB_T_BIAS;
@@ -26,5 +31,6 @@ localparam real VOUT_HI = `DB_VOUT_HI;
 `define MODEL_PARAMETERS \
     .VDD(VDD), .A1(A1), .POLE1_HZ(POLE1_HZ), .A2(A2), .POLE2_HZ(POLE2_HZ), \
     .RIN_P(RIN_P), .RIN_N(RIN_N), .RF_P(RF_P), .RF_N(RF_N), .CF(CF), .CSUM(CSUM), .ACD1(ACD1), \
-    .VOS1(VOS1), .FC_HZ(FC_HZ), .T_BIAS(T_BIAS), .IDD_ON(IDD_ON), .IDD_PD(IDD_PD), \
+    .VOS1(VOS1), .NL2(NL2), .NL3(NL3), .NL4(NL4), .NL5(NL5), .NL_SPAN(NL_SPAN), \
+    .FC_HZ(FC_HZ), .T_BIAS(T_BIAS), .IDD_ON(IDD_ON), .IDD_PD(IDD_PD), \
     .VOCM(VOCM), .VOUT_LO(VOUT_LO), .VOUT_HI(VOUT_HI)

@@ -7,6 +7,7 @@ module dunlin_bridge_tb;
 
   localparam real PI = 3.141592653589793;
   localparam real SIGNAL = 5.0e-3;
+  localparam real THD_PEAK = 10.0e-3;
   localparam real RSRC = 2500.0;
 
   localparam real GAIN_STEP = 1.0e-6;
@@ -26,6 +27,7 @@ module dunlin_bridge_tb;
   real wide_inp = 0.5 * VDD, wide_inn = 0.5 * VDD, wide_outp, wide_outn;
   real wake_inp = 0.5 * VDD, wake_inn = 0.5 * VDD, wake_outp, wake_outn;
   real quiet_inp = 0.5 * VDD, quiet_inn = 0.5 * VDD, quiet_outp, quiet_outn;
+  real thd_inp = 0.5 * VDD, thd_inn = 0.5 * VDD, thd_outp, thd_outn;
 
   // the transistor transients are noiseless, so only the noise record carries noise
 
@@ -45,7 +47,12 @@ module dunlin_bridge_tb;
     .avdd(avdd), .avss(avss), .ena(ena_on), .inp(quiet_inp), .inn(quiet_inn), .outp(quiet_outp), .outn(quiet_outn),
     .phase_a(1'b1), .phase_b(1'b0));
 
+  dunlin_bridge #(`MODEL_PARAMETERS, .EN_WHITE(0.0), .RSRC(RSRC), .STEP(GAIN_STEP), .SEED(5)) thd_dut (
+    .avdd(avdd), .avss(avss), .ena(ena_on), .inp(thd_inp), .inn(thd_inn), .outp(thd_outp), .outn(thd_outn),
+    .phase_a(1'b1), .phase_b(1'b0));
+
   real gain;
+  real thd;
   real bandwidth;
   real wakeup;
   real idd_on;
@@ -97,6 +104,51 @@ module dunlin_bridge_tb;
     if (in_phase <= 0.0)
       $fatal(1, "dunlin_bridge_tb: output at 100 Hz is inverted or lags by more than 90 degrees");
     gain = $sqrt(in_phase * in_phase + quadrature * quadrature) / (0.5 * SIGNAL);
+  endtask
+
+  // thd at 100 Hz and 10 mV peak as the thd bench drives it, harmonics 2 to 9 over two whole
+  // periods after two to settle
+
+  task automatic measure_thd;
+    real step_ns;
+    real angle;
+    real y;
+    real in_phase [1:9];
+    real quadrature [1:9];
+    real power;
+    integer period;
+    integer harmonic;
+    integer n;
+
+    step_ns = GAIN_STEP * 1.0e9;
+    period = $rtoi(1.0 / (100.0 * GAIN_STEP) + 0.5);
+    for (harmonic = 1; harmonic <= 9; harmonic = harmonic + 1) begin
+      in_phase[harmonic] = 0.0;
+      quadrature[harmonic] = 0.0;
+    end
+    #(0.5 * step_ns);
+    for (n = 1; n <= 4 * period; n = n + 1) begin
+      angle = 2.0 * PI * n / period;
+      thd_inp = 0.5 * VDD + 0.5 * THD_PEAK * $sin(angle);
+      thd_inn = 0.5 * VDD - 0.5 * THD_PEAK * $sin(angle);
+      #(step_ns);
+      if (n > 2 * period) begin
+        y = thd_outp - thd_outn;
+        for (harmonic = 1; harmonic <= 9; harmonic = harmonic + 1) begin
+          in_phase[harmonic] = in_phase[harmonic] + y * $sin(harmonic * angle);
+          quadrature[harmonic] = quadrature[harmonic] + y * $cos(harmonic * angle);
+        end
+      end
+    end
+    disable thd_dut.stepping;
+
+    power = 0.0;
+    for (harmonic = 2; harmonic <= 9; harmonic = harmonic + 1)
+      power = power + in_phase[harmonic] ** 2 + quadrature[harmonic] ** 2;
+    thd = $sqrt(power / (in_phase[1] ** 2 + quadrature[1] ** 2));
+    // a linear model leaves rounding alone, which is floored at -300 dB
+    if (thd < 1.0e-15)
+      thd = 1.0e-15;
   endtask
 
   // bandwidth: gain of the wide instance at one frequency, a whole number of steps per period
@@ -285,6 +337,7 @@ module dunlin_bridge_tb;
   initial begin
     fork
       measure_gain();
+      measure_thd();
       measure_bandwidth();
       measure_wakeup();
       record_noise();
@@ -292,6 +345,7 @@ module dunlin_bridge_tb;
     band_noise();
 
     $display("model_gain_db = %.4f", decibels(gain));
+    $display("model_thd_db = %.2f", decibels(thd));
     $display("model_bandwidth_khz = %.3f", bandwidth * 1.0e-3);
     $display("model_noise_uvrms = %.4f", noise * 1.0e6);
     $display("model_wakeup_us = %.3f", wakeup * 1.0e6);

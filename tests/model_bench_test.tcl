@@ -229,6 +229,64 @@ expect_failure input_offset_missing {extract::input_offset "" -4.985e-5 33113.0}
 expect_failure input_offset_no_gain {extract::input_offset 5.0348e-3 -4.985e-5 0.0}
 expect_failure input_offset_inverted_gain {extract::input_offset 5.0348e-3 -4.985e-5 -33113.0}
 
+# polynomial fit and static nonlinearity: a closed loop k x = D y + e(y) with known terms,
+# solved by newton at 21 points over +-20 mV, read back with both signs
+
+expect_values polynomial_line {extract::polynomial {0 1 2 3 4} {1 3 5 7 9} 1 line} {{1 1e-12} {2 1e-12}}
+expect_values polynomial_cubic {extract::polynomial {-2 -1 0 1 2 3} {-3 1.5 1 1.5 9 29.5} 3 cubic} \
+    {{1 1e-9} {-1 1e-9} {0.5 1e-9} {1 1e-9}}
+expect_failure polynomial_too_few {extract::polynomial {0 1 2} {1 2 3} 3 sparse}
+expect_failure polynomial_all_zero {extract::polynomial {0 0 0 0 0} {1 2 3 4 5} 1 zero}
+
+proc closed_transfer {k d terms} {
+    lassign $terms e2 e3 e4 e5
+    set outputs {}
+    set imbalances {}
+    for {set i -10} {$i <= 10} {incr i} {
+        set x [expr {$i * 2e-3}]
+        set y [expr {$k * $x / $d}]
+        for {set n 0} {$n < 50} {incr n} {
+            set e [expr {$y * $y * ($e2 + $y * ($e3 + $y * ($e4 + $y * $e5)))}]
+            set slope [expr {$y * (2 * $e2 + $y * (3 * $e3 + $y * (4 * $e4 + 5 * $y * $e5)))}]
+            set y [expr {$y - ($d * $y + $e - $k * $x) / ($d + $slope)}]
+        }
+        lappend imbalances $x
+        lappend outputs $y
+    }
+    return [list $imbalances $outputs]
+}
+
+foreach {label terms} {
+    compressing {3e-8 1e-6 -2e-8 1.5e-7}
+    expanding {-3e-8 -1e-6 2e-8 -1.5e-7}
+} {
+    lassign [closed_transfer 0.98979 0.010207 $terms] imbalances outputs
+    set expected [lmap term $terms {list $term 1e-6}]
+    expect_values loop_excess_$label {lrange [extract::loop_excess $imbalances $outputs 0.98979 $label] 0 3} $expected
+}
+lassign [closed_transfer 0.98979 0.010207 {0 1e-6 0 0}] imbalances outputs
+expect_values loop_excess_span {lindex [extract::loop_excess $imbalances $outputs 0.98979 span] 4} \
+    [list [list [lindex $outputs end] 1e-12]]
+expect_failure loop_excess_inverted \
+    {extract::loop_excess $imbalances [lmap y $outputs {expr {-$y}}] 0.98979 inverted}
+expect_failure loop_excess_few_points \
+    {extract::loop_excess [lrange $imbalances 0 9] [lrange $outputs 0 9] 0.98979 sparse}
+expect_failure loop_excess_garbled \
+    {extract::loop_excess $imbalances [lreplace $outputs 3 3 nan] 0.98979 garbled}
+expect_failure loop_excess_short {extract::loop_excess $imbalances [lrange $outputs 1 end] 0.98979 short}
+expect_failure loop_excess_no_share {extract::loop_excess $imbalances $outputs 1.5 share}
+
+# thd of a polynomial: a cubic's third harmonic over the fundamental that it also moves, and a
+# square term's second harmonic
+
+expect_values sine_thd_cubic {extract::sine_thd {0 100 0 -100} 0.01 cubic} \
+    [list [list [expr {20 * log10((100 * 1e-6 / 4) / (100 * 0.01 - 0.75 * 100 * 1e-6))}] 1e-9]]
+expect_values sine_thd_square {extract::sine_thd {0.5 100 5} 0.01 square} \
+    [list [list [expr {20 * log10(5 * 1e-4 / 2 / 1.0)}] 1e-9]]
+expect_values sine_thd_linear {extract::sine_thd {0 100} 0.01 linear} {{-300 1e-9}}
+expect_failure sine_thd_garbled {extract::sine_thd {0 100 x} 0.01 garbled}
+expect_failure sine_thd_flat {extract::sine_thd {1.0} 0.01 flat}
+
 # railed outputs
 
 expect_values rails_high_first {extract::rails {3.12 3.20} {0.19 0.11}} {{0.11 1e-9} {3.20 1e-9}}

@@ -174,6 +174,55 @@ set result [run_model sample model_sample.svh $sample_bench]
 expect sample_cmrr $result model_cmrr_db [db [expr {($k_p + $k_n) / (2.0 * abs($k_p - $k_n))}]] 0.1
 expect sample_offset $result model_offset_mv [expr {1e3 * -100e-6 / (1.0 - ($k_p + $k_n) / 2.0) / 100.0}] 1e-5
 
+# static nonlinearity: the loop settles where k x = D y + e(y), solved here by newton for the
+# levels at +5 mV and -5 mV and for a 10 mV sine at 100 Hz. The model makes it at the output,
+# so with the dominant pole at 100 Hz each harmonic h rises by |1 + j h 100 Hz / 100 Hz|.
+
+proc settled {x k d terms} {
+    lassign $terms e2 e3 e4 e5
+    set y [expr {$k * $x / $d}]
+    for {set n 0} {$n < 50} {incr n} {
+        set e [expr {$y * $y * ($e2 + $y * ($e3 + $y * ($e4 + $y * $e5)))}]
+        set slope [expr {$y * (2 * $e2 + $y * (3 * $e3 + $y * (4 * $e4 + 5 * $y * $e5)))}]
+        set y [expr {$y - ($d * $y + $e - $k * $x) / ($d + $slope)}]
+    }
+    return $y
+}
+
+proc settled_thd {amplitude k d terms {pole_hz 1e30}} {
+    set pi [expr {acos(-1.0)}]
+    set samples 256
+    set power 0.0
+    for {set h 1} {$h <= 9} {incr h} {
+        set re 0.0
+        set im 0.0
+        for {set n 0} {$n < $samples} {incr n} {
+            set y [settled [expr {$amplitude * sin(2 * $pi * $n / $samples)}] $k $d $terms]
+            set re [expr {$re + $y * cos(2 * $pi * $h * $n / $samples)}]
+            set im [expr {$im + $y * sin(2 * $pi * $h * $n / $samples)}]
+        }
+        if {$h == 1} {
+            set fundamental [expr {hypot($re, $im)}]
+        } else {
+            set rise [expr {1.0 + ($h * 100.0 / $pole_hz) ** 2}]
+            set power [expr {$power + ($re * $re + $im * $im) * $rise}]
+        }
+    }
+    return [db [expr {sqrt($power) / $fundamental}]]
+}
+
+set d [expr {1.0 - $k_p + 1.0 / 3.0e4}]
+set terms {3e-6 2e-6 0.0 1e-6}
+set result [run_model nonlinear_levels model_nonlinear.svh $checks]
+expect nonlinear_plus $result check_plus_v [settled 5e-3 $k_p $d $terms] 1e-6
+expect nonlinear_minus $result check_minus_v [settled -5e-3 $k_p $d $terms] 1e-6
+set result [run_model nonlinear_thd model_nonlinear.svh $testbench]
+expect nonlinear_thd $result model_thd_db [settled_thd 10e-3 $k_p $d $terms] 0.1
+set result [run_model nonlinear_pole model_nonlinear_pole.svh $testbench]
+expect nonlinear_thd_pole $result model_thd_db [settled_thd 10e-3 $k_p $d {0.0 2e-6 0.0 0.0} 100.0] 0.3
+set result [run_model linear_thd model_ideal.svh $testbench]
+expect linear_thd $result model_thd_db -300.0 30.0
+
 # wake-up moves with the bias start
 
 set short [figure [lindex [run_model wake_short model_wake_short.svh $testbench] 1] model_wakeup_us]
@@ -211,6 +260,7 @@ expect_refusal garbled_value [run_model garbled model_garbled.svh $testbench]
 expect_refusal negative_value [run_model negative model_negative.svh $testbench]
 expect_refusal negative_csum [run_model negative_csum model_negative_csum.svh $testbench]
 expect_refusal old_parameter_names [run_model old_names model_old_names.svh $testbench]
+expect_refusal folded_output [run_model folded model_folded.svh $testbench]
 expect_refusal sample_unbounded_cmrr [run_model sample_ideal model_ideal.svh $sample_bench]
 expect_refusal default_parameter [run_model default model_tt.svh [file join $cases model_default_tb.sv]]
 

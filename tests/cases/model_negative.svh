@@ -12,6 +12,11 @@
 `define DB_CSUM 15.0e-12
 `define DB_ACD1 0.0
 `define DB_VOS1 0.0
+`define DB_NL2 0.0
+`define DB_NL3 0.0
+`define DB_NL4 0.0
+`define DB_NL5 0.0
+`define DB_NL_SPAN 2.0
 `define DB_EN_WHITE 35.0e-9
 `define DB_FC_HZ 200.0
 `define DB_T_BIAS 10.0e-6

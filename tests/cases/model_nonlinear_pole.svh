@@ -1,0 +1,28 @@
+// as model_nonlinear.svh with the dominant pole at 100 Hz, where the loop gain falls over the
+// harmonics of 100 Hz, and the cubic term alone
+`define DB_VDD 3.3
+`define DB_A1 1000.0
+`define DB_POLE1_HZ 100.0
+`define DB_A2 30.0
+`define DB_POLE2_HZ 1.0e9
+`define DB_RIN_P 47.0e3
+`define DB_RIN_N 47.0e3
+`define DB_RF_P 4.8e6
+`define DB_RF_N 4.8e6
+`define DB_CF 0.8e-12
+`define DB_CSUM 0.0
+`define DB_ACD1 0.0
+`define DB_VOS1 0.0
+`define DB_NL2 0.0
+`define DB_NL3 2.0e-6
+`define DB_NL4 0.0
+`define DB_NL5 0.0
+`define DB_NL_SPAN 2.0
+`define DB_EN_WHITE 20.0e-9
+`define DB_FC_HZ 0.0
+`define DB_T_BIAS 10.0e-6
+`define DB_IDD_ON 102.0e-6
+`define DB_IDD_PD 0.33e-9
+`define DB_VOCM 1.65
+`define DB_VOUT_LO 0.25
+`define DB_VOUT_HI 3.05
