@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog 13 (`iverilog -g2012`). It has the macro's ports, with avdd, avss, inp, inn, outp and outn as real and ena as logic. Its parameters come from block simulations of the transistors at one corner, which the model bench (``tclsh benches/model.tcl``) writes into ``model_params.svh`` in its run folder. The model is compared with the transistors on the closed-loop gain at 100 Hz, its bandwidth and wake-up follow theirs within a few percent, and it carries the records that are too long for ngspice: the linearity sweep and the long noise spectrum.
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog 13 (`iverilog -g2012`). It has the macro's ports, with avdd, avss, inp, inn, outp and outn as real and ena as logic, and two logic inputs at the end, phase_a and phase_b, which only the chopped variant's mode reads. Its parameters come from block simulations of the transistors at one corner, which the model bench (``tclsh benches/model.tcl``) writes into ``model_params.svh`` in its run folder. The model is compared with the transistors on the closed-loop gain at 100 Hz, its bandwidth, wake-up and THD follow theirs within a few percent, its CMRR and offset are compared with theirs on two fixed mismatch samples, and it carries the records that are too long for ngspice: the linearity sweep and the long noise spectrum. With CHOPPED = 1 it models dunlin_bridge_chop's channel for the logic's testbench.
 
 Signal path
 -----------
@@ -10,15 +10,16 @@ inp and inn are the bridge's unloaded outputs. Each one reaches its summing node
 
 .. code-block:: text
 
-    u       = (sump - sumn) + ACD1 ((sump + sumn)/2 - (avdd + avss)/2)
+    u       = (sump - sumn) + ACD1 ((sump + sumn)/2 - (avdd + avss)/2) + VOS1
     x1(s)   = A1 / (1 + s/(2 pi POLE1_HZ)) * u
-    x2(s)   = A2 / (1 + s/(2 pi POLE2_HZ)) * x1        outp - outn before the limit
-    outp    = L(VOCM + x2/2),  outn = L(VOCM - x2/2)
+    x2(s)   = A2 / (1 + s/(2 pi POLE2_HZ)) * x1
+    x2      = y + A1 A2 e(y)                           y is outp - outn before the limit
+    outp    = L(VOCM + y/2),  outn = L(VOCM - y/2)
 
     (CF + CSUM) dsump/dt = CF doutn/dt + (inp - sump)/(RIN_P + RSRC) + (outn - sump)/RF_P
     (CF + CSUM) dsumn/dt = CF doutp/dt + (inn - sumn)/(RIN_N + RSRC) + (outp - sumn)/RF_N
 
-x1 is the stage-1 output only at low frequency. Above the dominant pole the real stage 1 is held near 8 V/V by the Miller capacitor, while x1 keeps falling, and the product x2/u follows the transistors' open loop.
+e(y) is the static nonlinearity (section Static nonlinearity), and without it y = x2. x1 is the stage-1 output only at low frequency. Above the dominant pole the real stage 1 is held near 8 V/V by the Miller capacitor, while x1 keeps falling, and the product x2/u follows the transistors' open loop.
 
 A1 A2 must be positive, which makes Rf negative feedback, and either stage may carry the sign. The outputs are crossed, so outp - outn follows inp - inn with a positive sign. With large stage gains the closed-loop gain is RF/(RIN + RSRC) and its -3 dB frequency is 1/(2 pi RF CF). A finite open-loop gain A = A1 A2 lowers the gain to G/(1 + (1 + G)/A). At the bandwidth the open loop is finite too, and each half follows
 
@@ -55,6 +56,18 @@ With the opposite output taken as a source, each summing node is one pole. The n
     n' = c n + (1 - q) w' + (q - c) w,   c = exp(-STEP/tau),  q = (1 - c) tau/STEP
 
 The summing nodes and u are then affine in the new outputs and so in the new x2, so the loop is solved at the end of each step in closed form while both outputs are clear of the rails, and by Newton's method with a bisection bracket near them (200 iterations at most, then $fatal). Because the loop is solved implicitly, a long STEP stays stable and converges to the algebraic channel. The stage-1 state is limited to the supply and the stage-2 state to twice the output range, so that a railed loop cannot wind up.
+
+Static nonlinearity
+-------------------
+
+e(y) is the stage-1 input that the open loop needs beyond its linear gain to hold the output difference y at dc:
+
+.. code-block:: text
+
+    e(y) = NL2 y^2 + NL3 y^3 + NL4 y^4 + NL5 y^5,   |y| <= NL_SPAN
+    e(y) = e(+-NL_SPAN)                               beyond
+
+At dc the loop settles where k x = (1 - k + 1/(A1 A2)) y + e(y), with x the unloaded input difference and k = RF/(RF + RIN + RSRC), so e reproduces the channel's static transfer whatever its source. The model places it at the output, where stage 2 makes it, through the stage-2 state y + A1 A2 e(y). The loop then suppresses it by its own gain at each harmonic, and that gain falls above the dominant pole, so the harmonics of a 100 Hz tone are larger than the dc sweep predicts, as in the transistors (design failure note Model THD with the nonlinearity at the stage-1 input). The loop is solved by Newton's method at every step while e is not zero, starting from the linear solution. The model stops with $fatal at time zero when 1 + A1 A2 de/dy is not positive somewhere within NL_SPAN, because the output would then fold. e is held beyond NL_SPAN, the largest output of the fit, so that the polynomial cannot fold the loop near the rails. In power-down the stage-2 state is set from the resting outputs through the same relation.
 
 Noise
 -----
@@ -131,6 +144,14 @@ Every parameter except RSRC and CLOAD defaults to a value that the model refuses
      - V
      - -0.1 to 0.1
      - first stage's input-referred offset
+   * - NL2, NL3, NL4, NL5
+     - 1/V to 1/V^4
+     - -1 to 1
+     - terms of the static nonlinearity e(y)
+   * - NL_SPAN
+     - V
+     - 0 to 2 VDD
+     - output difference up to which e(y) follows its polynomial
    * - EN_WHITE
      - V/sqrt(Hz)
      - 0 to 1e-3
@@ -200,13 +221,27 @@ The model bench measures the parameters at the corner from its block decks in be
      - imaginary part of s CSUM = yi (1/sum - 1) - yf (out/sum + 1), divided by 2 pi f, at the closed loop's own -3 dB frequency
    * - T_BIAS
      - time from ena's rise after which the supply current stays above half its final value
+   * - VOS1
+     - (outp - outn)/A - (sump - sumn) at the operating point of the closed channel with the bridge balanced (offset deck), A the open loop's gain at 1 Hz
+   * - NL2 to NL5, NL_SPAN
+     - k x fitted by least squares as a polynomial of y up to y^5 over the transfer deck's dc sweep (21 points, unloaded imbalance -20 mV to +20 mV), with k the mean of both halves' RF/(RF + RIN + RSRC); the terms from y^2 up are e's, and NL_SPAN is the largest |y| of the sweep
 
-The excess phase is used for the second pole because up to 1.6 MHz the open loop's lag differs from the dominant pole's by less than a degree at every corner, which no fit at the loop's crossover can resolve. CSUM holds the gate capacitance of the stage-1 input pairs and their Miller capacitance to the stage-1 outputs, together with the distributed capacitance of Rin and Rf that the lumped network leaves out. It is about 15.5 pF at 35 kHz and falls to about 8 pF at 1 MHz as the stage-1 gain falls, and it is read where it sets the bandwidth. After a charging spike in the first 0.1 us, the supply current is at 70% to 85% of its final value 0.2 us after the release and then overshoots by up to 20% for several microseconds, and the transistors' output starts to move at once, so T_BIAS is taken from the rise of the current and not from its settling.
+The excess phase is used for the second pole because up to 1.6 MHz the open loop's lag differs from the dominant pole's by less than a degree at every corner, which no fit at the loop's crossover can resolve. CSUM holds the gate capacitance of the stage-1 input pairs and their Miller capacitance to the stage-1 outputs, together with the distributed capacitance of Rin and Rf that the lumped network leaves out. It is about 15.5 pF at 35 kHz and falls to about 8 pF at 1 MHz as the stage-1 gain falls, and it is read where it sets the bandwidth. The fit of k x against y gives e's terms exactly for any linear part, so the model's own linear gain, measured from the stages, is left as it is. The bench also prints static_thd_db, the THD of a 5th-order polynomial fitted to the sweep and driven by 10 mV peak, for comparison with model_thd_db. After a charging spike in the first 0.1 us, the supply current is at 70% to 85% of its final value 0.2 us after the release and then overshoots by up to 20% for several microseconds, and the transistors' output starts to move at once, so T_BIAS is taken from the rise of the current and not from its settling.
+
+Mismatch sample
+---------------
+
+``tclsh benches/model.tcl sample`` is the command of the bench model_sample. It runs on a mismatch sample that signoff draws (rows model_sample_offset and model_sample_cmrr, samples 1 and 2 at each corner) and stops when the header draws no mismatch. It measures the same parameters as the nominal bench on that sample, skipping the static transfer (NL terms 0, because CMRR and offset do not depend on it), and adds two readings from the offset deck:
+
+- The offset deck's second operating point, with 10 mV of imbalance, gives each half's RF/RIN from the drops across them, because no current enters the stage-1 gates. RIN_P and RIN_N are both the network deck's mean Rin, and RF_P and RF_N are that mean times each half's ratio. The network deck holds four copies of rfb that draw mismatch of their own, so it cannot give the halves of the rfb inside the channel.
+- VOS1 and ACD1 come from the offset and stage decks as at the nominal corner, now on the sample.
+
+The transistors' figures come from the project's cmrr deck run in the same command. Its CMRR at the bridge's own common mode (the line ``cmrr at common-mode shift 0 V``) is the one that the model's matches, because the model's conversion does not change with the common mode, and cmrr_db, the least of three common modes, is printed beside it. The offset deck, the stage deck and the cmrr deck instantiate the channel in the same order, so they draw the same devices, and the bench stops when the offset deck's output offset and the cmrr deck's offset_mv differ by more than 1 ppm. model/dunlin_bridge_sample_tb.sv measures the model's CMRR at 50 Hz (5 mV differential, then 0.1 V common mode, two periods at a 10 us step after one to settle) and its offset at 2 ms with the bridge balanced, divided by 100 as the cmrr deck does. It stops with $fatal when the common-mode output is zero, which the nominal parameters give.
 
 Testbench
 ---------
 
-model/dunlin_bridge_tb.sv includes ``model_params.svh`` from its run folder and model/dunlin_bridge_parameters.svh, which turns the defines into parameters for every testbench (compile with ``-I`` on both folders), and runs four copies of the model at once, each with its own step. A copy is stopped by disabling its ``stepping`` block once its figure is taken, so the finer steps cost nothing during the long noise record. The three copies that stand in for transient benches have EN_WHITE set to 0, because the transistor transients are noiseless. Inputs change half a step ahead of the update that reads them.
+model/dunlin_bridge_tb.sv includes ``model_params.svh`` from its run folder and model/dunlin_bridge_parameters.svh, which turns the defines into parameters for every testbench (compile with ``-I`` on both folders), and runs five copies of the model at once, each with its own step. A copy is stopped by disabling its ``stepping`` block once its figure is taken, so the finer steps cost nothing during the long noise record. The three copies that stand in for transient benches have EN_WHITE set to 0, because the transistor transients are noiseless. Inputs change half a step ahead of the update that reads them.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +252,9 @@ model/dunlin_bridge_tb.sv includes ``model_params.svh`` from its run folder and 
    * - model_gain_db
      - 1 us
      - 5 mV peak at 100 Hz, two periods to settle, then correlation with sine and cosine over two whole periods; $fatal if the in-phase part is not positive
+   * - model_thd_db
+     - 1 us
+     - 10 mV peak at 100 Hz as in the thd bench, two periods to settle, then the second to ninth harmonics over the fundamental by correlation over two whole periods, floored at -300 dB
    * - model_bandwidth_khz
      - 20 ns
      - reference from a +5 mV to -5 mV step, then a bisection on the period in whole steps from 1 kHz to 1 MHz (30 trials at most), each trial 100 us plus two periods to settle and two to measure
@@ -230,14 +268,14 @@ model/dunlin_bridge_tb.sv includes ``model_params.svh`` from its run folder and 
      - 1 ms
      - 32768 samples (32.8 s), Hann window scaled to keep the power, power of the bins from 0.5 Hz to 100 Hz, divided by the gain at 100 Hz
 
-The reference of the bandwidth search is the low-frequency gain, which differs from the gain at 100 Hz by less than 0.001 dB for any bandwidth above 3 kHz. The wake-up has no common-mode tone, since the model has no offset to cancel. The whole run takes about 5 s on one core.
+The reference of the bandwidth search is the low-frequency gain, which differs from the gain at 100 Hz by less than 0.001 dB for any bandwidth above 3 kHz. The wake-up has no common-mode tone, because the nominal parameters carry no offset to cancel. The whole run takes about 5 s on one core.
 
 The noise figure is one seeded record. Over ten seeds with tests/cases/model_flicker.svh (20 nV/sqrt(Hz), 100 Hz corner) it had a mean 2.4% above the integral and a standard deviation of 3.5%. With white noise alone (tests/cases/model_ideal.svh) the mean was 0.2% low and the standard deviation 0.8%.
 
 Coverage
 --------
 
-The model covers the small-signal channel (gain, bandwidth, the loop gain's effect on both, CMRR from the resistor ratios and from stage 1), input-referred noise, power-down, wake-up after the bias delay, and the output rails. It leaves out the nonlinearity of the stages (so THD and the linearity record read only the loop and the rails), slewing, the common-mode loops and their settling, the fall of CSUM with frequency, the dependence on supply and temperature within a run, and any frequency dependence of ACD1. Wake-up is the bias start followed by linear settling at full bias, and the CMFB settling that the transistors show is not in it.
+The model covers the small-signal channel (gain, bandwidth, the loop gain's effect on both, CMRR from the resistor ratios and from stage 1), the first stage's offset, the static nonlinearity, input-referred noise, power-down, wake-up after the bias delay, the output rails and the chopped variant's phases. It leaves out any nonlinearity that is not static (the static terms are fitted at dc and placed after both poles), slewing, the common-mode loops and their settling, the fall of CSUM with frequency, the dependence on supply and temperature within a run, and any frequency dependence of ACD1. Wake-up is the bias start followed by linear settling at full bias, and the CMFB settling that the transistors show is not in it.
 
 Running
 -------
@@ -304,8 +342,20 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), b
    * - chop_fault_bench_runs, chop_phases_overlap, chop_phase_unknown
      - model_chop, model_chop_fault_tb.sv
      - the fault testbench gives its figure with legal phases, and stops with a non-zero exit and no figure when phase_b rises while phase_a is high or when phase_a is unknown with ena high
-   * - missing_define, garbled_value, negative_value, negative_csum, old_parameter_names, default_parameter
-     - model_missing, model_garbled, model_negative, model_negative_csum, model_old_names, model_default_tb.sv
+   * - sample_cmrr, sample_offset
+     - model_sample
+     - dunlin_bridge_sample_tb.sv with RF_N 0.2% high and VOS1 of -100 uV: CMRR within 0.1 dB of (k_p + k_n)/(2 |k_p - k_n|), offset within 0.01 uV of VOS1/(1 - k)/100
+   * - nonlinear_plus, nonlinear_minus, nonlinear_thd
+     - model_nonlinear
+     - stages of 1000 and 30 with the dominant pole at 100 kHz and known NL2, NL3 and NL5: the levels at +5 mV and -5 mV within 1 uV, and model_thd_db within 0.1 dB, of the static loop k x = D y + e(y) solved by Newton's method
+   * - nonlinear_thd_pole
+     - model_nonlinear_pole
+     - the same with the dominant pole at 100 Hz and NL3 alone: each harmonic h of the static solution raised by abs(1 + j h), within 0.3 dB
+   * - linear_thd
+     - model_ideal
+     - model_thd_db at the -300 dB floor within 30 dB
+   * - missing_define, garbled_value, negative_value, negative_csum, old_parameter_names, default_parameter, folded_output, sample_unbounded_cmrr
+     - model_missing, model_garbled, model_negative, model_negative_csum, model_old_names, model_default_tb.sv, model_folded, model_ideal with the sample testbench
      - non-zero exit and no figure
 
 The long records read PARAMS, by default the tt parameters of the model bench, which ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt`` writes to build/model/tt/spec/model/tt/model_params.svh (make runs it when that file is missing, and the figures below come from the same command with -j 1). ``make linearity`` steps the unloaded imbalance from -15 mV to +15 mV in 61 points, holds each for 400 us at a 1 us step and averages the last 100 us. It prints the least-squares gain and the largest deviation from the line in percent of the fitted output span, and writes the points to build/model/linearity/linearity.txt. ``make noise-record`` takes 524288 samples at 1 ms (524 s) and estimates the input-referred density from 31 Hann-windowed segments of 32768 samples with half overlap (0.0305 Hz resolution). It prints the rms over 0.5 Hz to 100 Hz beside the integral of en^2(f) over the same bins, and writes the density in bands from 0.05 Hz to 200 Hz to build/model/noise/density.txt. Both targets fail when the run fails or prints no result. The noise record takes about 50 s.

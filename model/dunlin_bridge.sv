@@ -420,8 +420,9 @@ module dunlin_bridge #(
         high = x;
       else
         low = x;
+      // an exact root has just become a bracket end, where the step would be taken as outside
       x_next = x - h / slope;
-      if (x_next <= low || x_next >= high)
+      if (h != 0.0 && (x_next <= low || x_next >= high))
         x_next = 0.5 * (low + high);
       converged = (x_next - x) * (x_next - x) <= 1.0e-18 * (1.0 + x * x) || h == 0.0;
       x = x_next;

@@ -220,6 +220,18 @@ set result [run_model nonlinear_thd model_nonlinear.svh $testbench]
 expect nonlinear_thd $result model_thd_db [settled_thd 10e-3 $k_p $d $terms] 0.1
 set result [run_model nonlinear_pole model_nonlinear_pole.svh $testbench]
 expect nonlinear_thd_pole $result model_thd_db [settled_thd 10e-3 $k_p $d {0.0 2e-6 0.0 0.0} 100.0] 0.3
+# the nonlinearity moves the fast corner's small-signal figures by little, so a solver that
+# leaves the loop's root shows as a gap here
+set linear [lindex [run_model fast_linear model_fast_linear.svh $testbench] 1]
+set result [run_model fast_nonlinear model_fast_nonlinear.svh $testbench]
+foreach name {model_bandwidth_khz model_wakeup_us} {
+    set reference [figure $linear $name]
+    if {$reference eq ""} {
+        report nonlinear_steady_$name 0 "no $name without the nonlinearity"
+    } else {
+        expect nonlinear_steady_$name $result $name $reference [expr {0.01 * $reference}]
+    }
+}
 set result [run_model linear_thd model_ideal.svh $testbench]
 expect linear_thd $result model_thd_db -300.0 30.0
 
