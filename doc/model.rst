@@ -37,7 +37,7 @@ L is a smooth limit between VOUT_LO and VOUT_HI with a knee of 25 mV:
 
 L is monotonic, and it equals v to double precision more than 36 knees (0.9 V) from either rail, where it is skipped.
 
-Common-mode rejection comes from two places. Unequal halves turn the input common mode into a differential output through their unequal ratios RF/(RIN + RSRC), and ACD1 converts the summing nodes' common mode at the input of stage 1. With ideal stages the first gives a CMRR of (k_p + k_n)/(2 |k_p - k_n|), with k = RF/(RF + RIN + RSRC), and the second gives 1/ACD1.
+Common-mode rejection comes from two places. Unequal halves turn the input common mode into a differential output through their unequal ratios RF/(RIN + RSRC), and ACD1 converts the summing nodes' common mode at the input of stage 1. With ideal stages the first gives a CMRR of (k_p + k_n)/(2 abs(k_p - k_n)), with k = RF/(RF + RIN + RSRC), and the second gives 1/ACD1.
 
 Discretisation
 --------------
@@ -224,7 +224,7 @@ The model bench measures the parameters at the corner from its block decks in be
    * - VOS1
      - (outp - outn)/A - (sump - sumn) at the operating point of the closed channel with the bridge balanced (offset deck), A the open loop's gain at 1 Hz
    * - NL2 to NL5, NL_SPAN
-     - k x fitted by least squares as a polynomial of y up to y^5 over the transfer deck's dc sweep (21 points, unloaded imbalance -20 mV to +20 mV), with k the mean of both halves' RF/(RF + RIN + RSRC); the terms from y^2 up are e's, and NL_SPAN is the largest |y| of the sweep
+     - k x fitted by least squares as a polynomial of y up to y^5 over the transfer deck's dc sweep (21 points, unloaded imbalance -20 mV to +20 mV), with k the mean of both halves' RF/(RF + RIN + RSRC); the terms from y^2 up are e's, and NL_SPAN is the largest magnitude of y in the sweep
 
 The excess phase is used for the second pole because up to 1.6 MHz the open loop's lag differs from the dominant pole's by less than a degree at every corner, which no fit at the loop's crossover can resolve. CSUM holds the gate capacitance of the stage-1 input pairs and their Miller capacitance to the stage-1 outputs, together with the distributed capacitance of Rin and Rf that the lumped network leaves out. It is about 15.5 pF at 35 kHz and falls to about 8 pF at 1 MHz as the stage-1 gain falls, and it is read where it sets the bandwidth. The fit of k x against y gives e's terms exactly for any linear part, so the model's own linear gain, measured from the stages, is left as it is. The bench also prints static_thd_db, the THD of a 5th-order polynomial fitted to the sweep and driven by 10 mV peak, for comparison with model_thd_db. After a charging spike in the first 0.1 us, the supply current is at 70% to 85% of its final value 0.2 us after the release and then overshoots by up to 20% for several microseconds, and the transistors' output starts to move at once, so T_BIAS is taken from the rise of the current and not from its settling.
 
@@ -317,7 +317,7 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), b
      - steps of 1 us, 50 us and 5 ms give the same settled gain within 0.001 dB, with no spread over the last 100 steps
    * - cmrr_mismatch
      - model_mismatch
-     - RF_N 0.2% high, CMRR within 0.1 dB of (k_p + k_n)/(2 |k_p - k_n|)
+     - RF_N 0.2% high, CMRR within 0.1 dB of (k_p + k_n)/(2 abs(k_p - k_n))
    * - cmrr_acd1
      - model_acd1
      - CMRR within 0.1 dB of 1/ACD1
@@ -344,7 +344,7 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), b
      - the fault testbench gives its figure with legal phases, and stops with a non-zero exit and no figure when phase_b rises while phase_a is high or when phase_a is unknown with ena high
    * - sample_cmrr, sample_offset
      - model_sample
-     - dunlin_bridge_sample_tb.sv with RF_N 0.2% high and VOS1 of -100 uV: CMRR within 0.1 dB of (k_p + k_n)/(2 |k_p - k_n|), offset within 0.01 uV of VOS1/(1 - k)/100
+     - dunlin_bridge_sample_tb.sv with RF_N 0.2% high and VOS1 of -100 uV: CMRR within 0.1 dB of (k_p + k_n)/(2 abs(k_p - k_n)), offset within 0.01 uV of VOS1/(1 - k)/100
    * - nonlinear_plus, nonlinear_minus, nonlinear_thd
      - model_nonlinear
      - stages of 1000 and 30 with the dominant pole at 100 kHz and known NL2, NL3 and NL5: the levels at +5 mV and -5 mV within 1 uV, and model_thd_db within 0.1 dB, of the static loop k x = D y + e(y) solved by Newton's method
@@ -358,12 +358,12 @@ The model's own tests run with ``make test`` (``tclsh tests/model_test.tcl``), b
      - model_missing, model_garbled, model_negative, model_negative_csum, model_old_names, model_default_tb.sv, model_folded, model_ideal with the sample testbench
      - non-zero exit and no figure
 
-The long records read PARAMS, by default the tt parameters of the model bench, which ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt`` writes to build/model/tt/spec/model/tt/model_params.svh (make runs it when that file is missing, and the figures below come from the same command with -j 1). ``make linearity`` steps the unloaded imbalance from -15 mV to +15 mV in 61 points, holds each for 400 us at a 1 us step and averages the last 100 us. It prints the least-squares gain and the largest deviation from the line in percent of the fitted output span, and writes the points to build/model/linearity/linearity.txt. ``make noise-record`` takes 524288 samples at 1 ms (524 s) and estimates the input-referred density from 31 Hann-windowed segments of 32768 samples with half overlap (0.0305 Hz resolution). It prints the rms over 0.5 Hz to 100 Hz beside the integral of en^2(f) over the same bins, and writes the density in bands from 0.05 Hz to 200 Hz to build/model/noise/density.txt. Both targets fail when the run fails or prints no result. The noise record takes about 50 s.
+The long records read PARAMS, by default the tt parameters of the model bench, which ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt`` writes to build/model/tt/spec/model/tt/model_params.svh (make runs it when that file is missing, and the figures below come from the same command with -j 1). ``make linearity`` steps the unloaded imbalance from -15 mV to +15 mV in 61 points, holds each for 400 us at a 1 us step and averages the last 100 us. It prints the least-squares gain and the largest deviation from the line in percent of the fitted output span, and writes the points to build/model/linearity/linearity.txt. ``make noise-record`` takes 524288 samples at 1 ms (524 s) and estimates the input-referred density from 31 Hann-windowed segments of 32768 samples with half overlap (0.0305 Hz resolution). It prints the rms over 0.5 Hz to 100 Hz beside the integral of en^2(f) over the same bins, and writes the density in bands from 0.05 Hz to 200 Hz to build/model/noise/density.txt. Both targets fail when the run fails or prints no result. With the nonlinearity solved at every step the noise record takes about 110 s.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --corner C -j 1`` at each corner, with stage1 and rfb extracted and enable, bias and stage2 as schematics. The transistor figures are those that the same run printed for the channel from its gain, noise and wakeup benches.
+The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --corner C --out build/runs/model_C -j 1`` at each corner C, with stage1 and rfb extracted and enable, bias and stage2 as schematics. The transistor figures are those that the same run printed for the channel from its gain, noise and wakeup benches, and the THD of the transistors comes from ``signoff sim signoff/dunlin_bridge.toml thd --corner tt --out build/runs/thd_tt -j 1`` and ``signoff sim signoff/dunlin_bridge.toml thd --corner slow,fast --out build/runs/thd_slow_fast -j 2`` on the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -375,19 +375,27 @@ The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --cor
    * - gain at 100 Hz, model and transistors
      - 39.9735 dB, 39.9735 dB
      - 40.0150 dB, 40.0150 dB
-     - 39.9116 dB, 39.9116 dB
+     - 39.9115 dB, 39.9116 dB
    * - gain error (model_agreement)
      - 0 dB
      - 0 dB
-     - 0 dB
+     - 0.0001 dB
    * - bandwidth, model and transistors
-     - 33.93 kHz, 34.65 kHz (-2.1%)
-     - 26.86 kHz, 27.10 kHz (-0.9%)
-     - 43.88 kHz, 45.31 kHz (-3.2%)
+     - 38.60 kHz, 39.39 kHz (-2.0%)
+     - 30.40 kHz, 30.62 kHz (-0.7%)
+     - 50.18 kHz, 51.84 kHz (-3.2%)
    * - wake-up, model and transistors
-     - 31.69 us, 30.98 us (+2.3%)
-     - 40.17 us, 39.75 us (+1.1%)
-     - 24.43 us, 23.74 us (+2.9%)
+     - 27.89 us, 26.98 us (+3.4%)
+     - 35.53 us, 34.85 us (+2.0%)
+     - 21.35 us, 20.53 us (+4.0%)
+   * - THD at 100 Hz, 10 mV peak, model and transistors
+     - -87.89 dB, -88.39 dB
+     - -86.97 dB, -91.01 dB
+     - -86.74 dB, -79.66 dB
+   * - THD of the static transfer alone (static_thd_db)
+     - -92.26 dB
+     - -94.45 dB
+     - -88.21 dB
    * - noise, 0.5 Hz to 100 Hz, model and transistors
      - 1.211 uVrms, 1.182 uVrms
      - 1.142 uVrms, 1.115 uVrms
@@ -411,17 +419,17 @@ The bench printed these parameters in the same runs:
      - 57.84 dB, 34.36 dB
      - 54.94 dB, 31.79 dB
    * - POLE1_HZ, POLE2_HZ
-     - 227.9 Hz, 9.68 MHz
-     - 140.6 Hz, 8.72 MHz
-     - 469.9 Hz, 11.07 MHz
+     - 227.9 Hz, 9.93 MHz
+     - 140.6 Hz, 8.93 MHz
+     - 469.9 Hz, 11.33 MHz
    * - RIN, RF, CF
-     - 50.00 kohm, 5.250 Mohm, 0.556 pF
-     - 54.85 kohm, 5.759 Mohm, 0.615 pF
-     - 44.76 kohm, 4.700 Mohm, 0.502 pF
+     - 50.00 kohm, 5.250 Mohm, 0.454 pF
+     - 54.85 kohm, 5.759 Mohm, 0.501 pF
+     - 44.76 kohm, 4.700 Mohm, 0.411 pF
    * - CSUM
-     - 15.52 pF
-     - 16.05 pF
-     - 14.96 pF
+     - 15.44 pF
+     - 15.97 pF
+     - 14.89 pF
    * - EN_WHITE, FC_HZ
      - 59.3 nV/sqrt(Hz), 55.3 Hz
      - 56.4 nV/sqrt(Hz), 54.0 Hz
@@ -430,10 +438,66 @@ The bench printed these parameters in the same runs:
      - 0.012 us
      - 0.013 us
      - 0.011 us
+   * - VOS1
+     - 2e-12 V
+     - -2e-14 V
+     - -1e-12 V
+   * - NL3, NL5 (NL2 and NL4 below 3e-12)
+     - 6.41e-7 /V^2, 2.65e-7 /V^4
+     - 3.26e-7 /V^2, 3.29e-7 /V^4
+     - 1.12e-6 /V^2, 3.75e-7 /V^4
+   * - NL_SPAN
+     - 1.993 V
+     - 2.002 V
+     - 1.978 V
 
-The model agrees on gain, which is the figure that it is held to, on bandwidth within 3.2% and on wake-up within 2.9%. Its bandwidth reads low at every corner. The real part of the identity that gives CSUM shows a small negative conductance at each summing node near the closed-loop corner (about -1 uS at tt), from the Miller path of stage 1, and the model leaves it out. The noise agrees within the record's statistical error. No row holds the bandwidth and wake-up, which are printed beside the transistors' figures.
+The model agrees on gain, which is the figure that it is held to, on bandwidth within 3.2% and on wake-up within 4.0%. Its bandwidth reads low at every corner. The real part of the identity that gives CSUM shows a small negative conductance at each summing node near the closed-loop corner (about -1 uS at tt), from the Miller path of stage 1, and the model leaves it out. The noise agrees within the record's statistical error. No row holds the bandwidth and wake-up, which are printed beside the transistors' figures.
 
-The records below use the tt parameters of ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/model/tt -j 1``, which are those of the tt column above.
+The static nonlinearity moves the model's other figures by little. With each run's parameters and NL2 to NL5 set to zero, model/dunlin_bridge_tb.sv gives 38.66 kHz, 30.42 kHz and 50.23 kHz of bandwidth and 27.69 us, 35.33 us and 21.21 us of wake-up at tt, slow and fast, and 39.9116 dB of gain at fast. The wake-up is slower with it because the loop's incremental gain falls about 2% at the 0.5 V output of the wake-up record. At the nominal corners the channel is symmetric, so the even terms and VOS1 are rounding. The model's THD follows the transistors' within 0.5 dB at tt, where the static terms and the loop gain at the harmonics set it. At slow the transistors read 4 dB lower and at fast 7 dB higher, so at those corners their distortion at 100 Hz has a part that the dc sweep and the loop gain do not give, and the model's THD is printed, not held to a row.
+
+Mismatch samples
+----------------
+
+The figures below come from ``signoff sim signoff/dunlin_bridge.toml model_sample --corner C --out build/runs/model_sample_C -j 2`` at each corner, on samples 1 and 2 (rows model_sample_offset, at most 1 uV, and model_sample_cmrr, within 1 dB). The offset is the output offset of the balanced bridge divided by 100, as the cmrr deck gives it. The transistors' CMRR is the cmrr deck's at the bridge's own common mode, and the least of its three common modes is given in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, sample
+     - VOS1
+     - offset, model and transistors
+     - CMRR, model and transistors
+   * - tt, 1
+     - 230.6 uV
+     - 0.232135 mV, 0.232134 mV
+     - 102.85 dB, 103.25 dB (103.15 dB)
+   * - tt, 2
+     - -51.2 uV
+     - -0.051342 mV, -0.051337 mV
+     - 101.17 dB, 101.16 dB (99.74 dB)
+   * - slow, 1
+     - 230.6 uV
+     - 0.233323 mV, 0.233320 mV
+     - 102.29 dB, 102.64 dB (102.64 dB)
+   * - slow, 2
+     - -54.8 uV
+     - -0.055366 mV, -0.055363 mV
+     - 102.94 dB, 102.92 dB (101.79 dB)
+   * - fast, 1
+     - 231.1 uV
+     - 0.230951 mV, 0.230954 mV
+     - 104.44 dB, 105.00 dB (104.35 dB)
+   * - fast, 2
+     - -45.1 uV
+     - -0.044830 mV, -0.044819 mV
+     - 96.54 dB, 96.54 dB (93.86 dB)
+
+The offsets agree within 0.011 uV, the rounding of the testbench's print and the model's settling. The model's CMRR lies within 0.56 dB of the transistors' at every corner and sample, and below it where the two differ by more than 0.03 dB. The model has no common-mode dependence, so it does not follow the transistors' fall of up to 2.7 dB at the other two common modes.
+
+Records
+-------
+
+The records below use the tt parameters of ``signoff sim signoff/dunlin_bridge.toml model --corner tt --out build/runs/model_tt -j 1``, which are those of the tt column above (``PARAMS=build/runs/model_tt/spec/model/tt/model_params.svh``).
 
 .. list-table::
    :header-rows: 1
@@ -441,13 +505,13 @@ The records below use the tt parameters of ``signoff sim signoff/dunlin_bridge.t
    * - record
      - result
    * - ``make linearity``
-     - gain 99.696 V/V (39.974 dB), largest deviation from the line 1.5e-12% of full scale
+     - gain 99.681 V/V (39.972 dB), largest deviation from the line 6.36e-3% of full scale
    * - ``make noise-record``
      - 1.1855 uVrms over 0.5 Hz to 100 Hz against 1.1737 uVrms integrated from en^2(f) (ratio 1.010)
    * - ``make noise-record``, density in bands
      - ratios to en(f) from 0.993 to 1.059, the last in the 0.05 Hz to 0.1 Hz band of 2 bins
 
-Both records come from the model alone with those tt parameters. The deviation from the line is rounding. At ±15 mV each output swings 0.75 V about VOCM and stays more than 0.7 V from both rails, where the limit is flat to double precision. The linearity record therefore says nothing about the stages' own nonlinearity within that range, and the THD bench remains the measure of it. The band densities are listed in build/model/noise/density.txt after the run:
+The deviation from the line is the channel's static nonlinearity, a compression of the outputs, largest at the ends, with the opposite sign near ±7 mV (2.6e-3%). On the 2 mV points of the transfer deck from -14 mV to +14 mV the same measure reads 4.0e-3% for the model and 4.1e-3% for the transistors of the tt run. Before the model carried the nonlinearity the record read 1.5e-12%, the rounding of a linear loop. The band densities are listed in build/model/noise/density.txt after the run:
 
 .. list-table::
    :header-rows: 1

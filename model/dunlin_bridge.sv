@@ -396,9 +396,9 @@ module dunlin_bridge #(
     converged = VOCM + 0.5 * x < LINEAR_HI && VOCM - 0.5 * x < LINEAR_HI
              && VOCM + 0.5 * x > LINEAR_LO && VOCM - 0.5 * x > LINEAR_LO;
 
-    // otherwise newton on h(x) = x + GAIN0 excess(x) - held - loop u(x), x now the output
-    // difference before the limit, which rises with slope 1 or more; with the nonlinearity it
-    // starts from the linear solution, which lies close
+    // otherwise newton on h(x) = x + GAIN0 excess(x) - held - loop u(x), with x the output
+    // difference before the limit; h rises with slope 1 or more. With the nonlinearity newton
+    // starts from the linear solution, which lies close.
     if (!converged || NONLINEAR) begin
       if (!converged)
         x = stage2;
