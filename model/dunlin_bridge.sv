@@ -13,6 +13,12 @@ module dunlin_bridge #(
   parameter real CF = -1.0e30,
   parameter real CSUM = -1.0e30,
   parameter real ACD1 = -1.0e30,
+  parameter real VOS1 = -1.0e30,
+  parameter real NL2 = -1.0e30,
+  parameter real NL3 = -1.0e30,
+  parameter real NL4 = -1.0e30,
+  parameter real NL5 = -1.0e30,
+  parameter real NL_SPAN = -1.0e30,
   parameter real EN_WHITE = -1.0e30,
   parameter real FC_HZ = -1.0e30,
   parameter real T_BIAS = -1.0e30,
@@ -24,7 +30,8 @@ module dunlin_bridge #(
   parameter real RSRC = 2500.0,
   parameter real CLOAD = 2.0e-12,
   parameter real STEP = -1.0e30,
-  parameter integer SEED = -1
+  parameter integer SEED = -1,
+  parameter integer CHOPPED = 0
 ) (
   input real avdd,
   input real avss,
@@ -32,7 +39,9 @@ module dunlin_bridge #(
   input real inp,
   input real inn,
   output real outp,
-  output real outn
+  output real outn,
+  input logic phase_a,
+  input logic phase_b
 );
 
   localparam real UNSET = -1.0e30;
@@ -78,6 +87,11 @@ module dunlin_bridge #(
   real rise_time;
   logic started;
 
+  // first-stage offset with the chopper's sign; chop_state is 1 in phase A, -1 in phase B
+  // and 0 while both choppers are open
+  real offset;
+  integer chop_state;
+
   integer seed_state;
   real white_sigma;
   real flicker_total;
@@ -87,6 +101,36 @@ module dunlin_bridge #(
   real flicker_rho [0:MAX_SECTIONS-1];
   real flicker_drive [0:MAX_SECTIONS-1];
   integer flicker_interval [0:MAX_SECTIONS-1];
+
+  // static nonlinearity
+
+  // excess(y) is the stage-1 input that the open loop needs beyond its linear gain to hold the
+  // output difference y at dc. It is placed at the output, where stage 2 makes it: the stage-2
+  // state for y is y + A1 A2 excess(y), so the loop suppresses it by its own gain at each
+  // harmonic. It is held at its value at NL_SPAN beyond the span that the fit saw, so that the
+  // polynomial cannot fold the loop near the rails.
+  localparam logic NONLINEAR = NL2 != 0.0 || NL3 != 0.0 || NL4 != 0.0 || NL5 != 0.0;
+  localparam real GAIN0 = A1 * A2;
+
+  function real excess(input real y);
+    real clamped;
+    clamped = y > NL_SPAN ? NL_SPAN : (y < -NL_SPAN ? -NL_SPAN : y);
+    excess = clamped * clamped * (NL2 + clamped * (NL3 + clamped * (NL4 + clamped * NL5)));
+  endfunction
+
+  function real excess_slope(input real y);
+    if (y > NL_SPAN || y < -NL_SPAN)
+      excess_slope = 0.0;
+    else
+      excess_slope = y * (2.0 * NL2 + y * (3.0 * NL3 + y * (4.0 * NL4 + y * 5.0 * NL5)));
+  endfunction
+
+  function real excess_bound;
+    real s;
+    s = NL_SPAN;
+    excess_bound = s * s * ((NL2 < 0.0 ? -NL2 : NL2) + s * ((NL3 < 0.0 ? -NL3 : NL3)
+                 + s * ((NL4 < 0.0 ? -NL4 : NL4) + s * (NL5 < 0.0 ? -NL5 : NL5))));
+  endfunction
 
   // parameter checks
 
@@ -98,6 +142,8 @@ module dunlin_bridge #(
   endtask
 
   task automatic check_parameters;
+    integer index;
+
     require("VDD", VDD, 1.0, 6.0);
     require("A1", A1 < 0.0 ? -A1 : A1, 1.0, 1.0e9);
     require("POLE1_HZ", POLE1_HZ, 1.0e-3, 1.0e12);
@@ -110,6 +156,12 @@ module dunlin_bridge #(
     require("CF", CF, 1.0e-18, 1.0e-6);
     require("CSUM", CSUM, 0.0, 1.0e-6);
     require("ACD1", ACD1, -0.1, 0.1);
+    require("VOS1", VOS1, -0.1, 0.1);
+    require("NL2", NL2, -1.0, 1.0);
+    require("NL3", NL3, -1.0, 1.0);
+    require("NL4", NL4, -1.0, 1.0);
+    require("NL5", NL5, -1.0, 1.0);
+    require("NL_SPAN", NL_SPAN, 0.0, 2.0 * VDD);
     require("EN_WHITE", EN_WHITE, 0.0, 1.0e-3);
     require("FC_HZ", FC_HZ, 0.0, 1.0e9);
     require("T_BIAS", T_BIAS, 0.0, 1.0);
@@ -124,10 +176,17 @@ module dunlin_bridge #(
     require("STEP", STEP, 1.0e-12, 1.0);
     if (SEED < 0)
       $fatal(1, "dunlin_bridge %m: parameter SEED is not set");
+    if (CHOPPED != 0 && CHOPPED != 1)
+      $fatal(1, "dunlin_bridge %m: parameter CHOPPED = %0d is neither 0 nor 1", CHOPPED);
 
     // a positive loop gain is what closes Rf as negative feedback
     if (A1 * A2 <= 0.0)
       $fatal(1, "dunlin_bridge %m: A1 = %g and A2 = %g give positive feedback", A1, A2);
+
+    // the stage-2 state must rise with the output, or the loop would have two solutions
+    for (index = -100; index <= 100; index = index + 1)
+      if (1.0 + GAIN0 * excess_slope(0.01 * index * NL_SPAN) <= 0.0)
+        $fatal(1, "dunlin_bridge %m: NL2 to NL5 fold the output at %g V", 0.01 * index * NL_SPAN);
   endtask
 
   // smooth output limit
@@ -279,7 +338,7 @@ module dunlin_bridge #(
 
     // stage 1 outputs are both pulled to avdd, and the loop restarts from the resting outputs
     stage1 = 0.0;
-    stage2 = outp - outn;
+    stage2 = outp - outn + GAIN0 * excess(outp - outn);
     idd = IDD_PD;
   endtask
 
@@ -324,20 +383,26 @@ module dunlin_bridge #(
     span_n = slope_n * (VOUT_HI - VOUT_LO);
     sp = slope_p * VOUT_LO + base_p;
     sn = slope_n * VOUT_LO + base_n;
-    low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid);
-    high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid);
+    low = held + loop * ((1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * (sn + span_n) - ACD1 * mid + offset)
+        - GAIN0 * excess_bound();
+    high = held + loop * ((1.0 + 0.5 * ACD1) * (sp + span_p) - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset)
+         + GAIN0 * excess_bound();
 
     // closed form while both outputs stay clear of the rails
     u_zero = (1.0 + 0.5 * ACD1) * (slope_p * VOCM + base_p)
-           - (1.0 - 0.5 * ACD1) * (slope_n * VOCM + base_n) - ACD1 * mid;
+           - (1.0 - 0.5 * ACD1) * (slope_n * VOCM + base_n) - ACD1 * mid + offset;
     u_slope = -0.5 * ((1.0 + 0.5 * ACD1) * slope_p + (1.0 - 0.5 * ACD1) * slope_n);
     x = (held + loop * u_zero) / (1.0 - loop * u_slope);
     converged = VOCM + 0.5 * x < LINEAR_HI && VOCM - 0.5 * x < LINEAR_HI
              && VOCM + 0.5 * x > LINEAR_LO && VOCM - 0.5 * x > LINEAR_LO;
 
-    // otherwise newton on h(x) = x - held - loop u(x), which rises with slope 1 or more
-    if (!converged) begin
-      x = stage2;
+    // otherwise newton on h(x) = x + GAIN0 excess(x) - held - loop u(x), with x the output
+    // difference before the limit; h rises with slope 1 or more. With the nonlinearity newton
+    // starts from the linear solution, which lies close.
+    if (!converged || NONLINEAR) begin
+      if (!converged)
+        x = stage2;
+      converged = 0;
       if (x < low || x > high)
         x = 0.5 * (low + high);
     end
@@ -346,16 +411,18 @@ module dunlin_bridge #(
       vn = VOCM - 0.5 * x;
       sp = slope_p * limit(vn) + base_p;
       sn = slope_n * limit(vp) + base_n;
-      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
-      h = x - held - loop * u;
-      slope = 1.0 + 0.5 * loop * ((1.0 + 0.5 * ACD1) * slope_p * limit_slope(vn)
-                                  + (1.0 - 0.5 * ACD1) * slope_n * limit_slope(vp));
+      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset;
+      h = x + GAIN0 * excess(x) - held - loop * u;
+      slope = 1.0 + GAIN0 * excess_slope(x)
+            + 0.5 * loop * ((1.0 + 0.5 * ACD1) * slope_p * limit_slope(vn)
+                            + (1.0 - 0.5 * ACD1) * slope_n * limit_slope(vp));
       if (h > 0.0)
         high = x;
       else
         low = x;
+      // an exact root has just become a bracket end, where the step would be taken as outside
       x_next = x - h / slope;
-      if (x_next <= low || x_next >= high)
+      if (h != 0.0 && (x_next <= low || x_next >= high))
         x_next = 0.5 * (low + high);
       converged = (x_next - x) * (x_next - x) <= 1.0e-18 * (1.0 + x * x) || h == 0.0;
       x = x_next;
@@ -366,11 +433,11 @@ module dunlin_bridge #(
     // stage 1 follows from the solved x. Taking u back from the summing nodes would cancel two
     // values near avdd/2 and lift the rounding by the whole loop gain.
     if (loop != 0.0) begin
-      u = (x - held) / loop;
+      u = (x + GAIN0 * excess(x) - held) / loop;
     end else begin
       sp = slope_p * limit(VOCM - 0.5 * x) + base_p;
       sn = slope_n * limit(VOCM + 0.5 * x) + base_n;
-      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid;
+      u = (1.0 + 0.5 * ACD1) * sp - (1.0 - 0.5 * ACD1) * sn - ACD1 * mid + offset;
     end
 
     // both states clamped so that a railed loop cannot wind up
@@ -387,9 +454,13 @@ module dunlin_bridge #(
     if (stage2 < -swing)
       stage2 = -swing;
 
-    // outputs, then the feedback network
-    outp = limit(VOCM + 0.5 * stage2);
-    outn = limit(VOCM - 0.5 * stage2);
+    // outputs, then the feedback network; x is the output difference unless a clamp acted
+    if (NONLINEAR)
+      x = stage2 - GAIN0 * excess(x);
+    else
+      x = stage2;
+    outp = limit(VOCM + 0.5 * x);
+    outn = limit(VOCM - 0.5 * x);
     node_p = base_p + (1.0 - q_p) * (1.0 - k_p - share) * outn;
     node_n = base_n + (1.0 - q_n) * (1.0 - k_n - share) * outp;
     drive_p = drive(k_p, vin_p, outn);
@@ -398,6 +469,52 @@ module dunlin_bridge #(
     sumn = node_n + share * outp;
     idd = IDD_ON;
   endtask
+
+  // both choppers open
+
+  // The stage-1 gates and o1 hold their charge and Cc holds stage 2, so the differential loop
+  // is open: both stage states and the outputs hold, and only the passive network relaxes on
+  // the summing nodes. The charge that the switches inject, the glitch on o1 as it meets the
+  // other stage-2 gate at the next phase, and the first stage's common mode are left out.
+  task hold(input real vin_p, input real vin_n);
+    real next_p;
+    real next_n;
+
+    next_p = drive(k_p, vin_p, outn);
+    next_n = drive(k_n, vin_n, outp);
+    node_p = c_p * node_p + (q_p - c_p) * drive_p + (1.0 - q_p) * next_p;
+    node_n = c_n * node_n + (q_n - c_n) * drive_n + (1.0 - q_n) * next_n;
+    drive_p = next_p;
+    drive_n = next_n;
+    sump = node_p + share * outn;
+    sumn = node_n + share * outp;
+    idd = IDD_ON;
+  endtask
+
+  // choppers
+
+  // pd holds both level shifters in phase A, so the phases count only while ena is high
+  function integer chopper;
+    if (CHOPPED == 0 || ena !== 1'b1)
+      chopper = 1;
+    else if (phase_a === 1'b1 && phase_b === 1'b0)
+      chopper = 1;
+    else if (phase_a === 1'b0 && phase_b === 1'b1)
+      chopper = -1;
+    else if (phase_a === 1'b0 && phase_b === 1'b0)
+      chopper = 0;
+    else
+      $fatal(1, "dunlin_bridge %m: phases a = %b and b = %b at %t", phase_a, phase_b, $realtime);
+  endfunction
+
+  // Overlapping phases short the choppers' inputs, so they stop the run whatever ena is. The
+  // check waits 1 ps so that two phases changed on one edge are read after both have moved.
+  always @(posedge phase_a or posedge phase_b)
+    if (CHOPPED != 0) begin
+      #0.001;
+      if (phase_a === 1'b1 && phase_b === 1'b1)
+        $fatal(1, "dunlin_bridge %m: phase_a and phase_b both high at %t", $realtime);
+    end
 
   // enable
 
@@ -415,6 +532,8 @@ module dunlin_bridge #(
     setup_noise();
     started = 0;
     rise_time = 0.0;
+    offset = VOS1;
+    chop_state = 1;
     outp = VOCM;
     outn = VOCM;
     idd = IDD_PD;
@@ -427,9 +546,15 @@ module dunlin_bridge #(
       if (ena !== 1'b0 && ena !== 1'b1)
         $fatal(1, "dunlin_bridge %m: ena is %b at %t", ena, $realtime);
 
+      chop_state = chopper();
       if (ena === 1'b1 && now - rise_time >= T_BIAS && started) begin
-        noise = next_noise();
-        run(inp + 0.5 * noise, inn - 0.5 * noise);
+        // the noise runs on through a dead state, so that its record stays continuous
+        noise = chop_state * next_noise();
+        offset = chop_state * VOS1;
+        if (chop_state == 0)
+          hold(inp, inn);
+        else
+          run(inp + 0.5 * noise, inn - 0.5 * noise);
       end else begin
         rest(inp, inn);
       end

@@ -215,6 +215,78 @@ expect_failure rise_zero_final {extract::rise_time $times $rising $start 0.0 0.5
 expect_failure rise_negative_final {extract::rise_time $times $rising $start -1e-4 0.5 negative}
 expect_failure rise_short_values {extract::rise_time $times [lrange $rising 0 end-1] $start $final 0.5 short}
 
+# input offset: a loop of gain 33113 and feedback share 52.5/5302.5 around a known offset,
+# read back with both signs
+
+set beta [expr {52.5 / 5302.5}]
+foreach {label offset} {positive 50e-6 negative -50e-6} {
+    set out [expr {33113.0 * $offset / (1.0 + 33113.0 * $beta)}]
+    set sum [expr {-$beta * $out}]
+    expect_values input_offset_$label {extract::input_offset $out $sum 33113.0} [list [list $offset 1e-6]]
+}
+expect_failure input_offset_garbled {extract::input_offset 5.0348e-3 1.2.3 33113.0}
+expect_failure input_offset_missing {extract::input_offset "" -4.985e-5 33113.0}
+expect_failure input_offset_no_gain {extract::input_offset 5.0348e-3 -4.985e-5 0.0}
+expect_failure input_offset_inverted_gain {extract::input_offset 5.0348e-3 -4.985e-5 -33113.0}
+
+# polynomial fit and static nonlinearity: a closed loop k x = D y + e(y) with known terms,
+# solved by newton at 21 points over +-20 mV, read back with both signs
+
+expect_values polynomial_line {extract::polynomial {0 1 2 3 4} {1 3 5 7 9} 1 line} {{1 1e-12} {2 1e-12}}
+expect_values polynomial_cubic {extract::polynomial {-2 -1 0 1 2 3} {-3 1.5 1 1.5 9 29.5} 3 cubic} \
+    {{1 1e-9} {-1 1e-9} {0.5 1e-9} {1 1e-9}}
+expect_failure polynomial_too_few {extract::polynomial {0 1 2} {1 2 3} 3 sparse}
+expect_failure polynomial_all_zero {extract::polynomial {0 0 0 0 0} {1 2 3 4 5} 1 zero}
+
+proc closed_transfer {k d terms} {
+    lassign $terms e2 e3 e4 e5
+    set outputs {}
+    set imbalances {}
+    for {set i -10} {$i <= 10} {incr i} {
+        set x [expr {$i * 2e-3}]
+        set y [expr {$k * $x / $d}]
+        for {set n 0} {$n < 50} {incr n} {
+            set e [expr {$y * $y * ($e2 + $y * ($e3 + $y * ($e4 + $y * $e5)))}]
+            set slope [expr {$y * (2 * $e2 + $y * (3 * $e3 + $y * (4 * $e4 + 5 * $y * $e5)))}]
+            set y [expr {$y - ($d * $y + $e - $k * $x) / ($d + $slope)}]
+        }
+        lappend imbalances $x
+        lappend outputs $y
+    }
+    return [list $imbalances $outputs]
+}
+
+foreach {label terms} {
+    compressing {3e-8 1e-6 -2e-8 1.5e-7}
+    expanding {-3e-8 -1e-6 2e-8 -1.5e-7}
+} {
+    lassign [closed_transfer 0.98979 0.010207 $terms] imbalances outputs
+    set expected [lmap term $terms {list $term 1e-6}]
+    expect_values loop_excess_$label {lrange [extract::loop_excess $imbalances $outputs 0.98979 $label] 0 3} $expected
+}
+lassign [closed_transfer 0.98979 0.010207 {0 1e-6 0 0}] imbalances outputs
+expect_values loop_excess_span {lindex [extract::loop_excess $imbalances $outputs 0.98979 span] 4} \
+    [list [list [lindex $outputs end] 1e-12]]
+expect_failure loop_excess_inverted \
+    {extract::loop_excess $imbalances [lmap y $outputs {expr {-$y}}] 0.98979 inverted}
+expect_failure loop_excess_few_points \
+    {extract::loop_excess [lrange $imbalances 0 9] [lrange $outputs 0 9] 0.98979 sparse}
+expect_failure loop_excess_garbled \
+    {extract::loop_excess $imbalances [lreplace $outputs 3 3 nan] 0.98979 garbled}
+expect_failure loop_excess_short {extract::loop_excess $imbalances [lrange $outputs 1 end] 0.98979 short}
+expect_failure loop_excess_no_share {extract::loop_excess $imbalances $outputs 1.5 share}
+
+# thd of a polynomial: a cubic's third harmonic over the fundamental that it also moves, and a
+# square term's second harmonic
+
+expect_values sine_thd_cubic {extract::sine_thd {0 100 0 -100} 0.01 cubic} \
+    [list [list [expr {20 * log10((100 * 1e-6 / 4) / (100 * 0.01 - 0.75 * 100 * 1e-6))}] 1e-9]]
+expect_values sine_thd_square {extract::sine_thd {0.5 100 5} 0.01 square} \
+    [list [list [expr {20 * log10(5 * 1e-4 / 2 / 1.0)}] 1e-9]]
+expect_values sine_thd_linear {extract::sine_thd {0 100} 0.01 linear} {{-300 1e-9}}
+expect_failure sine_thd_garbled {extract::sine_thd {0 100 x} 0.01 garbled}
+expect_failure sine_thd_flat {extract::sine_thd {1.0} 0.01 flat}
+
 # railed outputs
 
 expect_values rails_high_first {extract::rails {3.12 3.20} {0.19 0.11}} {{0.11 1e-9} {3.20 1e-9}}
@@ -246,6 +318,25 @@ expect_failure figures_nan {extract::figures [file join $cases model_bench_nan.l
 expect_failure figures_empty_value {extract::figures [file join $cases model_bench_empty.log]}
 expect_failure figures_conflicting {extract::figures [file join $cases model_bench_duplicate.log]}
 
+# one value from a log line
+
+set log_path [file join $work cmrr.log]
+set channel [open $log_path w]
+puts $channel "cmrr at common-mode shift 0 V: 101.159 dB\ncmrr at common-mode shift 0.1 V: 99.7427 dB\ncmrr_db = 99.7427"
+close $channel
+set balanced {^cmrr at common-mode shift 0 V: (\S+) dB$}
+expect_values log_value_read {extract::log_value $log_path $balanced balanced} {{101.159 0}}
+expect_failure log_value_absent {extract::log_value $log_path {^cmrr at common-mode shift 0.2 V: (\S+) dB$} absent}
+expect_failure log_value_missing_file {extract::log_value [file join $work absent.log] $balanced balanced}
+set channel [open $log_path w]
+puts $channel "cmrr at common-mode shift 0 V: 101.159 dB\ncmrr at common-mode shift 0 V: 99.7427 dB"
+close $channel
+expect_failure log_value_twice {extract::log_value $log_path $balanced balanced}
+set channel [open $log_path w]
+puts $channel "cmrr at common-mode shift 0 V: nan dB"
+close $channel
+expect_failure log_value_garbled {extract::log_value $log_path $balanced balanced}
+
 # plausible ranges
 
 expect_values range_inside {extract::check_range rin 50e3 30e3 80e3} {{50e3 0}}
@@ -258,6 +349,22 @@ expect_failure range_infinite {extract::check_range rin inf 30e3 80e3}
 
 set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root benches model.tcl] 2>@1} output]
 report command_without_environment [expr {$status != 0 && ![string match "*gain_error_db*" $output]}] \
+    "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
+
+# the sample mode stops on a header that draws no mismatch, and the command on an unknown mode
+
+set nominal_header [file join $work header.spice]
+set channel [open $nominal_header w]
+puts $channel "* tt\n.param MC_MM_SWITCH=0\n.option seed=1"
+close $channel
+set sample_environment [list SIGNOFF_DIR=[file join $work sample_run] SIGNOFF_HEADER=$nominal_header \
+    SIGNOFF_NETLIST=$nominal_header SIGNOFF_VDD=3.3 SIGNOFF_SEED=1]
+set status [catch {exec env {*}$sample_environment tclsh [file join $root benches model.tcl] sample 2>@1} output]
+report sample_without_mismatch [expr {$status != 0 && [string match "*draws no mismatch*" $output] \
+        && ![string match "*offset_error_uv*" $output]}] \
+    "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
+set status [catch {exec env {*}$sample_environment tclsh [file join $root benches model.tcl] samples 2>@1} output]
+report unknown_mode [expr {$status != 0 && [string match "*unknown arguments*" $output]}] \
     "exit [expr {$status ? "non-zero" : 0}], printed '[string trim $output]'"
 
 finish

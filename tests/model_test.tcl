@@ -7,8 +7,8 @@ set testbench [file join $root model dunlin_bridge_tb.sv]
 set checks [file join $cases model_checks_tb.sv]
 set work [work_folder model]
 
-# compile and run one testbench on one parameter set; returns {status output}
-proc run_model {case params bench} {
+# compile and run one testbench on one parameter set, with any plusargs; returns {status output}
+proc run_model {case params bench args} {
     global work cases model
     set folder [file join $work $case]
     file mkdir $folder
@@ -17,7 +17,7 @@ proc run_model {case params bench} {
     if {[catch {exec iverilog -g2012 -I $folder -I [file dirname $model] -o $binary $model $bench 2>@1} output]} {
         return [list 1 $output]
     }
-    set status [catch {exec vvp -n $binary 2>@1} output]
+    set status [catch {exec vvp -n $binary {*}$args 2>@1} output]
     return [list $status $output]
 }
 
@@ -166,6 +166,75 @@ expect cmrr_mismatch $result check_cmrr_db [db [expr {($k_p + $k_n) / (2.0 * abs
 set result [run_model cmrr_acd1 model_acd1.svh $checks]
 expect cmrr_acd1 $result check_cmrr_db [db [expr {1.0 / 3.0e-4}]] 0.1
 
+# the sample testbench on a known resistor mismatch and offset: the offset reaches the output
+# as VOS1/(1 - k), and the bench divides it by 100 as the cmrr deck does
+
+set sample_bench [file join $root model dunlin_bridge_sample_tb.sv]
+set result [run_model sample model_sample.svh $sample_bench]
+expect sample_cmrr $result model_cmrr_db [db [expr {($k_p + $k_n) / (2.0 * abs($k_p - $k_n))}]] 0.1
+expect sample_offset $result model_offset_mv [expr {1e3 * -100e-6 / (1.0 - ($k_p + $k_n) / 2.0) / 100.0}] 1e-5
+
+# static nonlinearity: the loop settles where k x = D y + e(y), solved here by newton for the
+# levels at +5 mV and -5 mV and for a 10 mV sine at 100 Hz. The model makes it at the output,
+# so with the dominant pole at 100 Hz each harmonic h rises by |1 + j h 100 Hz / 100 Hz|.
+
+proc settled {x k d terms} {
+    lassign $terms e2 e3 e4 e5
+    set y [expr {$k * $x / $d}]
+    for {set n 0} {$n < 50} {incr n} {
+        set e [expr {$y * $y * ($e2 + $y * ($e3 + $y * ($e4 + $y * $e5)))}]
+        set slope [expr {$y * (2 * $e2 + $y * (3 * $e3 + $y * (4 * $e4 + 5 * $y * $e5)))}]
+        set y [expr {$y - ($d * $y + $e - $k * $x) / ($d + $slope)}]
+    }
+    return $y
+}
+
+proc settled_thd {amplitude k d terms {pole_hz 1e30}} {
+    set pi [expr {acos(-1.0)}]
+    set samples 256
+    set power 0.0
+    for {set h 1} {$h <= 9} {incr h} {
+        set re 0.0
+        set im 0.0
+        for {set n 0} {$n < $samples} {incr n} {
+            set y [settled [expr {$amplitude * sin(2 * $pi * $n / $samples)}] $k $d $terms]
+            set re [expr {$re + $y * cos(2 * $pi * $h * $n / $samples)}]
+            set im [expr {$im + $y * sin(2 * $pi * $h * $n / $samples)}]
+        }
+        if {$h == 1} {
+            set fundamental [expr {hypot($re, $im)}]
+        } else {
+            set rise [expr {1.0 + ($h * 100.0 / $pole_hz) ** 2}]
+            set power [expr {$power + ($re * $re + $im * $im) * $rise}]
+        }
+    }
+    return [db [expr {sqrt($power) / $fundamental}]]
+}
+
+set d [expr {1.0 - $k_p + 1.0 / 3.0e4}]
+set terms {3e-6 2e-6 0.0 1e-6}
+set result [run_model nonlinear_levels model_nonlinear.svh $checks]
+expect nonlinear_plus $result check_plus_v [settled 5e-3 $k_p $d $terms] 1e-6
+expect nonlinear_minus $result check_minus_v [settled -5e-3 $k_p $d $terms] 1e-6
+set result [run_model nonlinear_thd model_nonlinear.svh $testbench]
+expect nonlinear_thd $result model_thd_db [settled_thd 10e-3 $k_p $d $terms] 0.1
+set result [run_model nonlinear_pole model_nonlinear_pole.svh $testbench]
+expect nonlinear_thd_pole $result model_thd_db [settled_thd 10e-3 $k_p $d {0.0 2e-6 0.0 0.0} 100.0] 0.3
+# the nonlinearity moves the fast corner's small-signal figures by little, so a solver that
+# leaves the loop's root shows as a gap here
+set linear [lindex [run_model fast_linear model_fast_linear.svh $testbench] 1]
+set result [run_model fast_nonlinear model_fast_nonlinear.svh $testbench]
+foreach name {model_bandwidth_khz model_wakeup_us} {
+    set reference [figure $linear $name]
+    if {$reference eq ""} {
+        report nonlinear_steady_$name 0 "no $name without the nonlinearity"
+    } else {
+        expect nonlinear_steady_$name $result $name $reference [expr {0.01 * $reference}]
+    }
+}
+set result [run_model linear_thd model_ideal.svh $testbench]
+expect linear_thd $result model_thd_db -300.0 30.0
+
 # wake-up moves with the bias start
 
 set short [figure [lindex [run_model wake_short model_wake_short.svh $testbench] 1] model_wakeup_us]
@@ -177,13 +246,34 @@ if {$short eq "" || $long eq ""} {
         "5 us gives $short us, 25 us gives $long us, expected 20 us apart"
 }
 
+# chopped mode with 50 uV of first-stage offset and a 1 mV input: the offset reaches the
+# output through the noise gain 1 + rf/(rin + rsrc), with its sign, and flips in phase B
+
+set noise_gain [expr {1.0 + $ideal}]
+set result [run_model chop model_chop.svh [file join $cases model_chop_tb.sv]]
+expect chop_square_wave $result chop_step_v [expr {2.0 * $noise_gain * 50e-6}] 0.01e-3
+expect chop_pair_cancels $result chop_pair_error_uv 0.0 0.001
+expect chop_plain_offset $result plain_offset_v [expr {$noise_gain * 50e-6}] 0.001e-3
+expect chop_dead_state_holds $result hold_spread_v 0.0 1e-12
+expect chop_after_dead_state $result hold_after_v [expr {-$ideal * 1e-3 + $noise_gain * 50e-6}] 0.001e-3
+expect chop_phase_a_while_ena_low $result forced_a_errors 0 0
+expect chop_phase_b_after_ena $result pd_phase_b_v [expr {$ideal * 1e-3 - $noise_gain * 50e-6}] 0.001e-3
+
+set fault_bench [file join $cases model_chop_fault_tb.sv]
+expect chop_fault_bench_runs [run_model chop_fault model_chop.svh $fault_bench] fault_outp_v [expr {1.65 + 0.5 * $noise_gain * 50e-6}] 1e-5
+
 # refusals: each must end non-zero with no figure
+
+expect_refusal chop_phases_overlap [run_model chop_overlap model_chop.svh $fault_bench +overlap]
+expect_refusal chop_phase_unknown [run_model chop_unknown model_chop.svh $fault_bench +unknown]
 
 expect_refusal missing_define [run_model missing model_missing.svh $testbench]
 expect_refusal garbled_value [run_model garbled model_garbled.svh $testbench]
 expect_refusal negative_value [run_model negative model_negative.svh $testbench]
 expect_refusal negative_csum [run_model negative_csum model_negative_csum.svh $testbench]
 expect_refusal old_parameter_names [run_model old_names model_old_names.svh $testbench]
+expect_refusal folded_output [run_model folded model_folded.svh $testbench]
+expect_refusal sample_unbounded_cmrr [run_model sample_ideal model_ideal.svh $sample_bench]
 expect_refusal default_parameter [run_model default model_tt.svh [file join $cases model_default_tb.sv]]
 
 finish
