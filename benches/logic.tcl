@@ -49,10 +49,28 @@ proc count {name output figure} {
     return $value
 }
 
-# phases and the model
+# phases and their sequences
 set sources [list [file join $root benches logic_tb.sv] [file join $root rtl chop_ctrl.sv] {*}$cells]
 set output [simulate logic_tb logic_tb $sources]
 set failures [count logic_tb $output failures]
+
+# pair averages through the real-number model in its chopped mode
+set sources [list [file join $root benches logic_model_tb.sv] [file join $root rtl chop_ctrl.sv] \
+    [file join $root model dunlin_bridge.sv] {*}$cells]
+set includes [list -I[file join $root tests cases] -I[file join $root model]]
+set output [simulate logic_model logic_model_tb $sources $includes]
+
+# the model stops on phases that overlap or are unknown, which is a failure of the logic
+set pair_error_uv ""
+if {[regexp -line {^FATAL: .*dunlin_bridge \S+: (phases a = \S+ and b = \S+|phase_a and phase_b both high) at .*$} $output -> reason]} {
+    puts "logic_model: FAIL  model_phases: the model stopped on $reason"
+    incr failures
+} else {
+    incr failures [count logic_model $output failures]
+    if {![regexp -line {^pair_error_uv = (\S+)$} $output -> pair_error_uv]} {
+        stop "logic_model printed no pair_error_uv, see logic_model.log"
+    }
+}
 
 # reset test on the RTL
 set sources [list [file join $root benches logic_reset_tb.sv] [file join $root rtl chop_ctrl.sv] {*}$cells]
@@ -74,6 +92,9 @@ set output [simulate reset_netlist logic_reset_tb $sources]
 set unknowns_netlist [count reset_netlist $output reset_unknowns]
 
 puts "failures = $failures"
+if {$pair_error_uv ne ""} {
+    puts "pair_error_uv = $pair_error_uv"
+}
 puts "reset_unknowns_rtl = $unknowns_rtl"
 puts "reset_unknowns_netlist = $unknowns_netlist"
 puts "reset_unknowns = [expr {$unknowns_rtl + $unknowns_netlist}]"

@@ -8,7 +8,11 @@ set work [work_folder logic]
 proc copy_project {name} {
     global root work
     set folder [file join $work $name]
-    foreach part {rtl flow model tests/cases benches/logic.tcl benches/logic_tb.sv benches/logic_reset_tb.sv} {
+    set parts [list rtl flow model tests/cases]
+    foreach path [glob -directory [file join $root benches] logic*] {
+        lappend parts [file join benches [file tail $path]]
+    }
+    foreach part $parts {
         file mkdir [file dirname [file join $folder $part]]
         file copy [file join $root $part] [file join $folder $part]
     }

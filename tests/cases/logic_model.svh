@@ -1,0 +1,27 @@
+// model_tt.svh with 100 uV of first-stage offset, for the logic bench's pair averages
+`define DB_VDD 3.3
+`define DB_A1 630.0
+`define DB_POLE1_HZ 230.0
+`define DB_A2 45.0
+`define DB_POLE2_HZ 10.0e6
+`define DB_RIN_P 50.0e3
+`define DB_RIN_N 50.0e3
+`define DB_RF_P 5.25e6
+`define DB_RF_N 5.25e6
+`define DB_CF 0.73e-12
+`define DB_CSUM 15.0e-12
+`define DB_ACD1 0.0
+`define DB_VOS1 100.0e-6
+`define DB_NL2 0.0
+`define DB_NL3 0.0
+`define DB_NL4 0.0
+`define DB_NL5 0.0
+`define DB_NL_SPAN 2.0
+`define DB_EN_WHITE 35.0e-9
+`define DB_FC_HZ 200.0
+`define DB_T_BIAS 10.0e-6
+`define DB_IDD_ON 102.0e-6
+`define DB_IDD_PD 0.33e-9
+`define DB_VOCM 1.65
+`define DB_VOUT_LO 0.25
+`define DB_VOUT_HI 3.05
