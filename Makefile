@@ -63,6 +63,7 @@ test:
 	tclsh tests/model_test.tcl
 	tclsh tests/model_bench_test.tcl
 	tclsh tests/curves_test.tcl
+	tclsh tests/chop_curves_test.tcl
 	tclsh tests/chop_ctrl_test.tcl
 	tclsh tests/chop_logic_test.tcl
 
@@ -123,9 +124,11 @@ DATASHEET_JOBS ?= 2
 
 .PHONY: curves datasheet-runs
 
-# loop gains, noise density, wake-up and mismatch histograms into doc/curve_*.png
+# loop gains, noise density, wake-up and mismatch histograms into doc/curve_*.png, and the
+# chopped variant's wake-up, noise density and residual offset into doc/curve_chop_*.png
 curves: netlist layout
 	tclsh doc/plot_curves.tcl
+	tclsh doc/plot_chop_curves.tcl
 
 plots: curves
 
@@ -146,7 +149,12 @@ datasheet-runs: netlist layout
 	run shutdown_hot $(DATASHEET) shutdown --corner tt --at temp=85; \
 	run startup $(CONFIG) startup --corner tt,slow,fast; \
 	run bandwidth $(CONFIG) gain --corner tt,slow,fast; \
+	run offset_temperature $(DATASHEET) cmrr --corner tt --samples 40 --at temp=-20,27,85; \
+	run gain_temperature $(DATASHEET) gain --corner tt --samples 40 --at temp=-20,27,85; \
+	run chop_offset_temperature $(DATASHEET) chop_offset --corner tt --samples 10 --at temp=-20,27,85; \
+	run chop_gain_temperature $(DATASHEET) chop_gain --corner tt --samples 5 --at temp=-20,27,85; \
 	test -z "$$failed" || { echo "datasheet runs that failed or gave no value:$$failed"; exit 1; }
+	tclsh doc/plot_chop_curves.tcl --drift
 
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CHOP_CTRL := build/rtl/chop_ctrl.vvp
