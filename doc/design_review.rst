@@ -66,14 +66,16 @@ Second review
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 25 25
+   :widths: 6 34 10 25 25
 
    * - #
      - failing case
+     - severity
      - fix
      - test or run
    * - S1
      - The cmrr bench linearises only at avdd/2, so a loss of CMRR at the tone's trough or crest, where the first stage has least headroom, would not be seen. The headroom bench ran only at slow with the crest.
+     - serious
      - The cmrr bench repeats op and ac at avdd/2 and avdd/2 plus and minus 100 mV for every mismatch sample and prints the least CMRR. The headroom bench runs the same three common modes at every corner, as a row of the project's own.
      - cmrr and headroom at tt, slow and fast in the sign-off run. At fast the PMOS input pair keeps 417 mV of margin at the least of the three common modes, and the least CMRR at fast is 87.5 dB. At the crossing of fast transistors with high passives the same trough costs more (doc/crossings.rst).
 
@@ -103,7 +105,7 @@ These cases were found by running the whole channel on the schematic, after the 
      - measure.tcl prints the least clearance of the phase from -180 degrees wherever the gain is above one for all three loops, with tests of known answers, both orders and a loop that passes through -180. The row stability_cm1_clearance (a row of the project's own, at least 30 degrees at every corner with 10 mismatch samples) reads 36.6 degrees at slow sample 1, 42.5 at tt and 49.0 at fast, and the phase margin of the same loop is 118.2 degrees or more, in the sign-off run ``signoff run signoff/dunlin_bridge.toml``. The overload bench and its row overload_recovery (at most 100 us, 10 samples at every corner) read 53.85 us at worst, at slow, in the same run, and the stage-1 common mode returns within 4.35 us of the step at slow and 2.55 us at tt. The design-failure note "First-stage common-mode loop conditionally stable" gives the attempts.
    * - V3
      - The wakeup bench printed its figure only when the settled output was within 5% of 100 times the 5 mV input, and a sample's own offset moves that level by 100 times the offset. With 10 mismatch samples at slow, 6 samples gave no figure although they settled (``signoff sim signoff/dunlin_bridge.toml wakeup --corner slow --samples 10``), their settled outputs lying between 0.440 V and 0.536 V.
-     - moderate
+     - minor
      - The input steps from +5 mV to -5 mV 250 us after the release, and the check is made on the output's change across that step (within 5% of 1 V), which the offset does not move. A macro that never wakes shows no change and gives no figure.
      - The same command gives ten figures, 42.1 us to 45.5 us. A copy of the slow deck with ena held low reads a change of 3.6 mV and gives no figure, and the planted fault startup_kick_gate_wakeup makes the wakeup row fail at every corner.
    * - V4
@@ -280,15 +282,29 @@ The landed chopped variant was reviewed again from its netlists, its benches and
      - minor
      - Estimates of 25 fF on o1p and o1n and 15 fF on sump and sumn, and 0.3 fF from each phase line to each of those four nets, in netlist/dunlin_bridge_chop.spice. The non-overlap stage drives both gates of a switch from the same taps, within 0.23 ns of each other at mid-rail at tt. The note in cells/chopper.sch on M2 now says what remains.
      - lshift prints each switch's gate skew, 0.23 ns at tt and fast and 0.26 ns at slow, and the kick on o1 as phase A opens, 27.7 mV at tt, 20.7 mV at slow and 39.7 mV at fast, which is common mode and which the pair average does not see. With the estimates in place chop_offset gives a residual sigma of 8.01 uV at fast over 10 samples against 10 uV, and chop_gain 39.91 dB to 40.02 dB.
+   * - D6
+     - chop_en falling in phase B cuts that half to 4 us to 6 us. chop_phase's early fall is its only mark, and the pair that the cut half closes reads -0.11% to -0.16%.
+     - minor
+     - The datasheet tells the ADC to drop the pair that a cut half closes, and gives chop_phase's early fall as its mark (dunlin_bridge datasheet, section Cut half-periods).
+     - The logic bench, which is to check that chop_phase falls early on a cut half, is not built yet and stands in signoff/pending.
+   * - W3
+     - README.md, signoff/pending and the sign-off configurations cited the dunlin_bridge architecture for the bandwidth window and the budgets, but no such document was in the project, so the basis of those limits could not be read there.
+     - serious
+     - The project's own design description, the dunlin_bridge architecture, gives both variants as built: the blocks and their ports, the budgets, the phase scheme, the level shifters, o1cap and the supplies and modes. Every citation names one of its sections by title.
+     - The cited sections (Signal path, Budgets and Budgets of the chopped variant) are in that document. No simulation covers a citation.
    * - W4
      - benches/rfb_ratio.spice loaded the summing nodes with ideal 4.3 pF capacitors, about a quarter of what the input pairs present at 35 kHz.
      - minor
      - The load is the first stage's measured input admittance, 6.47 pF in parallel with 4.63 Mohm per side at tt, printed by a new bench stage1_input (stretch row stage1_input_cap, no limit).
      - ``signoff run signoff/rfb.toml``: rfb_gain 39.95 dB to 40.04 dB, and corner_khz 77.9 kHz at tt, 63.3 kHz at slow and 98.1 kHz at fast. corner_khz read the same 77.88 kHz at tt with the 4.3 pF loads, because the summing-node load divides out of it. stage1_input reads 6.28 pF to 6.76 pF over the corners.
+   * - W5
+     - The second review's table had no severity column, and V3 was marked moderate where the other tables use serious and minor.
+     - minor
+     - Every table of findings has a severity column with serious or minor. S1 is serious, because the cmrr bench could not see the worst common mode of a specification row, and V3 is minor, because a sample without a figure failed its row and could not pass it.
+     - This document.
    * - W6
      - Magic counts the metal3 to metal4 overlap across each MIM in parallel with it, so the extracted Cf read 4.4% high and the bandwidth at tt sat at 34.6 kHz, under its 35 kHz to 50 kHz window.
      - minor
      - Cf is 17.7 um square, 0.640 pF drawn and 0.669 pF extracted, so both views lie inside the window. In stage1 the same term adds 230.4 fF (4.5%) across C1, CMFB1's integrator, and deleting it changes pm_cm1 by nothing and the clearance by 0.1 degree at most (stage1 layout, section on extraction).
      - The gain bench of the sign-off run gives 39.39 kHz at tt, extracted, and 40.99 kHz with the coupling across each Cf deleted from copies of its decks, both inside 35 kHz to 50 kHz. The pending row bandwidth is removed.
 
-D6 (the cut pair when chop_en falls in phase B) is met by the datasheet and the logic bench, which are not built yet and stand in signoff/pending.
