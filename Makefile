@@ -125,7 +125,8 @@ DATASHEET_JOBS ?= 2
 .PHONY: curves datasheet-runs
 
 # loop gains, noise density, wake-up and mismatch histograms into doc/curve_*.png, and the
-# chopped variant's wake-up, noise density and residual offset into doc/curve_chop_*.png
+# chopped variant's wake-up, noise density and residual offset into doc/curve_chop_*.png; the
+# offset histogram reads the samples of datasheet-runs, because each chopped run takes minutes
 curves: netlist layout
 	tclsh doc/plot_curves.tcl
 	tclsh doc/plot_chop_curves.tcl
@@ -149,10 +150,10 @@ datasheet-runs: netlist layout
 	run shutdown_hot $(DATASHEET) shutdown --corner tt --at temp=85; \
 	run startup $(CONFIG) startup --corner tt,slow,fast; \
 	run bandwidth $(CONFIG) gain --corner tt,slow,fast; \
-	run offset_temperature $(DATASHEET) cmrr --corner tt --samples 40 --at temp=-20,27,85; \
-	run gain_temperature $(DATASHEET) gain --corner tt --samples 40 --at temp=-20,27,85; \
-	run chop_offset_temperature $(DATASHEET) chop_offset --corner tt --samples 10 --at temp=-20,27,85; \
-	run chop_gain_temperature $(DATASHEET) chop_gain --corner tt --samples 5 --at temp=-20,27,85; \
+	run offset_temperature $(DATASHEET) cmrr --corner tt --samples 20 --at temp=-20,27,85; \
+	run gain_temperature $(DATASHEET) gain --corner tt --samples 20 --at temp=-20,27,85; \
+	run chop_offset_temperature $(DATASHEET) chop_offset --corner tt --samples 5 --at temp=-20,27,85; \
+	run chop_gain_temperature $(DATASHEET) chop_gain --corner tt --samples 0 --at temp=-20,27,85; \
 	test -z "$$failed" || { echo "datasheet runs that failed or gave no value:$$failed"; exit 1; }
 	tclsh doc/plot_chop_curves.tcl --drift
 

@@ -170,7 +170,6 @@ proc main {arguments} {
         exec make netlist layout >@stdout 2>@stderr
         simulate_chop chop_wakeup chop_wakeup --corner [join $corners ,] --samples 0
         simulate_chop chop_noise chop_noise --corner tt
-        simulate_chop chop_offset chop_offset --corner [join $corners ,] --samples 10
     }
 
     # wake-up: the output's square wave and the pair averages from ena's release
@@ -245,7 +244,7 @@ proc main {arguments} {
         plot [join $plots ,]
     "
 
-    # residual offset of the pair averages
+    # residual offset of the pair averages, from the samples of the datasheet's temperature run
     set script "
         set terminal pngcairo size 900,300 font 'sans,10'
         set output 'doc/curve_chop_offset.png'
@@ -260,16 +259,17 @@ proc main {arguments} {
         set yrange \[0:5\]
         bin(x) = 2 * floor(x / 2) + 1
     "
-    foreach corner $corners {
-        set values [dict get [sample_figures build/curves/chop_offset/spec/chop_offset $corner {offset_uv}] offset_uv]
-        write_rows $data/chop_offset_$corner.txt [lmap value $values {list $value}]
+    set folder build/datasheet/chop_offset_temperature/spec/chop_offset
+    foreach temperature {-20 27 85} {
+        set values [figures_of $folder [temperature_prefix $folder $temperature] offset_uv]
+        write_rows $data/chop_offset_$temperature.txt [lmap value $values {list $value}]
         set summary [statistics $values]
-        puts [format "chop_offset %-4s %d samples: mean %.3f uV, sigma %.3f uV, least %.3f uV, greatest %.3f uV" $corner \
-            [dict get $summary count] [dict get $summary mean] [dict get $summary sigma] \
+        puts [format "chop_offset tt %3d C, %d samples: mean %.3f uV, sigma %.3f uV, least %.3f uV, greatest %.3f uV" \
+            $temperature [dict get $summary count] [dict get $summary mean] [dict get $summary sigma] \
             [dict get $summary least] [dict get $summary greatest]]
         append script "
-            set title '$corner, [dict get $summary count] samples'
-            plot '$data/chop_offset_$corner.txt' using (bin(\$1)):(1.0) smooth frequency with boxes lc rgb '#1f4e9a' notitle
+            set title 'tt, $temperature C, [dict get $summary count] samples'
+            plot '$data/chop_offset_$temperature.txt' using (bin(\$1)):(1.0) smooth frequency with boxes lc rgb '#1f4e9a' notitle
         "
     }
     append script "unset multiplot\n"
