@@ -94,6 +94,31 @@ proc drift {cold hot span} {
     return $summary
 }
 
+# one figure from a run folder, printed once by the deck (run.log) or by its post script (post.log)
+
+proc run_figure {folder name} {
+    set found {}
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {![file exists $path]} {
+            continue
+        }
+        foreach line [read_lines $path] {
+            if {[regexp "^$name = (.*)\$" [string trim $line] -> value]} {
+                lappend found [string trim $value]
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$folder: [llength $found] lines give $name"
+    }
+    set value [lindex $found 0]
+    if {![is_number $value]} {
+        fail "$folder: $name is '$value'"
+    }
+    return $value
+}
+
 # one figure of every sample of a mismatch run at one folder prefix, in sample order
 
 proc figures_of {folder prefix name} {
@@ -103,7 +128,7 @@ proc figures_of {folder prefix name} {
     }
     set values {}
     foreach path [lsort -dictionary $paths] {
-        lappend values [log_figure [file join $path run.log] $name]
+        lappend values [run_figure $path $name]
     }
     return $values
 }
@@ -115,7 +140,8 @@ proc simulate_chop {folder args} {
     }
 }
 
-# offset and gain over temperature from the datasheet runs, the same samples at each end
+# offset and gain over temperature from the datasheet runs, the same samples at each end;
+# a run without samples gives one value at each temperature
 
 proc drift_report {} {
     set span 105.0
@@ -128,14 +154,25 @@ proc drift_report {} {
         set folder build/datasheet/$run/spec/$bench
         set ends {}
         foreach temperature {-20 27 85} {
-            set values [figures_of $folder [temperature_prefix $folder $temperature] $name]
-            set summary [statistics $values]
-            puts [format "%-24s %4d C %3d samples  mean %10.5g  sigma %10.4g  least %10.5g  greatest %10.5g" \
-                $run $temperature [dict get $summary count] [dict get $summary mean] \
-                [dict get $summary sigma] [dict get $summary least] [dict get $summary greatest]]
+            set prefix [temperature_prefix $folder $temperature]
+            if {[file isdirectory [file join $folder $prefix]]} {
+                set values [list [run_figure [file join $folder $prefix] $name]]
+                puts [format "%-24s %4d C nominal  %10.5g" $run $temperature [lindex $values 0]]
+            } else {
+                set values [figures_of $folder $prefix $name]
+                set summary [statistics $values]
+                puts [format "%-24s %4d C %3d samples  mean %10.5g  sigma %10.4g  least %10.5g  greatest %10.5g" \
+                    $run $temperature [dict get $summary count] [dict get $summary mean] \
+                    [dict get $summary sigma] [dict get $summary least] [dict get $summary greatest]]
+            }
             if {$temperature != 27} {
                 lappend ends $values
             }
+        }
+        if {[llength [lindex $ends 0]] == 1} {
+            lassign $ends cold hot
+            puts [format "%-24s drift -20 C to 85 C: %.4g %s" $run [expr {($hot - $cold) / $span * $scale}] $unit]
+            continue
         }
         set summary [drift {*}$ends $span]
         puts [format "%-24s drift -20 C to 85 C: mean %.4g %s, sigma %.4g %s, largest %.4g %s (sample %d)" \
@@ -144,14 +181,14 @@ proc drift_report {} {
     }
 }
 
-# signoff names a run at a temperature of --at by the corner and the value
+# signoff names a run at a temperature of --at by the corner and the value, with the samples
+# after it
 proc temperature_prefix {folder temperature} {
-    foreach pattern [list "tt_temp=${temperature}" "tt_temp${temperature}" "tt_temp_${temperature}"] {
-        if {[llength [glob -nocomplain -directory $folder -type d "${pattern}_sample_*"]] > 0} {
-            return $pattern
-        }
+    set prefix [format "tt_temp_%.1f" $temperature]
+    if {[llength [glob -nocomplain -directory $folder -type d "${prefix}*"]] == 0} {
+        fail "$folder has no run at $temperature C"
     }
-    fail "$folder has no samples at $temperature C"
+    return $prefix
 }
 
 proc main {arguments} {

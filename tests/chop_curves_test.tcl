@@ -69,31 +69,35 @@ expect_error drift_unequal {drift {0 0} {1 2 3} 2}
 expect_error drift_garbled {drift {0 x} {1 2} 2}
 expect_error drift_no_span {drift {0 0} {1 2} 0}
 
-# samples of a run at one temperature, in sample order
+# samples of a run at one temperature, in sample order, from the deck's log or the post script's
 
-proc sample_log {folder name figure} {
+proc sample_log {folder name log text} {
     file mkdir [file join $folder $name]
-    set channel [open [file join $folder $name run.log] w]
-    puts $channel "some line\n$figure\n"
+    set channel [open [file join $folder $name $log] w]
+    puts $channel "some line\n$text\n"
     close $channel
 }
 
 set folder [file join $work temperature]
-foreach {name figure} {
-    tt_temp=-20_sample_1 "offset_mv = 0.1"
-    tt_temp=-20_sample_2 "offset_mv = 0.2"
-    tt_temp=-20_sample_10 "offset_mv = 1.0"
-    tt_temp=85_sample_1 "offset_mv = 0.3"
-    tt_temp=85_sample_2 "offset_mv = x"
+foreach {name log text} {
+    tt_temp_-20.0_sample_1 run.log "offset_mv = 0.1"
+    tt_temp_-20.0_sample_2 post.log "offset_mv = 0.2"
+    tt_temp_-20.0_sample_10 run.log "offset_mv = 1.0"
+    tt_temp_85.0_sample_1 run.log "offset_mv = 0.3"
+    tt_temp_85.0_sample_2 run.log "offset_mv = x"
+    tt_temp_27.0 run.log "offset_mv = 0.5"
+    tt_temp_27.0 post.log "offset_mv = 0.5"
 } {
-    sample_log $folder $name $figure
+    sample_log $folder $name $log $text
 }
 set prefix [attempt temperature_prefix_read {temperature_prefix $folder -20}]
-report temperature_prefix [expr {$prefix eq "tt_temp=-20"}] $prefix
-set values [attempt figures_of_read {figures_of $folder tt_temp=-20 offset_mv}]
+report temperature_prefix [expr {$prefix eq "tt_temp_-20.0"}] $prefix
+set values [attempt figures_of_read {figures_of $folder tt_temp_-20.0 offset_mv}]
 report figures_of [expr {$values eq {0.1 0.2 1.0}}] $values
-expect_error figures_of_garbled {figures_of $folder tt_temp=85 offset_mv}
-expect_error figures_of_missing {figures_of $folder tt_temp=27 offset_mv}
-expect_error temperature_prefix_missing {temperature_prefix $folder 27}
+expect_error figures_of_garbled {figures_of $folder tt_temp_85.0 offset_mv}
+expect_error figures_of_missing {figures_of $folder tt_temp_50.0 offset_mv}
+expect_error run_figure_twice {run_figure [file join $folder tt_temp_27.0] offset_mv}
+expect_error run_figure_absent {run_figure [file join $folder tt_temp_-20.0_sample_1] gain_db}
+expect_error temperature_prefix_missing {temperature_prefix $folder 50}
 
 finish
