@@ -3,7 +3,7 @@ dunlin_bridge datasheet
 
 dunlin_bridge is the bridge-sensor front end of a resistive pressure-sensor chip, a SKY130 hard macro built from the PDK's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1). It amplifies the unloaded differential voltage of a 5 kohm resistive bridge by 40 dB and drives the 2 pF sampling capacitors of the chip's ADC. The bridge is excited from the macro's own supply, so the input common mode sits at avdd/2 and the output common mode follows it. The macro has no trim, and every offset and gain error below is untrimmed. The chip duty-cycles the macro through ena, which powers it down to leakage.
 
-The channel is a fully differential two-stage amplifier inside a resistive loop. Each bridge output drives an input resistor Rin (about 50 kohm) into a summing node, and Rf (about 5.25 Mohm) with Cf (about 0.74 pF) in parallel closes the loop from the opposite output. The first stage is a current-reuse OTA whose NMOS and PMOS input pairs share their gates and one bias current. Its common-mode feedback (CMFB1) acts on a small part of the PMOS tail. The second stage is a PMOS common-source Miller stage with its own common-mode feedback (CMFB2). A beta-multiplier bias with start-up feeds both stages, and a divider of avdd sets the output common mode (vocm).
+The channel is a fully differential two-stage amplifier inside a resistive loop. Each bridge output drives an input resistor Rin (about 50 kohm) into a summing node, and Rf (about 5.25 Mohm) with Cf (0.64 pF, 17.7 um square) in parallel closes the loop from the opposite output. The first stage is a current-reuse OTA whose NMOS and PMOS input pairs share their gates and one bias current. Its common-mode feedback (CMFB1) acts on a small part of the PMOS tail. The second stage is a PMOS common-source Miller stage with its own common-mode feedback (CMFB2). A beta-multiplier bias with start-up feeds both stages, and a divider of avdd sets the output common mode (vocm). The chopped variant, dunlin_bridge_chop, is the same channel with its first stage chopped and is described in section Chopped variant. The design is described in the dunlin_bridge architecture.
 
 Block diagram
 -------------
@@ -424,7 +424,7 @@ Rin and Rf are 50.00 kohm and 5.250 Mohm at tt, 54.85 kohm and 5.759 Mohm at slo
 Frequency response and stability
 --------------------------------
 
-The closed-loop bandwidth is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast (gain bench, datasheet run). Cf sets it with Rf, so it follows the res and cap corners. The loop gains of the three feedback loops at tt are shown below (curves run, loops bench, Tian's method with the bridge and the 2 pF loads in place). At tt the differential loop has about 50 dB of gain at low frequency and crosses one near 1 MHz.
+The closed-loop bandwidth is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast (gain bench, datasheet run). Cf sets it with Rf, so it follows the res and cap corners. The loop gains of the three feedback loops at tt are shown below (curves run, loops bench, Tian's method with the bridge and the 2 pF loads in place). At tt the differential loop has about 50 dB of gain at low frequency and crosses one near 1 MHz.
 
 .. image:: curve_loops.png
 
@@ -544,7 +544,7 @@ When ena falls, the enable cell asserts pd. Every bias gate is pulled to its rai
      - 2 us
      - 2 us
      - 14 us
-     - 0.077 nA
+     - 0.068 nA
      - 1.511 V, 1.513 V
    * - fast
      - 154.6 uA
@@ -575,32 +575,32 @@ The ADC's sampling capacitors are modelled by the acquire bench (datasheet run).
      - largest error after 1 us
    * - tt
      - 0.997 V
-     - 0.542 V
+     - 0.555 V
      - 0.52 us
-     - 5.08 us
-     - 5.08 us
-     - 1.37 mV
+     - 5.98 us
+     - 5.98 us
+     - 1.77 mV
    * - slow
      - 1.002 V
-     - 0.531 V
-     - 0.44 us
-     - 0.52 us
-     - 0.52 us
-     - 0.63 mV
+     - 0.543 V
+     - 0.45 us
+     - 3.90 us
+     - 3.90 us
+     - 1.01 mV
    * - fast
      - 0.990 V
-     - 0.555 V
-     - 0.45 us
-     - 4.85 us
-     - 4.85 us
-     - 1.77 mV
+     - 0.567 V
+     - 2.85 us
+     - 5.26 us
+     - 5.26 us
+     - 2.18 mV
 
-The second stage returns most of the charge within about 0.5 us at every corner. A slower tail follows, whose largest error after the first microsecond is given in the last column and which then decays. At slow the tail stays inside the 0.1% band (1.0 mV), which is why the slow corner is the quickest to 0.1%. An ADC that needs 0.1% must therefore track for at least 5.1 us, while 0.2% is reached within 0.52 us at every corner.
+The second stage returns most of the charge within about 0.5 us at every corner. A slower tail follows, whose largest error after the first microsecond is given in the last column and which then decays. At tt and slow the tail stays inside the 0.2% band (2.0 mV), which is reached within 0.52 us, and at fast it leaves that band by 0.2 mV, which delays 0.2% to 2.85 us. An ADC that needs 0.1% must track for at least 6.0 us.
 
 Supply rejection
 ----------------
 
-One volt of ac on avdd is applied to two copies of the channel at once, one with the bridge on the same rail (as on the chip) and one with the bridge on a quiet supply (datasheet run, psrr bench). The output common mode follows vocm = avdd/2, so it moves by -6.1 dB (0.49 V/V to 0.50 V/V) at 50 Hz and 1 kHz at every corner, as intended. The differential output is set by mismatch. On the nominal sample it is -131 dB at 50 Hz and -105 dB at 1 kHz at tt with the bridge on the rail, which only reflects the symmetry of the netlist. The table gives the differential output per volt of avdd over 40 mismatch samples at each corner, from ``signoff sim datasheet/dunlin_bridge_datasheet.toml psrr``. Referred to the input, every figure is 40 dB lower.
+One volt of ac on avdd is applied to two copies of the channel at once, one with the bridge on the same rail (as on the chip) and one with the bridge on a quiet supply (datasheet run, psrr bench). The output common mode follows vocm = avdd/2, so it moves by -6.1 dB (0.49 V/V to 0.50 V/V) at 50 Hz and 1 kHz at every corner, as intended. The differential output is set by mismatch. On the nominal sample it is -131 dB at 50 Hz and -105 dB at 1 kHz at tt with the bridge on the rail, which only reflects the symmetry of the netlist. The table gives the differential output per volt of avdd over 40 mismatch samples at each corner (datasheet run, psrr bench). Referred to the input, every figure is 40 dB lower.
 
 .. list-table::
    :header-rows: 1
@@ -612,23 +612,23 @@ One volt of ac on avdd is applied to two copies of the channel at once, one with
      - largest, 1 kHz
      - largest, 50 Hz, quiet bridge
    * - tt
-     - -72.3 dB
+     - -72.2 dB
      - -60.2 dB (sample 17)
-     - -72.3 dB
+     - -72.2 dB
      - -60.2 dB (sample 17)
-     - -60.9 dB
+     - -60.3 dB
    * - slow
      - -71.8 dB
      - -57.9 dB (sample 17)
      - -71.7 dB
      - -57.9 dB (sample 17)
-     - -64.8 dB
+     - -60.6 dB
    * - fast
      - -70.7 dB
      - -60.9 dB (sample 19)
      - -70.7 dB
      - -60.9 dB (sample 19)
-     - -52.5 dB
+     - -53.0 dB
 
 The response is flat from 50 Hz to 1 kHz, so supply ripple reaches the output like a supply-dependent offset. The worst sample, -57.9 dB at slow, turns 10 mV of ripple on avdd into 13 uV at the output (0.13 uV referred to the input).
 

@@ -141,7 +141,7 @@ proc simulate_chop {folder args} {
 }
 
 # offset and gain over temperature from the datasheet runs, the same samples at each end;
-# a run without samples gives one value at each temperature
+# a run without samples gives its one nominal value at each temperature
 
 proc drift_report {} {
     set span 105.0
@@ -155,7 +155,7 @@ proc drift_report {} {
         set ends {}
         foreach temperature {-20 27 85} {
             set prefix [temperature_prefix $folder $temperature]
-            if {[file isdirectory [file join $folder $prefix]]} {
+            if {[llength [glob -nocomplain -directory $folder -type d "${prefix}_sample_*"]] == 0} {
                 set values [list [run_figure [file join $folder $prefix] $name]]
                 puts [format "%-24s %4d C nominal  %10.5g" $run $temperature [lindex $values 0]]
             } else {
