@@ -439,21 +439,21 @@ The closed-loop bandwidth is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at
      - slow
      - fast
    * - differential
-     - 127.7 deg
-     - 133.5 deg
-     - 124.8 deg
-     - 96.6 deg
+     - 135.8 deg
+     - 141.6 deg
+     - 132.4 deg
      - 95.8 deg
-     - 98.3 deg
+     - 95.2 deg
+     - 97.3 deg
    * - first-stage cm
-     - 119.5 deg
-     - 118.2 deg
-     - 122.2 deg
+     - 119.7 deg
+     - 118.3 deg
+     - 122.4 deg
      - 48.6 deg
      - 43.6 deg
      - 54.0 deg
    * - second-stage cm
-     - 104.1 deg
+     - 104.0 deg
      - 97.0 deg
      - 107.7 deg
      - 83.0 deg
@@ -506,7 +506,7 @@ The integrated figure from 0.5 Hz to 100 Hz is 1.18 uVrms (tt, noise bench, curv
 Wake-up
 -------
 
-After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 30.98 us at tt, 39.75 us at slow and 23.74 us at fast.
+After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 26.98 us at tt, 34.85 us at slow and 20.53 us at fast.
 
 .. image:: curve_wakeup.png
 
@@ -653,25 +653,25 @@ The offset and CMRR distributions come from 40 mismatch samples at each corner (
      - 0.370 mV
      - -0.877 mV
      - 0.928 mV
-     - 105.0 dB
-     - 8.2 dB
-     - 90.6 dB
+     - 105.7 dB
+     - 8.9 dB
+     - 90.8 dB
    * - slow
      - 0.046 mV
      - 0.369 mV
      - -0.880 mV
      - 0.921 mV
      - 105.0 dB
-     - 8.6 dB
-     - 89.0 dB
+     - 9.1 dB
+     - 89.2 dB
    * - fast
      - 0.045 mV
      - 0.372 mV
-     - -0.872 mV
+     - -0.873 mV
      - 0.937 mV
-     - 101.6 dB
-     - 7.4 dB
-     - 87.1 dB
+     - 101.7 dB
+     - 7.6 dB
+     - 87.5 dB
 
 Sigma is the sample standard deviation. The offset changes little between corners, because each sample keeps its own mismatch draw at every corner.
 
