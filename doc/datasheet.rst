@@ -104,7 +104,7 @@ Every figure is simulated at one or more of the three corners of the specificati
 Runs and sources
 ----------------
 
-Each figure names its run and corner. In the signoff, curves and datasheet runs, stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so the curves run and the sign-off run give the same sample for the same number.
+Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so every run gives the same sample for the same number.
 
 .. list-table::
    :header-rows: 1
@@ -113,17 +113,15 @@ Each figure names its run and corner. In the signoff, curves and datasheet runs,
    * - run
      - command
    * - signoff
-     - ``signoff run signoff/dunlin_bridge.toml``, the last whole sign-off run
+     - ``signoff run signoff/dunlin_bridge.toml`` at commit f2ca93b, the sign-off run of both variants
    * - stage1
-     - ``signoff run signoff/stage1.toml``
+     - ``signoff sim signoff/stage1.toml stage1_gain --corner tt,slow,fast``
    * - rfb
-     - ``signoff run signoff/rfb.toml``
-   * - model
-     - ``signoff sim signoff/dunlin_bridge.toml model`` at tt, slow and fast, which gives the same figures as the model bench of the signoff run
+     - ``signoff sim signoff/rfb.toml rfb_ratio --corner tt,slow,fast``
    * - curves
-     - ``make curves``, which runs ``tclsh doc/plot_curves.tcl``. It calls ``signoff sim signoff/dunlin_bridge.toml`` for loops and wakeup at tt, slow and fast, noise at tt and cmrr with 40 samples at each corner.
+     - ``make curves``, which runs ``tclsh doc/plot_curves.tcl`` and ``tclsh doc/plot_chop_curves.tcl``. They call ``signoff sim signoff/dunlin_bridge.toml`` for loops, wakeup and chop_wakeup at tt, slow and fast without mismatch, noise and chop_noise at tt, and cmrr with 40 samples at each corner.
    * - datasheet
-     - ``make datasheet-runs``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/.
+     - ``make datasheet-runs DATASHEET_JOBS=2``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown, and cmrr, gain, chop_offset and chop_gain at -20 C, 27 C and 85 C) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/.
 
 Results
 -------

@@ -205,15 +205,16 @@ proc main {arguments} {
 
     if {!$reuse} {
         exec make netlist layout >@stdout 2>@stderr
-        simulate_chop chop_wakeup chop_wakeup --corner [join $corners ,] --samples 0
+        simulate_chop chop_wakeup chop_wakeup --corner [join $corners ,] --samples 1
         simulate_chop chop_noise chop_noise --corner tt
     }
 
-    # wake-up: the output's square wave and the pair averages from ena's release
+    # wake-up: the output's square wave and the pair averages from ena's release, in the first
+    # mismatch sample, whose offset makes the square wave visible
     set output {}
     set averages {}
     foreach corner $corners colour {#1f4e9a #b8401a #2e8540} {
-        set path build/curves/chop_wakeup/spec/chop_wakeup/$corner/chop_wakeup.txt
+        set path build/curves/chop_wakeup/spec/chop_wakeup/${corner}_sample_1/chop_wakeup.txt
         set rows [read_table $path {time vd chop_phase vin idd ena}]
         set release [release_time $rows 5]
         write_rows $data/chop_wakeup_$corner.txt [lmap row $rows {
@@ -245,7 +246,7 @@ proc main {arguments} {
         set xrange \[-5:\*\]
         set ylabel 'outp - outn (V)'
         set key bottom right
-        set title 'chopped wake-up, 5 mV bridge signal, clk 2 MHz, ena rising at 0'
+        set title 'chopped wake-up, 5 mV bridge signal, clk 2 MHz, mismatch sample 1, ena rising at 0'
         plot [join $output ,]
         unset title
         set xlabel 'end of the A and B pair after ena rises (us)'
@@ -261,8 +262,8 @@ proc main {arguments} {
     foreach phase {a b} colour {#1f4e9a #b8401a} {
         set path $folder/chop_noise_band_$phase.raw
         lassign [noise_groups [read_raw $path] $path] points skipped
-        set stage1 [log_figure $folder/run.log stage1_chopped_${phase}_nv]
-        set hand [log_figure $folder/run.log switch_hand_term_${phase}_nv]
+        set stage1 [run_figure $folder stage1_chopped_${phase}_nv]
+        set hand [run_figure $folder switch_hand_term_${phase}_nv]
         write_rows $data/chop_noise_$phase.txt [chopped_density $points $stage1 $hand]
         set label [string toupper $phase]
         lappend plots "'$data/chop_noise_$phase.txt' using 1:2 with lines lw 2 lc rgb '$colour' title 'phase $label held'"
