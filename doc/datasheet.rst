@@ -142,16 +142,16 @@ The table gives every row of the specification's limits as judged in the sign-of
      - status
    * - CMRR at 50 Hz, least of 40 samples and three input common modes
      - at least 75 dB
-     - 90.63 dB
-     - 87.12 dB
+     - 90.83 dB
+     - 87.51 dB
      - fast, sample 4
      - extracted
      - signoff
      - met
    * - CMRR (stretch)
      - at least 90 dB
-     - 90.63 dB
-     - 87.12 dB
+     - 90.83 dB
+     - 87.51 dB
      - fast, sample 4
      - extracted
      - signoff
@@ -190,8 +190,8 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 30.98 us
-     - 39.75 us
+     - 26.98 us
+     - 34.85 us
      - slow
      - extracted
      - signoff
@@ -230,23 +230,23 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - phase margin, differential loop
      - at least 45 deg
-     - 127.7 deg
-     - 124.8 deg
+     - 135.8 deg
+     - 132.4 deg
      - fast
      - extracted
      - signoff
      - met
    * - phase margin, first-stage cm loop
      - at least 45 deg
-     - 119.5 deg
-     - 118.2 deg
+     - 119.7 deg
+     - 118.3 deg
      - slow
      - extracted
      - signoff
      - met
    * - phase margin, second-stage cm loop
      - at least 45 deg
-     - 104.1 deg
+     - 104.0 deg
      - 97.0 deg
      - slow
      - extracted
@@ -271,7 +271,7 @@ The table gives every row of the specification's limits as judged in the sign-of
 
 The model row (model_agreement) is judged by the model bench of the same run, which measures the model's parameters on the extracted blocks at each corner and prints the difference between the model's gain and the transistors' to 0.0001 dB. Section Real-number model below gives its other figures.
 
-The project's own rows come from the same run and from the stage1, rfb and model runs. The two model rows hold the model's own figures, with the parameters that the model bench measures at each corner, to the specification's gain and wake-up limits.
+The project's own rows come from the same run and from the stage1 and rfb runs. The two model rows hold the model's own figures, with the parameters that the model bench measures at each corner, to the specification's gain and wake-up limits.
 
 .. list-table::
    :header-rows: 1
@@ -303,24 +303,24 @@ The project's own rows come from the same run and from the stage1, rfb and model
      - met
    * - recovery from a 30 mV overload stepped to 5 mV, 10 samples
      - at most 100 us
-     - 41.15 us
-     - 53.85 us
+     - 36.25 us
+     - 47.95 us
      - slow, sample 1
      - extracted
      - signoff
      - met
    * - outputs inside the rails through power-down
      - at least 0 mV
-     - 1290 mV
-     - 1187 mV
+     - 1298 mV
+     - 1193 mV
      - slow
      - extracted
      - signoff
      - met
    * - the same at tt, 85 C
      - at least 0 mV
-     - 1276 mV
-     - 1276 mV
+     - 1285 mV
+     - 1285 mV
      - tt, 85 C only
      - extracted
      - signoff
@@ -347,18 +347,18 @@ The project's own rows come from the same run and from the stage1, rfb and model
      - 39.91 dB
      - fast (40.02 dB at slow)
      - model, parameters from extracted
-     - model
+     - signoff
      - met
    * - real-number model's own wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 31.69 us
-     - 40.17 us
+     - 27.69 us
+     - 35.33 us
      - slow
      - model, parameters from extracted
-     - model
+     - signoff
      - met
 
-The sign-off run ends SIGNOFF PASS. The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.12 dB at fast, sample 4, and 89.03 dB at slow, sample 1). The mismatch section below gives the distributions.
+The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.51 dB at fast, sample 4, and 89.20 dB at slow, sample 17). The mismatch section below gives the distributions.
 
 Gain and the bridge
 -------------------
@@ -677,6 +677,48 @@ Sigma is the sample standard deviation. The offset changes little between corner
 
 .. image:: curve_offset.png
 
+Temperature drift
+-----------------
+
+The drift of offset and gain comes from the transistors at typical process and 3.3 V, at -20 C, 27 C and 85 C (datasheet run, rows offset_temperature, gain_temperature, chop_offset_temperature and chop_gain_temperature of datasheet/dunlin_bridge_datasheet.toml). Each mismatch sample keeps its draw at every temperature, so the drift of a sample is its own change from -20 C to 85 C divided by 105 K. The chopped transients take minutes each, so the chopped residual offset ran 5 samples and the chopped gain the nominal devices only. ``tclsh doc/plot_chop_curves.tcl --drift`` prints the table from the runs, and ``make datasheet-runs`` ends with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 14 14 26
+
+   * - figure
+     - samples
+     - -20 C, mean and sigma
+     - 27 C
+     - 85 C
+     - drift, mean and sigma, largest
+   * - input offset, plain (cmrr bench)
+     - 20
+     - 0.034 mV, 0.340 mV
+     - 0.033 mV, 0.343 mV
+     - 0.031 mV, 0.347 mV
+     - -0.026 uV/K, 0.13 uV/K, -0.33 uV/K (sample 17)
+   * - gain at 100 Hz, plain (gain bench)
+     - 20
+     - 39.971 dB, 0.002 dB
+     - 39.974 dB, 0.002 dB
+     - 39.977 dB, 0.003 dB
+     - +0.056 mdB/K, 0.009 mdB/K, +0.070 mdB/K (sample 12)
+   * - residual offset of the pair averages, chopped (chop_offset bench)
+     - 5
+     - 4.48 uV, 6.32 uV
+     - 4.89 uV, 6.95 uV
+     - 5.65 uV, 8.08 uV
+     - +11 nV/K, 17 nV/K, +27 nV/K (sample 1)
+   * - gain from the pair averages, chopped (chop_gain bench)
+     - nominal
+     - 39.970 dB
+     - 39.973 dB
+     - 39.976 dB
+     - +0.054 mdB/K
+
+The plain offset of a sample moves by at most 35 uV over the range, about a tenth of the offset's sigma. Every chopped sample keeps its sign and grows by about 27% from -20 C to 85 C. The gain changes by about 6 mdB over the range in both variants.
+
 Real-number model
 -----------------
 
@@ -694,19 +736,19 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
      - 40.015 / 40.015 dB
      - 39.912 / 39.912 dB
    * - bandwidth
-     - 33.93 / 34.65 kHz
-     - 26.86 / 27.10 kHz
-     - 43.88 / 45.31 kHz
+     - 38.66 / 39.39 kHz
+     - 30.42 / 30.62 kHz
+     - 50.23 / 51.84 kHz
    * - noise, 0.5 Hz to 100 Hz
      - 1.21 / 1.18 uVrms
      - 1.14 / 1.12 uVrms
      - 1.29 / 1.26 uVrms
    * - wake-up to 0.1%
-     - 31.69 / 30.98 us
-     - 40.17 / 39.75 us
-     - 24.43 / 23.74 us
+     - 27.69 / 26.98 us
+     - 35.33 / 34.85 us
+     - 21.21 / 20.53 us
 
-The model's only nonlinearity is its output limit, and it carries no offset, no slewing and no common-mode loop settling. Over a bridge imbalance of -15 mV to +15 mV its gain is 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale (``make linearity``, tt parameters of the model bench), which says nothing about the transistors' distortion (THD row above). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
+The model's only nonlinearity is its output limit, and it carries no offset, no slewing and no common-mode loop settling. Over a bridge imbalance of -15 mV to +15 mV its gain is 99.696 V/V with a largest deviation from the line of 2.2e-9% of full scale (``make linearity``, tt parameters of the model bench), which says nothing about the transistors' distortion (THD row above). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
 
 Layout
 ------
@@ -716,6 +758,211 @@ stage1 covers 39414 um2 and rfb 56316 um2, as reported by the stage1 and rfb run
 .. image:: stage1_layout.png
 
 .. image:: rfb_layout.png
+
+Chopped variant
+---------------
+
+dunlin_bridge_chop is the same channel with its first stage chopped, for chips that need microvolt offset and no flicker noise at the bridge's frequencies. An input chopper between the summing nodes and the first stage's gates and an output chopper between the first stage's outputs and the second stage's gates pass straight in phase A and cross in phase B. The first stage's offset then reaches the output as a square wave at f_chop, which the ADC removes by averaging each A half with the B half that follows it. The logic (chop_ctrl) runs on the chip's 1.8 V digital supply, and two level shifters take its phases to avdd. The dunlin_bridge architecture, section Chopped variant, describes the blocks.
+
+::
+
+ inp --Rin--(sump)--[chop in]--(g1p/g1n)-- stage1 --(o1p/o1n)--[chop out]--(g2p/g2n)-- stage2 --+--> outp/outn
+             |                                          |                                       |
+             |                                o1cap (5 pF + 50 kohm to avdd)                    |
+             +-----------------------------Rf || Cf (rfb)---------------------------------------+
+ clk --> chop_ctrl (dvdd) --> lshift x2 (pd holds phase A) --> both choppers
+
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - mode
+     - inputs
+     - behaviour
+   * - chopped
+     - ena and chop_en high, clk running
+     - The phases alternate every N clock cycles, each half beginning with one dead cycle. chop_phase is high for the whole B half. The ADC's pair averages carry the channel's gain with a residual offset of microvolts.
+   * - unchopped
+     - ena high, chop_en low
+     - Phase A is held, and the channel behaves as the plain macro, with its offset and flicker noise.
+   * - powered down
+     - ena low
+     - Every current path is open, the outputs are undriven, pd holds the choppers in phase A and chop_ctrl stops its divider's clock.
+
+ena, chop_en and rst_n may change at any time relative to clk. chop_ctrl takes ena and chop_en through two flip-flops each, so a change takes effect at the second or third rising edge of clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - what follows
+   * - ena rises (powered down to chopped)
+     - The macro wakes in phase A, which it already holds. The first A half ends at the first rise of chop_phase, N + 1 to N + 2 cycles after ena rises, and the first A and B pair is valid (section Wake-up and the first pair).
+   * - chop_en falls (chopped to unchopped)
+     - Phase A is held from the third rising edge of clk. A B half in progress ends early through its dead cycle, and its pair must be dropped (section Cut half-periods). clk must run for three cycles after chop_en falls.
+   * - chop_en rises (unchopped to chopped)
+     - The A half in progress runs N more cycles and chopping resumes. The first pair after it is valid, because phase A held settles as the plain channel does.
+   * - ena falls (to powered down)
+     - pd forces phase A at once, whatever the logic holds, and the macro is off within 2 us. Data converted after ena falls is not valid.
+
+Pins
+~~~~
+
+The subcircuit is ``.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase`` (netlist/dunlin_bridge_chop.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 58
+
+   * - pin
+     - type
+     - domain
+     - range
+   * - avdd
+     - supply
+     - analog
+     - 3.0 V to 3.6 V, also the bridge's excitation
+   * - dvdd
+     - supply
+     - digital
+     - 1.62 V to 1.98 V, feeds chop_ctrl only
+   * - avss
+     - ground
+     - both
+     - 0 V
+   * - inp, inn
+     - analog input
+     - avdd
+     - bridge outputs, common mode avdd/2 with the 100 mV peak, 50 Hz tone
+   * - outp, outn
+     - analog output
+     - avdd
+     - common mode avdd/2, 2 pF load each
+   * - ena
+     - logic input
+     - dvdd
+     - 0 V or dvdd, high enables. The enable cell and chop_ctrl both read it.
+   * - clk
+     - logic input
+     - dvdd
+     - 1.9 MHz to 2.1 MHz with div = 1 (section Clock settings)
+   * - rst_n
+     - logic input
+     - dvdd
+     - low resets chop_ctrl asynchronously, released through two flip-flops
+   * - chop_en
+     - logic input
+     - dvdd
+     - high chops, low holds phase A
+   * - div0, div1
+     - logic input
+     - dvdd
+     - static, div0 high and div1 low (div = 1)
+   * - chop_phase
+     - logic output
+     - dvdd
+     - high for the whole B half, driven through about 1 kohm
+
+The logic inputs switch at dvdd/2 and have no pull-up or pull-down.
+
+Supply sequencing
+~~~~~~~~~~~~~~~~~
+
+ena belongs to the dvdd domain. avdd and dvdd may rise in either order while ena is low, and the macro is then powered down with its choppers in phase A. rst_n must be held low until dvdd is up and clk runs, and ena may rise after its release. Before dvdd falls, ena must fall. The runs release rst_n 2.25 cycles and ena 20.25 cycles after the first clock edge.
+
+If the sequence is broken, the macro still comes to a defined state. With dvdd at 0 V and ena high, a keeper in each shifter takes the choppers to phase A at no static current, and the macro runs unchopped at its normal current (rows chop_dvdd_off_phase, chop_dvdd_off_idd and chop_dvdd_off_excess below). A shifter that holds phase B when dvdd falls with ena high keeps phase B, still unchopped at the normal current, until ena next falls.
+
+Clock settings
+~~~~~~~~~~~~~~
+
+f_chop = f_clk / (2 N), where N is the count that div[1:0] selects in chop_ctrl. A setting is offered only with its runs, and today that is div = 1 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - div[1:0]
+     - N
+     - clk
+     - f_chop
+     - half-period
+     - runs
+   * - 1
+     - 93
+     - 1.9 MHz to 2.1 MHz
+     - 10.22 kHz to 11.29 kHz
+     - 48.9 us to 44.3 us
+     - the sign-off run at 2 MHz, its rows at 1.9 MHz and 2.1 MHz (wake-up, settling, noise), and the runs named in section Results of the chopped variant
+
+chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, meant for clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them and they are not offered.
+
+Timing
+~~~~~~
+
+Every half-period is N cycles of clk and begins with one dead cycle, in which phase_a and phase_b are both low. chop_phase changes at the rising edge that starts the dead cycle. The ADC converts over the last quarter of each half, from 0.75 N cycles after chop_phase's edge to the next edge, and averages each A half with the B half that follows it. The window opens 0.75 N - 1 cycles after the phase closes, 34.4 us at 2 MHz and 32.7 us at 2.1 MHz. The diagram counts rising edges of clk from the start of an A half. The phases are drawn at the logic's output, and the level shifters add a few ns, with each phase turning on about 3 ns after the other has turned off.
+
+::
+
+  rising edge of clk  0    1                0.75N   N    N+1               1.75N   2N   2N+1
+                      :    :                :       :    :                 :       :    :
+  phase_a        __________-------------------------____________________________________--------
+  phase_b        -----___________________________________--------------------------_____________
+  chop_phase     -----______________________________-------------------------------_____________
+  ADC window     ___________________________========_______________________========_____________
+                      <----- A half, N cycles -----><------ B half, N cycles ----->
+
+
+Wake-up and the first pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is in phase A while powered down, and the first half after ena rises is phase A. It ends at the first rise of chop_phase, N + 1 to N + 2 cycles after ena, the part cycle coming from the synchronisers. The first A and B pair therefore ends 2 N + 1 to 2 N + 2 cycles after ena rises, 98.4 us to 98.9 us at 1.9 MHz, 93.5 us to 94.0 us at 2 MHz and 89.0 us to 89.5 us at 2.1 MHz. In every run that pair is already within 0.1% of the settled pair, so the first pair after wake-up is valid and the chip needs to drop none. At slow the first phase A settles within 0.1% only shortly before its window opens, and the wake-up figure rests on that. The ADC needs a count of its own to find the first A window, because no edge of chop_phase marks the start of that half.
+
+Cut half-periods
+~~~~~~~~~~~~~~~~
+
+When chop_en falls in phase B, chop_ctrl leaves phase B through a dead cycle at the third rising edge of clk and then holds phase A, so that B half is cut short. chop_phase falls early, at the start of that dead cycle, and this early fall is the only mark of the cut. The pair that the cut half closes is not a valid measurement (it read -0.11% to -0.16% of the signal in the runs of the design review, finding D6), so the ADC must drop any pair whose B half is shorter than N cycles. A fall of chop_en in phase A cuts no B half, and the conversions that follow are unchopped. ena falling powers the macro down, and no pair converted after it is valid.
+
+Results of the chopped variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at the budgets of the dunlin_bridge architecture, section Budgets of the chopped variant, and every figure comes from the sign-off run. The source is extracted as for the plain macro: stage1 and rfb are extracted from their layouts, and chopper, lshift, o1cap, enable, bias and stage2 are simulated from their schematics with estimated wire loads, those of the chopped top level included. In every transient chop_ctrl runs as RTL in Icarus through d_cosim. The ac and noise benches cannot clock the logic, so they hold its four outputs static, once in each phase (and in the dead state for the loops), and take the chopped figure from the states. The clock is 2 MHz unless the row names another, and rows with mismatch ran 10 samples at each corner.
+
+@@RESULTS@@
+
+Noise and the ADC's sampling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so every chopped noise figure is an estimate from .noise with the phases held (chop_noise bench). benches/measure.tcl moves the first stage's density to the odd multiples of f_chop, where chopping brings it from, and folds into the band the aliases that the ADC's sampling brings. The continuous-time figure is what an ideal pair average over whole halves would see. The ADC's quarter window passes the even multiples of f_chop with a sinc weight, and one sample per half folds them whole.
+
+@@NOISE@@
+
+Curves of the chopped variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The curves are made by ``tclsh doc/plot_chop_curves.tcl`` (part of ``make curves``). The wake-up curve shows the differential output of two mismatch samples at tt with a 5 mV bridge signal and clk at 2 MHz (curves run, chop_wakeup bench), with the square wave that each sample's first-stage offset leaves, and below it every pair average against the last one. The first pair ends 93.88 us after ena rises and lies within @@PAIR@@ of the last in both samples.
+
+.. image:: curve_chop_wakeup.png
+
+The noise curve shows the input-referred density at tt with each phase held, where the first stage's flicker noise dominates, and the same density with the first stage's share replaced by its chopped value, from ``chop_noise`` in the curves run. The two phases give the same densities to within the line width.
+
+.. image:: curve_chop_noise.png
+
+The histograms show the residual offset of the pair averages in 5 mismatch samples at tt and at -20 C, 27 C and 85 C (datasheet run, chop_offset bench, section Temperature drift). The sign-off run's 10 samples at each corner are summarised in section Results of the chopped variant.
+
+.. image:: curve_chop_offset.png
+
+Real-number model in chopped mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The real-number model gains a chopped mode that follows chop_ctrl's phases and samples its output as the ADC does, over the last quarter of each half. It carries the logic's self-checking bench and the chopped records too long for ngspice, and it is compared with the transistors on the chopped gain, the residual offset, the wake-up to the first pair and the noise in each way of sampling. The mode is still being built (signoff/pending, chop_model), so its figures are not given yet.
+
+Logic
+~~~~~
+
+The logic's figures come from a self-checking bench of chop_ctrl around the real-number model, a reset test in Icarus that fails on any unknown output, and the PDK's stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate. The flow gives the setup and hold slack, the routing violations and the routed block's dvdd power at 2 MHz, whose budget is 9 uW. These benches are still being built and their rows stand in signoff/pending, so their figures are not given yet. Until then, tests/chop_ctrl_test.tcl (``make test``) drives chop_ctrl alone in Icarus and through d_cosim with a reset in phase B, ena and chop_en changing at every count, a change of div part-way through a count and a clock that stops three cycles after chop_en falls, and checks that the phases never overlap and no output is unknown.
 
 Curves
 ------

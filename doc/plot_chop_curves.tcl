@@ -205,19 +205,19 @@ proc main {arguments} {
 
     if {!$reuse} {
         exec make netlist layout >@stdout 2>@stderr
-        simulate_chop chop_wakeup chop_wakeup --corner [join $corners ,] --samples 1
+        simulate_chop chop_wakeup chop_wakeup --corner tt --samples 2
         simulate_chop chop_noise chop_noise --corner tt
     }
 
-    # wake-up: the output's square wave and the pair averages from ena's release, in the first
-    # mismatch sample, whose offset makes the square wave visible
+    # wake-up: the output's square wave and the pair averages from ena's release, in two
+    # mismatch samples at tt, whose offsets make the square wave visible
     set output {}
     set averages {}
-    foreach corner $corners colour {#1f4e9a #b8401a #2e8540} {
-        set path build/curves/chop_wakeup/spec/chop_wakeup/${corner}_sample_1/chop_wakeup.txt
+    foreach run {tt_sample_1 tt_sample_2} colour {#1f4e9a #b8401a} {
+        set path build/curves/chop_wakeup/spec/chop_wakeup/$run/chop_wakeup.txt
         set rows [read_table $path {time vd chop_phase vin idd ena}]
         set release [release_time $rows 5]
-        write_rows $data/chop_wakeup_$corner.txt [lmap row $rows {
+        write_rows $data/chop_wakeup_$run.txt [lmap row $rows {
             list [expr {([lindex $row 0] - $release) * 1e6}] [lindex $row 1] [lindex $row 2]
         }]
         set pairs {}
@@ -227,16 +227,16 @@ proc main {arguments} {
             }
         }
         set errors [pair_errors $pairs]
-        write_rows $data/chop_pairs_$corner.txt [lmap row $errors {
+        write_rows $data/chop_pairs_$run.txt [lmap row $errors {
             lassign $row end average error
             list [expr {($end - $release) * 1e6}] $average $error
         }]
         foreach row $errors {
-            puts [format "chop_wakeup %-4s pair ending %7.2f us: %.6f V, %+.4f%% from the last" $corner \
+            puts [format "chop_wakeup %-4s pair ending %7.2f us: %.6f V, %+.4f%% from the last" $run \
                 [expr {([lindex $row 0] - $release) * 1e6}] [lindex $row 1] [lindex $row 2]]
         }
-        lappend output "'$data/chop_wakeup_$corner.txt' using 1:2 with lines lw 1 lc rgb '$colour' title '$corner'"
-        lappend averages "'$data/chop_pairs_$corner.txt' using 1:3 with linespoints pt 7 lw 2 lc rgb '$colour' title '$corner'"
+        lappend output "'$data/chop_wakeup_$run.txt' using 1:2 with lines lw 1 lc rgb '$colour' title '[string map {_ { }} $run]'"
+        lappend averages "'$data/chop_pairs_$run.txt' using 1:3 with linespoints pt 7 lw 2 lc rgb '$colour' title '[string map {_ { }} $run]'"
     }
     gnuplot "
         set terminal pngcairo size 720,560 font 'sans,10'
@@ -246,7 +246,7 @@ proc main {arguments} {
         set xrange \[-5:\*\]
         set ylabel 'outp - outn (V)'
         set key bottom right
-        set title 'chopped wake-up, 5 mV bridge signal, clk 2 MHz, mismatch sample 1, ena rising at 0'
+        set title 'chopped wake-up at tt, 5 mV bridge signal, clk 2 MHz, ena rising at 0'
         plot [join $output ,]
         unset title
         set xlabel 'end of the A and B pair after ena rises (us)'

@@ -44,7 +44,7 @@ Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures and the curves as they stood with the earlier Cf of 19 um square, and has not been rerun since (signoff/pending).
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, the curves and the datasheet's own runs for both variants, and doc/architecture.rst describes the design.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -172,7 +172,7 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
 | noise, 0.5 Hz to 100 Hz | 1.21 / 1.18 uVrms | 1.14 / 1.12 uVrms | 1.29 / 1.26 uVrms |
 | wake-up to 0.1% | 27.69 / 26.98 us | 35.33 / 34.85 us | 21.21 / 20.53 us |
 
-Records too long for CI run on the model with the tt parameters of the model bench. The two below were made with the earlier Cf of 19 um square and have not been rerun. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 100.29 us at slow in the faults check of the sign-off run (104.89 us before Cf became 17.7 um square) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
+Records too long for CI run on the model with the tt parameters of the model bench, and the two below were made with Cf of 17.7 um square. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 2.2e-9% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 100.29 us at slow in the faults check of the sign-off run (104.89 us before Cf became 17.7 um square) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
 
 ## Use
 
@@ -180,7 +180,7 @@ The main job, the three-cycle duty record at the typical corner:
 
     make duty
 
-The tests of the project's own measurements, the model and its bench, the curve script and chop_ctrl:
+The tests of the project's own measurements, the model and its bench, the curve scripts and chop_ctrl:
 
     make test
 
@@ -203,5 +203,5 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | signoff/ | the sign-off configuration of the macro, the configurations of the drawn cells, the copy of the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners to the sign-off one |
 | datasheet/ | the configuration of the datasheet's own benches, outside CI |
-| tests/ | tests of measure.tcl, the model, the model bench's extraction, the curve script and chop_ctrl (alone in Icarus and through d_cosim), with their cases, and the planted faults |
-| doc/ | the datasheet and its curves (made by plot_curves.tcl), the model's manual, the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
+| tests/ | tests of measure.tcl, the model, the model bench's extraction, the curve scripts and chop_ctrl (alone in Icarus and through d_cosim), with their cases, and the planted faults |
+| doc/ | the architecture description, the datasheet and its curves (made by plot_curves.tcl and plot_chop_curves.tcl), the model's manual, the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
