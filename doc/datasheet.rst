@@ -805,9 +805,9 @@ ena, chop_en and rst_n may change at any time relative to clk. chop_ctrl takes e
    * - chop_en falls (chopped to unchopped)
      - Phase A is held from the third rising edge of clk. A B half in progress ends early through its dead cycle, and its pair must be dropped (section Cut half-periods). clk must run for three cycles after chop_en falls.
    * - chop_en rises (unchopped to chopped)
-     - The A half in progress runs N more cycles and chopping resumes. The first pair after it is valid, because phase A held settles as the plain channel does.
+     - The A half in progress runs about N more cycles and chopping resumes. tests/chop_ctrl_test.tcl covers this change in the logic, and no analog run covers it yet.
    * - ena falls (to powered down)
-     - pd forces phase A at once, whatever the logic holds, and the macro is off within 2 us. Data converted after ena falls is not valid.
+     - pd forces phase A at once, whatever the logic holds, and the supply current falls below 100 nA within 2 us (shutdown bench of the plain macro). Data converted after ena falls is not valid.
 
 Pins
 ~~~~
@@ -872,7 +872,7 @@ The logic inputs switch at dvdd/2 and have no pull-up or pull-down.
 Supply sequencing
 ~~~~~~~~~~~~~~~~~
 
-ena belongs to the dvdd domain. avdd and dvdd may rise in either order while ena is low, and the macro is then powered down with its choppers in phase A. rst_n must be held low until dvdd is up and clk runs, and ena may rise after its release. Before dvdd falls, ena must fall. The runs release rst_n 2.25 cycles and ena 20.25 cycles after the first clock edge.
+ena belongs to the dvdd domain. avdd and dvdd may rise in either order while ena is low, and the macro is then powered down with its choppers in phase A. rst_n must be low while dvdd rises and is released once clk runs, because chop_ctrl's flip-flops power up in no defined state. ena may rise after that release, and it must fall before dvdd does. The runs release rst_n 2.25 cycles and ena 20.25 cycles after clk starts.
 
 If the sequence is broken, the macro still comes to a defined state. With dvdd at 0 V and ena high, a keeper in each shifter takes the choppers to phase A at no static current, and the macro runs unchopped at its normal current (rows chop_dvdd_off_phase, chop_dvdd_off_idd and chop_dvdd_off_excess below). A shifter that holds phase B when dvdd falls with ena high keeps phase B, still unchopped at the normal current, until ena next falls.
 
@@ -930,19 +930,212 @@ Results of the chopped variant
 
 Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at the budgets of the dunlin_bridge architecture, section Budgets of the chopped variant, and every figure comes from the sign-off run. The source is extracted as for the plain macro: stage1 and rfb are extracted from their layouts, and chopper, lshift, o1cap, enable, bias and stage2 are simulated from their schematics with estimated wire loads, those of the chopped top level included. In every transient chop_ctrl runs as RTL in Icarus through d_cosim. The ac and noise benches cannot clock the logic, so they hold its four outputs static, once in each phase (and in the dead state for the loops), and take the chopped figure from the states. The clock is 2 MHz unless the row names another, and rows with mismatch ran 10 samples at each corner.
 
-@@RESULTS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 14 12 14 16
+
+   * - row
+     - figure
+     - limit
+     - worst
+     - where
+     - source
+   * - chop_gain
+     - gain from the pair averages, +5 mV then -5 mV
+     - 39.7 dB to 40.3 dB
+     - 39.91 dB to 40.02 dB
+     - fast, slow (39.97 dB at tt)
+     - extracted
+   * - chop_offset
+     - residual offset of the pair averages, sigma of 10 samples
+     - at most 10 uV
+     - 8.01 uV
+     - fast (6.30 uV at tt)
+     - extracted
+   * - chop_step_settle
+     - square wave settled within 0.5 mV after each phase change
+     - at most 34.3 us
+     - 29.05 us
+     - slow, sample 1
+     - extracted
+   * - chop_step_settle_2m1
+     - the same with clk at 2.1 MHz
+     - at most 32.7 us
+     - 28.67 us
+     - slow, sample 1
+     - extracted
+   * - chop_cmrr
+     - CMRR at 50 Hz, mean of phases A and B, least of 10 samples and three input common modes
+     - at least 90 dB
+     - 93.17 dB
+     - fast, sample 1
+     - extracted, phases held
+   * - chop_noise
+     - noise 0.5 Hz to 100 Hz, continuous-time (estimate)
+     - at most 0.45 uVrms
+     - 0.432 uVrms
+     - tt
+     - extracted, phases held
+   * - chop_noise_adc
+     - the same as the ADC's quarter windows see it (estimate)
+     - at most 0.75 uVrms
+     - 0.706 uVrms
+     - tt
+     - extracted, phases held
+   * - chop_noise_adc_1m9
+     - the same with clk at 1.9 MHz (estimate)
+     - at most 0.75 uVrms
+     - 0.713 uVrms
+     - tt
+     - extracted, phases held
+   * - chop_wakeup
+     - from ena's release to the first pair within 0.1% of the final pair, 5 mV input
+     - at most 100 us
+     - 93.88 us
+     - every corner and sample
+     - extracted
+   * - chop_wakeup_1m9
+     - the same with clk at 1.9 MHz
+     - at most 100 us
+     - 98.82 us
+     - every corner and sample
+     - extracted
+   * - chop_wakeup_2m1
+     - the same with clk at 2.1 MHz
+     - at most 100 us
+     - 89.41 us
+     - every corner and sample
+     - extracted
+   * - chop_idd_active
+     - avdd current while chopping
+     - at most 120 uA
+     - 102.19 uA
+     - tt, 27 C
+     - extracted
+   * - chop_idd_pd
+     - avdd current powered down, clock running
+     - at most 100 nA
+     - 1.53 nA
+     - tt, 85 C (0.33 nA at 27 C)
+     - extracted
+   * - chop_stability_dm
+     - phase margin, differential loop, worse of phases A and B
+     - at least 45 deg
+     - 133.1 deg
+     - fast
+     - extracted, phases held
+   * - chop_stability_cm1
+     - phase margin, first-stage cm loop, worst of phases A and B and the dead cycle
+     - at least 45 deg
+     - 54.0 deg
+     - fast, dead cycle
+     - extracted, phases held
+   * - chop_stability_cm2
+     - phase margin, second-stage cm loop, worst of the three
+     - at least 45 deg
+     - 93.8 deg
+     - slow
+     - extracted, phases held
+   * - chop_stability_cm1_clearance
+     - first-stage cm loop's clearance from -180 deg, worst of the three
+     - at least 30 deg
+     - 43.5 deg
+     - slow
+     - extracted, phases held
+   * - chop_stop_o1_cm
+     - stage-1 outputs' common mode with clk stopped 20 us in a dead cycle
+     - at most 50 mV
+     - 0.95 mV
+     - tt
+     - extracted
+   * - lshift_gap
+     - gap between the phases at avdd levels through the dead cycle
+     - at least 250 ns
+     - 503.06 ns
+     - fast
+     - extracted
+   * - lshift_break
+     - gap where both phases change on one edge
+     - at least 1 ns
+     - 3.06 ns
+     - fast
+     - extracted
+   * - chop_pd_phase
+     - phases while powered down, latches started in phase B
+     - at most 50 mV from phase A
+     - 0.0003 mV
+     - fast
+     - extracted
+   * - chop_dvdd_off_phase
+     - phases with dvdd at 0 V and ena high, latches started at mid-rail
+     - at most 50 mV from phase A
+     - 0.0003 mV
+     - fast
+     - extracted
+   * - chop_dvdd_off_idd
+     - avdd current in that state
+     - at most 120 uA
+     - 102.17 uA
+     - tt, 27 C
+     - extracted
+   * - chop_dvdd_off_excess
+     - the shifters' share of it
+     - at most 1 uA
+     - 0.0124 uA
+     - slow
+     - extracted
+   * - chopper_ron
+     - input chopper's on-resistance, both ends at 1.6 V
+     - at most 1.5 kohm
+     - 0.611 kohm
+     - slow
+     - schematic (enable, lshift, chopper)
+   * - chopper_isolation
+     - share of a path's current through the other phase's switch
+     - at most 0.1%
+     - 0.0005%
+     - fast
+     - schematic (enable, lshift, chopper)
+
+The residual offset reads 6.30 uV at tt and 5.78 uV at slow, and every wake-up row gives the same figure in every sample at every corner, because the first pair after the release is already within 0.1% of the final one. With the output near 0.5 V, every half of chop_gain settles within 0.5 mV of its window's mean in at most 16.45 us (slow, printed as chop_gain.step_settle_us and not judged), because the glitch that the dead cycle leaves grows with the output. The first pair after a 20 us stop of clk in a dead cycle lies within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, run before o1cap was sized, which the shifters do not drive). The chopped variant has not yet run at the other crossings of the specification's ranges, and chopper, lshift and o1cap are not drawn yet (signoff/pending).
 
 Noise and the ADC's sampling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis, so every chopped noise figure is an estimate from .noise with the phases held (chop_noise bench). benches/measure.tcl moves the first stage's density to the odd multiples of f_chop, where chopping brings it from, and folds into the band the aliases that the ADC's sampling brings. The continuous-time figure is what an ideal pair average over whole halves would see. The ADC's quarter window passes the even multiples of f_chop with a sinc weight, and one sample per half folds them whole.
 
-@@NOISE@@
+The figures are from the sign-off run at tt, from the chop_noise bench at 2 MHz and at 1.9 MHz, where f_chop is lowest and the band folds most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - way of sampling
+     - 2 MHz
+     - 1.9 MHz
+     - limit
+   * - continuous-time, pair average over whole halves
+     - 0.432 uVrms
+     - 0.432 uVrms
+     - at most 0.45 uVrms
+   * - the ADC's quarter window in each half, pair-averaged
+     - 0.706 uVrms
+     - 0.713 uVrms
+     - at most 0.75 uVrms
+   * - one sample per half, pair-averaged
+     - 0.976 uVrms
+     - 1.001 uVrms
+     - none
+   * - phase A held (unchopped), for comparison
+     - 1.184 uVrms
+     - 1.184 uVrms
+     - 3 uVrms (plain macro)
+
+The first stage's density, moved to the odd multiples of f_chop, adds 10.24 nV/rtHz at 2 MHz and 10.33 nV/rtHz at 1.9 MHz to the band. None of the input chopper's switches reads nan in .noise, so the hand term for them is 0 in both phases. An ADC that samples once per half should expect the one-sample figure.
 
 Curves of the chopped variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The curves are made by ``tclsh doc/plot_chop_curves.tcl`` (part of ``make curves``). The wake-up curve shows the differential output of two mismatch samples at tt with a 5 mV bridge signal and clk at 2 MHz (curves run, chop_wakeup bench), with the square wave that each sample's first-stage offset leaves, and below it every pair average against the last one. The first pair ends 93.88 us after ena rises and lies within @@PAIR@@ of the last in both samples.
+The curves are made by ``tclsh doc/plot_chop_curves.tcl`` (part of ``make curves``). The wake-up curve shows the differential output of two mismatch samples at tt with a 5 mV bridge signal and clk at 2 MHz (curves run, chop_wakeup bench), with the square wave that each sample's first-stage offset leaves, and below it every pair average against the last one. The first pair ends 93.88 us after ena rises and lies within 0.002% of the last in both samples.
 
 .. image:: curve_chop_wakeup.png
 

@@ -232,7 +232,7 @@ The chopped variant's plan was reviewed in the same way before its circuits were
      - A level shifter sized at the slow corner can fail to flip at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V.
      - minor
      - lshift is sized at that crossing: 4/0.5 pull-downs against a 0.5/1 cross-coupled pair.
-     - lshift at the crossing (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``): delay 2.44 ns and a gap of 497.96 ns between the phases. At tt, slow and fast the gap is 497.7 ns to 498.0 ns.
+     - lshift at the crossing (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``): delay 2.44 ns and a gap of 497.96 ns between the phases, before the non-overlap stage of case D4. In the sign-off run at commit f2ca93b the gap through the dead cycle is 503.27 ns at tt, 503.68 ns at slow and 503.06 ns at fast (row lshift_gap).
    * - C6
      - The phases are undefined when the logic cannot act. With dvdd off and avdd on each shifter's latch holds either state, a clock that stops in the dead time leaves the loop open, and ena and chop_en arrive asynchronously to clk.
      - minor
@@ -246,7 +246,7 @@ That loop did stay closed, but it was unstable there, which the review below fou
 Review of the chopped landing
 -----------------------------
 
-The landed chopped variant was reviewed again from its netlists, its benches and the internal nodes of one transient, with runs outside CI of its mode changes, supply states and clock range. The figures after each fix come from the sign-off run ``signoff run signoff/dunlin_bridge.toml`` of the fixed design, with stage1 and rfb extracted and the other leaves simulated as netlisted from cells/, unless a row names another run. The figures before a fix come from the runs named in the design-failure notes.
+The landed chopped variant was reviewed again from its netlists, its benches and the internal nodes of one transient, with runs outside CI of its mode changes, supply states and clock range. The figures after each fix come from the sign-off run ``signoff run signoff/dunlin_bridge.toml`` of the fixed design at commit f2ca93b, with stage1 and rfb extracted and the other leaves simulated as netlisted from cells/, unless a row names another run. The figures before a fix come from the runs named in the design-failure notes.
 
 .. list-table::
    :header-rows: 1
