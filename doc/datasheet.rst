@@ -753,7 +753,7 @@ The model's only nonlinearity is its output limit, and it carries no offset, no 
 Layout
 ------
 
-stage1 covers 39414 um2 and rfb 56316 um2, as reported by the stage1 and rfb runs. Both cells pass DRC (the KLayout deck and Magic) and LVS in those runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
+stage1 covers 39414 um2 and rfb 56316 um2, as reported by the whole runs ``signoff run signoff/stage1.toml`` and ``signoff run signoff/rfb.toml``, which were not repeated for this datasheet because the layouts have not changed. Both cells pass DRC (the KLayout deck and Magic) and LVS in those runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
 
 .. image:: stage1_layout.png
 
@@ -895,9 +895,46 @@ f_chop = f_clk / (2 N), where N is the count that div[1:0] selects in chop_ctrl.
      - 1.9 MHz to 2.1 MHz
      - 10.22 kHz to 11.29 kHz
      - 48.9 us to 44.3 us
-     - the sign-off run at 2 MHz, its rows at 1.9 MHz and 2.1 MHz (wake-up, settling, noise), and the runs named in section Results of the chopped variant
+     - table below
 
 chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, meant for clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them and they are not offered.
+
+The runs of div = 1 cover the clock range at its ends. The benches take the clock from the parameter fclk (2 MHz unless a row or the command sets it) and print it as clock_mhz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 16 30 20
+
+   * - bench
+     - corners
+     - clk
+     - worst figure
+     - run
+   * - chop_gain
+     - tt, slow, fast
+     - 2 MHz
+     - 39.91 dB to 40.02 dB (fast, slow)
+     - signoff
+   * - chop_gain
+     - tt, slow, fast
+     - 1.9 MHz, 2.1 MHz
+     - 39.91 dB to 40.02 dB (fast, slow) at both
+     - ``signoff sim signoff/dunlin_bridge.toml chop_gain --corner tt,slow,fast --at fclk=1.9e6,2.1e6``
+   * - chop_offset
+     - tt, slow, fast, 10 samples each
+     - 2 MHz, 2.1 MHz
+     - offset sigma 8.01 uV (fast), square wave settled in 29.05 us at 2 MHz and 28.67 us at 2.1 MHz (slow, sample 1)
+     - signoff
+@@OFFSET1M9@@   * - chop_wakeup
+     - tt, slow, fast, 10 samples each
+     - 1.9 MHz, 2 MHz, 2.1 MHz
+     - 98.82 us, 93.88 us and 89.41 us, every corner and sample
+     - signoff
+   * - chop_noise
+     - tt
+     - 1.9 MHz, 2 MHz
+     - 0.713 uVrms and 0.706 uVrms as the ADC's quarter windows see them (estimates)
+     - signoff
 
 Timing
 ~~~~~~
@@ -1160,4 +1197,4 @@ The logic's figures come from a self-checking bench of chop_ctrl around the real
 Curves
 ------
 
-The curves are PNG files in doc/, made by ``make curves`` (``tclsh doc/plot_curves.tcl``), which runs the simulations through ``signoff sim`` into build/curves/ and plots them with gnuplot. It installs gnuplot-nox from the Debian packages when gnuplot is missing. ``tclsh doc/plot_curves.tcl --reuse`` plots the runs already in build/curves/ again. The script's own measurements (the noise grouping, the statistics and the loop phase) are tested by ``tests/curves_test.tcl``, which ``make test`` runs.
+The curves are PNG files in doc/, made by ``make curves``, which runs ``tclsh doc/plot_curves.tcl`` for the plain macro and ``tclsh doc/plot_chop_curves.tcl`` for the chopped variant. Both run their simulations through ``signoff sim`` into build/curves/ and plot them with gnuplot, which is installed from the Debian packages (gnuplot-nox) when it is missing. The chopped offset histogram reads the samples of the datasheet run, so ``make datasheet-runs`` must come first. ``--reuse`` plots the runs already in build/ again. The scripts' own measurements (the noise grouping and the chopped density, the statistics, the loop phase, the release time, the pair errors and the drift) are tested by tests/curves_test.tcl and tests/chop_curves_test.tcl, which ``make test`` runs.

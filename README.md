@@ -44,7 +44,7 @@ Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml`, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, the curves and the datasheet's own runs for both variants, and doc/architecture.rst describes the design.
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, the curves and the datasheet's own runs for both variants, and doc/architecture.rst describes the design.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ div = 1 is the only setting offered, because only it has runs of chop_gain, chop
 | chop_offset | tt, slow, fast, 10 samples each | 1.9 MHz | offset sigma 8.01 uV (fast), square wave settled in 29.31 us (slow) | `signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6` |
 | chop_wakeup | tt, slow, fast, 10 samples each | 1.9 MHz, 2 MHz, 2.1 MHz | 98.82 us, 93.88 us and 89.41 us, every corner and sample | sign-off run |
 
-The sign-off run is `signoff run signoff/dunlin_bridge.toml`. Every run has stage1 and rfb extracted and the other leaves as netlisted. The chopped benches take the clock from the parameter fclk (2 MHz unless a row sets it, for example `at = {fclk = 1.9e6}`) and print it as clock_mhz.
+The sign-off run is `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b. Every run has stage1 and rfb extracted and the other leaves as netlisted. The chopped benches take the clock from the parameter fclk (2 MHz unless a row sets it, for example `at = {fclk = 1.9e6}`) and print it as clock_mhz.
 
 | port | direction | description |
 |---|---|---|
@@ -128,7 +128,7 @@ The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp ou
 
 Every chopped transient runs chop_ctrl in Icarus through d_cosim, behind adc_bridge and dac_bridge models at dvdd levels with 2 ns edges and 1 kohm on every logic output (netlist/chop_logic.spice), with clk from a source with 5 ns edges through 1 kohm. ac and .noise cannot clock the logic, so chop_cmrr, chop_loops and chop_noise hold its four phase outputs from dvdd-level sources through the same 1 kohm, once in each phase, and compute the chopped figure from the two. The noise figures are estimates from .noise, made by benches/measure.tcl, which moves the first stage's density to the odd multiples of f_chop and folds the aliases that the ADC's sampling brings into the band.
 
-The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml`, with stage1 and rfb extracted from their layouts and the other leaves, chopper, lshift and o1cap among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. The clock is 2 MHz unless the row names another. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
+The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b, with stage1 and rfb extracted from their layouts and the other leaves, chopper, lshift and o1cap among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. The clock is 2 MHz unless the row names another. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
 
 | row | limit | figure | where |
 |---|---|---|---|
