@@ -955,7 +955,7 @@ Every half-period is N cycles of clk and begins with one dead cycle, in which ph
 Wake-up and the first pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The macro is in phase A while powered down, and the first half after ena rises is phase A. It ends at the first rise of chop_phase, N + 1 to N + 2 cycles after ena, the part cycle coming from the synchronisers. The first A and B pair therefore ends 2 N + 1 to 2 N + 2 cycles after ena rises, 98.4 us to 98.9 us at 1.9 MHz, 93.5 us to 94.0 us at 2 MHz and 89.0 us to 89.5 us at 2.1 MHz. In every run that pair is already within 0.1% of the settled pair, so the first pair after wake-up is valid and the chip needs to drop none. At slow the first phase A settles within 0.1% only shortly before its window opens, and the wake-up figure rests on that. The ADC needs a count of its own to find the first A window, because no edge of chop_phase marks the start of that half.
+The macro is in phase A while powered down, and the first half after ena rises is phase A. It ends at the first rise of chop_phase, N + 1 to N + 2 cycles after ena, the part cycle coming from the synchronisers. The first A and B pair therefore ends 2 N + 1 to 2 N + 2 cycles after ena rises, 98.4 us to 98.9 us at 1.9 MHz, 93.5 us to 94.0 us at 2 MHz and 89.0 us to 89.5 us at 2.1 MHz. In every run that pair is already within 0.1% of the settled pair, so the first pair after wake-up is valid and the chip needs to drop none. The margin is least at slow and 2.1 MHz, where the first phase A settles within 0.1% 33.80 us after ena rises (chop_wakeup.phase_settle_us, worst of 10 samples in the sign-off run) and its window opens 33.7 us to 34.2 us after ena rises. The ADC needs a count of its own to find the first A window, because no edge of chop_phase marks the start of that half.
 
 Cut half-periods
 ~~~~~~~~~~~~~~~~

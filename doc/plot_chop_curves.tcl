@@ -192,7 +192,6 @@ proc temperature_prefix {folder temperature} {
 }
 
 proc main {arguments} {
-    global corners
     cd [file normalize [file join [file dirname [info script]] ..]]
     if {"--drift" in $arguments} {
         drift_report
