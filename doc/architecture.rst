@@ -242,7 +242,7 @@ chop_ctrl divides clk into half-periods of N cycles, so f_chop = f_clk / (2 N). 
      - near 8 MHz
      - 46.5 us at 8 MHz
 
-Every half-period begins with one dead cycle, in which phase_a and phase_b are both low, followed by N - 1 cycles of its own phase. chop_phase changes at the start of the dead cycle and is high for the whole B half-period. The ADC converts over the last quarter of each half-period and averages each A half with the B half that follows it. The window therefore opens 0.75 N - 1 cycles after the phase closes, 34.3 us at 2 MHz and 32.7 us at 2.1 MHz with N = 93, and the output's square wave must have settled within 0.5 mV by then at slow. A half window would fold less noise into the band but leaves too little time for the first phase A after wake-up.
+Every half-period begins with one dead cycle, in which phase_a and phase_b are both low, followed by N - 1 cycles of its own phase. chop_phase changes at the start of the dead cycle and is high for the whole B half-period. The ADC converts over the last quarter of each half-period and averages each A half with the B half that follows it. The window therefore opens 0.75 N - 1 cycles after the new phase turns on, 34.4 us at 2 MHz and 32.7 us at 2.1 MHz with N = 93, and the output's square wave must have settled within 0.5 mV by then at slow. A half window would fold less noise into the band but leaves too little time for the first phase A after wake-up.
 
 The first half after ena rises is phase A, which the macro already holds while powered down, so the first offset-free datum is the first A and B pair. It ends 2 N + 1 to 2 N + 2 cycles after the release, the part cycle coming from the synchronisers, and must end within 100 us at the slowest clock. With the clock anywhere from 1.9 MHz to 2.1 MHz the half-period spreads by 10.5%. The wake-up bounds N from above at 1.9 MHz (N of 94 or less), and the settling before the window bounds it from below at 2.1 MHz with a closed-loop bandwidth of 29.7 kHz or more at slow. N = 93 with Cf of 17.7 um square meets both (design-failure note "Chopped rows lost at the ends of the clock range"). The counts for div = 0, 2 and 3 keep the half-period near 46 us at their clocks. A setting is offered in the datasheet only with its runs.
 

@@ -939,7 +939,7 @@ The runs of div = 1 cover the clock range at its ends. The benches take the cloc
 Timing
 ~~~~~~
 
-Every half-period is N cycles of clk and begins with one dead cycle, in which phase_a and phase_b are both low. chop_phase changes at the rising edge that starts the dead cycle. The ADC converts over the last quarter of each half, from 0.75 N cycles after chop_phase's edge to the next edge, and averages each A half with the B half that follows it. The window opens 0.75 N - 1 cycles after the phase closes, 34.4 us at 2 MHz and 32.7 us at 2.1 MHz. The diagram counts rising edges of clk from the start of an A half. The phases are drawn at the logic's output, and the level shifters add a few ns, with each phase turning on about 3 ns after the other has turned off.
+Every half-period is N cycles of clk and begins with one dead cycle, in which phase_a and phase_b are both low. chop_phase changes at the rising edge that starts the dead cycle. The ADC converts over the last quarter of each half, from 0.75 N cycles after chop_phase's edge to the next edge, and averages each A half with the B half that follows it. The window opens 0.75 N - 1 cycles after the new phase turns on, 34.4 us at 2 MHz and 32.7 us at 2.1 MHz. The diagram counts rising edges of clk from the start of an A half. The phases are drawn at the logic's output, and the level shifters add a few ns, with each phase turning on about 3 ns after the other has turned off.
 
 ::
 
