@@ -925,7 +925,12 @@ The runs of div = 1 cover the clock range at its ends. The benches take the cloc
      - 2 MHz, 2.1 MHz
      - offset sigma 8.01 uV (fast), square wave settled in 29.05 us at 2 MHz and 28.67 us at 2.1 MHz (slow, sample 1)
      - signoff
-@@OFFSET1M9@@   * - chop_wakeup
+   * - chop_offset
+     - tt, slow, fast, 10 samples each
+     - 1.9 MHz
+     - offset sigma 8.01 uV (fast), square wave settled in 29.31 us (slow, sample 1)
+     - ``signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6``
+   * - chop_wakeup
      - tt, slow, fast, 10 samples each
      - 1.9 MHz, 2 MHz, 2.1 MHz
      - 98.82 us, 93.88 us and 89.41 us, every corner and sample
