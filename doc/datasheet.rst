@@ -970,7 +970,7 @@ When chop_en falls in phase B, chop_ctrl leaves phase B through a dead cycle at 
 Results of the chopped variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at the budgets of the dunlin_bridge architecture, section Budgets of the chopped variant, and every figure comes from the sign-off run. The source is extracted as for the plain macro: stage1 and rfb are extracted from their layouts, and chopper, lshift, o1cap, enable, bias and stage2 are simulated from their schematics with estimated wire loads, those of the chopped top level included. In every transient chop_ctrl runs as RTL in Icarus through d_cosim. The ac and noise benches cannot clock the logic, so they hold its four outputs static, once in each phase (and in the dead state for the loops), and take the chopped figure from the states. The clock is 2 MHz unless the row names another, and rows with mismatch ran 10 samples at each corner.
+Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at the budgets of the dunlin_bridge architecture, section Budgets of the chopped variant, and every figure comes from the sign-off run. The source is called extracted as for the plain macro. stage1 and rfb are extracted from their layouts, and chopper, lshift, o1cap, enable, bias and stage2 are simulated from their schematics with estimated wire loads, those of the chopped top level included. In every transient chop_ctrl runs as RTL in Icarus through d_cosim. The ac and noise benches cannot clock the logic, so they hold its four outputs static, once in each phase (and in the dead state for the loops), and take the chopped figure from the states. The clock is 2 MHz unless the row names another, and rows with mismatch ran 10 samples at each corner.
 
 .. list-table::
    :header-rows: 1
