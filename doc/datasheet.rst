@@ -3,7 +3,7 @@ dunlin_bridge datasheet
 
 dunlin_bridge is the bridge-sensor front end of a resistive pressure-sensor chip, a SKY130 hard macro built from the PDK's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1). It amplifies the unloaded differential voltage of a 5 kohm resistive bridge by 40 dB and drives the 2 pF sampling capacitors of the chip's ADC. The bridge is excited from the macro's own supply, so the input common mode sits at avdd/2 and the output common mode follows it. The macro has no trim, and every offset and gain error below is untrimmed. The chip duty-cycles the macro through ena, which powers it down to leakage.
 
-The channel is a fully differential two-stage amplifier inside a resistive loop. Each bridge output drives an input resistor Rin (about 50 kohm) into a summing node, and Rf (about 5.25 Mohm) with Cf (about 0.74 pF) in parallel closes the loop from the opposite output. The first stage is a current-reuse OTA whose NMOS and PMOS input pairs share their gates and one bias current. Its common-mode feedback (CMFB1) acts on a small part of the PMOS tail. The second stage is a PMOS common-source Miller stage with its own common-mode feedback (CMFB2). A beta-multiplier bias with start-up feeds both stages, and a divider of avdd sets the output common mode (vocm).
+The channel is a fully differential two-stage amplifier inside a resistive loop. Each bridge output drives an input resistor Rin (about 50 kohm) into a summing node, and Rf (about 5.25 Mohm) with Cf (0.64 pF, 17.7 um square) in parallel closes the loop from the opposite output. The first stage is a current-reuse OTA whose NMOS and PMOS input pairs share their gates and one bias current. Its common-mode feedback (CMFB1) acts on a small part of the PMOS tail. The second stage is a PMOS common-source Miller stage with its own common-mode feedback (CMFB2). A beta-multiplier bias with start-up feeds both stages, and a divider of avdd sets the output common mode (vocm). The chopped variant, dunlin_bridge_chop, is the same channel with its first stage chopped and is described in section Chopped variant. The design is described in the dunlin_bridge architecture.
 
 Block diagram
 -------------
@@ -104,7 +104,7 @@ Every figure is simulated at one or more of the three corners of the specificati
 Runs and sources
 ----------------
 
-Each figure names its run and corner. In the signoff, curves and datasheet runs, stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so the curves run and the sign-off run give the same sample for the same number.
+Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so every run gives the same sample for the same number.
 
 .. list-table::
    :header-rows: 1
@@ -113,17 +113,15 @@ Each figure names its run and corner. In the signoff, curves and datasheet runs,
    * - run
      - command
    * - signoff
-     - ``signoff run signoff/dunlin_bridge.toml``, the last whole sign-off run
+     - ``signoff run signoff/dunlin_bridge.toml`` at commit f2ca93b, the sign-off run of both variants
    * - stage1
-     - ``signoff run signoff/stage1.toml``
+     - ``signoff sim signoff/stage1.toml stage1_gain --corner tt,slow,fast``
    * - rfb
-     - ``signoff run signoff/rfb.toml``
-   * - model
-     - ``signoff sim signoff/dunlin_bridge.toml model`` at tt, slow and fast, which gives the same figures as the model bench of the signoff run
+     - ``signoff sim signoff/rfb.toml rfb_ratio --corner tt,slow,fast``
    * - curves
-     - ``make curves``, which runs ``tclsh doc/plot_curves.tcl``. It calls ``signoff sim signoff/dunlin_bridge.toml`` for loops and wakeup at tt, slow and fast, noise at tt and cmrr with 40 samples at each corner.
+     - ``make curves``, which runs ``tclsh doc/plot_curves.tcl`` and ``tclsh doc/plot_chop_curves.tcl``. They call ``signoff sim signoff/dunlin_bridge.toml`` for loops, wakeup and chop_wakeup at tt, slow and fast without mismatch, noise and chop_noise at tt, and cmrr with 40 samples at each corner.
    * - datasheet
-     - ``make datasheet-runs``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/.
+     - ``make datasheet-runs DATASHEET_JOBS=2``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown, and cmrr, gain, chop_offset and chop_gain at -20 C, 27 C and 85 C) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/.
 
 Results
 -------
@@ -144,16 +142,16 @@ The table gives every row of the specification's limits as judged in the sign-of
      - status
    * - CMRR at 50 Hz, least of 40 samples and three input common modes
      - at least 75 dB
-     - 90.63 dB
-     - 87.12 dB
+     - 90.83 dB
+     - 87.51 dB
      - fast, sample 4
      - extracted
      - signoff
      - met
    * - CMRR (stretch)
      - at least 90 dB
-     - 90.63 dB
-     - 87.12 dB
+     - 90.83 dB
+     - 87.51 dB
      - fast, sample 4
      - extracted
      - signoff
@@ -192,8 +190,8 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 30.98 us
-     - 39.75 us
+     - 26.98 us
+     - 34.85 us
      - slow
      - extracted
      - signoff
@@ -232,23 +230,23 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - phase margin, differential loop
      - at least 45 deg
-     - 127.7 deg
-     - 124.8 deg
+     - 135.8 deg
+     - 132.4 deg
      - fast
      - extracted
      - signoff
      - met
    * - phase margin, first-stage cm loop
      - at least 45 deg
-     - 119.5 deg
-     - 118.2 deg
+     - 119.7 deg
+     - 118.3 deg
      - slow
      - extracted
      - signoff
      - met
    * - phase margin, second-stage cm loop
      - at least 45 deg
-     - 104.1 deg
+     - 104.0 deg
      - 97.0 deg
      - slow
      - extracted
@@ -273,7 +271,7 @@ The table gives every row of the specification's limits as judged in the sign-of
 
 The model row (model_agreement) is judged by the model bench of the same run, which measures the model's parameters on the extracted blocks at each corner and prints the difference between the model's gain and the transistors' to 0.0001 dB. Section Real-number model below gives its other figures.
 
-The project's own rows come from the same run and from the stage1, rfb and model runs. The two model rows hold the model's own figures, with the parameters that the model bench measures at each corner, to the specification's gain and wake-up limits.
+The project's own rows come from the same run and from the stage1 and rfb runs. The two model rows hold the model's own figures, with the parameters that the model bench measures at each corner, to the specification's gain and wake-up limits.
 
 .. list-table::
    :header-rows: 1
@@ -305,24 +303,24 @@ The project's own rows come from the same run and from the stage1, rfb and model
      - met
    * - recovery from a 30 mV overload stepped to 5 mV, 10 samples
      - at most 100 us
-     - 41.15 us
-     - 53.85 us
+     - 36.25 us
+     - 47.95 us
      - slow, sample 1
      - extracted
      - signoff
      - met
    * - outputs inside the rails through power-down
      - at least 0 mV
-     - 1290 mV
-     - 1187 mV
+     - 1298 mV
+     - 1193 mV
      - slow
      - extracted
      - signoff
      - met
    * - the same at tt, 85 C
      - at least 0 mV
-     - 1276 mV
-     - 1276 mV
+     - 1285 mV
+     - 1285 mV
      - tt, 85 C only
      - extracted
      - signoff
@@ -349,18 +347,18 @@ The project's own rows come from the same run and from the stage1, rfb and model
      - 39.91 dB
      - fast (40.02 dB at slow)
      - model, parameters from extracted
-     - model
+     - signoff
      - met
    * - real-number model's own wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 31.69 us
-     - 40.17 us
+     - 27.69 us
+     - 35.33 us
      - slow
      - model, parameters from extracted
-     - model
+     - signoff
      - met
 
-The sign-off run ends SIGNOFF PASS. The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.12 dB at fast, sample 4, and 89.03 dB at slow, sample 1). The mismatch section below gives the distributions.
+The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.51 dB at fast, sample 4, and 89.20 dB at slow, sample 17). The mismatch section below gives the distributions.
 
 Gain and the bridge
 -------------------
@@ -424,7 +422,7 @@ Rin and Rf are 50.00 kohm and 5.250 Mohm at tt, 54.85 kohm and 5.759 Mohm at slo
 Frequency response and stability
 --------------------------------
 
-The closed-loop bandwidth is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fast (gain bench, datasheet run). Cf sets it with Rf, so it follows the res and cap corners. The loop gains of the three feedback loops at tt are shown below (curves run, loops bench, Tian's method with the bridge and the 2 pF loads in place). At tt the differential loop has about 50 dB of gain at low frequency and crosses one near 1 MHz.
+The closed-loop bandwidth is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast (gain bench, datasheet run). Cf sets it with Rf, so it follows the res and cap corners. The loop gains of the three feedback loops at tt are shown below (curves run, loops bench, Tian's method with the bridge and the 2 pF loads in place). At tt the differential loop has about 50 dB of gain at low frequency and crosses one near 1 MHz.
 
 .. image:: curve_loops.png
 
@@ -439,21 +437,21 @@ The closed-loop bandwidth is 34.6 kHz at tt, 27.1 kHz at slow and 45.3 kHz at fa
      - slow
      - fast
    * - differential
-     - 127.7 deg
-     - 133.5 deg
-     - 124.8 deg
-     - 96.6 deg
+     - 135.8 deg
+     - 141.6 deg
+     - 132.4 deg
      - 95.8 deg
-     - 98.3 deg
+     - 95.2 deg
+     - 97.3 deg
    * - first-stage cm
-     - 119.5 deg
-     - 118.2 deg
-     - 122.2 deg
+     - 119.7 deg
+     - 118.3 deg
+     - 122.4 deg
      - 48.6 deg
      - 43.6 deg
      - 54.0 deg
    * - second-stage cm
-     - 104.1 deg
+     - 104.0 deg
      - 97.0 deg
      - 107.7 deg
      - 83.0 deg
@@ -506,7 +504,7 @@ The integrated figure from 0.5 Hz to 100 Hz is 1.18 uVrms (tt, noise bench, curv
 Wake-up
 -------
 
-After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 30.98 us at tt, 39.75 us at slow and 23.74 us at fast.
+After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 26.98 us at tt, 34.85 us at slow and 20.53 us at fast.
 
 .. image:: curve_wakeup.png
 
@@ -544,7 +542,7 @@ When ena falls, the enable cell asserts pd. Every bias gate is pulled to its rai
      - 2 us
      - 2 us
      - 14 us
-     - 0.077 nA
+     - 0.068 nA
      - 1.511 V, 1.513 V
    * - fast
      - 154.6 uA
@@ -575,32 +573,32 @@ The ADC's sampling capacitors are modelled by the acquire bench (datasheet run).
      - largest error after 1 us
    * - tt
      - 0.997 V
-     - 0.542 V
+     - 0.555 V
      - 0.52 us
-     - 5.08 us
-     - 5.08 us
-     - 1.37 mV
+     - 5.98 us
+     - 5.98 us
+     - 1.77 mV
    * - slow
      - 1.002 V
-     - 0.531 V
-     - 0.44 us
-     - 0.52 us
-     - 0.52 us
-     - 0.63 mV
+     - 0.543 V
+     - 0.45 us
+     - 3.90 us
+     - 3.90 us
+     - 1.01 mV
    * - fast
      - 0.990 V
-     - 0.555 V
-     - 0.45 us
-     - 4.85 us
-     - 4.85 us
-     - 1.77 mV
+     - 0.567 V
+     - 2.85 us
+     - 5.26 us
+     - 5.26 us
+     - 2.18 mV
 
-The second stage returns most of the charge within about 0.5 us at every corner. A slower tail follows, whose largest error after the first microsecond is given in the last column and which then decays. At slow the tail stays inside the 0.1% band (1.0 mV), which is why the slow corner is the quickest to 0.1%. An ADC that needs 0.1% must therefore track for at least 5.1 us, while 0.2% is reached within 0.52 us at every corner.
+The second stage returns most of the charge within about 0.5 us at every corner. A slower tail follows, whose largest error after the first microsecond is given in the last column and which then decays. At tt and slow the tail stays inside the 0.2% band (2.0 mV), which is reached within 0.52 us, and at fast it leaves that band by 0.2 mV, which delays 0.2% to 2.85 us. An ADC that needs 0.1% must track for at least 6.0 us.
 
 Supply rejection
 ----------------
 
-One volt of ac on avdd is applied to two copies of the channel at once, one with the bridge on the same rail (as on the chip) and one with the bridge on a quiet supply (datasheet run, psrr bench). The output common mode follows vocm = avdd/2, so it moves by -6.1 dB (0.49 V/V to 0.50 V/V) at 50 Hz and 1 kHz at every corner, as intended. The differential output is set by mismatch. On the nominal sample it is -131 dB at 50 Hz and -105 dB at 1 kHz at tt with the bridge on the rail, which only reflects the symmetry of the netlist. The table gives the differential output per volt of avdd over 40 mismatch samples at each corner, from ``signoff sim datasheet/dunlin_bridge_datasheet.toml psrr``. Referred to the input, every figure is 40 dB lower.
+One volt of ac on avdd is applied to two copies of the channel at once, one with the bridge on the same rail (as on the chip) and one with the bridge on a quiet supply (datasheet run, psrr bench). The output common mode follows vocm = avdd/2, so it moves by -6.1 dB (0.49 V/V to 0.50 V/V) at 50 Hz and 1 kHz at every corner, as intended. The differential output is set by mismatch. On the nominal sample it is -131 dB at 50 Hz and -105 dB at 1 kHz at tt with the bridge on the rail, which only reflects the symmetry of the netlist. The table gives the differential output per volt of avdd over 40 mismatch samples at each corner (datasheet run, psrr bench). Referred to the input, every figure is 40 dB lower.
 
 .. list-table::
    :header-rows: 1
@@ -612,23 +610,23 @@ One volt of ac on avdd is applied to two copies of the channel at once, one with
      - largest, 1 kHz
      - largest, 50 Hz, quiet bridge
    * - tt
-     - -72.3 dB
+     - -72.2 dB
      - -60.2 dB (sample 17)
-     - -72.3 dB
+     - -72.2 dB
      - -60.2 dB (sample 17)
-     - -60.9 dB
+     - -60.3 dB
    * - slow
      - -71.8 dB
      - -57.9 dB (sample 17)
      - -71.7 dB
      - -57.9 dB (sample 17)
-     - -64.8 dB
+     - -60.6 dB
    * - fast
      - -70.7 dB
      - -60.9 dB (sample 19)
      - -70.7 dB
      - -60.9 dB (sample 19)
-     - -52.5 dB
+     - -53.0 dB
 
 The response is flat from 50 Hz to 1 kHz, so supply ripple reaches the output like a supply-dependent offset. The worst sample, -57.9 dB at slow, turns 10 mV of ripple on avdd into 13 uV at the output (0.13 uV referred to the input).
 
@@ -653,31 +651,73 @@ The offset and CMRR distributions come from 40 mismatch samples at each corner (
      - 0.370 mV
      - -0.877 mV
      - 0.928 mV
-     - 105.0 dB
-     - 8.2 dB
-     - 90.6 dB
+     - 105.7 dB
+     - 8.9 dB
+     - 90.8 dB
    * - slow
      - 0.046 mV
      - 0.369 mV
      - -0.880 mV
      - 0.921 mV
      - 105.0 dB
-     - 8.6 dB
-     - 89.0 dB
+     - 9.1 dB
+     - 89.2 dB
    * - fast
      - 0.045 mV
      - 0.372 mV
-     - -0.872 mV
+     - -0.873 mV
      - 0.937 mV
-     - 101.6 dB
-     - 7.4 dB
-     - 87.1 dB
+     - 101.7 dB
+     - 7.6 dB
+     - 87.5 dB
 
 Sigma is the sample standard deviation. The offset changes little between corners, because each sample keeps its own mismatch draw at every corner.
 
 .. image:: curve_cmrr.png
 
 .. image:: curve_offset.png
+
+Temperature drift
+-----------------
+
+The drift of offset and gain comes from the transistors at typical process and 3.3 V, at -20 C, 27 C and 85 C (datasheet run, rows offset_temperature, gain_temperature, chop_offset_temperature and chop_gain_temperature of datasheet/dunlin_bridge_datasheet.toml). Each mismatch sample keeps its draw at every temperature, so the drift of a sample is its own change from -20 C to 85 C divided by 105 K. The chopped transients take minutes each, so the chopped residual offset ran 5 samples and the chopped gain the nominal devices only. ``tclsh doc/plot_chop_curves.tcl --drift`` prints the table from the runs, and ``make datasheet-runs`` ends with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 14 14 26
+
+   * - figure
+     - samples
+     - -20 C, mean and sigma
+     - 27 C
+     - 85 C
+     - drift, mean and sigma, largest
+   * - input offset, plain (cmrr bench)
+     - 20
+     - 0.034 mV, 0.340 mV
+     - 0.033 mV, 0.343 mV
+     - 0.031 mV, 0.347 mV
+     - -0.026 uV/K, 0.13 uV/K, -0.33 uV/K (sample 17)
+   * - gain at 100 Hz, plain (gain bench)
+     - 20
+     - 39.971 dB, 0.002 dB
+     - 39.974 dB, 0.002 dB
+     - 39.977 dB, 0.003 dB
+     - +0.056 mdB/K, 0.009 mdB/K, +0.070 mdB/K (sample 12)
+   * - residual offset of the pair averages, chopped (chop_offset bench)
+     - 5
+     - 4.48 uV, 6.32 uV
+     - 4.89 uV, 6.95 uV
+     - 5.65 uV, 8.08 uV
+     - +11 nV/K, 17 nV/K, +27 nV/K (sample 1)
+   * - gain from the pair averages, chopped (chop_gain bench)
+     - nominal
+     - 39.970 dB
+     - 39.973 dB
+     - 39.976 dB
+     - +0.054 mdB/K
+
+The plain offset of a sample moves by at most 35 uV over the range, about a tenth of the offset's sigma. Every chopped sample keeps its sign and grows by about 27% from -20 C to 85 C. The gain changes by about 6 mdB over the range in both variants.
 
 Real-number model
 -----------------
@@ -696,30 +736,470 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
      - 40.015 / 40.015 dB
      - 39.912 / 39.912 dB
    * - bandwidth
-     - 33.93 / 34.65 kHz
-     - 26.86 / 27.10 kHz
-     - 43.88 / 45.31 kHz
+     - 38.66 / 39.39 kHz
+     - 30.42 / 30.62 kHz
+     - 50.23 / 51.84 kHz
    * - noise, 0.5 Hz to 100 Hz
      - 1.21 / 1.18 uVrms
      - 1.14 / 1.12 uVrms
      - 1.29 / 1.26 uVrms
    * - wake-up to 0.1%
-     - 31.69 / 30.98 us
-     - 40.17 / 39.75 us
-     - 24.43 / 23.74 us
+     - 27.69 / 26.98 us
+     - 35.33 / 34.85 us
+     - 21.21 / 20.53 us
 
-The model's only nonlinearity is its output limit, and it carries no offset, no slewing and no common-mode loop settling. Over a bridge imbalance of -15 mV to +15 mV its gain is 99.696 V/V with a largest deviation from the line of 1.5e-12% of full scale (``make linearity``, tt parameters of the model bench), which says nothing about the transistors' distortion (THD row above). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
+The model's only nonlinearity is its output limit, and it carries no offset, no slewing and no common-mode loop settling. Over a bridge imbalance of -15 mV to +15 mV its gain is 99.696 V/V with a largest deviation from the line of 2.2e-9% of full scale (``make linearity``, tt parameters of the model bench), which says nothing about the transistors' distortion (THD row above). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
 
 Layout
 ------
 
-stage1 covers 39414 um2 and rfb 56316 um2, as reported by the stage1 and rfb runs. Both cells pass DRC (the KLayout deck and Magic) and LVS in those runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
+stage1 covers 39414 um2 and rfb 56316 um2, as reported by the whole runs ``signoff run signoff/stage1.toml`` and ``signoff run signoff/rfb.toml``, which were not repeated for this datasheet because the layouts have not changed. Both cells pass DRC (the KLayout deck and Magic) and LVS in those runs. The pictures are made from the built GDS by doc/plot_layout.py (``make plots``), and the documents "Stage 1 layout" and "Feedback network layout (rfb)" describe the floorplans.
 
 .. image:: stage1_layout.png
 
 .. image:: rfb_layout.png
 
+Chopped variant
+---------------
+
+dunlin_bridge_chop is the same channel with its first stage chopped, for chips that need microvolt offset and no flicker noise at the bridge's frequencies. An input chopper between the summing nodes and the first stage's gates and an output chopper between the first stage's outputs and the second stage's gates pass straight in phase A and cross in phase B. The first stage's offset then reaches the output as a square wave at f_chop, which the ADC removes by averaging each A half with the B half that follows it. The logic (chop_ctrl) runs on the chip's 1.8 V digital supply, and two level shifters take its phases to avdd. The dunlin_bridge architecture, section Chopped variant, describes the blocks.
+
+::
+
+ inp --Rin--(sump)--[chop in]--(g1p/g1n)-- stage1 --(o1p/o1n)--[chop out]--(g2p/g2n)-- stage2 --+--> outp/outn
+             |                                          |                                       |
+             |                                o1cap (5 pF + 50 kohm to avdd)                    |
+             +-----------------------------Rf || Cf (rfb)---------------------------------------+
+ clk --> chop_ctrl (dvdd) --> lshift x2 (pd holds phase A) --> both choppers
+
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - mode
+     - inputs
+     - behaviour
+   * - chopped
+     - ena and chop_en high, clk running
+     - The phases alternate every N clock cycles, each half beginning with one dead cycle. chop_phase is high for the whole B half. The ADC's pair averages carry the channel's gain with a residual offset of microvolts.
+   * - unchopped
+     - ena high, chop_en low
+     - Phase A is held, and the channel behaves as the plain macro, with its offset and flicker noise.
+   * - powered down
+     - ena low
+     - Every current path is open, the outputs are undriven, pd holds the choppers in phase A and chop_ctrl stops its divider's clock.
+
+ena, chop_en and rst_n may change at any time relative to clk. chop_ctrl takes ena and chop_en through two flip-flops each, so a change takes effect at the second or third rising edge of clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - what follows
+   * - ena rises (powered down to chopped)
+     - The macro wakes in phase A, which it already holds. The first A half ends at the first rise of chop_phase, N + 1 to N + 2 cycles after ena rises, and the first A and B pair is valid (section Wake-up and the first pair).
+   * - chop_en falls (chopped to unchopped)
+     - Phase A is held from the third rising edge of clk. A B half in progress ends early through its dead cycle, and its pair must be dropped (section Cut half-periods). clk must run for three cycles after chop_en falls.
+   * - chop_en rises (unchopped to chopped)
+     - The A half in progress runs about N more cycles and chopping resumes. tests/chop_ctrl_test.tcl covers this change in the logic, and no analog run covers it yet.
+   * - ena falls (to powered down)
+     - pd forces phase A at once, whatever the logic holds, and the supply current falls below 100 nA within 2 us (shutdown bench of the plain macro). Data converted after ena falls is not valid.
+
+Pins
+~~~~
+
+The subcircuit is ``.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase`` (netlist/dunlin_bridge_chop.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 58
+
+   * - pin
+     - type
+     - domain
+     - range
+   * - avdd
+     - supply
+     - analog
+     - 3.0 V to 3.6 V, also the bridge's excitation
+   * - dvdd
+     - supply
+     - digital
+     - 1.62 V to 1.98 V, feeds chop_ctrl only
+   * - avss
+     - ground
+     - both
+     - 0 V
+   * - inp, inn
+     - analog input
+     - avdd
+     - bridge outputs, common mode avdd/2 with the 100 mV peak, 50 Hz tone
+   * - outp, outn
+     - analog output
+     - avdd
+     - common mode avdd/2, 2 pF load each
+   * - ena
+     - logic input
+     - dvdd
+     - 0 V or dvdd, high enables. The enable cell and chop_ctrl both read it.
+   * - clk
+     - logic input
+     - dvdd
+     - 1.9 MHz to 2.1 MHz with div = 1 (section Clock settings)
+   * - rst_n
+     - logic input
+     - dvdd
+     - low resets chop_ctrl asynchronously, released through two flip-flops
+   * - chop_en
+     - logic input
+     - dvdd
+     - high chops, low holds phase A
+   * - div0, div1
+     - logic input
+     - dvdd
+     - static, div0 high and div1 low (div = 1)
+   * - chop_phase
+     - logic output
+     - dvdd
+     - high for the whole B half, driven through about 1 kohm
+
+The logic inputs switch at dvdd/2 and have no pull-up or pull-down.
+
+Supply sequencing
+~~~~~~~~~~~~~~~~~
+
+ena belongs to the dvdd domain. avdd and dvdd may rise in either order while ena is low, and the macro is then powered down with its choppers in phase A. rst_n must be low while dvdd rises and is released once clk runs, because chop_ctrl's flip-flops power up in no defined state. ena may rise after that release, and it must fall before dvdd does. The runs release rst_n 2.25 cycles and ena 20.25 cycles after clk starts.
+
+If the sequence is broken, the macro still comes to a defined state. With dvdd at 0 V and ena high, a keeper in each shifter takes the choppers to phase A at no static current, and the macro runs unchopped at its normal current (rows chop_dvdd_off_phase, chop_dvdd_off_idd and chop_dvdd_off_excess below). A shifter that holds phase B when dvdd falls with ena high keeps phase B, still unchopped at the normal current, until ena next falls.
+
+Clock settings
+~~~~~~~~~~~~~~
+
+f_chop = f_clk / (2 N), where N is the count that div[1:0] selects in chop_ctrl. A setting is offered only with its runs, and today that is div = 1 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - div[1:0]
+     - N
+     - clk
+     - f_chop
+     - half-period
+     - runs
+   * - 1
+     - 93
+     - 1.9 MHz to 2.1 MHz
+     - 10.22 kHz to 11.29 kHz
+     - 48.9 us to 44.3 us
+     - table below
+
+chop_ctrl also holds N = 46, 186 and 372 for div = 0, 2 and 3, meant for clocks near 1 MHz, 4 MHz and 8 MHz, but no run covers them and they are not offered.
+
+The runs of div = 1 cover the clock range at its ends. The benches take the clock from the parameter fclk (2 MHz unless a row or the command sets it) and print it as clock_mhz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 16 30 20
+
+   * - bench
+     - corners
+     - clk
+     - worst figure
+     - run
+   * - chop_gain
+     - tt, slow, fast
+     - 2 MHz
+     - 39.91 dB to 40.02 dB (fast, slow)
+     - signoff
+   * - chop_gain
+     - tt, slow, fast
+     - 1.9 MHz, 2.1 MHz
+     - 39.91 dB to 40.02 dB (fast, slow) at both
+     - ``signoff sim signoff/dunlin_bridge.toml chop_gain --corner tt,slow,fast --at fclk=1.9e6,2.1e6``
+   * - chop_offset
+     - tt, slow, fast, 10 samples each
+     - 2 MHz, 2.1 MHz
+     - offset sigma 8.01 uV (fast), square wave settled in 29.05 us at 2 MHz and 28.67 us at 2.1 MHz (slow, sample 1)
+     - signoff
+   * - chop_offset
+     - tt, slow, fast, 10 samples each
+     - 1.9 MHz
+     - offset sigma 8.01 uV (fast), square wave settled in 29.31 us (slow, sample 1)
+     - ``signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6``
+   * - chop_wakeup
+     - tt, slow, fast, 10 samples each
+     - 1.9 MHz, 2 MHz, 2.1 MHz
+     - 98.82 us, 93.88 us and 89.41 us, every corner and sample
+     - signoff
+   * - chop_noise
+     - tt
+     - 1.9 MHz, 2 MHz
+     - 0.713 uVrms and 0.706 uVrms as the ADC's quarter windows see them (estimates)
+     - signoff
+
+Timing
+~~~~~~
+
+Every half-period is N cycles of clk and begins with one dead cycle, in which phase_a and phase_b are both low. chop_phase changes at the rising edge that starts the dead cycle. The ADC converts over the last quarter of each half, from 0.75 N cycles after chop_phase's edge to the next edge, and averages each A half with the B half that follows it. The window opens 0.75 N - 1 cycles after the new phase turns on, 34.4 us at 2 MHz and 32.7 us at 2.1 MHz. The diagram counts rising edges of clk from the start of an A half. The phases are drawn at the logic's output, and the level shifters add a few ns, with each phase turning on about 3 ns after the other has turned off.
+
+::
+
+  rising edge of clk  0    1                0.75N   N    N+1               1.75N   2N   2N+1
+                      :    :                :       :    :                 :       :    :
+  phase_a        __________-------------------------____________________________________--------
+  phase_b        -----___________________________________--------------------------_____________
+  chop_phase     -----______________________________-------------------------------_____________
+  ADC window     ___________________________========_______________________========_____________
+                      <----- A half, N cycles -----><------ B half, N cycles ----->
+
+
+Wake-up and the first pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is in phase A while powered down, and the first half after ena rises is phase A. It ends at the first rise of chop_phase, N + 1 to N + 2 cycles after ena, the part cycle coming from the synchronisers. The first A and B pair therefore ends 2 N + 1 to 2 N + 2 cycles after ena rises, 98.4 us to 98.9 us at 1.9 MHz, 93.5 us to 94.0 us at 2 MHz and 89.0 us to 89.5 us at 2.1 MHz. In every run that pair is already within 0.1% of the settled pair, so the first pair after wake-up is valid and the chip needs to drop none. The margin is least at slow and 2.1 MHz, where the first phase A settles within 0.1% 33.80 us after ena rises (chop_wakeup.phase_settle_us, worst of 10 samples in the sign-off run) and its window opens 33.7 us to 34.2 us after ena rises. The ADC needs a count of its own to find the first A window, because no edge of chop_phase marks the start of that half.
+
+Cut half-periods
+~~~~~~~~~~~~~~~~
+
+When chop_en falls in phase B, chop_ctrl leaves phase B through a dead cycle at the third rising edge of clk and then holds phase A, so that B half is cut short. chop_phase falls early, at the start of that dead cycle, and this early fall is the only mark of the cut. The pair that the cut half closes is not a valid measurement (it read -0.11% to -0.16% of the signal in the runs of the design review, finding D6), so the ADC must drop any pair whose B half is shorter than N cycles. A fall of chop_en in phase A cuts no B half, and the conversions that follow are unchopped. ena falling powers the macro down, and no pair converted after it is valid.
+
+Results of the chopped variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at the budgets of the dunlin_bridge architecture, section Budgets of the chopped variant, and every figure comes from the sign-off run. The source is called extracted as for the plain macro. stage1 and rfb are extracted from their layouts, and chopper, lshift, o1cap, enable, bias and stage2 are simulated from their schematics with estimated wire loads, those of the chopped top level included. In every transient chop_ctrl runs as RTL in Icarus through d_cosim. The ac and noise benches cannot clock the logic, so they hold its four outputs static, once in each phase (and in the dead state for the loops), and take the chopped figure from the states. The clock is 2 MHz unless the row names another, and rows with mismatch ran 10 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 14 12 14 16
+
+   * - row
+     - figure
+     - limit
+     - worst
+     - where
+     - source
+   * - chop_gain
+     - gain from the pair averages, +5 mV then -5 mV
+     - 39.7 dB to 40.3 dB
+     - 39.91 dB to 40.02 dB
+     - fast, slow (39.97 dB at tt)
+     - extracted
+   * - chop_offset
+     - residual offset of the pair averages, sigma of 10 samples
+     - at most 10 uV
+     - 8.01 uV
+     - fast (6.30 uV at tt)
+     - extracted
+   * - chop_step_settle
+     - square wave settled within 0.5 mV after each phase change
+     - at most 34.3 us
+     - 29.05 us
+     - slow, sample 1
+     - extracted
+   * - chop_step_settle_2m1
+     - the same with clk at 2.1 MHz
+     - at most 32.7 us
+     - 28.67 us
+     - slow, sample 1
+     - extracted
+   * - chop_cmrr
+     - CMRR at 50 Hz, mean of phases A and B, least of 10 samples and three input common modes
+     - at least 90 dB
+     - 93.17 dB
+     - fast, sample 1
+     - extracted, phases held
+   * - chop_noise
+     - noise 0.5 Hz to 100 Hz, continuous-time (estimate)
+     - at most 0.45 uVrms
+     - 0.432 uVrms
+     - tt
+     - extracted, phases held
+   * - chop_noise_adc
+     - the same as the ADC's quarter windows see it (estimate)
+     - at most 0.75 uVrms
+     - 0.706 uVrms
+     - tt
+     - extracted, phases held
+   * - chop_noise_adc_1m9
+     - the same with clk at 1.9 MHz (estimate)
+     - at most 0.75 uVrms
+     - 0.713 uVrms
+     - tt
+     - extracted, phases held
+   * - chop_wakeup
+     - from ena's release to the first pair within 0.1% of the final pair, 5 mV input
+     - at most 100 us
+     - 93.88 us
+     - every corner and sample
+     - extracted
+   * - chop_wakeup_1m9
+     - the same with clk at 1.9 MHz
+     - at most 100 us
+     - 98.82 us
+     - every corner and sample
+     - extracted
+   * - chop_wakeup_2m1
+     - the same with clk at 2.1 MHz
+     - at most 100 us
+     - 89.41 us
+     - every corner and sample
+     - extracted
+   * - chop_idd_active
+     - avdd current while chopping
+     - at most 120 uA
+     - 102.19 uA
+     - tt, 27 C
+     - extracted
+   * - chop_idd_pd
+     - avdd current powered down, clock running
+     - at most 100 nA
+     - 1.53 nA
+     - tt, 85 C (0.33 nA at 27 C)
+     - extracted
+   * - chop_stability_dm
+     - phase margin, differential loop, worse of phases A and B
+     - at least 45 deg
+     - 133.1 deg
+     - fast
+     - extracted, phases held
+   * - chop_stability_cm1
+     - phase margin, first-stage cm loop, worst of phases A and B and the dead cycle
+     - at least 45 deg
+     - 54.0 deg
+     - fast, dead cycle
+     - extracted, phases held
+   * - chop_stability_cm2
+     - phase margin, second-stage cm loop, worst of the three
+     - at least 45 deg
+     - 93.8 deg
+     - slow
+     - extracted, phases held
+   * - chop_stability_cm1_clearance
+     - first-stage cm loop's clearance from -180 deg, worst of the three
+     - at least 30 deg
+     - 43.5 deg
+     - slow
+     - extracted, phases held
+   * - chop_stop_o1_cm
+     - stage-1 outputs' common mode with clk stopped 20 us in a dead cycle
+     - at most 50 mV
+     - 0.95 mV
+     - tt
+     - extracted
+   * - lshift_gap
+     - gap between the phases at avdd levels through the dead cycle
+     - at least 250 ns
+     - 503.06 ns
+     - fast
+     - extracted
+   * - lshift_break
+     - gap where both phases change on one edge
+     - at least 1 ns
+     - 3.06 ns
+     - fast
+     - extracted
+   * - chop_pd_phase
+     - phases while powered down, latches started in phase B
+     - at most 50 mV from phase A
+     - 0.0003 mV
+     - fast
+     - extracted
+   * - chop_dvdd_off_phase
+     - phases with dvdd at 0 V and ena high, latches started at mid-rail
+     - at most 50 mV from phase A
+     - 0.0003 mV
+     - fast
+     - extracted
+   * - chop_dvdd_off_idd
+     - avdd current in that state
+     - at most 120 uA
+     - 102.17 uA
+     - tt, 27 C
+     - extracted
+   * - chop_dvdd_off_excess
+     - the shifters' share of it
+     - at most 1 uA
+     - 0.0124 uA
+     - slow
+     - extracted
+   * - chopper_ron
+     - input chopper's on-resistance, both ends at 1.6 V
+     - at most 1.5 kohm
+     - 0.611 kohm
+     - slow
+     - schematic (enable, lshift, chopper)
+   * - chopper_isolation
+     - share of a path's current through the other phase's switch
+     - at most 0.1%
+     - 0.0005%
+     - fast
+     - schematic (enable, lshift, chopper)
+
+The residual offset reads 6.30 uV at tt and 5.78 uV at slow, and every wake-up row gives the same figure in every sample at every corner, because the first pair after the release is already within 0.1% of the final one. With the output near 0.5 V, every half of chop_gain settles within 0.5 mV of its window's mean in at most 16.45 us (slow, printed as chop_gain.step_settle_us and not judged), because the glitch that the dead cycle leaves grows with the output. The first pair after a 20 us stop of clk in a dead cycle lies within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, run before o1cap was sized, which the shifters do not drive). The chopped variant has not yet run at the other crossings of the specification's ranges, and chopper, lshift and o1cap are not drawn yet (signoff/pending).
+
+Noise and the ADC's sampling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so every chopped noise figure is an estimate from .noise with the phases held (chop_noise bench). benches/measure.tcl moves the first stage's density to the odd multiples of f_chop, where chopping brings it from, and folds into the band the aliases that the ADC's sampling brings. The continuous-time figure is what an ideal pair average over whole halves would see. The ADC's quarter window passes the even multiples of f_chop with a sinc weight, and one sample per half folds them whole.
+
+The figures are from the sign-off run at tt, from the chop_noise bench at 2 MHz and at 1.9 MHz, where f_chop is lowest and the band folds most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - way of sampling
+     - 2 MHz
+     - 1.9 MHz
+     - limit
+   * - continuous-time, pair average over whole halves
+     - 0.432 uVrms
+     - 0.432 uVrms
+     - at most 0.45 uVrms
+   * - the ADC's quarter window in each half, pair-averaged
+     - 0.706 uVrms
+     - 0.713 uVrms
+     - at most 0.75 uVrms
+   * - one sample per half, pair-averaged
+     - 0.976 uVrms
+     - 1.001 uVrms
+     - none
+   * - phase A held (unchopped), for comparison
+     - 1.184 uVrms
+     - 1.184 uVrms
+     - 3 uVrms (plain macro)
+
+The first stage's density, moved to the odd multiples of f_chop, adds 10.24 nV/rtHz at 2 MHz and 10.33 nV/rtHz at 1.9 MHz to the band. None of the input chopper's switches reads nan in .noise, so the hand term for them is 0 in both phases. An ADC that samples once per half should expect the one-sample figure.
+
+Curves of the chopped variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The curves are made by ``tclsh doc/plot_chop_curves.tcl`` (part of ``make curves``). The wake-up curve shows the differential output of two mismatch samples at tt with a 5 mV bridge signal and clk at 2 MHz (curves run, chop_wakeup bench), with the square wave that each sample's first-stage offset leaves, and below it every pair average against the last one. The first pair ends 93.88 us after ena rises and lies within 0.002% of the last in both samples.
+
+.. image:: curve_chop_wakeup.png
+
+The noise curve shows the input-referred density at tt with each phase held, where the first stage's flicker noise dominates, and the same density with the first stage's share replaced by its chopped value, from ``chop_noise`` in the curves run. The two phases give the same densities to within the line width.
+
+.. image:: curve_chop_noise.png
+
+The histograms show the residual offset of the pair averages in 5 mismatch samples at tt and at -20 C, 27 C and 85 C (datasheet run, chop_offset bench, section Temperature drift). The sign-off run's 10 samples at each corner are summarised in section Results of the chopped variant.
+
+.. image:: curve_chop_offset.png
+
+Real-number model in chopped mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The real-number model gains a chopped mode that follows chop_ctrl's phases and samples its output as the ADC does, over the last quarter of each half. It carries the logic's self-checking bench and the chopped records too long for ngspice, and it is compared with the transistors on the chopped gain, the residual offset, the wake-up to the first pair and the noise in each way of sampling. The mode is still being built (signoff/pending, chop_model), so its figures are not given yet.
+
+Logic
+~~~~~
+
+The logic's figures come from a self-checking bench of chop_ctrl around the real-number model, a reset test in Icarus that fails on any unknown output, and the PDK's stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate. The flow gives the setup and hold slack, the routing violations and the routed block's dvdd power at 2 MHz, whose budget is 9 uW. These benches are still being built and their rows stand in signoff/pending, so their figures are not given yet. Until then, tests/chop_ctrl_test.tcl (``make test``) drives chop_ctrl alone in Icarus and through d_cosim with a reset in phase B, ena and chop_en changing at every count, a change of div part-way through a count and a clock that stops three cycles after chop_en falls, and checks that the phases never overlap and no output is unknown.
+
 Curves
 ------
 
-The curves are PNG files in doc/, made by ``make curves`` (``tclsh doc/plot_curves.tcl``), which runs the simulations through ``signoff sim`` into build/curves/ and plots them with gnuplot. It installs gnuplot-nox from the Debian packages when gnuplot is missing. ``tclsh doc/plot_curves.tcl --reuse`` plots the runs already in build/curves/ again. The script's own measurements (the noise grouping, the statistics and the loop phase) are tested by ``tests/curves_test.tcl``, which ``make test`` runs.
+The curves are PNG files in doc/, made by ``make curves``, which runs ``tclsh doc/plot_curves.tcl`` for the plain macro and ``tclsh doc/plot_chop_curves.tcl`` for the chopped variant. Both run their simulations through ``signoff sim`` into build/curves/ and plot them with gnuplot, which is installed from the Debian packages (gnuplot-nox) when it is missing. The chopped offset histogram reads the samples of the datasheet run, so ``make datasheet-runs`` must come first. ``--reuse`` plots the runs already in build/ again. The scripts' own measurements (the noise grouping and the chopped density, the statistics, the loop phase, the release time, the pair errors and the drift) are tested by tests/curves_test.tcl and tests/chop_curves_test.tcl, which ``make test`` runs.
