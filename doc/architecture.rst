@@ -246,9 +246,9 @@ Every half-period begins with one dead cycle, in which phase_a and phase_b are b
 
 The first half after ena rises is phase A, which the macro already holds while powered down, so the first offset-free datum is the first A and B pair. It ends 2 N + 1 to 2 N + 2 cycles after the release, the part cycle coming from the synchronisers, and must end within 100 us at the slowest clock. With the clock anywhere from 1.9 MHz to 2.1 MHz the half-period spreads by 10.5%. The wake-up bounds N from above at 1.9 MHz (N of 94 or less), and the settling before the window bounds it from below at 2.1 MHz with a closed-loop bandwidth of 29.7 kHz or more at slow. N = 93 with Cf of 17.7 um square meets both (design-failure note "Chopped rows lost at the ends of the clock range"). The counts for div = 0, 2 and 3 keep the half-period near 46 us at their clocks. A setting is offered in the datasheet only with its runs.
 
-rst_n clears the logic asynchronously and is released through two flip-flops. ena and chop_en pass two flip-flops each, the second on the falling edge of clk, so that a fall of either in phase B reaches held phase A at the third rising edge. While either is low the block leaves phase B through a dead cycle, holds phase A with its count at zero and stops its own divider's clock with sky130_fd_sc_hd__dlclkp_1. Only the six synchroniser flip-flops stay on the free clock. A change of div takes effect at the next phase change. clk must run while chop_en is high and for three cycles after it falls, because a clock stopped in a dead cycle leaves the differential loop open.
+rst_n clears the logic asynchronously and is released through two flip-flops. ena, chop_en and both bits of div pass two flip-flops each, the second on the falling edge of clk, so that a fall of either in phase B reaches held phase A at the third rising edge. While either is low the block leaves phase B through a dead cycle, holds phase A with its count at zero and stops its own divider's clock with sky130_fd_sc_hd__dlclkp_1. Only the ten synchroniser flip-flops stay on the free clock. The count is loaded at every phase change, so a change of div takes effect at the first phase change two or more rising edges after it. clk must run while chop_en is high and for three cycles after it falls, because a clock stopped in a dead cycle leaves the differential loop open.
 
-chop_en falling in phase B cuts that half short. chop_phase falls early, at the dead cycle that ends the cut half, and that early fall is the only mark of the cut. The pair that the cut half closes is not offset-free, so the ADC must drop it (design review, finding D6).
+chop_en falling in phase B cuts that half short. chop_phase falls early, at the dead cycle that ends the cut half, and that early fall is the only mark of the cut. The pair that the cut half closes is not offset-free, so the ADC must drop it (design review, finding D6). A fall seen in the dead cycle ahead of a B half leaves chop_phase high for that one cycle with no phase B, and the same rule drops it.
 
 Level shifter
 -------------
@@ -331,4 +331,4 @@ The chopped variant keeps the plain macro's rows and adds rows of the project's 
      - the shifters switching at f_chop, about 40 nA
    * - dvdd power
      - 9 uW or less at 2 MHz, from the routed block
-     - a divider of about ten flip-flops (about 0.8 uW), its clock gated while idle
+     - 23 flip-flops and their clock tree, its divider's part gated while idle (5.23 uW in the flow run at the tt Liberty corner, 60% of it in the clock tree)

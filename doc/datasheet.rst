@@ -114,6 +114,14 @@ Each figure names its run and corner. In every run below, stage1 and rfb are ext
      - command
    * - signoff
      - ``signoff run signoff/dunlin_bridge.toml`` at commit f2ca93b, the sign-off run of both variants
+   * - model
+     - ``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``, the same command as the sign-off run's model bench, run on the model with its chopped mode, offset and static nonlinearity
+   * - model_sample
+     - ``signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2``
+   * - logic
+     - ``signoff sim signoff/dunlin_bridge.toml logic``
+   * - flow
+     - ``signoff sim signoff/dunlin_bridge.toml flow``
    * - stage1
      - ``signoff sim signoff/stage1.toml stage1_gain --corner tt,slow,fast``
    * - rfb
@@ -262,14 +270,14 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - real-number model against the transistors, gain at 100 Hz
      - at most 0.2 dB
-     - below 0.0001 dB
-     - below 0.0001 dB
-     - every corner
+     - 0 dB
+     - 0.0001 dB
+     - fast
      - model against extracted
-     - signoff
+     - model
      - met
 
-The model row (model_agreement) is judged by the model bench of the same run, which measures the model's parameters on the extracted blocks at each corner and prints the difference between the model's gain and the transistors' to 0.0001 dB. Section Real-number model below gives its other figures.
+The model row (model_agreement) is judged by the model bench, here in the model run, which measures the model's parameters on the extracted blocks at each corner and prints the difference between the model's gain and the transistors' to 0.0001 dB. Section Real-number model below gives its other figures.
 
 The project's own rows come from the same run and from the stage1 and rfb runs. The two model rows hold the model's own figures, with the parameters that the model bench measures at each corner, to the specification's gain and wake-up limits.
 
@@ -347,15 +355,15 @@ The project's own rows come from the same run and from the stage1 and rfb runs. 
      - 39.91 dB
      - fast (40.02 dB at slow)
      - model, parameters from extracted
-     - signoff
+     - model
      - met
    * - real-number model's own wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 27.69 us
-     - 35.33 us
+     - 27.89 us
+     - 35.53 us
      - slow
      - model, parameters from extracted
-     - signoff
+     - model
      - met
 
 The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.51 dB at fast, sample 4, and 89.20 dB at slow, sample 17). The mismatch section below gives the distributions.
@@ -722,7 +730,7 @@ The plain offset of a sample moves by at most 35 uV over the range, about a tent
 Real-number model
 -----------------
 
-model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports (avdd, avss, inp, inn, outp and outn as real, ena as logic). The model bench measures its parameters on the transistors at each corner and runs it there, so the model that a chip's verification uses should take the parameters of the corner that it runs at. The document "Real-number model" gives its equations and parameters. The table gives the model's figures against the transistors' at each corner (signoff run, model bench).
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports (avdd, avss, inp, inn, outp and outn as real, ena as logic) and the phases of the chopped variant (phase_a and phase_b as logic, used when CHOPPED is 1). The model bench measures its parameters on the transistors at each corner and runs it there, so the model that a chip's verification uses should take the parameters of the corner that it runs at. The document "Real-number model" gives its equations and parameters. The table gives the model's figures against the transistors' at each corner from the model run (``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``, which runs the same command as the sign-off run's model bench). The transistors' THD is the thd bench's in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -736,19 +744,59 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
      - 40.015 / 40.015 dB
      - 39.912 / 39.912 dB
    * - bandwidth
-     - 38.66 / 39.39 kHz
-     - 30.42 / 30.62 kHz
-     - 50.23 / 51.84 kHz
+     - 38.60 / 39.39 kHz
+     - 30.40 / 30.62 kHz
+     - 50.18 / 51.84 kHz
    * - noise, 0.5 Hz to 100 Hz
      - 1.21 / 1.18 uVrms
      - 1.14 / 1.12 uVrms
      - 1.29 / 1.26 uVrms
    * - wake-up to 0.1%
-     - 27.69 / 26.98 us
-     - 35.33 / 34.85 us
-     - 21.21 / 20.53 us
+     - 27.89 / 26.98 us
+     - 35.53 / 34.85 us
+     - 21.35 / 20.53 us
+   * - THD at 100 Hz, 10 mV peak
+     - -87.89 / -88.39 dB
+     - -86.97 / -91.01 dB
+     - -86.74 / -79.66 dB
 
-The model's only nonlinearity is its output limit, and it carries no offset, no slewing and no common-mode loop settling. Over a bridge imbalance of -15 mV to +15 mV its gain is 99.696 V/V with a largest deviation from the line of 2.2e-9% of full scale (``make linearity``, tt parameters of the model bench), which says nothing about the transistors' distortion (THD row above). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
+The model carries the first stage's offset (VOS1), the channel's static nonlinearity fitted to a dc sweep of the transistors at the corner, and its output limit. It has no slewing and no common-mode loop settling. Its THD follows the transistors' within 0.5 dB at tt only. At slow and fast the transistors' distortion at 100 Hz has a part that the dc sweep and the loop gain do not give, so the model's THD is printed and held to no row. Over a bridge imbalance of -15 mV to +15 mV the model's gain is 99.681 V/V with a largest deviation from the line of 6.36e-3% of full scale, the channel's compression at the ends (``make linearity``, tt parameters of the model run). A seeded 524 s noise record gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density (``make noise-record``, same parameters).
+
+At the nominal corners the channel is symmetric, so the model's CMRR is unbounded there. The model_sample run (``signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2``, the bench of rows model_sample_offset and model_sample_cmrr in the sign-off configuration) measures the parameters on each of two fixed mismatch samples and compares the model with the transistors on the same sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, sample
+     - VOS1
+     - offset at the input, model / transistors
+     - CMRR, model / transistors
+   * - tt, 1
+     - 230.6 uV
+     - 232.135 / 232.134 uV
+     - 102.85 / 103.25 dB
+   * - tt, 2
+     - -51.2 uV
+     - -51.342 / -51.337 uV
+     - 101.17 / 101.16 dB
+   * - slow, 1
+     - 230.6 uV
+     - 233.323 / 233.320 uV
+     - 102.29 / 102.64 dB
+   * - slow, 2
+     - -54.8 uV
+     - -55.366 / -55.363 uV
+     - 102.94 / 102.92 dB
+   * - fast, 1
+     - 231.1 uV
+     - 230.951 / 230.954 uV
+     - 104.44 / 105.00 dB
+   * - fast, 2
+     - -45.1 uV
+     - -44.830 / -44.819 uV
+     - 96.54 / 96.54 dB
+
+The offsets agree within 0.011 uV (row model_sample_offset, at most 1 uV) and the CMRR within 0.56 dB (row model_sample_cmrr, within 1 dB).
 
 Layout
 ------
@@ -805,7 +853,7 @@ ena, chop_en and rst_n may change at any time relative to clk. chop_ctrl takes e
    * - chop_en falls (chopped to unchopped)
      - Phase A is held from the third rising edge of clk. A B half in progress ends early through its dead cycle, and its pair must be dropped (section Cut half-periods). clk must run for three cycles after chop_en falls.
    * - chop_en rises (unchopped to chopped)
-     - The A half in progress runs about N more cycles and chopping resumes. tests/chop_ctrl_test.tcl covers this change in the logic, and no analog run covers it yet.
+     - The A half in progress runs N more cycles from the second or third rising edge and chopping resumes. The logic bench's restart check covers this change in the logic, and no analog run covers it yet.
    * - ena falls (to powered down)
      - pd forces phase A at once, whatever the logic holds, and the supply current falls below 100 nA within 2 us (shutdown bench of the plain macro). Data converted after ena falls is not valid.
 
@@ -965,7 +1013,7 @@ The macro is in phase A while powered down, and the first half after ena rises i
 Cut half-periods
 ~~~~~~~~~~~~~~~~
 
-When chop_en falls in phase B, chop_ctrl leaves phase B through a dead cycle at the third rising edge of clk and then holds phase A, so that B half is cut short. chop_phase falls early, at the start of that dead cycle, and this early fall is the only mark of the cut. The pair that the cut half closes is not a valid measurement (it read -0.11% to -0.16% of the signal in the runs of the design review, finding D6), so the ADC must drop any pair whose B half is shorter than N cycles. A fall of chop_en in phase A cuts no B half, and the conversions that follow are unchopped. ena falling powers the macro down, and no pair converted after it is valid.
+When chop_en falls in phase B, the second rising edge of clk after the fall starts a dead cycle and the third turns phase A on, so that B half is cut short. chop_phase falls early, at the start of that dead cycle, and this early fall is the only mark of the cut (the logic bench's cut_half check). The pair that the cut half closes is not a valid measurement, because its B window is cut or missing and the output has not settled to its B level, so the ADC must drop any pair whose chop_phase-high half is shorter than N cycles. A fall that chop_ctrl sees in the dead cycle ahead of a B half leaves chop_phase high for that one cycle, a cut half with no phase B in it, which the same rule drops. A fall of chop_en in phase A cuts no B half, and the conversions that follow are unchopped. ena falling powers the macro down, and no pair converted after it is valid.
 
 Results of the chopped variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1139,7 +1187,7 @@ Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at 
      - fast
      - schematic (enable, lshift, chopper)
 
-The residual offset reads 6.30 uV at tt and 5.78 uV at slow, and every wake-up row gives the same figure in every sample at every corner, because the first pair after the release is already within 0.1% of the final one. With the output near 0.5 V, every half of chop_gain settles within 0.5 mV of its window's mean in at most 16.45 us (slow, printed as chop_gain.step_settle_us and not judged), because the glitch that the dead cycle leaves grows with the output. The first pair after a 20 us stop of clk in a dead cycle lies within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, run before o1cap was sized, which the shifters do not drive). The chopped variant has not yet run at the other crossings of the specification's ranges, and chopper, lshift and o1cap are not drawn yet (signoff/pending).
+The residual offset reads 6.30 uV at tt and 5.78 uV at slow, and every wake-up row gives the same figure in every sample at every corner, because the first pair after the release is already within 0.1% of the final one. With the output near 0.5 V, every half of chop_gain settles within 0.5 mV of its window's mean in at most 16.45 us (slow, printed as chop_gain.step_settle_us and not judged), because the glitch that the dead cycle leaves grows with the output. The first pair after a 20 us stop of clk in a dead cycle lies within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, with o1cap and the present chop_ctrl in place). The chopped variant has not yet run at the other crossings of the specification's ranges, and chopper, lshift and o1cap are not drawn yet (signoff/pending).
 
 Noise and the ADC's sampling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1192,12 +1240,50 @@ The histograms show the residual offset of the pair averages in 5 mismatch sampl
 Real-number model in chopped mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The real-number model gains a chopped mode that follows chop_ctrl's phases and samples its output as the ADC does, over the last quarter of each half. It carries the logic's self-checking bench and the chopped records too long for ngspice, and it is compared with the transistors on the chopped gain, the residual offset, the wake-up to the first pair and the noise in each way of sampling. The mode is still being built (signoff/pending, chop_model), so its figures are not given yet.
+With CHOPPED set to 1 the model follows phase_a and phase_b as the choppers see them. The first stage's offset (VOS1) and noise enter with the sign of the phase, so the output carries the offset's square wave, settling with the channel's own dynamics, while the signal keeps its sign. With both phases low both choppers are open, and the model holds its stage states and outputs. With ena low it takes phase A whatever the phases are, as pd does to the level shifters, and it stops on both phases high or an unknown phase. The parameters, VOS1 among them, come from the model bench at the corner, and on a mismatch sample from the model_sample bench (section Real-number model). The document "Real-number model" gives the details and what the model leaves out of the dead cycle.
+
+The logic bench runs chop_ctrl in front of three copies of the model at the tt parameters with VOS1 of 100 uV and 2 mV on the bridge: chopped with the offset, chopped without it, and unchopped with it. Each pair average, taken over the last quarter of each half as the ADC takes it, lies within 0.5 uV at the input of the offset-free copy's (row logic_bench, figure pair_error_uv, which reads 0 in the logic run), and each half carries the unchopped copy's offset response with the sign of its phase within 2%. The model is linear in its offset, so the pairs cancel exactly in it. The residual offset of the transistors, set by the charge of the switches and stage 2, is in section Results of the chopped variant.
 
 Logic
 ~~~~~
 
-The logic's figures come from a self-checking bench of chop_ctrl around the real-number model, a reset test in Icarus that fails on any unknown output, and the PDK's stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate. The flow gives the setup and hold slack, the routing violations and the routed block's dvdd power at 2 MHz, whose budget is 9 uW. These benches are still being built and their rows stand in signoff/pending, so their figures are not given yet. Until then, tests/chop_ctrl_test.tcl (``make test``) drives chop_ctrl alone in Icarus and through d_cosim with a reset in phase B, ena and chop_en changing at every count, a change of div part-way through a count and a clock that stops three cycles after chop_en falls, and checks that the phases never overlap and no output is unknown.
+chop_ctrl is synthesised from rtl/chop_ctrl.sv onto sky130_fd_sc_hd cells on dvdd. The document "Chopper logic" describes the block, its two benches and the flow script. The figures below come from the logic run (``signoff sim signoff/dunlin_bridge.toml logic``) and the flow run (``signoff sim signoff/dunlin_bridge.toml flow``), which run the same commands as the sign-off run's benches logic and flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - conditions
+   * - logic_bench, failed checks of the self-checking bench
+     - 0
+     - 0
+     - Icarus, phases and sequences at 2 MHz, and the model at the tt parameters
+   * - logic_reset, outputs unknown after reset
+     - 0
+     - 0
+     - Icarus, on the RTL and on the flow's synthesised netlist
+   * - flow_setup, worst setup slack
+     - at least 0 ns
+     - 19.37 ns
+     - slow Liberty corner (ss, 100 C, 1.60 V), clk at 2.1 MHz, 5% derate, set by the 20 ns bound on the asynchronous div input (233.96 ns between registers)
+   * - flow_hold, worst hold slack
+     - at least 0 ns
+     - 0.11 ns
+     - fast Liberty corner (ff, -40 C, 1.95 V), 5% derate
+   * - flow_route, violations after detailed routing
+     - 0
+     - 0
+     - the stock OpenROAD flow for sky130hd, CORNERS = slow fast
+   * - dvdd_power
+     - at most 9 uW
+     - 5.23 uW
+     - routed block at the tt Liberty corner (25 C, 1.8 V), clk at 2 MHz, chopping with div = 1, activity from a record of the routed netlist
+
+The clock tree takes about 60% of the dvdd power. While ena or chop_en is low the block stops its divider's clock with the kit's clock-gate cell, so its dvdd power is then that of the synchronisers alone.
+
+The logic bench checks, among others, that the phases never overlap, that every change of phase has exactly one dead cycle, that every half-period is N cycles for each div, and that chop_phase falls with phase_b on a cut half. It drives reset in phase B, ena and chop_en falling and rising at every count of a pair, div changing at every count, clk stopped three edges after a fall and inside a dead cycle, and the idle state with the clock gated.
 
 Curves
 ------

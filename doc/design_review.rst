@@ -227,7 +227,7 @@ The chopped variant's plan was reviewed in the same way before its circuits were
      - idd on dvdd cannot see the logic, because chop_ctrl runs behind d_cosim's bridges, and a divider held in reset still clocks its flip-flops while the macro is powered down.
      - minor
      - The dvdd figure is taken from the routed block. chop_ctrl gates its own divider's clock with sky130_fd_sc_hd__dlclkp_1 while ena or chop_en is low, and only its six synchroniser flip-flops stay on the free clock.
-     - chop_idd prints the avdd current only: 102.19 uA while chopping and 0.20 nA powered down with the clock running at tt. tests/chop_ctrl_test.tcl (``make test``) checks that the gated clock stops while idle. The routed block's power is listed in signoff/pending.
+     - chop_idd prints the avdd current only: 102.19 uA while chopping and 0.20 nA powered down with the clock running at tt. The logic bench (row logic_bench) checks that the gated clock stops while idle. The flow bench reads the routed block's dvdd power at 2 MHz as 5.23 uW at the tt Liberty corner (row dvdd_power, at most 9 uW, flow run).
    * - C5
      - A level shifter sized at the slow corner can fail to flip at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V.
      - minor
@@ -237,7 +237,7 @@ The chopped variant's plan was reviewed in the same way before its circuits were
      - The phases are undefined when the logic cannot act. With dvdd off and avdd on each shifter's latch holds either state, a clock that stops in the dead time leaves the loop open, and ena and chop_en arrive asynchronously to clk.
      - minor
      - pd forces each shifter's out side to phase A. ena and chop_en pass two flip-flops each, the second on the falling edge so that held phase A is reached by the third rising edge after chop_en falls. A div change waits for the next phase change.
-     - tests/chop_ctrl_test.tcl (``make test``) drives reset in phase B, ena and chop_en falling and rising at every count, a div change part-way through a count and a clock that stops three cycles after chop_en falls, and checks for overlap and unknowns. chop_wakeup starts powered down with both latches forced into phase B, and chop_pd_phase reads 2.5e-5 mV at tt against its 50 mV limit. The falling-edge stage is explained in doc/failures/chop_ctrl_stop_latency.rst.
+     - The logic bench (rows logic_bench and logic_reset, 0 failures and 0 unknown outputs in the logic run) drives reset in phase B, ena and chop_en falling and rising at every count, a div change at every count, and a clock that stops three cycles after chop_en falls and inside a dead cycle, and checks for overlap and unknowns. chop_wakeup starts powered down with both latches forced into phase B, and chop_pd_phase reads 2.5e-5 mV at tt against its 50 mV limit. The falling-edge stage is explained in doc/failures/chop_ctrl_stop_latency.rst.
 
 Left to the designers by the plan, and seen in the runs above: the dead cycle leaves a glitch that grows with the output, about -4.4 mV at 0.5 V output and of the same sign in both phases. In chop_gain, with the output near 0.5 V, every half settles within 0.5 mV of its window's mean in 12.2 us at tt, 13.9 us at slow and 10.7 us at fast (chop_gain.step_settle_us, printed and not judged). Without signal the square wave's own steps settle in at most 26.4 us at tt, 32.5 us at slow and 20.3 us at fast in the worst of 10 samples (chop_step_settle, at most 36 us). The first stage's common-mode loop stays closed through the dead cycle because CMFB1 senses ahead of the output chopper.
 
@@ -276,17 +276,17 @@ The landed chopped variant was reviewed again from its netlists, its benches and
      - Where both phases changed on one logic edge the shifters made before they broke on the nfet switches: -1.83 ns to -3.03 ns at tt over the four cases (design-failure note "Switches made before they broke on one logic edge").
      - minor
      - Each shifter ends in a non-overlap stage on avdd whose pin fall_late picks the edge that waits, so every phase turns off at once and turns on about 3 ns later in both shifters, pd included. The lshift bench drives a second core's four logic lines on one edge both ways, lets ena fall in phase B and resets the logic in phase B, and the row lshift_break (at least 1 ns) judges the least gap.
-     - lshift: the least one-edge gap is 3.27 ns at tt, 3.67 ns at slow and 3.06 ns at fast (row lshift_break, at least 1 ns), and the dead cycle's gap is 503.06 ns or more. At slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V the least gap was 2.79 ns (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, run on the shifter's own branch before o1cap was sized, which the shifter does not drive). The planted fault lshift_fall_late_tie makes lshift_break fail.
+     - lshift: the least one-edge gap is 3.27 ns at tt, 3.67 ns at slow and 3.06 ns at fast (row lshift_break, at least 1 ns), and the dead cycle's gap is 503.06 ns or more. At slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V the least gap was 2.79 ns (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, with o1cap and the present chop_ctrl in place). The planted fault lshift_fall_late_tie makes lshift_break fail.
    * - D5
      - o1p/o1n and sump/sumn had no wire estimate and no phase line coupled to a signal net. Each switch's pfet gate crossed mid-rail up to 1.39 ns away from its nfet gate, so their channel charge did not cancel, and o1 took a +53.9 mV kick as phase A opened at tt.
      - minor
      - Estimates of 25 fF on o1p and o1n and 15 fF on sump and sumn, and 0.3 fF from each phase line to each of those four nets, in netlist/dunlin_bridge_chop.spice. The non-overlap stage drives both gates of a switch from the same taps, within 0.23 ns of each other at mid-rail at tt. The note in cells/chopper.sch on M2 now says what remains.
      - lshift prints each switch's gate skew, 0.23 ns at tt and fast and 0.26 ns at slow, and the kick on o1 as phase A opens, 27.7 mV at tt, 20.7 mV at slow and 39.7 mV at fast, which is common mode and which the pair average does not see. With the estimates in place chop_offset gives a residual sigma of 8.01 uV at fast over 10 samples against 10 uV, and chop_gain 39.91 dB to 40.02 dB.
    * - D6
-     - chop_en falling in phase B cuts that half to 4 us to 6 us. chop_phase's early fall is its only mark, and the pair that the cut half closes reads -0.11% to -0.16%.
+     - chop_en falling in phase B cuts that half to 4 us to 6 us in the review's runs. chop_phase's early fall is its only mark, and the pair that the cut half closes read -0.11% to -0.16% there.
      - minor
      - The datasheet tells the ADC to drop the pair that a cut half closes, and gives chop_phase's early fall as its mark (dunlin_bridge datasheet, section Cut half-periods).
-     - The logic bench, which is to check that chop_phase falls early on a cut half, is not built yet and stands in signoff/pending.
+     - The logic bench's cut_half check (row logic_bench, 0 failures in the logic run ``signoff sim signoff/dunlin_bridge.toml logic``) holds that chop_phase falls with phase_b at the dead cycle that ends every cut half, for a fall of ena or chop_en at every count of a pair. The bench also shows that a fall seen in the dead cycle ahead of a B half leaves chop_phase high for one cycle with no phase B, which the datasheet's rule drops as well.
    * - W3
      - README.md, signoff/pending and the sign-off configurations cited the dunlin_bridge architecture for the bandwidth window and the budgets, but no such document was in the project, so the basis of those limits could not be read there.
      - serious
@@ -307,4 +307,14 @@ The landed chopped variant was reviewed again from its netlists, its benches and
      - minor
      - Cf is 17.7 um square, 0.640 pF drawn and 0.669 pF extracted, so both views lie inside the window. In stage1 the same term adds 230.4 fF (4.5%) across C1, CMFB1's integrator, and deleting it changes pm_cm1 by nothing and the clearance by 0.1 degree at most (stage1 layout, section on extraction).
      - The gain bench of the sign-off run gives 39.39 kHz at tt, extracted, and 40.99 kHz with the coupling across each Cf deleted from copies of its decks, both inside 35 kHz to 50 kHz. The pending row bandwidth is removed.
+   * - W8
+     - The model bench took every parameter from the nominal channel (acd1 = -4.8e-13, both halves' Rin and Rf equal), so the model's CMRR was unbounded in CI, no CMRR was printed, and the model carried no offset.
+     - serious
+     - The model gains the first stage's offset VOS1, measured at each corner by a new offset deck. A new bench, model_sample, runs the parameter decks and the cmrr deck on each of the first two fixed mismatch samples and gives the model that sample's Rf/Rin ratio of each half, first-stage conversion and offset. Rows of the project's own hold the model's offset within 1 uV of the transistors' and its CMRR within 1 dB.
+     - ``signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2``: the offsets agree within 0.0108 uV (fast, sample 2), and the model's CMRR lies from 0.561 dB below (fast, sample 1) to 0.027 dB above the transistors' (rows model_sample_offset and model_sample_cmrr). At tt the model reads 102.85 dB against 103.25 dB on sample 1 and 101.17 dB against 101.16 dB on sample 2 (Real-number model, section Mismatch samples).
+   * - W9
+     - The model's only nonlinearity was its output limit, so ``make linearity`` read 1.5e-12% and said nothing about the circuit.
+     - minor
+     - A dc sweep of the channel's transistors from -20 mV to +20 mV at the corner (benches/model/transfer.spice) is fitted with odd and even terms up to the fifth, which the model applies at its output so that the loop suppresses them by its own gain at each harmonic. The model bench prints the model's THD beside the static estimate.
+     - ``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``: the model's THD at 100 Hz reads -87.89 dB at tt against -88.39 dB for the thd bench of the sign-off run, and -86.97 dB and -86.74 dB at slow and fast against -91.01 dB and -79.66 dB, where the transistors' distortion has a part that the dc sweep does not give, so no row holds it. ``make linearity`` now reads a largest deviation of 6.36e-3% of full scale at tt, against 4.1e-3% for the transistors on the sweep's 2 mV points.
 

@@ -63,7 +63,7 @@ Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridg
 | phase margin, first-stage cm loop | at least 45 deg | 118.3 deg | slow | extracted |
 | phase margin, second-stage cm loop | at least 45 deg | 97.0 deg | slow | extracted |
 | start-up after a 1 ms ramp | at most 100 us | 0 us | every corner | extracted |
-| model against transistors, gain at 100 Hz | at most 0.2 dB | 0 dB as printed | every corner | model against extracted |
+| model against transistors, gain at 100 Hz | at most 0.2 dB | 0.0001 dB | fast (model run) | model against extracted |
 
 Rows of the project's own:
 
@@ -77,11 +77,11 @@ Rows of the project's own:
 | stage1: first-stage gain at 100 Hz, in the channel (signoff/stage1.toml) | at least 54 dB | 54.75 dB | fast | stage1 extracted, the rest schematic |
 | rfb: gain set by the network with the bridge (signoff/rfb.toml) | 39.85 dB to 40.15 dB | 39.95 dB to 40.04 dB | fast, slow | rfb extracted |
 | model's own gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | model, parameters from extracted |
-| model's own wake-up to 0.1% | at most 100 us | 35.33 us | slow | model, parameters from extracted |
+| model's own wake-up to 0.1% | at most 100 us | 35.53 us | slow | model, parameters from extracted |
 
 The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
-The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. The run ends SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) have no bench yet and stand in signoff/pending. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. That run ended SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) had no bench yet. Their benches came later, and their figures are those of the logic and flow runs in section Chopped variant. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
 
 ## Chopped variant
 
@@ -95,7 +95,7 @@ dunlin_bridge_chop is the same channel with its first stage chopped, for chips t
  clk --> chop_ctrl (dvdd, Icarus through d_cosim) --> lshift x2 (pd holds phase A) --> both choppers
 ```
 
-chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena and chop_en pass two flip-flops each, and while either is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the next phase change. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current. Each ends in a non-overlap stage whose pin fall_late picks the edge that waits, so that every switch turns off at once and turns on about 3 ns later, also where both phases change on one edge (reset or power-down in phase B). pd forces phase A on and phase B off whatever the latches hold, and resets the latches to phase A. A keeper makes phase A the state that a latch holds with both inputs low, so that with dvdd off and ena high the choppers sit in phase A. A latch that holds phase B when dvdd falls with ena high stays in phase B, unchopped at its normal current, until ena next falls.
+chop_ctrl (rtl/chop_ctrl.sv) divides clk into half-periods of N cycles, each of which begins with one dead cycle in which both phases are low. It gives chop_phase, high for the whole B half-period, to the chip's ADC, which converts over the last quarter of each half-period and averages each A and B pair. The first stage's offset then reaches the output as a square wave that the pair cancels. rst_n resets the block asynchronously and is released by two flip-flops, ena, chop_en and both bits of div pass two flip-flops each, and while ena or chop_en is low the block returns through the dead cycle to phase A, holds it and stops its divider's clock with the kit's clock-gate cell. A change of div takes effect at the first phase change two or more rising edges after it. Two level shifters (lshift) take each phase and its complement from the logic to avdd, with no static current. Each ends in a non-overlap stage whose pin fall_late picks the edge that waits, so that every switch turns off at once and turns on about 3 ns later, also where both phases change on one edge (reset or power-down in phase B). pd forces phase A on and phase B off whatever the latches hold, and resets the latches to phase A. A keeper makes phase A the state that a latch holds with both inputs low, so that with dvdd off and ena high the choppers sit in phase A. A latch that holds phase B when dvdd falls with ena high stays in phase B, unchopped at its normal current, until ena next falls.
 
 | div[1:0] | N | clk | f_chop | half-period |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The sign-off run is `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b. 
 | rst_n | input | active-low reset of the logic |
 | chop_en | input | high to chop, low to hold phase A |
 | div0, div1 | input | div0 high and div1 low (div = 1, N = 93) |
-| chop_phase | output | high during phase B, at dvdd levels |
+| chop_phase | output | high during phase B and the dead cycle ahead of it, at dvdd levels |
 
 The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp outn clk rst_n chop_en div0 div1 chop_phase` (netlist/dunlin_bridge_chop.spice). The macro is powered down with ena low, chops with ena and chop_en high and clk running, and behaves as the plain macro in phase A with chop_en low. clk must run for three cycles after chop_en falls. The first A and B pair after ena rises ends 2N + 1 to 2N + 2 clock cycles later, 98.4 us to 98.9 us at 1.9 MHz and 89.0 us to 89.5 us at 2.1 MHz.
 
@@ -159,20 +159,36 @@ The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.
 | input chopper's on-resistance at 1.6 V | at most 1.5 kohm | 0.611 kohm | slow |
 | share of a path's current through the other phase's switch | at most 0.1% | 0.0005% | fast |
 
-With one ADC sample per half-period in place of the quarter window the noise estimate is 0.976 uVrms at tt. The glitch that the dead cycle leaves grows with the output and o1cap's load, and the halves of chop_gain, with the output near 0.5 V, settle within 0.5 mV of their window's mean in at most 16.45 us (slow, chop_gain.step_settle_us, printed). The first pair after a 20 us stop of clk in a dead cycle is within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (`signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high`, run before o1cap was sized, which the shifters do not drive). A latch that holds phase B when dvdd falls with ena high keeps phase B at the macro's normal current until ena next falls (chop_dvdd_off prints held_b_error_mv and after_pd_error_mv). The planted faults of the chopped variant are chopper_gate_phase (the chopper_isolation row reads 19.18% at slow), o1cap_plate_size (chop_stability_cm1 23.8 deg at fast), o1cap_left_out (chop_stop_o1_cm 542 mV at fast) and lshift_fall_late_tie (lshift_break -0.71 ns at fast). The chopper, lshift and o1cap are not drawn yet, and the parts of the chopped variant still to be built are listed in signoff/pending.
+With one ADC sample per half-period in place of the quarter window the noise estimate is 0.976 uVrms at tt. The glitch that the dead cycle leaves grows with the output and o1cap's load, and the halves of chop_gain, with the output near 0.5 V, settle within 0.5 mV of their window's mean in at most 16.45 us (slow, chop_gain.step_settle_us, printed). The first pair after a 20 us stop of clk in a dead cycle is within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (`signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high`, with o1cap and the present chop_ctrl in place). A latch that holds phase B when dvdd falls with ena high keeps phase B at the macro's normal current until ena next falls (chop_dvdd_off prints held_b_error_mv and after_pd_error_mv). The planted faults of the chopped variant are chopper_gate_phase (the chopper_isolation row reads 19.18% at slow), o1cap_plate_size (chop_stability_cm1 23.8 deg at fast), o1cap_left_out (chop_stop_o1_cm 542 mV at fast) and lshift_fall_late_tie (lshift_break -0.71 ns at fast). The chopper, lshift and o1cap are not drawn yet, and the parts of the chopped variant still to be built are listed in signoff/pending.
+
+chop_ctrl is signed off as logic by two command benches of signoff/dunlin_bridge.toml, described in doc/logic.rst. The logic bench runs a self-checking Icarus testbench of the block's phases and the sequences that can break them, a testbench of the block in front of the real-number model in its chopped mode whose pair averages must cancel a 100 uV first-stage offset, and a reset test on the RTL and on the synthesised netlist. The flow bench takes the block through the kit's stock OpenROAD flow for sky130hd with the slow and fast Liberty corners and a 5% derate, and reads the routed block's timing, routing and dvdd power. The figures come from `signoff sim signoff/dunlin_bridge.toml logic` and `signoff sim signoff/dunlin_bridge.toml flow`.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| logic_bench, failed checks | 0 | 0 | Icarus, model at the tt parameters |
+| logic_reset, outputs unknown after reset | 0 | 0 | RTL and synthesised netlist |
+| flow_setup, worst setup slack at 2.1 MHz, 5% derate | at least 0 ns | 19.37 ns | slow (ss, 100 C, 1.60 V), on the 20 ns bound of the asynchronous div input |
+| flow_hold, worst hold slack, 5% derate | at least 0 ns | 0.11 ns | fast (ff, -40 C, 1.95 V) |
+| flow_route, violations after detailed routing | 0 | 0 | routed block |
+| dvdd_power, routed block at 2 MHz while chopping | at most 9 uW | 5.23 uW | tt Liberty corner (1.8 V, 25 C) |
+
+The planted fault chop_dead_cycle drops the dead cycle at the change from B to A, and the logic bench then fails four of its checks (dead_time, half_period, div_change and clock_stop_in_dead_cycle). A chop_en fall in phase B cuts that half short, and chop_phase's early fall marks it. A fall seen in the dead cycle ahead of a B half leaves chop_phase high for one cycle with no phase B. The ADC must drop every pair whose chop_phase-high half is shorter than N cycles (datasheet, section Cut half-periods).
 
 ## Model
 
-model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports. The model bench (`tclsh benches/model.tcl`, bench model in signoff/dunlin_bridge.toml) simulates the blocks at each corner, writes the model's parameters (stage gains, the open loop's poles, Rin, Rf, Cf, the summing-node capacitance, the noise densities, the bias start, the currents and the output range), runs the model and prints its figures beside those of the transistors at the same corner. doc/model.rst describes the model's equations and parameters. The figures below come from the model bench in the sign-off run, model against extracted transistors.
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports and, for the chopped variant, the phases as the choppers see them (CHOPPED = 1). The model bench (`tclsh benches/model.tcl`, bench model in signoff/dunlin_bridge.toml) simulates the blocks at each corner, writes the model's parameters (stage gains, the open loop's poles, Rin, Rf, Cf, the summing-node capacitance, the first stage's offset, the static nonlinearity from a dc sweep of the channel, the noise densities, the bias start, the currents and the output range), runs the model and prints its figures beside those of the transistors at the same corner. In chopped mode the first stage's offset and noise change sign with the phase, the output holds while both phases are low, and phase A is taken while ena is low. doc/model.rst describes the model's equations and parameters. The figures below come from `signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast`, model against extracted transistors, and the transistors' THD from the thd bench of the sign-off run.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | gain at 100 Hz | 39.974 / 39.974 dB | 40.015 / 40.015 dB | 39.912 / 39.912 dB |
-| bandwidth | 38.66 / 39.39 kHz | 30.42 / 30.62 kHz | 50.23 / 51.84 kHz |
+| bandwidth | 38.60 / 39.39 kHz | 30.40 / 30.62 kHz | 50.18 / 51.84 kHz |
 | noise, 0.5 Hz to 100 Hz | 1.21 / 1.18 uVrms | 1.14 / 1.12 uVrms | 1.29 / 1.26 uVrms |
-| wake-up to 0.1% | 27.69 / 26.98 us | 35.33 / 34.85 us | 21.21 / 20.53 us |
+| wake-up to 0.1% | 27.89 / 26.98 us | 35.53 / 34.85 us | 21.35 / 20.53 us |
+| THD at 100 Hz, 10 mV peak | -87.89 / -88.39 dB | -86.97 / -91.01 dB | -86.74 / -79.66 dB |
 
-Records too long for CI run on the model with the tt parameters of the model bench, and the two below were made with Cf of 17.7 um square. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.696 V/V with a largest deviation from the line of 2.2e-9% of full scale, because the model's only nonlinearity is its output limit. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 100.29 us at slow in the faults check of the sign-off run (104.89 us before Cf became 17.7 um square) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
+The model's THD follows the transistors' at tt only, so it is printed and held to no row. On the nominal devices the channel is symmetric and the model's CMRR unbounded, so the model_sample bench (`tclsh benches/model.tcl sample`) measures the parameters on each of the first two fixed mismatch samples and compares the model with the transistors on the same sample. In `signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2` the offsets agree within 0.0108 uV (row model_sample_offset, at most 1 uV) and the CMRR within 0.561 dB (row model_sample_cmrr, within 1 dB), with 102.85 dB for the model against 103.25 dB for the transistors on sample 1 at tt.
+
+Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.681 V/V with a largest deviation from the line of 6.36e-3% of full scale, the channel's compression at the ends. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 101.19 us at slow (`signoff sim signoff/dunlin_bridge.toml model --corner slow` on a copy with the patch applied) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
 
 ## Use
 
@@ -180,7 +196,7 @@ The main job, the three-cycle duty record at the typical corner:
 
     make duty
 
-The tests of the project's own measurements, the model and its bench, the curve scripts and chop_ctrl:
+The tests of the project's own measurements, the model and its bench, the curve scripts, the logic bench, the flow's report reader and chop_ctrl through d_cosim:
 
     make test
 
@@ -188,7 +204,7 @@ The tests of the project's own measurements, the model and its bench, the curve 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh, make and Icarus Verilog (iverilog and vvp, for the model and chop_ctrl), with ngspice's ivlng co-simulation library for the chopped benches. chop_ctrl is compiled against the kit's sky130_fd_sc_hd cell models for its clock gate. The layout pictures need the Python that has the klayout module ($PYTHON_EXE), and the curves need gnuplot, which doc/plot_curves.tcl installs from Debian's packages when it is missing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row against the locked limits in signoff/dunlin_bridge.limits.toml, and only its verdict SIGNOFF PASS means signed off. It also needs xschem, ngspice, Magic, netgen and KLayout, the sky130A PDK under PDK_ROOT (default /opt/pdk), tclsh, make and Icarus Verilog (iverilog and vvp, for the model and chop_ctrl), with ngspice's ivlng co-simulation library for the chopped benches. chop_ctrl is compiled against the kit's sky130_fd_sc_hd cell models for its clock gate. The flow bench needs OpenROAD, Yosys and the OpenROAD flow scripts with their sky130hd platform under FLOW_HOME (default /opt/orfs/flow). The layout pictures need the Python that has the klayout module ($PYTHON_EXE), and the curves need gnuplot, which doc/plot_curves.tcl installs from Debian's packages when it is missing.
 
 ## Layout of the project
 
@@ -196,12 +212,13 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 |---|---|
 | cells/ | the eight xschem leaves (enable, bias, stage1, stage2, rfb, and chopper, lshift and o1cap for the chopped variant); rfb.sch is generated by rfb_gen.tcl |
 | rtl/ | chop_ctrl, the chopped variant's logic, in SystemVerilog |
+| flow/ | the stock flow's configuration, constraints and the timing and power scripts of chop_ctrl |
 | layout/ | the Magic scripts that draw stage1 and rfb |
 | netlist/ | both macros in SPICE, each with the loop-break points of its core, and the d_cosim subcircuit of chop_ctrl |
-| benches/ | one ngspice deck per figure, the shared bridge fixture and measure.tcl, which reads the fourier and loop-gain output; the model bench (model.tcl, its extraction procedures in model_extract.tcl and its decks in benches/model/) |
+| benches/ | one ngspice deck per figure, the shared bridge fixture and measure.tcl, which reads the fourier and loop-gain output; the model bench (model.tcl, its extraction procedures in model_extract.tcl and its decks in benches/model/); the logic bench (logic.tcl and its three testbenches) and the flow bench (flow.tcl, flow_reports.tcl) |
 | model/ | the real-number model, its testbench and the testbenches of the long records |
 | signoff/ | the sign-off configuration of the macro, the configurations of the drawn cells, the copy of the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners to the sign-off one |
 | datasheet/ | the configuration of the datasheet's own benches, outside CI |
-| tests/ | tests of measure.tcl, the model, the model bench's extraction, the curve scripts and chop_ctrl (alone in Icarus and through d_cosim), with their cases, and the planted faults |
-| doc/ | the architecture description, the datasheet and its curves (made by plot_curves.tcl and plot_chop_curves.tcl), the model's manual, the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
+| tests/ | tests of measure.tcl, the model, the model bench's extraction, the curve scripts, the logic bench, the flow's report reader and chop_ctrl through d_cosim, with their cases, and the planted faults |
+| doc/ | the architecture description, the logic's description, the datasheet and its curves (made by plot_curves.tcl and plot_chop_curves.tcl), the model's manual, the design review table, the layout descriptions and pictures, the crossings record and the notes on design failures |
