@@ -104,7 +104,7 @@ Every figure is simulated at one or more of the three corners of the specificati
 Runs and sources
 ----------------
 
-Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so every run gives the same sample for the same number.
+Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so every run gives the same sample for the same number. The sign-off run at commit d3fbc07, which adds the logic, flow and model_sample benches, gives every row that it shares with the run at f2ca93b the same figure, except the model's own rows, which the model run gives.
 
 .. list-table::
    :header-rows: 1

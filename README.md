@@ -81,7 +81,7 @@ Rows of the project's own:
 
 The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
-The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. That run ended SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) had no bench yet. Their benches came later, and their figures are those of the logic and flow runs in section Chopped variant. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. That run ended SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) had no bench yet. Their benches came later, and their figures are those of the logic and flow runs in section Chopped variant. The sign-off run at commit d3fbc07, which has them, ends SIGNOFF PASS, and it gives every row that both runs share the same figure except the model's own (section Model), whose model gained its offset and nonlinearity in between. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
 
 ## Chopped variant
 
