@@ -97,26 +97,14 @@ proc drift {cold hot span} {
 # one figure from a run folder, printed once by the deck (run.log) or by its post script (post.log)
 
 proc run_figure {folder name} {
-    set found {}
+    set paths {}
     foreach log {run.log post.log} {
         set path [file join $folder $log]
-        if {![file exists $path]} {
-            continue
-        }
-        foreach line [read_lines $path] {
-            if {[regexp "^$name = (.*)\$" [string trim $line] -> value]} {
-                lappend found [string trim $value]
-            }
+        if {[file exists $path]} {
+            lappend paths $path
         }
     }
-    if {[llength $found] != 1} {
-        fail "$folder: [llength $found] lines give $name"
-    }
-    set value [lindex $found 0]
-    if {![is_number $value]} {
-        fail "$folder: $name is '$value'"
-    }
-    return $value
+    return [logs_figure $paths $name $folder]
 }
 
 # one figure of every sample of a mismatch run at one folder prefix, in sample order

@@ -223,18 +223,26 @@ proc statistics {values} {
 # one figure printed once in a run's log
 
 proc log_figure {path name} {
+    return [logs_figure [list $path] $name $path]
+}
+
+# one figure printed once over several logs, named by label in a message
+
+proc logs_figure {paths name label} {
     set found {}
-    foreach line [read_lines $path] {
-        if {[regexp "^$name = (.*)\$" [string trim $line] -> value]} {
-            lappend found [string trim $value]
+    foreach path $paths {
+        foreach line [read_lines $path] {
+            if {[regexp "^$name = (.*)\$" [string trim $line] -> value]} {
+                lappend found [string trim $value]
+            }
         }
     }
     if {[llength $found] != 1} {
-        fail "$path: [llength $found] lines give $name"
+        fail "$label: [llength $found] lines give $name"
     }
     set value [lindex $found 0]
     if {![is_number $value]} {
-        fail "$path: $name is '$value'"
+        fail "$label: $name is '$value'"
     }
     return $value
 }
