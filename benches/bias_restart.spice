@@ -15,28 +15,35 @@ xload outp outn adc_load
 + v(xdut.xcore.xbias.start)=0
 
 .control
-save xdut.xcore.xbias.vres vsense#branch
+save xdut.xcore.xbias.vres xdut.xcore.xbias.start vsense#branch
 tran 0.1u 150u 0 0.1u
 let reference = v(xdut.xcore.xbias.vres)
+let initial = reference[0]
+let initial_gate = v(xdut.xcore.xbias.start)[0]
 meas tran settled avg reference from=130u to=150u
 meas tran supply_current avg vsense#branch from=130u to=150u
 let outside = abs(reference - settled) gt (0.1 * settled)
 let last_out = vecmax(time * outside)
 let start_us = last_out * 1e6
-echo "bias restart: $&settled V across the resistor, supply current $&supply_current A, last exit at $&last_out s"
+echo "bias restart: from $&initial V across the resistor and $&initial_gate V on start, settled $&settled V, supply current $&supply_current A, last exit at $&last_out s"
 
-if settled > 20m
-  if supply_current > 40u
-    if last_out < 120u
-      echo "start_us = $&start_us"
+* an initial condition that did not take would start the run at the working point
+if (initial > 5m) | (initial_gate > 0.1)
+  echo "bias_restart: the run did not start from the zero-current state, no figure"
+else
+  if settled > 20m
+    if supply_current > 40u
+      if last_out < 120u
+        echo "start_us = $&start_us"
+      else
+        echo "bias_restart: reference still outside 10% near the end of the record, no figure"
+      end
     else
-      echo "bias_restart: reference still outside 10% near the end of the record, no figure"
+      echo "bias_restart: settled supply current below the 40 uA floor, no figure"
     end
   else
-    echo "bias_restart: settled supply current below the 40 uA floor, no figure"
+    echo "bias_restart: reference below the 20 mV floor (about a quarter of its working value), the bias stayed off, no figure"
   end
-else
-  echo "bias_restart: reference below the 20 mV floor (about a quarter of its working value), the bias stayed off, no figure"
 end
 .endc
 .end

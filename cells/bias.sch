@@ -110,46 +110,49 @@ C {lab_pin.sym} 1520 -430 0 0 {name=l63 lab=start}
 C {lab_pin.sym} 1480 -400 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 1520 -370 0 0 {name=l65 lab=avss}
 C {lab_pin.sym} 1520 -400 0 0 {name=l66 lab=avss}
-T {twice m3, resets the latch once the core conducts} 1540 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=M13 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 -670 0 0 {name=l67 lab=done}
-C {lab_pin.sym} 1780 -700 0 0 {name=l68 lab=start}
-C {lab_pin.sym} 1820 -730 0 0 {name=l69 lab=avdd}
-C {lab_pin.sym} 1820 -700 0 0 {name=l70 lab=avdd}
-T {weak so m17 can arm the latch} 1840 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=M14 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 -430 0 0 {name=l71 lab=done}
-C {lab_pin.sym} 1780 -400 0 0 {name=l72 lab=start}
-C {lab_pin.sym} 1820 -370 0 0 {name=l73 lab=avss}
-C {lab_pin.sym} 1820 -400 0 0 {name=l74 lab=avss}
-T {latch inverter} 1840 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -700 0 0 {name=M15 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2120 -670 0 0 {name=l75 lab=start}
-C {lab_pin.sym} 2080 -700 0 0 {name=l76 lab=done}
-C {lab_pin.sym} 2120 -730 0 0 {name=l77 lab=avdd}
-C {lab_pin.sym} 2120 -700 0 0 {name=l78 lab=avdd}
-T {weak so m12 can reset the latch near 2 uA} 2140 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -400 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2120 -430 0 0 {name=l79 lab=start}
-C {lab_pin.sym} 2080 -400 0 0 {name=l80 lab=done}
-C {lab_pin.sym} 2120 -370 0 0 {name=l81 lab=avss}
-C {lab_pin.sym} 2120 -400 0 0 {name=l82 lab=avss}
-T {latch inverter} 2140 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -400 0 0 {name=M17 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2420 -430 0 0 {name=l83 lab=done}
-C {lab_pin.sym} 2380 -400 0 0 {name=l84 lab=pd}
-C {lab_pin.sym} 2420 -370 0 0 {name=l85 lab=avss}
-C {lab_pin.sym} 2420 -400 0 0 {name=l86 lab=avss}
-T {arms the latch in power-down} 2440 -360 0 0 0.2 0.2 {}
-T {latch holds zero current in both states, m12 sees no drain voltage once reset} 1200 -850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -700 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2700 -730 0 0 {name=l87 lab=avdd}
-C {lab_pin.sym} 2700 -670 0 0 {name=l88 lab=start}
-T {powers the latch up armed} 2720 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -400 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2700 -430 0 0 {name=l89 lab=done}
-C {lab_pin.sym} 2700 -370 0 0 {name=l90 lab=avss}
-T {powers the latch up armed} 2720 -360 0 0 0.2 0.2 {}
+T {twice m3, holds start low while the core conducts} 1540 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=M13a W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -670 0 0 {name=l159 lab=pull1}
+C {lab_pin.sym} 1780 -700 0 0 {name=l160 lab=pd}
+C {lab_pin.sym} 1820 -730 0 0 {name=l161 lab=avdd}
+C {lab_pin.sym} 1820 -700 0 0 {name=l162 lab=avdd}
+T {eight in series, about 0.2 uA into start while the bias runs} 1840 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -700 0 0 {name=M13b W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 -670 0 0 {name=l163 lab=pull2}
+C {lab_pin.sym} 2080 -700 0 0 {name=l164 lab=pd}
+C {lab_pin.sym} 2120 -730 0 0 {name=l165 lab=pull1}
+C {lab_pin.sym} 2120 -700 0 0 {name=l166 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -700 0 0 {name=M13c W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -670 0 0 {name=l167 lab=pull3}
+C {lab_pin.sym} 2380 -700 0 0 {name=l168 lab=pd}
+C {lab_pin.sym} 2420 -730 0 0 {name=l169 lab=pull2}
+C {lab_pin.sym} 2420 -700 0 0 {name=l170 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -700 0 0 {name=M13d W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2720 -670 0 0 {name=l171 lab=pull4}
+C {lab_pin.sym} 2680 -700 0 0 {name=l172 lab=pd}
+C {lab_pin.sym} 2720 -730 0 0 {name=l173 lab=pull3}
+C {lab_pin.sym} 2720 -700 0 0 {name=l174 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -700 0 0 {name=M13e W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3020 -670 0 0 {name=l175 lab=pull5}
+C {lab_pin.sym} 2980 -700 0 0 {name=l176 lab=pd}
+C {lab_pin.sym} 3020 -730 0 0 {name=l177 lab=pull4}
+C {lab_pin.sym} 3020 -700 0 0 {name=l178 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -700 0 0 {name=M13f W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -670 0 0 {name=l179 lab=pull6}
+C {lab_pin.sym} 3280 -700 0 0 {name=l180 lab=pd}
+C {lab_pin.sym} 3320 -730 0 0 {name=l181 lab=pull5}
+C {lab_pin.sym} 3320 -700 0 0 {name=l182 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -700 0 0 {name=M13g W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 -670 0 0 {name=l183 lab=pull7}
+C {lab_pin.sym} 3580 -700 0 0 {name=l184 lab=pd}
+C {lab_pin.sym} 3620 -730 0 0 {name=l185 lab=pull6}
+C {lab_pin.sym} 3620 -700 0 0 {name=l186 lab=avdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -700 0 0 {name=M13h W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3920 -670 0 0 {name=l187 lab=start}
+C {lab_pin.sym} 3880 -700 0 0 {name=l188 lab=pd}
+C {lab_pin.sym} 3920 -730 0 0 {name=l189 lab=pull7}
+C {lab_pin.sym} 3920 -700 0 0 {name=l190 lab=avdd}
+T {start rises whenever m12 sees no core current, so the zero-current state cannot hold} 1200 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=M18 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l91 lab=divtop}
 C {lab_pin.sym} -20 1100 0 0 {name=l92 lab=pd}
