@@ -45,7 +45,7 @@ Leaf cells are xschem schematics in cells/, and everything above them is SPICE i
      - ratioed level shifter for ena and inverters on avdd that make pd and pd_b
      - 1 uA, 0 powered down
    * - bias
-     - beta multiplier with a res_high_po resistor, start-up latch, power-down switches, bias outputs ib1p, ib1n and ib2n, and the switched divider that makes vocm = avdd/2
+     - beta multiplier with a res_high_po resistor, start-up, power-down switches, bias outputs ib1p, ib1n and ib2n, and the switched divider that makes vocm = avdd/2
      - 12 uA
    * - stage1
      - current-reuse OTA, CMFB1 and the replica of the stage-2 PMOS that sets CMFB1's reference
@@ -64,7 +64,7 @@ stage1. An NMOS pair (200/5) and a PMOS pair (400/4) share their gates and carry
 
 stage2. Each output is a PMOS common-source device in strong inversion (ten 1/2 units) with an NMOS load of 20 uA. Cc is about 9.9 pF per side (four 35 um square plates) with a nulling resistor near 17 kohm. CMFB2 senses the outputs through two strings of 60 rfb units (3 Mohm each), each bypassed by 0.52 pF, against vocm and drives the load gates.
 
-bias. A beta multiplier with a 4:1 ratio makes 2 uA per branch. Its start-up latch injects current only while the core carries none, draws nothing afterwards, and acts both on a supply ramp and on release of power-down. vocm comes from a divider of avdd that is opened in power-down, so the output common mode follows the bridge's.
+bias. A beta multiplier with a 4:1 ratio makes 2 uA per branch. Its start-up has no memory. Eight long pfets in series, on while pd is low, feed about 0.2 uA into the gate of the kick device M10, and M12, an NMOS on vbn at twice the core's width, holds that gate low while the core conducts. Whenever the enabled core is at zero current the gate rises and M10 pulls vbp down, so the bias has no stable state at zero current, whether it is reached on a supply ramp, after a power-down of any width or with ena high. The start-up draws the stack's 0.2 uA while the bias runs and nothing in power-down. vocm comes from a divider of avdd that is opened in power-down, so the output common mode follows the bridge's.
 
 enable. An NMOS with its gate on ena pulls against a long-channel PMOS load of about 1 uA, so the input accepts 1.8 V or 3.3 V logic and draws no static current while ena is low.
 

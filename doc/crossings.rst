@@ -183,6 +183,38 @@ Every figure comes from one run of ``make crossings CROSSING_JOBS=8``, which cal
 
 Every binding row holds at every crossing. The least margins are the CMRR at fast_slow_passives (78.0 dB against 75 dB), the second-stage common-mode loop at slow_fast_passives (76.0 degrees) and the first-stage headroom at the same corner (139 mV on the fixed PMOS tail). The closed-loop bandwidth falls to 25.6 kHz with fast transistors and high passives, and wake-up there is 42.1 us.
 
+The table above comes from a run made before commit 9f051e3, which gave the bias cell its present start-up and a different number of devices. ngspice draws each device's mismatch in netlist order, so the mismatch rows of a run made now would use other draws.
+
+Start-up after a short power-down
+---------------------------------
+
+The present start-up was run at the five crossings at commit 9f051e3 with ``signoff sim crossings/dunlin_bridge_crossings.toml bias_restart --corner slow_hot,fast_hot_low,fast_cold_high,fast_slow_passives,slow_fast_passives`` and the same command for short_powerdown with ``--at t_low=20n,30n,40n,50n,60n,70n,80n,120n,200n,500n,3u``. Every run gave a figure, and both rows hold at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_hot
+     - fast_hot_low
+     - fast_cold_high
+     - fast_slow_passives
+     - slow_fast_passives
+   * - bias_restart start_us
+     - at most 100
+     - 0.24
+     - 0.17
+     - 0.13
+     - 0.20
+     - 0.19
+   * - short_powerdown wakeup_us, worst of the 11 widths
+     - at most 100
+     - 35.94 (3 us)
+     - 21.22 (3 us)
+     - 20.33 (120 ns)
+     - 36.88 (200 ns)
+     - 20.72 (3 us)
+
 Misses
 ------
 

@@ -104,7 +104,7 @@ Every figure is simulated at one or more of the three corners of the specificati
 Runs and sources
 ----------------
 
-Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so every run gives the same sample for the same number. The sign-off run at commit d3fbc07, which adds the logic, flow and model_sample benches, gives every row that it shares with the run at f2ca93b the same figure, except the model's own rows, which the model run gives.
+Each figure names its run and corner. In every run below, stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from their schematics with the estimated wire loads of the top level. That source is called extracted. The headroom row is the one exception, because it reads device operating points by name and so uses the stage1 schematic. The stage1 run simulates the channel with stage1 extracted and every other leaf from its schematic, and the rfb run simulates the extracted network alone. Mismatch samples use the fixed seeds that signoff draws, so every run gives the same sample for the same number. ngspice draws each device's mismatch in netlist order, so the samples of runs made before commit 9f051e3, whose bias cell had fewer devices, are other draws. The sign-off, model, model_sample, stage1, curves and datasheet runs below are at commit 9f051e3, and the logic, flow and rfb runs, which no leaf of the bias reaches, are earlier.
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +113,9 @@ Each figure names its run and corner. In every run below, stage1 and rfb are ext
    * - run
      - command
    * - signoff
-     - ``signoff run signoff/dunlin_bridge.toml`` at commit f2ca93b, the sign-off run of both variants
+     - ``signoff run signoff/dunlin_bridge.toml`` at commit 9f051e3, the sign-off run of both variants, which ends SIGNOFF OPEN with rows chop_offset and model_sample_cmrr missed
    * - model
-     - ``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``, the same command as the sign-off run's model bench, run on the model with its chopped mode, offset and static nonlinearity
+     - the model bench of the sign-off run, the same command as ``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``
    * - model_sample
      - ``signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2``
    * - logic
@@ -129,7 +129,7 @@ Each figure names its run and corner. In every run below, stage1 and rfb are ext
    * - curves
      - ``make curves``, which runs ``tclsh doc/plot_curves.tcl`` and ``tclsh doc/plot_chop_curves.tcl``. They call ``signoff sim signoff/dunlin_bridge.toml`` for loops, wakeup and chop_wakeup at tt, slow and fast without mismatch, noise and chop_noise at tt, and cmrr with 40 samples at each corner.
    * - datasheet
-     - ``make datasheet-runs DATASHEET_JOBS=2``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown, and cmrr, gain, chop_offset and chop_gain at -20 C, 27 C and 85 C) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/.
+     - ``make datasheet-runs DATASHEET_JOBS=4``, which calls ``signoff sim`` on datasheet/dunlin_bridge_datasheet.toml (benches arms, acquire, psrr and shutdown, and cmrr, gain, chop_offset and chop_gain at -20 C, 27 C and 85 C) and on signoff/dunlin_bridge.toml (startup and gain) at the corners given with each figure. Its logs are in build/datasheet/. The target fails, because the chopped residual offset misses its row at 27 C and 85 C in the 5 samples of chop_offset.
 
 Results
 -------
@@ -150,24 +150,24 @@ The table gives every row of the specification's limits as judged in the sign-of
      - status
    * - CMRR at 50 Hz, least of 40 samples and three input common modes
      - at least 75 dB
-     - 90.83 dB
-     - 87.51 dB
-     - fast, sample 4
+     - 91.81 dB
+     - 89.18 dB
+     - slow, sample 23
      - extracted
      - signoff
      - met
    * - CMRR (stretch)
      - at least 90 dB
-     - 90.83 dB
-     - 87.51 dB
-     - fast, sample 4
+     - 91.81 dB
+     - 89.18 dB
+     - slow, sample 23
      - extracted
      - signoff
      - missed
    * - offset sigma, 40 samples (stretch)
      - at most 0.5 mV
-     - 0.370 mV
-     - 0.370 mV
+     - 0.344 mV
+     - 0.344 mV
      - tt
      - extracted
      - signoff
@@ -198,24 +198,24 @@ The table gives every row of the specification's limits as judged in the sign-of
      - met
    * - wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 26.98 us
-     - 34.85 us
+     - 27.17 us
+     - 35.24 us
      - slow
      - extracted
      - signoff
      - met
    * - supply current, active
      - at most 120 uA
-     - 102.2 uA
-     - 102.2 uA
+     - 102.4 uA
+     - 102.4 uA
      - tt, 27 C only
      - extracted
      - signoff
      - met
    * - supply current, powered down
      - at most 100 nA
-     - 0.33 nA
-     - 0.33 nA
+     - 0.32 nA
+     - 0.32 nA
      - tt, 85 C only
      - extracted
      - signoff
@@ -303,16 +303,16 @@ The project's own rows come from the same run and from the stage1 and rfb runs. 
      - met
    * - first-stage cm loop, least clearance from -180 deg while its gain is above one, 10 samples
      - at least 30 deg
-     - 42.5 deg
-     - 36.6 deg
-     - slow, sample 1
+     - 42.4 deg
+     - 36.2 deg
+     - slow, sample 9
      - extracted
      - signoff
      - met
    * - recovery from a 30 mV overload stepped to 5 mV, 10 samples
      - at most 100 us
-     - 36.25 us
-     - 47.95 us
+     - 35.75 us
+     - 47.15 us
      - slow, sample 1
      - extracted
      - signoff
@@ -359,14 +359,30 @@ The project's own rows come from the same run and from the stage1 and rfb runs. 
      - met
    * - real-number model's own wake-up to 0.1%, 5 mV input
      - at most 100 us
-     - 27.89 us
-     - 35.53 us
+     - 28.17 us
+     - 35.99 us
      - slow
      - model, parameters from extracted
      - model
      - met
+   * - wake-up after ena is low for 20 ns to 3 us, given only with the supply current back at its settled value
+     - at most 100 us
+     - 27.22 us
+     - 35.62 us
+     - slow, 3 us low
+     - extracted
+     - signoff
+     - met
+   * - bias start with ena high from the beta multiplier at zero current
+     - at most 100 us
+     - 0.19 us
+     - 0.19 us
+     - slow
+     - extracted
+     - signoff
+     - met
 
-The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (87.51 dB at fast, sample 4, and 89.20 dB at slow, sample 17). The mismatch section below gives the distributions.
+The stretch CMRR row, which gates nothing, is missed by 2 of its 120 samples (89.18 dB at slow, sample 23, and 89.97 dB at fast, sample 1). The mismatch section below gives the distributions.
 
 Gain and the bridge
 -------------------
@@ -512,7 +528,7 @@ The integrated figure from 0.5 Hz to 100 Hz is 1.18 uVrms (tt, noise bench, curv
 Wake-up
 -------
 
-After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 26.98 us at tt, 34.85 us at slow and 20.53 us at fast.
+After ena rises, the bias starts, both common-mode loops settle and the differential output slews to its final value. The curve shows the differential output with a 5 mV bridge signal at each corner, and the error from the final value against the 0.1% band (curves run, wakeup bench). The wake-up time to within 0.1% is 27.17 us at tt, 35.24 us at slow and 21.08 us at fast.
 
 .. image:: curve_wakeup.png
 
@@ -532,37 +548,39 @@ When ena falls, the enable cell asserts pd. Every bias gate is pulled to its rai
      - leakage
      - outputs at rest
    * - tt
-     - 102.1 uA
+     - 102.3 uA
      - 2 us
      - 2 us
      - 12 us
-     - 0.029 nA
+     - 0.018 nA
      - 1.661 V, 1.663 V
    * - tt, 85 C
-     - 122.2 uA
+     - 122.4 uA
      - 2 us
      - 2 us
      - 12 us
-     - 0.26 nA
+     - 0.24 nA
      - 1.661 V, 1.663 V
    * - slow
-     - 71.4 uA
+     - 71.5 uA
      - 2 us
      - 2 us
      - 14 us
-     - 0.068 nA
+     - 0.058 nA
      - 1.511 V, 1.513 V
    * - fast
-     - 154.6 uA
+     - 154.8 uA
      - 2 us
      - 2 us
      - 12 us
-     - 0.48 nA
+     - 0.47 nA
      - 1.811 V, 1.813 V
 
 The active current is averaged over the 10 us before ena falls, and the leakage and the rest voltages over 360 us to 400 us after it. The current is below 100 nA by the end of the first window at every corner, so the macro needs no settling time before the chip reads its power-down current. Note that a single time point of the powered-down current means nothing in these decks, because it swings by about 19 uA from one 0.1 us step to the next under the trapezoidal rule.
 
-With ena held high while avdd ramps from 0 V to its corner value in 1 ms, the beta multiplier's reference is within 10% of its settled value when the ramp ends, at every corner (start_us = 0 at tt, slow and fast, datasheet run, startup bench). The settled supply current after the ramp is 102.4 uA at tt, 71.6 uA at slow and 154.9 uA at fast, so the start-up leaves no corner in a low-current state.
+With ena held high while avdd ramps from 0 V to its corner value in 1 ms, the beta multiplier's reference is within 10% of its settled value when the ramp ends, at every corner (start_us = 0 at tt, slow and fast, datasheet run, startup bench). The settled supply current after the ramp is 102.5 uA at tt, 71.8 uA at slow and 155.1 uA at fast.
+
+ena may go low for any time. The start-up senses the beta multiplier's current whenever pd is low, so the bias has no stable state at zero current while ena is high. Pulses of 20 ns and 30 ns take the output out of its 0.1% band for at most 0.89 us, and a pulse of 40 ns to 3 us wakes the channel within 35.62 us (signoff run, short_powerdown bench at tt, slow and fast, worst at slow with 3 us). Released with ena high from the beta multiplier at zero current, the bias starts within 0.19 us (signoff run, bias_restart bench). The start-up draws about 0.2 uA of the active current and none in power-down.
 
 ADC acquisition
 ---------------
@@ -618,25 +636,25 @@ One volt of ac on avdd is applied to two copies of the channel at once, one with
      - largest, 1 kHz
      - largest, 50 Hz, quiet bridge
    * - tt
-     - -72.2 dB
-     - -60.2 dB (sample 17)
-     - -72.2 dB
-     - -60.2 dB (sample 17)
-     - -60.3 dB
+     - -71.4 dB
+     - -59.2 dB (sample 23)
+     - -71.4 dB
+     - -59.2 dB (sample 23)
+     - -64.3 dB
    * - slow
-     - -71.8 dB
-     - -57.9 dB (sample 17)
-     - -71.7 dB
-     - -57.9 dB (sample 17)
-     - -60.6 dB
+     - -70.5 dB
+     - -57.8 dB (sample 23)
+     - -70.4 dB
+     - -57.8 dB (sample 23)
+     - -64.5 dB
    * - fast
-     - -70.7 dB
-     - -60.9 dB (sample 19)
-     - -70.7 dB
-     - -60.9 dB (sample 19)
-     - -53.0 dB
+     - -72.0 dB
+     - -59.0 dB (sample 23)
+     - -72.0 dB
+     - -59.0 dB (sample 23)
+     - -56.0 dB
 
-The response is flat from 50 Hz to 1 kHz, so supply ripple reaches the output like a supply-dependent offset. The worst sample, -57.9 dB at slow, turns 10 mV of ripple on avdd into 13 uV at the output (0.13 uV referred to the input).
+The response is flat from 50 Hz to 1 kHz, so supply ripple reaches the output like a supply-dependent offset. The worst sample, -57.8 dB at slow, turns 10 mV of ripple on avdd into 13 uV at the output (0.13 uV referred to the input).
 
 Mismatch
 --------
@@ -655,29 +673,29 @@ The offset and CMRR distributions come from 40 mismatch samples at each corner (
      - CMRR sigma
      - CMRR least
    * - tt
-     - 0.045 mV
-     - 0.370 mV
-     - -0.877 mV
-     - 0.928 mV
-     - 105.7 dB
-     - 8.9 dB
-     - 90.8 dB
+     - 0.026 mV
+     - 0.344 mV
+     - -0.822 mV
+     - 0.703 mV
+     - 104.7 dB
+     - 7.3 dB
+     - 91.8 dB
    * - slow
-     - 0.046 mV
-     - 0.369 mV
-     - -0.880 mV
-     - 0.921 mV
-     - 105.0 dB
-     - 9.1 dB
+     - 0.026 mV
+     - 0.344 mV
+     - -0.821 mV
+     - 0.712 mV
+     - 102.9 dB
+     - 7.2 dB
      - 89.2 dB
    * - fast
-     - 0.045 mV
-     - 0.372 mV
-     - -0.873 mV
-     - 0.937 mV
-     - 101.7 dB
-     - 7.6 dB
-     - 87.5 dB
+     - 0.027 mV
+     - 0.346 mV
+     - -0.823 mV
+     - 0.694 mV
+     - 103.2 dB
+     - 7.0 dB
+     - 90.0 dB
 
 Sigma is the sample standard deviation. The offset changes little between corners, because each sample keeps its own mismatch draw at every corner.
 
@@ -702,22 +720,22 @@ The drift of offset and gain comes from the transistors at typical process and 3
      - drift, mean and sigma, largest
    * - input offset, plain (cmrr bench)
      - 20
-     - 0.034 mV, 0.340 mV
-     - 0.033 mV, 0.343 mV
-     - 0.031 mV, 0.347 mV
-     - -0.026 uV/K, 0.13 uV/K, -0.33 uV/K (sample 17)
+     - 0.009 mV, 0.348 mV
+     - 0.010 mV, 0.351 mV
+     - 0.012 mV, 0.355 mV
+     - +0.034 uV/K, 0.13 uV/K, +0.29 uV/K (sample 10)
    * - gain at 100 Hz, plain (gain bench)
      - 20
-     - 39.971 dB, 0.002 dB
-     - 39.974 dB, 0.002 dB
-     - 39.977 dB, 0.003 dB
-     - +0.056 mdB/K, 0.009 mdB/K, +0.070 mdB/K (sample 12)
+     - 39.970 dB, 0.002 dB
+     - 39.973 dB, 0.002 dB
+     - 39.976 dB, 0.002 dB
+     - +0.057 mdB/K, 0.007 mdB/K, +0.075 mdB/K (sample 8)
    * - residual offset of the pair averages, chopped (chop_offset bench)
      - 5
-     - 4.48 uV, 6.32 uV
-     - 4.89 uV, 6.95 uV
-     - 5.65 uV, 8.08 uV
-     - +11 nV/K, 17 nV/K, +27 nV/K (sample 1)
+     - -0.04 uV, 9.49 uV
+     - 0.00 uV, 10.32 uV
+     - 0.05 uV, 11.88 uV
+     - +0.8 nV/K, 23 nV/K, -35 nV/K (sample 5)
    * - gain from the pair averages, chopped (chop_gain bench)
      - nominal
      - 39.970 dB
@@ -725,12 +743,12 @@ The drift of offset and gain comes from the transistors at typical process and 3
      - 39.976 dB
      - +0.054 mdB/K
 
-The plain offset of a sample moves by at most 35 uV over the range, about a tenth of the offset's sigma. Every chopped sample keeps its sign and grows by about 27% from -20 C to 85 C. The gain changes by about 6 mdB over the range in both variants.
+The plain offset of a sample moves by at most 31 uV over the range, about a tenth of the offset's sigma. The three chopped samples with the largest residuals keep their sign and grow by 25% to 27% from -20 C to 85 C, so the residual's sigma over these 5 samples passes the chopped row's 10 uV at 27 C and 85 C. The gain changes by about 6 mdB over the range in both variants.
 
 Real-number model
 -----------------
 
-model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports (avdd, avss, inp, inn, outp and outn as real, ena as logic) and the phases of the chopped variant (phase_a and phase_b as logic, used when CHOPPED is 1). The model bench measures its parameters on the transistors at each corner and runs it there, so the model that a chip's verification uses should take the parameters of the corner that it runs at. The document "Real-number model" gives its equations and parameters. The table gives the model's figures against the transistors' at each corner from the model run (``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``, which runs the same command as the sign-off run's model bench). The transistors' THD is the thd bench's in the sign-off run.
+model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for Icarus Verilog, with the macro's ports (avdd, avss, inp, inn, outp and outn as real, ena as logic) and the phases of the chopped variant (phase_a and phase_b as logic, used when CHOPPED is 1). The model bench measures its parameters on the transistors at each corner and runs it there, so the model that a chip's verification uses should take the parameters of the corner that it runs at. The document "Real-number model" gives its equations and parameters. The table gives the model's figures against the transistors' at each corner from the model bench of the sign-off run, which runs the same command as ``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``. The transistors' THD is the thd bench's in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -752,9 +770,9 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
      - 1.14 / 1.12 uVrms
      - 1.29 / 1.26 uVrms
    * - wake-up to 0.1%
-     - 27.89 / 26.98 us
-     - 35.53 / 34.85 us
-     - 21.35 / 20.53 us
+     - 28.17 / 27.17 us
+     - 35.99 / 35.24 us
+     - 21.85 / 21.08 us
    * - THD at 100 Hz, 10 mV peak
      - -87.89 / -88.39 dB
      - -86.97 / -91.01 dB
@@ -772,31 +790,31 @@ At the nominal corners the channel is symmetric, so the model's CMRR is unbounde
      - offset at the input, model / transistors
      - CMRR, model / transistors
    * - tt, 1
-     - 230.6 uV
-     - 232.135 / 232.134 uV
-     - 102.85 / 103.25 dB
+     - 126.3 uV
+     - 127.144 / 127.143 uV
+     - 99.90 / 100.04 dB
    * - tt, 2
-     - -51.2 uV
-     - -51.342 / -51.337 uV
-     - 101.17 / 101.16 dB
+     - 27.8 uV
+     - 27.975 / 27.974 uV
+     - 118.90 / 117.47 dB
    * - slow, 1
-     - 230.6 uV
-     - 233.323 / 233.320 uV
-     - 102.29 / 102.64 dB
+     - 123.0 uV
+     - 124.390 / 124.389 uV
+     - 102.55 / 102.75 dB
    * - slow, 2
-     - -54.8 uV
-     - -55.366 / -55.363 uV
-     - 102.94 / 102.92 dB
+     - 33.5 uV
+     - 33.870 / 33.871 uV
+     - 108.05 / 107.64 dB
    * - fast, 1
-     - 231.1 uV
-     - 230.951 / 230.954 uV
-     - 104.44 / 105.00 dB
+     - 133.6 uV
+     - 133.625 / 133.625 uV
+     - 93.54 / 93.61 dB
    * - fast, 2
-     - -45.1 uV
-     - -44.830 / -44.819 uV
-     - 96.54 / 96.54 dB
+     - 20.7 uV
+     - 20.881 / 20.877 uV
+     - 113.34 / 114.33 dB
 
-The offsets agree within 0.011 uV (row model_sample_offset, at most 1 uV) and the CMRR within 0.56 dB (row model_sample_cmrr, within 1 dB).
+The offsets agree within 0.0044 uV (row model_sample_offset, at most 1 uV). The CMRR agrees within 0.41 dB below 110 dB, and differs by 1.43 dB on sample 2 at tt, which misses row model_sample_cmrr (within 1 dB), and by 1.00 dB on sample 2 at fast.
 
 Layout
 ------
@@ -971,13 +989,13 @@ The runs of div = 1 cover the clock range at its ends. The benches take the cloc
    * - chop_offset
      - tt, slow, fast, 10 samples each
      - 2 MHz, 2.1 MHz
-     - offset sigma 8.01 uV (fast), square wave settled in 29.05 us at 2 MHz and 28.67 us at 2.1 MHz (slow, sample 1)
+     - offset sigma 10.46 uV (fast, missed), square wave settled in 28.45 us at 2 MHz and 28.20 us at 2.1 MHz (slow, sample 6)
      - signoff
    * - chop_offset
      - tt, slow, fast, 10 samples each
      - 1.9 MHz
-     - offset sigma 8.01 uV (fast), square wave settled in 29.31 us (slow, sample 1)
-     - ``signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6``
+     - offset sigma 10.46 uV (fast, missed), square wave settled in 28.69 us (slow, sample 6)
+     - ``signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6`` at commit 9f051e3
    * - chop_wakeup
      - tt, slow, fast, 10 samples each
      - 1.9 MHz, 2 MHz, 2.1 MHz
@@ -1039,26 +1057,26 @@ Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at 
    * - chop_offset
      - residual offset of the pair averages, sigma of 10 samples
      - at most 10 uV
-     - 8.01 uV
-     - fast (6.30 uV at tt)
+     - 10.46 uV (missed)
+     - fast (8.31 uV at tt)
      - extracted
    * - chop_step_settle
      - square wave settled within 0.5 mV after each phase change
      - at most 34.3 us
-     - 29.05 us
-     - slow, sample 1
+     - 28.45 us
+     - slow, sample 6
      - extracted
    * - chop_step_settle_2m1
      - the same with clk at 2.1 MHz
      - at most 32.7 us
-     - 28.67 us
-     - slow, sample 1
+     - 28.20 us
+     - slow, sample 6
      - extracted
    * - chop_cmrr
      - CMRR at 50 Hz, mean of phases A and B, least of 10 samples and three input common modes
      - at least 90 dB
-     - 93.17 dB
-     - fast, sample 1
+     - 93.16 dB
+     - fast, sample 2
      - extracted, phases held
    * - chop_noise
      - noise 0.5 Hz to 100 Hz, continuous-time (estimate)
@@ -1099,14 +1117,14 @@ Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at 
    * - chop_idd_active
      - avdd current while chopping
      - at most 120 uA
-     - 102.19 uA
+     - 102.38 uA
      - tt, 27 C
      - extracted
    * - chop_idd_pd
      - avdd current powered down, clock running
      - at most 100 nA
-     - 1.53 nA
-     - tt, 85 C (0.33 nA at 27 C)
+     - 1.51 nA
+     - tt, 85 C (0.32 nA at 27 C)
      - extracted
    * - chop_stability_dm
      - phase margin, differential loop, worse of phases A and B
@@ -1165,7 +1183,7 @@ Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at 
    * - chop_dvdd_off_idd
      - avdd current in that state
      - at most 120 uA
-     - 102.17 uA
+     - 102.36 uA
      - tt, 27 C
      - extracted
    * - chop_dvdd_off_excess
@@ -1187,7 +1205,7 @@ Every row below is a row of the project's own in signoff/dunlin_bridge.toml, at 
      - fast
      - schematic (enable, lshift, chopper)
 
-The residual offset reads 6.30 uV at tt and 5.78 uV at slow, and every wake-up row gives the same figure in every sample at every corner, because the first pair after the release is already within 0.1% of the final one. With the output near 0.5 V, every half of chop_gain settles within 0.5 mV of its window's mean in at most 16.45 us (slow, printed as chop_gain.step_settle_us and not judged), because the glitch that the dead cycle leaves grows with the output. The first pair after a 20 us stop of clk in a dead cycle lies within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, with o1cap and the present chop_ctrl in place). The chopped variant has not yet run at the other crossings of the specification's ranges, and chopper, lshift and o1cap are not drawn yet (signoff/pending).
+The residual offset reads 8.31 uV at tt and 7.71 uV at slow, and misses its 10 uV at fast. It is set by the mismatch of stage 2, which the choppers do not enclose, divided by the first stage's gain (design-failure note "Chopped residual offset set by stage 2"), and the row stands in signoff/pending. Every wake-up row gives the same figure in every sample at every corner, because the first pair after the release is already within 0.1% of the final one. With the output near 0.5 V, every half of chop_gain settles within 0.5 mV of its window's mean in at most 16.45 us (slow, printed as chop_gain.step_settle_us and not judged), because the glitch that the dead cycle leaves grows with the output. The first pair after a 20 us stop of clk in a dead cycle lies within 0.001 uV of the pair before it, referred to the input (chop_stop.pair_error_uv, printed). The shifters' one-edge gap is 2.79 ns at slow transistors, -20 C, avdd 3.6 V and dvdd 1.62 V (``signoff sim crossings/dunlin_bridge_crossings.toml lshift --corner slow_cold_high``, with o1cap and the present chop_ctrl in place). The chopped variant has not yet run at the other crossings of the specification's ranges, and chopper, lshift and o1cap are not drawn yet (signoff/pending).
 
 Noise and the ADC's sampling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1225,7 +1243,7 @@ The first stage's density, moved to the odd multiples of f_chop, adds 10.24 nV/r
 Curves of the chopped variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The curves are made by ``tclsh doc/plot_chop_curves.tcl`` (part of ``make curves``). The wake-up curve shows the differential output of two mismatch samples at tt with a 5 mV bridge signal and clk at 2 MHz (curves run, chop_wakeup bench), with the square wave that each sample's first-stage offset leaves, and below it every pair average against the last one. The first pair ends 93.88 us after ena rises and lies within 0.002% of the last in both samples.
+The curves are made by ``tclsh doc/plot_chop_curves.tcl`` (part of ``make curves``). The wake-up curve shows the differential output of two mismatch samples at tt with a 5 mV bridge signal and clk at 2 MHz (curves run, chop_wakeup bench), with the square wave that each sample's first-stage offset leaves, and below it every pair average against the last one. The first pair ends 93.88 us after ena rises and lies within 0.003% of the last in both samples.
 
 .. image:: curve_chop_wakeup.png
 
@@ -1242,7 +1260,7 @@ Real-number model in chopped mode
 
 With CHOPPED set to 1 the model follows phase_a and phase_b as the choppers see them. The first stage's offset (VOS1) and noise enter with the sign of the phase, so the output carries the offset's square wave, settling with the channel's own dynamics, while the signal keeps its sign. With both phases low both choppers are open, and the model holds its stage states and outputs. With ena low it takes phase A whatever the phases are, as pd does to the level shifters, and it stops on both phases high or an unknown phase. The parameters, VOS1 among them, come from the model bench at the corner, and on a mismatch sample from the model_sample bench (section Real-number model). The document "Real-number model" gives the details and what the model leaves out of the dead cycle.
 
-The logic bench runs chop_ctrl in front of three copies of the model at the tt parameters with VOS1 of 100 uV and 2 mV on the bridge: chopped with the offset, chopped without it, and unchopped with it. Each pair average, taken over the last quarter of each half as the ADC takes it, lies within 0.5 uV at the input of the offset-free copy's (row logic_bench, figure pair_error_uv, which reads 0 in the logic run), and each half carries the unchopped copy's offset response with the sign of its phase within 2%. The model is linear in its offset, so the pairs cancel exactly in it. The residual offset of the transistors, set by the charge of the switches and stage 2, is in section Results of the chopped variant.
+The logic bench runs chop_ctrl in front of three copies of the model at the tt parameters with VOS1 of 100 uV and 2 mV on the bridge: chopped with the offset, chopped without it, and unchopped with it. Each pair average, taken over the last quarter of each half as the ADC takes it, lies within 0.5 uV at the input of the offset-free copy's (row logic_bench, figure pair_error_uv, which reads 0 in the logic run), and each half carries the unchopped copy's offset response with the sign of its phase within 2%. The model is linear in its offset, so the pairs cancel exactly in it. The residual offset of the transistors, set by the mismatch of stage 2, is in section Results of the chopped variant.
 
 Logic
 ~~~~~

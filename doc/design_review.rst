@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding that held is listed with the fix taken and the run that covers it. Runs are named by the command that made them, at the corner given. The first two tables give the figures of the sign-off run ``signoff run signoff/dunlin_bridge.toml`` of the design as it now stands (Cf of 17.7 um square), in which stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from cells/.
+The plan of the channel was reviewed against the specification before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding that held is listed with the fix taken and the run that covers it. Runs are named by the command that made them, at the corner given. The first two tables give the figures of the sign-off run ``signoff run signoff/dunlin_bridge.toml`` at commit f2ca93b (Cf of 17.7 um square), in which stage1 and rfb are extracted from their layouts (capacitance only) and the other leaves are simulated as netlisted from cells/.
 
 First review
 ------------
@@ -317,4 +317,8 @@ The landed chopped variant was reviewed again from its netlists, its benches and
      - minor
      - A dc sweep of the channel's transistors from -20 mV to +20 mV at the corner (benches/model/transfer.spice) is fitted with odd and even terms up to the fifth, which the model applies at its output so that the loop suppresses them by its own gain at each harmonic. The model bench prints the model's THD beside the static estimate.
      - ``signoff sim signoff/dunlin_bridge.toml model --corner tt,slow,fast``: the model's THD at 100 Hz reads -87.89 dB at tt against -88.39 dB for the thd bench of the sign-off run, and -86.97 dB and -86.74 dB at slow and fast against -91.01 dB and -79.66 dB, where the transistors' distortion has a part that the dc sweep does not give, so no row holds it. ``make linearity`` now reads a largest deviation of 6.36e-3% of full scale at tt, against 4.1e-3% for the transistors on the sweep's 2 mV points.
-
+   * - W10
+     - A power-down of 40 ns to 70 ns, or a core at zero current with ena high, left the bias off.
+     - serious
+     - The start-up senses the core whenever enabled.
+     - Rows short_powerdown_wakeup and bias_restart.

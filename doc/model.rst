@@ -363,7 +363,7 @@ The long records read PARAMS, by default the tt parameters of the model bench, w
 Results
 -------
 
-The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --corner C --out build/runs/model_C -j 1`` at each corner C, with stage1 and rfb extracted and enable, bias and stage2 as schematics. The transistor figures are those that the same run printed for the channel from its gain, noise and wakeup benches, and the THD of the transistors comes from ``signoff sim signoff/dunlin_bridge.toml thd --corner tt --out build/runs/thd_tt -j 1`` and ``signoff sim signoff/dunlin_bridge.toml thd --corner slow,fast --out build/runs/thd_slow_fast -j 2`` on the same netlist.
+The figures below come from the model bench of the sign-off run ``signoff run signoff/dunlin_bridge.toml`` at commit 9f051e3, which runs the same command as ``signoff sim signoff/dunlin_bridge.toml model --corner C`` at each corner C, with stage1 and rfb extracted and enable, bias and stage2 as schematics. The transistor figures are those that the same run printed for the channel from its gain, noise and wakeup benches, and the THD of the transistors comes from ``signoff sim signoff/dunlin_bridge.toml thd --corner tt --out build/runs/thd_tt -j 1`` and ``signoff sim signoff/dunlin_bridge.toml thd --corner slow,fast --out build/runs/thd_slow_fast -j 2`` on the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -385,9 +385,9 @@ The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --cor
      - 30.40 kHz, 30.62 kHz (-0.7%)
      - 50.18 kHz, 51.84 kHz (-3.2%)
    * - wake-up, model and transistors
-     - 27.89 us, 26.98 us (+3.4%)
-     - 35.53 us, 34.85 us (+2.0%)
-     - 21.35 us, 20.53 us (+4.0%)
+     - 28.17 us, 27.17 us (+3.7%)
+     - 35.99 us, 35.24 us (+2.1%)
+     - 21.85 us, 21.08 us (+3.7%)
    * - THD at 100 Hz, 10 mV peak, model and transistors
      - -87.89 dB, -88.39 dB
      - -86.97 dB, -91.01 dB
@@ -401,9 +401,9 @@ The figures below come from ``signoff sim signoff/dunlin_bridge.toml model --cor
      - 1.142 uVrms, 1.115 uVrms
      - 1.293 uVrms, 1.263 uVrms
    * - supply current, active and powered down
-     - 102.16 uA, 0.214 nA
-     - 71.45 uA, 0.185 nA
-     - 154.66 uA, 0.748 nA
+     - 102.35 uA, 0.203 nA
+     - 71.60 uA, 0.175 nA
+     - 154.90 uA, 0.721 nA
 
 The bench printed these parameters in the same runs:
 
@@ -435,9 +435,9 @@ The bench printed these parameters in the same runs:
      - 56.4 nV/sqrt(Hz), 54.0 Hz
      - 62.4 nV/sqrt(Hz), 57.6 Hz
    * - T_BIAS
-     - 0.012 us
-     - 0.013 us
-     - 0.011 us
+     - 0.304 us
+     - 0.489 us
+     - 0.525 us
    * - VOS1
      - 2e-12 V
      - -2e-14 V
@@ -451,14 +451,14 @@ The bench printed these parameters in the same runs:
      - 2.002 V
      - 1.978 V
 
-The model agrees on gain, which is the figure that it is held to, on bandwidth within 3.2% and on wake-up within 4.0%. Its bandwidth reads low at every corner. The real part of the identity that gives CSUM shows a small negative conductance at each summing node near the closed-loop corner (about -1 uS at tt), from the Miller path of stage 1, and the model leaves it out. The noise agrees within the record's statistical error. No row holds the bandwidth and wake-up, which are printed beside the transistors' figures.
+The model agrees on gain, which is the figure that it is held to, on bandwidth within 3.2% and on wake-up within 3.7%. Its bandwidth reads low at every corner. The real part of the identity that gives CSUM shows a small negative conductance at each summing node near the closed-loop corner (about -1 uS at tt), from the Miller path of stage 1, and the model leaves it out. The noise agrees within the record's statistical error. No row holds the bandwidth and wake-up, which are printed beside the transistors' figures.
 
-The static nonlinearity moves the model's other figures by little. With each run's parameters and NL2 to NL5 set to zero, model/dunlin_bridge_tb.sv gives 38.66 kHz, 30.42 kHz and 50.23 kHz of bandwidth and 27.69 us, 35.33 us and 21.21 us of wake-up at tt, slow and fast, and 39.9116 dB of gain at fast. The wake-up is slower with it because the loop's incremental gain falls about 2% at the 0.5 V output of the wake-up record. At the nominal corners the channel is symmetric, so the even terms and VOS1 are rounding. The model's THD follows the transistors' within 0.5 dB at tt, where the static terms and the loop gain at the harmonics set it. At slow the transistors read 4 dB lower and at fast 7 dB higher, so at those corners their distortion at 100 Hz has a part that the dc sweep and the loop gain do not give, and the model's THD is printed, not held to a row.
+The static nonlinearity moves the model's other figures by little. With each run's parameters and NL2 to NL5 set to zero, model/dunlin_bridge_tb.sv gives 38.66 kHz, 30.42 kHz and 50.23 kHz of bandwidth and 27.97 us, 35.79 us and 21.71 us of wake-up at tt, slow and fast, and 39.9116 dB of gain at fast. The wake-up is slower with it because the loop's incremental gain falls about 2% at the 0.5 V output of the wake-up record. At the nominal corners the channel is symmetric, so the even terms and VOS1 are rounding. The model's THD follows the transistors' within 0.5 dB at tt, where the static terms and the loop gain at the harmonics set it. At slow the transistors read 4 dB lower and at fast 7 dB higher, so at those corners their distortion at 100 Hz has a part that the dc sweep and the loop gain do not give, and the model's THD is printed, not held to a row.
 
 Mismatch samples
 ----------------
 
-The figures below come from ``signoff sim signoff/dunlin_bridge.toml model_sample --corner C --out build/runs/model_sample_C -j 2`` at each corner, on samples 1 and 2 (rows model_sample_offset, at most 1 uV, and model_sample_cmrr, within 1 dB). The offset is the output offset of the balanced bridge divided by 100, as the cmrr deck gives it. The transistors' CMRR is the cmrr deck's at the bridge's own common mode, and the least of its three common modes is given in brackets.
+The figures below come from ``signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2`` at commit 9f051e3, on samples 1 and 2 (rows model_sample_offset, at most 1 uV, and model_sample_cmrr, within 1 dB). The offset is the output offset of the balanced bridge divided by 100, as the cmrr deck gives it. The transistors' CMRR is the cmrr deck's at the bridge's own common mode, and the least of its three common modes is given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -468,31 +468,31 @@ The figures below come from ``signoff sim signoff/dunlin_bridge.toml model_sampl
      - offset, model and transistors
      - CMRR, model and transistors
    * - tt, 1
-     - 230.6 uV
-     - 0.232135 mV, 0.232134 mV
-     - 102.85 dB, 103.25 dB (103.15 dB)
+     - 126.3 uV
+     - 0.127144 mV, 0.127143 mV
+     - 99.90 dB, 100.04 dB (98.24 dB)
    * - tt, 2
-     - -51.2 uV
-     - -0.051342 mV, -0.051337 mV
-     - 101.17 dB, 101.16 dB (99.74 dB)
+     - 27.8 uV
+     - 0.027975 mV, 0.027974 mV
+     - 118.90 dB, 117.47 dB (114.91 dB)
    * - slow, 1
-     - 230.6 uV
-     - 0.233323 mV, 0.233320 mV
-     - 102.29 dB, 102.64 dB (102.64 dB)
+     - 123.0 uV
+     - 0.124390 mV, 0.124389 mV
+     - 102.55 dB, 102.75 dB (101.33 dB)
    * - slow, 2
-     - -54.8 uV
-     - -0.055366 mV, -0.055363 mV
-     - 102.94 dB, 102.92 dB (101.79 dB)
+     - 33.5 uV
+     - 0.033870 mV, 0.033871 mV
+     - 108.05 dB, 107.64 dB (106.13 dB)
    * - fast, 1
-     - 231.1 uV
-     - 0.230951 mV, 0.230954 mV
-     - 104.44 dB, 105.00 dB (104.35 dB)
+     - 133.6 uV
+     - 0.133625 mV, 0.133625 mV
+     - 93.54 dB, 93.61 dB (89.97 dB)
    * - fast, 2
-     - -45.1 uV
-     - -0.044830 mV, -0.044819 mV
-     - 96.54 dB, 96.54 dB (93.86 dB)
+     - 20.7 uV
+     - 0.020881 mV, 0.020877 mV
+     - 113.34 dB, 114.33 dB (113.55 dB)
 
-The offsets agree within 0.011 uV, the rounding of the testbench's print and the model's settling. The model's CMRR lies within 0.56 dB of the transistors' at every corner and sample, and below it where the two differ by more than 0.03 dB. The model has no common-mode dependence, so it does not follow the transistors' fall of up to 2.7 dB at the other two common modes.
+The offsets agree within 0.0044 uV, the rounding of the testbench's print and the model's settling. Below 110 dB the model's CMRR lies within 0.41 dB of the transistors'. Above it the two differ by 1.43 dB (tt, sample 2, model above) and 1.00 dB (fast, sample 2, model below). The error grows with the CMRR, where the conversion that remains is smallest. The sign-off run judges model_sample_cmrr at tt, where sample 2 misses it, and the row stands in signoff/pending. The model has no common-mode dependence, so it does not follow the transistors' fall of up to 3.6 dB at the other two common modes.
 
 Records
 -------

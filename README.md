@@ -44,19 +44,19 @@ Each drawn cell has a configuration of its own (signoff/stage1.toml, signoff/rfb
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, the curves and the datasheet's own runs for both variants, and doc/architecture.rst describes the design.
+Every figure below comes from the sign-off run `signoff run signoff/dunlin_bridge.toml` at commit 9f051e3, in which stage1 and rfb are extracted from their layouts (capacitance only) and enable, bias and stage2 are simulated as netlisted from cells/ with estimated wire loads in the top level. That source is called "extracted" below. Where a row covers several corners or mismatch samples, the worst value is given with the place where it occurred. The model row compares the real-number model, whose parameters the model bench measures on the same extracted blocks at each corner, with the transistors. doc/datasheet.rst gives the same rows with their typical figures, the curves and the datasheet's own runs for both variants, and doc/architecture.rst describes the design.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 87.51 dB | fast, sample 4 | extracted |
-| CMRR stretch | at least 90 dB | 87.51 dB (missed) | fast, sample 4 | extracted |
-| offset sigma (stretch) | at most 0.5 mV | 0.370 mV | tt, 40 samples | extracted |
+| CMRR at 50 Hz, least of 40 samples and three input common modes | at least 75 dB | 89.18 dB | slow, sample 23 | extracted |
+| CMRR stretch | at least 90 dB | 89.18 dB (missed) | slow, sample 23 | extracted |
+| offset sigma (stretch) | at most 0.5 mV | 0.344 mV | tt, 40 samples | extracted |
 | gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | extracted |
 | THD at 100 Hz, 10 mV peak | at most -60 dB | -79.66 dB | fast | extracted |
 | noise, 0.5 Hz to 100 Hz | at most 3 uVrms | 1.18 uVrms | tt | extracted |
-| wake-up to 0.1% | at most 100 us | 34.85 us | slow | extracted |
-| supply current, active | at most 120 uA | 102.2 uA | tt, 27 C | extracted |
-| supply current, powered down | at most 100 nA | 0.33 nA | tt, 85 C | extracted |
+| wake-up to 0.1% | at most 100 us | 35.24 us | slow | extracted |
+| supply current, active | at most 120 uA | 102.4 uA | tt, 27 C | extracted |
+| supply current, powered down | at most 100 nA | 0.32 nA | tt, 85 C | extracted |
 | channel gain, +10 mV and -10 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.01 dB | fast, slow | extracted |
 | duty-cycle settling error | at most 0.1% | 0.0003% | tt | extracted |
 | phase margin, differential loop | at least 45 deg | 132.4 deg | fast | extracted |
@@ -70,18 +70,22 @@ Rows of the project's own:
 | row | limit | figure | where | source |
 |---|---|---|---|---|
 | first-stage headroom | at least 50 mV | 170 mV | slow, PMOS fixed tail | stage1 schematic, the rest extracted |
-| first-stage cm loop, least clearance from -180 degrees while its gain is above one, 10 samples | at least 30 deg | 36.6 deg | slow, sample 1 | extracted |
-| recovery from a 30 mV overload stepped to 5 mV, 10 samples | at most 100 us | 47.95 us | slow, sample 1 | extracted |
+| first-stage cm loop, least clearance from -180 degrees while its gain is above one, 10 samples | at least 30 deg | 36.2 deg | slow, sample 9 | extracted |
+| recovery from a 30 mV overload stepped to 5 mV, 10 samples | at most 100 us | 47.15 us | slow, sample 1 | extracted |
 | outputs inside the rails through power-down | at least 0 mV | 1193 mV | slow | extracted |
 | the same at tt, 85 C | at least 0 mV | 1285 mV | tt, 85 C | extracted |
+| wake-up after ena is low for 20 ns to 3 us, given only with the supply current back at its settled value | at most 100 us | 35.62 us | slow, 3 us low | extracted |
+| bias start with ena high from the beta multiplier at zero current | at most 100 us | 0.19 us | slow | extracted |
 | stage1: first-stage gain at 100 Hz, in the channel (signoff/stage1.toml) | at least 54 dB | 54.75 dB | fast | stage1 extracted, the rest schematic |
 | rfb: gain set by the network with the bridge (signoff/rfb.toml) | 39.85 dB to 40.15 dB | 39.95 dB to 40.04 dB | fast, slow | rfb extracted |
 | model's own gain at 100 Hz | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow | model, parameters from extracted |
-| model's own wake-up to 0.1% | at most 100 us | 35.53 us | slow | model, parameters from extracted |
+| model's own wake-up to 0.1% | at most 100 us | 35.99 us | slow | model, parameters from extracted |
 
 The two model rows were judged with `signoff sim signoff/dunlin_bridge.toml model` at tt, slow and fast, which gives the same figures as the model bench of the sign-off run. The idd bench gives the active current only when the voltage across the resistor of the bias cell's beta multiplier is above 20 mV and the current above 40 uA, so a macro whose bias never started gives no figure. The planted fault tests/faults/bias_unit_ratio.patch makes the multiplier's mirror ratio 1:1, which leaves the bias off, and the idd_active row fails.
 
-The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged. That run ended SIGNOFF OPEN, because the five locked rows of the chopped variant's logic (logic_bench, logic_reset, flow_setup, flow_hold and flow_route) had no bench yet. Their benches came later, and their figures are those of the logic and flow runs in section Chopped variant. The sign-off run at commit d3fbc07, which has them, ends SIGNOFF PASS, and it gives every row that both runs share the same figure except the model's own (section Model), whose model gained its offset and nonlinearity in between. Every other locked row is met at every corner, and the eleven planted faults of the configuration are caught. The stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets are listed in signoff/pending, which CI prints.
+The closed-loop bandwidth, printed by the gain bench, is 39.39 kHz at tt, 30.62 kHz at slow and 51.84 kHz at fast in the same run, inside the 35 kHz to 50 kHz at typical that the dunlin_bridge architecture sets in its section Signal path, and 40.99 kHz at tt without the coupling that Magic counts across each Cf (feedback network layout, section Feedback capacitor). Cf is 17.7 um by 17.7 um, so that the chopped variant's square wave settles before the ADC's window opens at 2.1 MHz. The headroom is read on the stage1 schematic because the extracted netlist renames its devices, and a capacitance-only extraction leaves the operating point unchanged.
+
+The bias cell's start-up has no stable state at zero current while ena is high, so a power-down of any width wakes the channel. Pulses of 20 ns and 30 ns take the output out of its 0.1% band for at most 0.89 us, and every longer pulse wakes the channel within the figure above. The run ends SIGNOFF OPEN. Every locked row is met at every corner, and the twelve planted faults of the configuration are caught. Two rows of the project's own are missed, the chopped variant's residual offset and the model's CMRR on one mismatch sample (sections Chopped variant and Model). They stand in signoff/pending, which CI prints, with the stretch CMRR row, which gates nothing, and the figures that miss the dunlin_bridge architecture's budgets. ngspice draws each device's mismatch in netlist order, so a change in the number of devices of a leaf gives every later device a new draw, and the mismatch figures of this run differ from those of runs before commit 9f051e3.
 
 ## Chopped variant
 
@@ -107,11 +111,11 @@ div = 1 is the only setting offered, because only it has runs of chop_gain, chop
 |---|---|---|---|---|
 | chop_gain | tt, slow, fast | 2 MHz | 39.91 dB to 40.02 dB (fast, slow) | sign-off run |
 | chop_gain | tt, slow, fast | 1.9 MHz, 2.1 MHz | 39.91 dB to 40.02 dB (fast, slow) at both | `signoff sim signoff/dunlin_bridge.toml chop_gain --corner tt,slow,fast --at fclk=1.9e6,2.1e6` |
-| chop_offset | tt, slow, fast, 10 samples each | 2 MHz, 2.1 MHz | offset sigma 8.01 uV (fast), square wave settled in 29.05 us at 2 MHz and 28.67 us at 2.1 MHz (slow) | sign-off run |
-| chop_offset | tt, slow, fast, 10 samples each | 1.9 MHz | offset sigma 8.01 uV (fast), square wave settled in 29.31 us (slow) | `signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6` |
+| chop_offset | tt, slow, fast, 10 samples each | 2 MHz, 2.1 MHz | offset sigma 10.46 uV (fast), square wave settled in 28.45 us at 2 MHz and 28.20 us at 2.1 MHz (slow) | sign-off run |
+| chop_offset | tt, slow, fast, 10 samples each | 1.9 MHz | offset sigma 10.46 uV (fast, missed), square wave settled in 28.69 us (slow) | `signoff sim signoff/dunlin_bridge.toml chop_offset --corner tt,slow,fast --at fclk=1.9e6` at commit 9f051e3 |
 | chop_wakeup | tt, slow, fast, 10 samples each | 1.9 MHz, 2 MHz, 2.1 MHz | 98.82 us, 93.88 us and 89.41 us, every corner and sample | sign-off run |
 
-The sign-off run is `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b. Every run has stage1 and rfb extracted and the other leaves as netlisted. The chopped benches take the clock from the parameter fclk (2 MHz unless a row sets it, for example `at = {fclk = 1.9e6}`) and print it as clock_mhz.
+The sign-off run is `signoff run signoff/dunlin_bridge.toml` at commit 9f051e3. Every run has stage1 and rfb extracted and the other leaves as netlisted. The chopped benches take the clock from the parameter fclk (2 MHz unless a row sets it, for example `at = {fclk = 1.9e6}`) and print it as clock_mhz.
 
 | port | direction | description |
 |---|---|---|
@@ -128,15 +132,15 @@ The subcircuit is `.subckt dunlin_bridge_chop avdd avss dvdd ena inp inn outp ou
 
 Every chopped transient runs chop_ctrl in Icarus through d_cosim, behind adc_bridge and dac_bridge models at dvdd levels with 2 ns edges and 1 kohm on every logic output (netlist/chop_logic.spice), with clk from a source with 5 ns edges through 1 kohm. ac and .noise cannot clock the logic, so chop_cmrr, chop_loops and chop_noise hold its four phase outputs from dvdd-level sources through the same 1 kohm, once in each phase, and compute the chopped figure from the two. The noise figures are estimates from .noise, made by benches/measure.tcl, which moves the first stage's density to the odd multiples of f_chop and folds the aliases that the ADC's sampling brings into the band.
 
-The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml` at commit f2ca93b, with stage1 and rfb extracted from their layouts and the other leaves, chopper, lshift and o1cap among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. The clock is 2 MHz unless the row names another. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
+The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.toml` at commit 9f051e3, with stage1 and rfb extracted from their layouts and the other leaves, chopper, lshift and o1cap among them, simulated as netlisted from cells/ with wire-load estimates. Rows with mismatch ran 10 samples at each corner. The clock is 2 MHz unless the row names another. All are rows of the project's own, at the budgets that the dunlin_bridge architecture sets in its section Budgets of the chopped variant.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | gain from the pair averages, +5 mV then -5 mV | 39.7 dB to 40.3 dB | 39.91 dB to 40.02 dB | fast, slow |
-| residual offset of the pair averages, sigma of 10 samples | at most 10 uV | 8.01 uV | fast (6.30 uV at tt) |
-| square wave's settling to 0.5 mV after each phase change | at most 34.3 us (the window's opening at 2 MHz) | 29.05 us | slow, sample 1 |
-| the same at 2.1 MHz | at most 32.7 us (the window's opening at 2.1 MHz) | 28.67 us | slow, sample 1 |
-| CMRR at 50 Hz, mean of phase A and phase B, least of 10 samples | at least 90 dB | 93.17 dB | fast, sample 1 |
+| residual offset of the pair averages, sigma of 10 samples | at most 10 uV | 10.46 uV (missed) | fast (8.31 uV at tt) |
+| square wave's settling to 0.5 mV after each phase change | at most 34.3 us (the window's opening at 2 MHz) | 28.45 us | slow, sample 6 |
+| the same at 2.1 MHz | at most 32.7 us (the window's opening at 2.1 MHz) | 28.20 us | slow, sample 6 |
+| CMRR at 50 Hz, mean of phase A and phase B, least of 10 samples | at least 90 dB | 93.16 dB | fast, sample 2 |
 | noise 0.5 Hz to 100 Hz, continuous-time (estimate) | at most 0.45 uVrms | 0.432 uVrms | tt |
 | the same as the ADC's quarter windows see it (estimate) | at most 0.75 uVrms | 0.706 uVrms | tt |
 | the same at 1.9 MHz, where the band folds most (estimate) | at most 0.75 uVrms | 0.713 uVrms | tt |
@@ -145,10 +149,10 @@ The figures below come from the sign-off run `signoff run signoff/dunlin_bridge.
 | the same at 2.1 MHz | at most 100 us | 89.41 us | every corner and sample |
 | phases while powered down, latches started in phase B | at most 50 mV from phase A | 0.0003 mV | fast |
 | phases with dvdd at 0 V and ena high, latches started at mid-rail | at most 50 mV from phase A | 0.0003 mV | fast |
-| supply current in that state | at most 120 uA | 102.17 uA | tt, 27 C |
+| supply current in that state | at most 120 uA | 102.36 uA | tt, 27 C |
 | the shifters' share of it | at most 1 uA | 0.0124 uA | slow |
-| supply current while chopping | at most 120 uA | 102.19 uA | tt, 27 C |
-| supply current powered down, clock running | at most 100 nA | 1.53 nA | tt, 85 C |
+| supply current while chopping | at most 120 uA | 102.38 uA | tt, 27 C |
+| supply current powered down, clock running | at most 100 nA | 1.51 nA | tt, 85 C |
 | phase margin, differential loop, worse of phases A and B | at least 45 deg | 133.1 deg | fast |
 | phase margin, first-stage cm loop, worst of phases A and B and the dead cycle | at least 45 deg | 54.0 deg | fast, dead cycle |
 | phase margin, second-stage cm loop, worst of the three | at least 45 deg | 93.8 deg | slow |
@@ -183,12 +187,12 @@ model/dunlin_bridge.sv is a real-number SystemVerilog model of the channel for I
 | gain at 100 Hz | 39.974 / 39.974 dB | 40.015 / 40.015 dB | 39.912 / 39.912 dB |
 | bandwidth | 38.60 / 39.39 kHz | 30.40 / 30.62 kHz | 50.18 / 51.84 kHz |
 | noise, 0.5 Hz to 100 Hz | 1.21 / 1.18 uVrms | 1.14 / 1.12 uVrms | 1.29 / 1.26 uVrms |
-| wake-up to 0.1% | 27.89 / 26.98 us | 35.53 / 34.85 us | 21.35 / 20.53 us |
+| wake-up to 0.1% | 28.17 / 27.17 us | 35.99 / 35.24 us | 21.85 / 21.08 us |
 | THD at 100 Hz, 10 mV peak | -87.89 / -88.39 dB | -86.97 / -91.01 dB | -86.74 / -79.66 dB |
 
-The model's THD follows the transistors' at tt only, so it is printed and held to no row. On the nominal devices the channel is symmetric and the model's CMRR unbounded, so the model_sample bench (`tclsh benches/model.tcl sample`) measures the parameters on each of the first two fixed mismatch samples and compares the model with the transistors on the same sample. In `signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2` the offsets agree within 0.0108 uV (row model_sample_offset, at most 1 uV) and the CMRR within 0.561 dB (row model_sample_cmrr, within 1 dB), with 102.85 dB for the model against 103.25 dB for the transistors on sample 1 at tt.
+The model's THD follows the transistors' at tt only, so it is printed and held to no row. On the nominal devices the channel is symmetric and the model's CMRR unbounded, so the model_sample bench (`tclsh benches/model.tcl sample`) measures the parameters on each of the first two fixed mismatch samples and compares the model with the transistors on the same sample. In `signoff sim signoff/dunlin_bridge.toml model_sample --corner tt,slow,fast --samples 2` the offsets agree within 0.0044 uV (row model_sample_offset, at most 1 uV). The model's CMRR lies within 0.41 dB of the transistors' on the four runs below 110 dB, for example 99.90 dB against 100.04 dB on sample 1 at tt, but 1.431 dB above it on sample 2 at tt (117.47 dB) and 1.00 dB below it on sample 2 at fast (114.33 dB). The first of these misses row model_sample_cmrr (within 1 dB), which the sign-off run judges at tt, and the row stands in signoff/pending.
 
-Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.681 V/V with a largest deviation from the line of 6.36e-3% of full scale, the channel's compression at the ends. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 101.19 us at slow (`signoff sim signoff/dunlin_bridge.toml model --corner slow` on a copy with the patch applied) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
+Records too long for CI run on the model with the tt parameters of the model bench. `make linearity` sweeps the bridge's imbalance from -15 mV to +15 mV and gives a gain of 99.681 V/V with a largest deviation from the line of 6.36e-3% of full scale, the channel's compression at the ends. `make noise-record` takes a seeded 524 s record and gives 1.1855 uVrms from 0.5 Hz to 100 Hz against 1.1737 uVrms from the integral of the density. The planted fault tests/faults/rfb_short_rin_strap.patch leaves one Rin string of each half unstrapped; the gain row fails, and the model's parameters follow the slip. The planted fault tests/faults/miller_plate_size.patch enters the Miller plates of stage 2 at 73 um square instead of 35 um, so Cc is about 4.3 times its value. The model follows the measured open loop, its wake-up reaches 101.23 us at slow (faults check of the sign-off run) and the model_wakeup row fails (Design review findings, sections Planted faults and Review of the drawn macro).
 
 ## Use
 
