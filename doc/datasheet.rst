@@ -441,7 +441,7 @@ where Rarm is the resistance of one arm. The 40 dB of the specification holds fo
      - 38.67 dB
      - 38.64 dB
 
-Rin and Rf are 50.00 kohm and 5.250 Mohm at tt, 54.85 kohm and 5.759 Mohm at slow, and 44.76 kohm and 4.700 Mohm at fast. The simulated gain lies 0.02 dB to 0.04 dB below the formula at every arm, which is the error of the finite loop gain (about 50 dB at low frequency at tt). The window of 39.7 dB to 40.3 dB is kept at every corner for arms of 2 kohm to 10 kohm. With 1 kohm arms the tt and slow gains are 0.01 dB to 0.02 dB above it.
+Rin and Rf are 50.00 kohm and 5.250 Mohm at tt, 54.85 kohm and 5.759 Mohm at slow, and 44.76 kohm and 4.700 Mohm at fast. The simulated gain lies 0.02 dB to 0.04 dB below the formula at every arm, which is the error of the finite loop gain (about 50 dB at low frequency at tt). The window of 39.7 dB to 40.3 dB is kept at every corner for arms of 2 kohm and 5 kohm, and missed at every corner with 10 kohm arms (39.47 dB at fast). With 1 kohm arms the tt and slow gains are 0.01 dB to 0.02 dB above it.
 
 Frequency response and stability
 --------------------------------
